@@ -1,0 +1,10 @@
+package require Tcl 8.6
+
+namespace eval pastrel {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+source [file join $pastrel::home route.tcl]
+source [file join $pastrel::home pnp_array.tcl]
+
+package provide pastrel 1.0

@@ -1,0 +1,96 @@
+# Route primitives for Pastrel cells. Every coordinate is in microns in the
+# coordinates of the cell being edited, and is snapped to the 5 nm grid.
+
+namespace eval pastrel {
+    variable grid 0.005
+}
+
+proc pastrel::snap {value} {
+    variable grid
+    return [format %.3f [expr {round(double($value) / $grid) * $grid}]]
+}
+
+proc pastrel::place_box {x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc pastrel::rect {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# CONTACTS
+
+# li1 to metal1. Metal1 overlaps the cut region by 0.06 on every side, which
+# covers both the all-round and the one-direction enclosure rules.
+proc pastrel::mcon {x1 y1 x2 y2} {
+    rect li $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] \
+        [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# metal1 to metal2, 0.26 um drawn including its enclosure
+proc pastrel::via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal2 to metal3, 0.28 um drawn including its metal2 enclosure
+proc pastrel::via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# WIRES
+
+proc pastrel::wire_vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pastrel::wire_horizontal {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# GUARD RING
+
+# A closed p-tap ring painted in the edited cell itself, with its inner edge
+# on the given box: tap, contacts, li1 and metal1 all around. Returns the
+# outer edge.
+proc pastrel::substrate_ring {x1 y1 x2 y2 {width 0.6}} {
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+                   [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    lassign $outer ox1 oy1 ox2 oy2
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] \
+        [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] \
+        [list $x2 $y1 $ox2 $y2]]
+
+    foreach side $sides {
+        lassign $side sx1 sy1 sx2 sy2
+        rect psubdiff {*}$side
+        rect li {*}$side
+        rect psc [expr {$sx1 + 0.12}] [expr {$sy1 + 0.12}] \
+            [expr {$sx2 - 0.12}] [expr {$sy2 - 0.12}]
+        rect metal1 {*}$side
+        rect mcon [expr {$sx1 + 0.12}] [expr {$sy1 + 0.12}] \
+            [expr {$sx2 - 0.12}] [expr {$sy2 - 0.12}]
+    }
+    return $outer
+}
+
+# PINS
+
+proc pastrel::pin {name layer index x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    select area label
+    port make $index
+    port $name class inout
+    select clear
+}
