@@ -23,7 +23,7 @@ layout: $(ALL_CELLS:%=build/mag/%.mag)
 
 build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/log
-	CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.layout.log 2>&1 \
+	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/log/$*.layout.log 2>&1 \
 	    || { tail -5 build/log/$*.layout.log; exit 1; }
 
 # SCHEMATIC
@@ -37,10 +37,16 @@ build/spice/.stamp: schematic/primitives.tcl $(CELL_LISTS)
 
 # OWN CHECKS
 
+# Passes only when every cell printed its own PASS line, so a Magic that never
+# ran the script cannot pass.
 geometry: $(PNP_CELLS:%=build/mag/%.mag)
 	rm -rf build/geometry
-	GEOMETRY_CELLS="$^" GEOMETRY_WORK=build/geometry $(MAGIC) check/geometry.tcl 2>&1 \
-	    | grep '^geometry:'; exit $${PIPESTATUS[0]}
+	output=$$(GEOMETRY_CELLS="$^" GEOMETRY_WORK=build/geometry \
+	    $(MAGIC) check/geometry.tcl < /dev/null 2>&1); status=$$?; \
+	grep '^geometry:' <<< "$$output"; \
+	passed=$$(grep -c '^geometry: .* PASS: ' <<< "$$output"); \
+	[ $$status -eq 0 ] && [ $$passed -eq $(words $^) ] \
+	    || { echo "geometry: FAIL: $$passed of $(words $^) cells pass"; exit 1; }
 
 test: all
 	tclsh tests/all.tcl
@@ -55,10 +61,16 @@ signoff: all
 	for name in $(CONFIGURATIONS); do \
 	    signoff run signoff/$$name.toml || status=1; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+# Sign-off runs even when a unit test fails, and the pending list is printed
+# last either way.
+check:
+	status=0; \
+	$(MAKE) test || status=1; \
+	$(MAKE) signoff || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,9 +1,7 @@
-# Common-centroid 1:N array of pnp_05v5 units with a dummy ring and a p-tap
-# guard ring. Side A is the unit side and side B the N side. Where one A unit
-# cannot sit on the centroid of the B units, both sides are doubled (k = 2).
-
 namespace eval pastrel {
-    # core rows, bottom row first: A unit side, B N side, D dummy
+    # Core rows, bottom row first, with A the unit side, B the N side and D a
+    # dummy. Where one A cannot sit on the centroid of the B units (odd N),
+    # both sides are doubled, so k = 2.
     variable pnp_patterns {
         1 {AB BA}
         2 {BAB}
@@ -15,22 +13,22 @@ namespace eval pastrel {
         8 {BBB BAB BBB}
     }
 
-    # Geometry of the kit's unit cells, taken from their layouts: cell size,
-    # array pitch (neighbouring collector rings abut), emitter metal1 centre
-    # and half width, the bottom bands of the collector and base rings, the
-    # strap span in x, and the x of the side A and side B emitter lines.
+    # Geometry of the kit's unit cells, read off their layouts: cell size,
+    # array pitch (neighbouring collector rings abut), emitter centre, the
+    # bottom bands of the collector and base rings, the strap span in x, and
+    # the x of the side A and side B emitter lines.
     variable pnp_units {
         W3p40L3p40 {
             device sky130_fd_pr__pnp_05v5_W3p40L3p40
-            size 6.70 pitch 6.44 emitter 3.35 emitter_half 1.525
+            size 6.70 pitch 6.44 emitter 3.35
             collector_band {0.20 0.55} base_band {0.96 1.29}
             strap {1.65 5.05} line_a 2.60 line_b 4.10
         }
         W0p68L0p68 {
             device sky130_fd_pr__pnp_05v5_W0p68L0p68
-            size 3.98 pitch 3.72 emitter 1.99 emitter_half 0.415
+            size 3.98 pitch 3.72 emitter 1.99
             collector_band {0.20 0.55} base_band {0.96 1.29}
-            strap {1.20 2.80} line_a 1.745 line_b 2.235
+            strap {1.20 2.80} line_a 1.70 line_b 2.28
         }
     }
 }
@@ -138,10 +136,12 @@ proc pastrel::pnp_array {parameters} {
         }
     }
 
-    # EMITTER LINES
+    # GUARD RING
     set size_x [expr {($columns - 1) * $pitch + $size}]
     set size_y [expr {($row_count - 1) * $pitch + $size}]
     set ring [substrate_ring -0.4 -0.4 [expr {$size_x + 0.4}] [expr {$size_y + 0.4}]]
+
+    # EMITTER LINES
     set ring_top [lindex $ring 3]
     set bus_b [expr {$ring_top + 1.0}]
     set bus_a [expr {$ring_top + 2.0}]

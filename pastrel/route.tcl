@@ -1,9 +1,8 @@
-# Route primitives for Pastrel cells. Every coordinate is in microns in the
-# coordinates of the cell being edited, and is snapped to the 5 nm grid.
-
 namespace eval pastrel {
     variable grid 0.005
 }
+
+# BOXES IN MICRONS
 
 proc pastrel::snap {value} {
     variable grid

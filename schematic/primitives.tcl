@@ -1,9 +1,3 @@
-# Writes the SPICE schematic of every cell in a parameter list, one file a
-# cell, for LVS against the layout. It reads the same list as the layout
-# driver and shares none of the generators' code.
-#
-#   tclsh schematic/primitives.tcl cells/pnp_array.txt build/spice
-
 proc read_cells {path} {
     set cells {}
     set handle [open $path]

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and with short
+ngspice runs on stand-in sizes, so none of their figures is post-layout. Each
+fault they could show is listed below with its fix and the test or run that
+covers it. A second reading of the plan and the specification later added the
+ADC-load case at the end. No limit of the specification was eased for any
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 26 24 10
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - covered yet
+   * - 1
+     - At the ngspice default reltol of 1e-3 a 0.6 V emitter is solved to about
+       0.6 mV. One ff sweep point of ΔVBE settled 0.3 mV low, which moved the
+       slope figure from +0.96 % to +3.26 % (row ±3 %) and the supply shift from
+       0.2 °C to 1.1 °C (row 0.5 °C).
+     - high
+     - Every sign-off configuration sets reltol = 1e-5 and vntol = 1e-8.
+     - The dvbe bench at ff at the configured and at ten times tighter
+       tolerances, in doc/pnp_array_tolerance.rst. The same run of the front
+       end's temp and supply benches.
+     - PNP arrays yes. Front end with its benches.
+   * - 2
+     - The supply budget held ΔVBE only, but the readout also reads VBE
+       (−0.25 °C per mV). With a 40/4 µm PMOS mirror at 130 nA and 25 °C the
+       mirror diode takes 0.92 V, which leaves the NMOS of that branch about
+       50 mV of VDS at 1.6 V. The branch current falls 8.6 % and the reading
+       moves 0.61 °C at ss (row 0.5 °C).
+     - high
+     - Every core device keeps at least 0.15 V of VDS at 1.6 V, ss, 25 °C
+       (0 °C for the stretch row). A wide mirror (W/L about 20 or more), a
+       wide NMOS pair, and a headroom table and both supply terms printed by
+       the sizing script. An amplifier loop is the reviewed fallback.
+     - The sizing script's headroom table, and the supply bench on the
+       schematic at tt, ss and ff, 25 °C.
+     - No. Front end.
+   * - 3
+     - Hold capacitors of 2.5 pF were sized without the √2 of two outputs and
+       without the 3σ factor. Through the readout that is 0.47 °C at 3σ against
+       a 0.33 °C target, and no bench measured noise.
+     - medium
+     - At least 5 pF on each output, sized from the readout's sensitivities.
+       A noise bench and a resolution row (3σ ≤ 1 °C).
+     - noise.resolution_c at every corner, compared once with the kT/C hand
+       figure.
+     - No. Front end.
+   * - 4
+     - Each kit PNP cell has its own closed collector ring, and at the array
+       pitch these abut into a closed grid. A check on flattened geometry
+       passes with the guard ring deleted, and a ring broken at one point is
+       still one net, so an extraction cannot see the gap either.
+     - medium
+     - The geometry check reads only the tap painted in the array's own top
+       cell. It must be one piece, lie outside every device cell and cut all
+       of them off from the outside.
+     - tests/geometry.test on every built array: clean cells pass, and ring
+       erased, side gap, corner gap, units swapped, missing and garbled files
+       fail. Faults ring_dropped, ring_side_gap, ring_corner_gap and
+       unit_swapped in signoff/pnp_array.toml.
+     - Yes.
+   * - 5
+     - signoff's LVS merges series resistors and compares within 1 %. One
+       square short in the 185-square PTAT string is −0.54 %, so that fault
+       would pass LVS.
+     - medium
+     - The resistor-array fault is planted on a string of at most 50 squares.
+       The PTAT-string case stays as a 'tool:' pending row with a stand-in
+       check of the extracted length, after a 20-square run shows whether
+       resistor lengths are compared at all.
+     - signoff run signoff/res_array.toml with the fault.
+     - No. Resistor arrays.
+   * - 6
+     - A dead core could pass. With the start-up removed at ss, 25 °C, the
+       measured and the reference transients both stay dead, so the settling
+       figure compares two dead runs. op.idd_na is also met by a dead core.
+     - medium
+     - The settling reference is the live operating point, found with
+       nodesets and checked to carry at least half the sized current. A goal
+       holds the branch current at no less than half the sized value.
+     - The start-up fault fails settle_vbe and the goal, and the clean design
+       passes both at ss, 25 °C.
+     - No. Front end.
+   * - 7
+     - R was planned as squares times sheet resistance. The kit's model has
+       l − 0.059 µm, w − 0.056 µm, head resistance and a crowding term, so
+       185 squares are 403 kΩ at w = 0.69 µm and 477 kΩ at 0.35 µm, not 370 kΩ.
+       ngspice also drops the resistor's temperature coefficient.
+     - low
+     - The sizing script uses the kit's equations and the simulated
+       coefficient, and states the silicon coefficient apart. The design note
+       carries a second run with the card's coefficient.
+     - A unit test of the sizing script's R against a one-resistor ngspice run
+       at 25 and 45 °C within 1 %.
+     - No. Front end.
+   * - 8
+     - A 3σ ΔVBE offset target of 0.18 mV lies below the PNPs' own floor of
+       about 0.23 mV, and the mirror adds 2 to 3 mV at 50 µm² a device.
+     - low
+     - The stretch target is 3σ ≤ 1.0 mV, which needs about 340 µm² per mirror
+       device. The trim row does not depend on it.
+     - temp.dvbe_mv over 40 samples at tt.
+     - No. Front end.
+   * - 9
+     - At 4 s per ngspice start, 302 front-end runs alone would take 21
+       minutes of CI.
+     - medium
+     - Partly refuted, because signoff loads the models directly and a small
+       deck ran in 0.24 s. One temperature deck still serves four rows, and CI
+       is held to 30 minutes on 2 cores.
+     - .ci/run timed on this machine, with each configuration's time in the
+       README.
+     - PNP arrays yes. Grows with each configuration.
+   * - 10
+     - The ADC's sampling capacitor upsets the held outputs. With VBE settled
+       at 0.60 V on 5 pF, a discharged 1 pF sampler pulls it down by 100 mV,
+       about 25 °C of reading, and below VBE8, so the loop current falls and
+       must regenerate. A sampler charged to VBE and then switched to VBE8
+       lifts VBE8 by about 9 mV, again about 25 °C. Every bench runs unloaded.
+     - high
+     - The front end's description must state the largest sampling
+       capacitance, the input leakage and the shortest acquisition time with
+       EN high. A transient bench switches that load onto each output, with a
+       goal on the recovered reading.
+     - The sampling-load bench of the front end, held open in signoff/pending
+       under unbuilt:tsense:schematic.
+     - No. Front end.
