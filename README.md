@@ -1,0 +1,76 @@
+# Pastrel
+
+Pastrel is a Magic Tcl library of parameterised layout primitives for SKY130
+(sky130A), and the nanowatt ΔVBE temperature front end of an ingestible sensor
+pill's housekeeping analog, drawn only from those primitives. The front end
+gives VBE and ΔVBE of a 1:8 pnp_05v5 pair to an external ADC, and a per-chip
+lookup table turns the reading into a correction of the pill's crystal-less
+oscillator.
+
+The first primitive is built: pnp_array, a common-centroid 1:N array of
+pnp_05v5 units for N = 1 to 8, with a dummy ring and a closed p-tap guard ring
+on VSS. Its design note is doc/pnp_array.rst. The resistor and capacitor
+arrays, the mirrors and pairs, and the front end follow, and every part not
+built yet is a row of signoff/pending.
+
+| part | state | design note |
+|---|---|---|
+| pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
+| res_array, cap_array, mirror, pair | not built | |
+| tsense front end and its views | not built | |
+
+## Commands
+
+Both commands start from a fresh clone and build what they need.
+
+| command | does |
+|---|---|
+| `make signoff` | the main job: builds every layout (build/mag, build/gds) and schematic netlist (build/spice) from source, and runs `signoff run` on every configuration |
+| `make check` | the tests: the Tcl unit tests, then `make signoff`, then prints signoff/pending |
+
+.ci/run installs the Debian packages it uses where they are missing, checks
+that the tools below are present, and runs `make check`.
+
+Other targets are `make` (build only), `make geometry` (the PNP array
+geometry check), `make tolerance` (the solver tolerance study of design review
+finding 1, which rewrites doc/pnp_array_tolerance.rst) and `make clean`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the faults |
+| Magic | layout generation, the geometry check, and the Tcl tests |
+| Netgen, KLayout | called by `signoff` |
+| ngspice | the benches, and the tolerance study |
+| tclsh 8.6 with tcltest | the schematic writer and the tests |
+| sky130A under `$PDK_ROOT` | devices, models and rule decks |
+
+`signoff` is the project's sign-off and must be installed. Only a run whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending with its reason, and nothing on that
+list is signed off.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| pastrel/ | the Tcl package: route primitives and generators |
+| cells/ | the parameter lists of the cells that CI builds |
+| layout/ | the layout driver |
+| schematic/ | the schematic writer, independent of the generators |
+| check/ | the project's own geometry check |
+| benches/ | testbench decks and the tolerance study |
+| signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
+| tests/ | tcltest files, test inputs (cases), fault patches (faults) |
+| doc/ | design notes and the design review table |
+
+## Run times
+
+Measured on this machine (2 cores) at commit 30e4486, with the build folder
+empty at the start.
+
+| run | wall time |
+|---|---|
+| `signoff run signoff/pnp_array.toml`, after `make` | 32 s |
+| `.ci/run` on a clean clone with an empty HOME | see below |
