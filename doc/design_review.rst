@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. They worked concrete cases by hand and with short
+The plan went through a design review before any design work, by reviewers
+who had only the specification and the plan. They worked concrete cases by hand and with short
 ngspice runs on stand-in sizes, so none of their figures is post-layout. Each
 fault they could show is listed below with its fix and the test or run that
 covers it. A second reading of the plan and the specification later added the
@@ -40,7 +40,8 @@ fix.
      - Every core device keeps at least 0.15 V of VDS at 1.6 V, ss, 25 °C
        (0 °C for the stretch row). A wide mirror (W/L about 20 or more), a
        wide NMOS pair, and a headroom table and both supply terms printed by
-       the sizing script. An amplifier loop is the reviewed fallback.
+       the sizing script. The fallback is an amplifier loop, which gets a
+       review of its own before it is drawn.
      - The sizing script's headroom table, and the supply bench on the
        schematic at tt, ss and ff, 25 °C.
      - No. Front end.

@@ -67,10 +67,9 @@ list is signed off.
 
 ## Run times
 
-Measured on this machine (2 cores) at commit 30e4486, with the build folder
-empty at the start.
+Measured on this machine (2 cores), with `time`.
 
-| run | wall time |
-|---|---|
-| `signoff run signoff/pnp_array.toml`, after `make` | 32 s |
-| `.ci/run` on a clean clone with an empty HOME | see below |
+| run | commit | wall time |
+|---|---|---|
+| `signoff run signoff/pnp_array.toml`, after `make` | 30e4486 | 32 s |
+| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
