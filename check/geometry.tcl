@@ -4,6 +4,18 @@ namespace eval geometry {
     variable ports {A EA B EB dummy VSS}
 }
 
+# FILES
+
+proc geometry::read_lines {path kind} {
+    if {![file isfile $path]} {
+        error "no $kind file $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
 # MAG FILE
 
 # Reads the top cell's own paint on the tap layers and the placement of every
@@ -11,12 +23,7 @@ namespace eval geometry {
 # is an error, so a damaged file never reads as a cell without a ring.
 proc geometry::read_mag {path} {
     variable tap_layers
-    if {![file isfile $path]} {
-        error "no layout file $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [read_lines $path layout]
 
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "$path: not a Magic layout (first line '[lindex $lines 0]')"
@@ -124,12 +131,7 @@ proc geometry::read_mag {path} {
 # instance, the side its emitter is on: A (EA), B (EB), dummy (VSS) or none.
 proc geometry::emitter_sides {path instances} {
     variable ports
-    if {![file isfile $path]} {
-        error "no extraction file $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [read_lines $path extraction]
 
     array set parent {}
     set number 0
@@ -380,6 +382,7 @@ proc geometry::check_cell {mag_path work} {
         error "cell $cell is already loaded in this session"
     }
     file mkdir $work
+    file delete [file join $work $cell.ext]
     load $mag_path
     select top cell
     extract path $work
