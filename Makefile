@@ -13,6 +13,9 @@ LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 
 CONFIGURATIONS := pnp_array
 
+# A failed Magic or writer run must not leave an older layout behind.
+.DELETE_ON_ERROR:
+
 .PHONY: all layout schematic signoff check test geometry tolerance clean
 
 all: layout schematic

@@ -78,13 +78,10 @@ proc geometry::read_mag {path} {
                 error "$where: arrayed instances are not supported"
             }
             transform {
-                set numbers [lrange [split $line] 1 end]
-                if {$instance eq "" || [llength $numbers] != 6
-                    || ![string is list $numbers]
-                    || [catch {expr {[join $numbers +]}}]} {
+                if {$instance eq "" || ![regexp {^transform( -?\d+){6}$} $line]} {
                     error "$where: bad transform line '$line'"
                 }
-                dict set instances $instance transform $numbers
+                dict set instances $instance transform [lrange [split $line] 1 end]
             }
             box {
                 if {$instance eq ""

@@ -17,6 +17,9 @@ if {[catch {
         set handle [open $list_path]
         foreach line [split [read $handle] \n] {
             if {![regexp {^\s*(#|$)} $line] && [lindex $line 0] eq $cell} {
+                if {$found ne {}} {
+                    error "cell $cell is listed twice"
+                }
                 set found [lrange $line 1 end]
             }
         }
@@ -26,6 +29,9 @@ if {[catch {
         error "cell $cell is in no list under cells/"
     }
     set generator [dict get $found generator]
+    if {$generator ni {pnp_array}} {
+        error "cell $cell names an unknown generator '$generator'"
+    }
     set parameters [dict remove $found generator]
     dict set parameters name $cell
 

@@ -36,7 +36,7 @@ proc pastrel::via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# metal2 to metal3, 0.28 um drawn including its metal2 enclosure
+# metal2 to metal3, drawn 0.30 um over the 0.28 um minimum
 proc pastrel::via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

@@ -51,6 +51,9 @@ if {[catch {
     file mkdir $output
     foreach {cell parameters} [read_cells $list_path] {
         set generator [dict get $parameters generator]
+        if {$generator ni {pnp_array}} {
+            error "$cell: unknown generator '$generator'"
+        }
         set text [$generator $cell [dict remove $parameters generator]]
         set handle [open [file join $output $cell.spice] w]
         puts $handle "* $cell, written by schematic/primitives.tcl from $list_path"

@@ -22,7 +22,7 @@ foreach path [lsort [glob -directory [file join $root tests] *.test]] {
             puts $line
         }
     }
-    if {$status || ![regexp {Failed\s+0} $text]} {
+    if {$status || ![regexp {Total\s+[1-9]\d*\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+0\s} $text]} {
         lappend failed $name
     }
 }

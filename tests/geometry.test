@@ -110,6 +110,14 @@ test ring-overlap {a tap over a device cell fails} {
     geometry::ring_findings [concat $ring {{0.5 0.5 0.7 0.7}}] $square
 } {{guard ring tap overlaps device cells u1} {guard ring tap is in 2 pieces}}
 
+test ring-abutting {a tap that abuts a device cell without overlap passes} {
+    geometry::ring_findings {{-2 -2 3 0} {-2 2 3 3} {-2 0 0 2} {1 0 3 2}} $square
+} {}
+
+test ring-overlap-limit {a tap 5 nm into a device cell fails} {
+    geometry::ring_findings {{-2 -2 3 0.005} {-2 2 3 3} {-2 0.005 0 2} {1 0.005 3 2}} $square
+} {{guard ring tap overlaps device cells u1}}
+
 test ring-outside {a closed ring that leaves a second cell outside fails} {
     geometry::ring_findings $ring {u1 {0 0 1 1} u2 {5 0 6 1}}
 } {{guard ring is open: 1 device cells reach the outside}}
@@ -196,6 +204,10 @@ test input-missing {a missing layout file fails} -body {
 test input-garbled {a garbled layout file fails} -body {
     findings_of [file join $root tests cases garbled.mag]
 } -returnCodes error -match glob -result {*bad rect line*}
+
+test input-transform {a transform that is not six integers fails} -body {
+    findings_of [file join $root tests cases bad_transform.mag]
+} -returnCodes error -match glob -result {*bad transform line*}
 
 test input-cut-short {a layout file cut short fails} -body {
     findings_of [file join $root tests cases cut_short.mag]

@@ -34,6 +34,14 @@ test bad-n {N = 9 fails} {
     write_schematics cells_bad_n.txt
 } 1
 
+test bad-n0 {N = 0 fails} {
+    write_schematics cells_bad_n0.txt
+} 1
+
+test bad-generator {an unknown generator fails and runs nothing} {
+    list [write_schematics cells_bad_generator.txt] [file exists [file join $work case_exit.spice]]
+} {1 0}
+
 test garbled {a line with a key and no value fails} {
     write_schematics cells_garbled.txt
 } 1
