@@ -5,18 +5,23 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_SETUP := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 
 CELL_LISTS := $(wildcard cells/*.txt)
 PNP_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/pnp_array.txt)
 ALL_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(CELL_LISTS))
 LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 
-CONFIGURATIONS := pnp_array
+TSENSE_BENCHES := op temp supply settle noise psrr adc
+TSENSE_SYMBOL := schematic/tsense.sch schematic/tsense.sym
+
+CONFIGURATIONS := pnp_array tsense
 
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry tolerance clean
+.PHONY: all layout schematic signoff check test geometry tolerance sizing calibrate clean
 
 all: layout schematic
 
@@ -31,12 +36,24 @@ build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 
 # SCHEMATIC
 
-schematic: build/spice/.stamp
+schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice)
 
 build/spice/.stamp: schematic/primitives.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@
+
+# xschem exits 0 on a schematic that it could not read, so the netlist's last
+# line is checked. Runs started together need their own .xschem in HOME.
+build/spice/tsense.spice: $(TSENSE_SYMBOL)
+	@mkdir -p build/spice "$$HOME/.xschem"
+	$(XSCHEM) --tcl "$(XSCHEM_SETUP); set top_is_subckt 1" -o build/spice --netlist_filename tsense.spice $<
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no subcircuit for tsense"; rm -f $@; exit 1; }
+
+build/bench/tsense_%.spice: benches/tsense/%.sch $(TSENSE_SYMBOL)
+	@mkdir -p build/bench "$$HOME/.xschem"
+	$(XSCHEM) --tcl "$(XSCHEM_SETUP)" -o build/bench --netlist_filename tsense_$*.spice $<
+	@grep -q '^\.control' $@ && grep -q '^\.end$$' $@ || { echo "xschem wrote no deck for $<"; rm -f $@; exit 1; }
 
 # OWN CHECKS
 
@@ -56,6 +73,18 @@ test: all
 
 tolerance: all
 	tclsh benches/pnp_array/tolerance.tcl
+
+# FRONT-END DESIGN
+
+sizing:
+	cd model && python3 sizing.py --write
+
+# The readout's batch coefficients come from the typical corner, on the
+# schematic until the layout exists.
+calibrate: all
+	signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0
+	cd model && python3 calibrate.py ../build/signoff/tsense.sim.temp/spec/temp/tt \
+	    --run "signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0"
 
 # SIGN-OFF
 

@@ -1,0 +1,142 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+
+from readout import Readout, ReadoutError, check_outputs, read_records, signed_worst, trimmed_errors  # noqa: E402
+
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+DESIGN = ROOT / "model" / "design.json"
+
+
+def temp(folder, readout):
+    _, records = read_records(folder / "temp.dat", ("temperature", "v(vbe)", "v(vbe8)"))
+    points = sorted((record["temperature"], record["v(vbe)"], record["v(vbe8)"]) for record in records)
+    if [celsius for celsius, _, _ in points] != list(range(0, 56)):
+        raise ReadoutError("temp.dat must hold each whole degree from 0 to 55 °C once")
+    for celsius, vbe, vbe8 in points:
+        check_outputs(vbe, vbe8, f"temp.dat at {celsius:g} °C")
+
+    # least-squares slope of ΔVBE over 25 to 45 °C
+    implant = [(celsius, vbe - vbe8) for celsius, vbe, vbe8 in points if 25 <= celsius <= 45]
+    mean_t = sum(t for t, _ in implant) / len(implant)
+    mean_d = sum(d for _, d in implant) / len(implant)
+    slope = (sum((t - mean_t) * (d - mean_d) for t, d in implant)
+             / sum((t - mean_t) ** 2 for t, _ in implant))
+    ideal = BOLTZMANN_OVER_Q * math.log(8)
+
+    errors = trimmed_errors(readout, points)
+    at_37 = [vbe - vbe8 for celsius, vbe, vbe8 in points if round(celsius, 6) == 37][0]
+    return {
+        "slope_err_pct": 100 * (slope / ideal - 1),
+        "trim_error_c": signed_worst([error for celsius, error in errors if 25 <= celsius <= 45]),
+        "wide_error_c": signed_worst([error for _, error in errors]),
+        "dvbe_mv": 1e3 * at_37,
+    }
+
+
+def supply(folder, readout):
+    readings = {}
+    _, records = read_records(folder / "supply.dat", ("supply", "v(vbe)", "v(vbe8)"))
+    for volts, vbe, vbe8 in ((record["supply"], record["v(vbe)"], record["v(vbe8)"]) for record in records):
+        check_outputs(vbe, vbe8, f"supply.dat at {volts:g} V")
+        if round(volts, 6) in readings:
+            raise ReadoutError(f"supply.dat holds {volts:g} V twice")
+        readings[round(volts, 6)] = readout.celsius(vbe, vbe - vbe8)
+    if min(readings) > 1.6 or max(readings) < 2.0 or 1.8 not in readings:
+        raise ReadoutError("supply.dat must reach 1.6 and 2.0 V and hold 1.8 V")
+    nominal = readings[1.8]
+    return {"shift_c": max(abs(reading - nominal) for reading in readings.values())}
+
+
+def noise(folder, readout):
+    record, (totals,) = read_records(folder / "noise.dat", ("noise_vbe", "noise_vbe8", "noise_difference"),
+                                     head=("v(vbe)", "v(vbe8)"))
+    record.update(totals)
+    vbe, vbe8 = record["v(vbe)"], record["v(vbe8)"]
+    check_outputs(vbe, vbe8, "noise.dat")
+    by_vbe, by_dvbe = readout.sensitivities(vbe, vbe - vbe8)
+
+    # T moves by (by_vbe + by_dvbe) per volt of VBE and by -by_dvbe per volt of VBE8
+    power_vbe, power_vbe8 = record["noise_vbe"] ** 2, record["noise_vbe8"] ** 2
+    covariance = (power_vbe + power_vbe8 - record["noise_difference"] ** 2) / 2
+    variance = ((by_vbe + by_dvbe) ** 2 * power_vbe + by_dvbe ** 2 * power_vbe8
+                - 2 * (by_vbe + by_dvbe) * by_dvbe * covariance)
+    if variance < 0:
+        raise ReadoutError(f"noise.dat gives a negative reading variance ({variance:.3g} K²)")
+    return {"resolution_c": 3 * math.sqrt(variance)}
+
+
+def settle(folder, readout):
+    record, (settled,) = read_records(folder / "settle.dat", ("vbe_settled", "vbe8_settled"),
+                                      head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
+    record.update(settled)
+    design = load_design()
+    branch = (record["v(xdut.rtop)"] - record["v(vbe8)"]) / (design["ptat_segments"] * record["segment"])
+    if branch < design["branch_current_a"] / 2:
+        raise ReadoutError(f"the reference operating point carries {branch * 1e9:.3g} nA, less than half the "
+                           f"sized {design['branch_current_a'] * 1e9:.3g} nA, so it is not the live one")
+    live_vbe, live_dvbe = record["v(vbe)"], record["v(vbe)"] - record["v(vbe8)"]
+    settled_dvbe = record["vbe_settled"] - record["vbe8_settled"]
+    return {
+        "live_branch_na": branch * 1e9,
+        "vbe_error_pct": 100 * abs(record["vbe_settled"] / live_vbe - 1),
+        "dvbe_error_pct": 100 * abs(settled_dvbe / live_dvbe - 1),
+    }
+
+
+def adc(folder, readout):
+    reference, samples = read_records(folder / "adc.dat", ("order", "sample_first", "sample_second"),
+                                      head=("v(vbe)", "v(vbe8)"))
+    vbe, vbe8 = reference["v(vbe)"], reference["v(vbe8)"]
+    check_outputs(vbe, vbe8, "adc.dat, unloaded")
+    unloaded = readout.celsius(vbe, vbe - vbe8)
+    if sorted(sample["order"] for sample in samples) != [0, 1]:
+        raise ReadoutError("adc.dat must hold orders 0 and 1 once each")
+
+    # order 0 samples VBE first, order 1 samples VBE8 first
+    errors = {}
+    for sample in samples:
+        order = int(sample["order"])
+        if order == 0:
+            vbe, vbe8 = sample["sample_first"], sample["sample_second"]
+        else:
+            vbe8, vbe = sample["sample_first"], sample["sample_second"]
+        check_outputs(vbe, vbe8, f"adc.dat, order {order}")
+        errors[order] = readout.celsius(vbe, vbe - vbe8) - unloaded
+    return {"vbe_first_c": errors[0], "vbe8_first_c": errors[1],
+            "error_c": max(abs(error) for error in errors.values())}
+
+
+def load_design():
+    try:
+        return json.loads(DESIGN.read_text())
+    except (OSError, ValueError) as error:
+        raise ReadoutError(f"{DESIGN}: unreadable sized design ({error})") from None
+
+
+BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2, 3) or arguments[0] not in BENCHES:
+        print(f"usage: figures.py {{{','.join(BENCHES)}}} [FOLDER [COEFFICIENTS]]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        readout = Readout.load(*arguments[2:3])
+        figures = BENCHES[arguments[0]](folder, readout)
+    except ReadoutError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

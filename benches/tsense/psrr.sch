@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Supply rejection of VBE at 1 kHz} -300 -460 0 0 0.4 0.4 {}
+C {schematic/tsense.sym} 0 -240 0 0 {name=xdut}
+C {devices/lab_pin.sym} 0 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=l2 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -100 -240 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 -260 0 1 {name=l4 sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 100 -220 0 1 {name=l5 sig_type=std_logic lab=vbe8}
+C {devices/vsource.sym} -260 -240 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -260 -270 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -260 -210 0 0 {name=l7 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -300 0 0 0 {name=control only_toplevel=true value="
+* nodesets at the sized operating point, 1.8 V and 37 C
+.nodeset v(vbe)=0.596 v(vbe8)=0.54 v(xdut.ngate)=1.128 v(xdut.pgate)=1.129 v(xdut.cascode)=0.866
+.nodeset v(xdut.nbias)=0.429 v(xdut.mirror_in)=1.62 v(xdut.mirror_out)=1.62
+.nodeset v(xdut.rtop)=0.596 v(xdut.ptat1)=0.59 v(xdut.ptat2)=0.585 v(xdut.ptat3)=0.579 v(xdut.ptat4)=0.574 v(xdut.ptat5)=0.568 v(xdut.ptat6)=0.562 v(xdut.ptat7)=0.557 v(xdut.ptat8)=0.551 v(xdut.ptat9)=0.546
+.nodeset v(xdut.pullup)=1.8 v(xdut.kick)=0 v(xdut.en_b)=0
+.control
+set numdgt=10
+alter Vdd ac = 1
+ac lin 1 1k 1k
+let vbe_1k_db = -20 * log10(mag(v(vbe)))
+let dvbe_1k_db = -20 * log10(mag(v(vbe) - v(vbe8)))
+print vbe_1k_db dvbe_1k_db
+.endc
+"}

@@ -1,0 +1,51 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Start-up from zero state: EN low for 100 us, then high} -300 -460 0 0 0.4 0.4 {}
+C {schematic/tsense.sym} 0 -240 0 0 {name=xdut}
+C {devices/lab_pin.sym} 0 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=l2 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -100 -240 0 0 {name=l3 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 100 -260 0 1 {name=l4 sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 100 -220 0 1 {name=l5 sig_type=std_logic lab=vbe8}
+C {devices/vsource.sym} -260 -240 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -260 -270 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -260 -210 0 0 {name=l7 sig_type=std_logic lab=0}
+T {The reference is the live operating point with EN high, found from the nodesets in this
+deck, so a core that fails to start is compared with a live one. The transient starts
+from the EN-low operating point, in which every branch is off and both outputs are at VSS.
+Rreplica is one segment of the PTAT string, for the live branch current.} -300 -120 0 0 0.25 0.25 {}
+C {devices/vsource.sym} -400 -240 0 0 {name=Ven value="PWL(0 \{live * vdd\} 100u \{live * vdd\} 101u \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} -400 -270 0 0 {name=l13 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -400 -210 0 0 {name=l14 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 300 -20 0 0 {name=Vreplica value=0.05 savecurrent=false}
+C {devices/lab_pin.sym} 300 -50 0 0 {name=l8 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 300 10 0 0 {name=l9 sig_type=std_logic lab=0}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 -20 0 0 {name=Rreplica L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 -50 0 0 {name=l10 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 440 10 0 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 420 -20 0 0 {name=l12 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -300 60 0 0 {name=control only_toplevel=true value="
+.param live = 1
+* nodesets at the sized operating point, 1.8 V and 37 C
+.nodeset v(vbe)=0.596 v(vbe8)=0.54 v(xdut.ngate)=1.128 v(xdut.pgate)=1.129 v(xdut.cascode)=0.866
+.nodeset v(xdut.nbias)=0.429 v(xdut.mirror_in)=1.62 v(xdut.mirror_out)=1.62
+.nodeset v(xdut.rtop)=0.596 v(xdut.ptat1)=0.59 v(xdut.ptat2)=0.585 v(xdut.ptat3)=0.579 v(xdut.ptat4)=0.574 v(xdut.ptat5)=0.568 v(xdut.ptat6)=0.562 v(xdut.ptat7)=0.557 v(xdut.ptat8)=0.551 v(xdut.ptat9)=0.546
+.nodeset v(xdut.pullup)=1.8 v(xdut.kick)=0 v(xdut.en_b)=0
+.control
+set numdgt=10
+op
+let segment = 0.05 / abs(i(Vreplica))
+echo * live operating point, then the outputs 500 us after EN rises > settle.dat
+print v(vbe) v(vbe8) v(xdut.rtop) segment >> settle.dat
+alterparam live = 0
+reset
+tran 0.5u 610u
+meas tran vbe_settled find v(vbe) at=601u
+meas tran vbe8_settled find v(vbe8) at=601u
+print vbe_settled vbe8_settled >> settle.dat
+.endc
+"}
