@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry tolerance sizing calibrate clean
+.PHONY: all layout schematic signoff check test geometry tolerance sizing calibrate resistor-tc clean
 
 all: layout schematic
 
@@ -69,10 +69,14 @@ geometry: $(PNP_CELLS:%=build/mag/%.mag)
 	    || { echo "geometry: FAIL: $$passed of $(words $^) cells pass"; exit 1; }
 
 test: all
-	tclsh tests/all.tcl
+	status=0; \
+	tclsh tests/all.tcl || status=1; \
+	python3 -m pytest -q tests || status=1; \
+	exit $$status
 
 tolerance: all
 	tclsh benches/pnp_array/tolerance.tcl
+	tclsh benches/tsense/tolerance.tcl
 
 # FRONT-END DESIGN
 
@@ -85,6 +89,9 @@ calibrate: all
 	signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0
 	cd model && python3 calibrate.py ../build/signoff/tsense.sim.temp/spec/temp/tt \
 	    --run "signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0"
+
+resistor-tc: all
+	python3 benches/tsense/resistor_tc.py
 
 # SIGN-OFF
 

@@ -9,6 +9,7 @@ TRIM_C = 37.0
 # A value line as ngspice's print writes it; a plot name such as const. or
 # op1. may stand before the vector's name.
 _LINE = re.compile(r"^(?:(?:const|[a-z]+\d+)\.)?(\S+) = (\S+)$")
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class ReadoutError(Exception):
@@ -29,14 +30,20 @@ def read_values(path):
         if not match:
             raise ReadoutError(f"{path}:{number}: unparsed line '{line}'")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ReadoutError(f"{path}:{number}: '{text}' is not a number") from None
-        if not math.isfinite(value):
+        if text.lower().lstrip("+-") in ("nan", "inf", "infinity"):
             raise ReadoutError(f"{path}:{number}: {name} is {text}")
-        pairs.append((name, value))
+        if not _NUMBER.match(text):
+            raise ReadoutError(f"{path}:{number}: '{text}' is not a number")
+        pairs.append((name, float(text)))
     return pairs
+
+
+def read_record(path, fields, head=()):
+    """The head record and exactly one record of the fields."""
+    first, records = read_records(path, fields, head)
+    if len(records) != 1:
+        raise ReadoutError(f"{path}: {len(records)} records of {' '.join(fields)}, expected one")
+    return {**first, **records[0]}
 
 
 def read_records(path, fields, head=()):
@@ -77,9 +84,11 @@ class Readout:
             raise ReadoutError(f"{path}: no coefficients; run model/calibrate.py")
         try:
             table = json.loads(path.read_text())
-            values = [float(table[key]) for key in ("alpha", "gain_c", "offset_c")]
+            values = [table[key] for key in ("alpha", "gain_c", "offset_c")]
         except (ValueError, KeyError, TypeError) as error:
             raise ReadoutError(f"{path}: unreadable coefficients ({error})") from None
+        if not all(type(value) in (int, float) for value in values):
+            raise ReadoutError(f"{path}: unreadable coefficients (not numbers: {values})")
         if not all(math.isfinite(value) for value in values) or values[0] <= 0 or values[1] <= 0:
             raise ReadoutError(f"{path}: coefficients out of range: {values}")
         return cls(*values)

@@ -87,7 +87,8 @@ class Simulator:
     """Small ngspice runs on the kit's models, one folder each, single-threaded."""
 
     def __init__(self):
-        self.folder = Path(tempfile.mkdtemp(prefix="sizing_"))
+        self.scratch = tempfile.TemporaryDirectory(prefix="sizing_")
+        self.folder = Path(self.scratch.name)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         self.count = 0
 
@@ -126,8 +127,8 @@ class Simulator:
                     values[parts[0].strip().lower()] = float(parts[1])
                 except ValueError:
                     pass
-        if done.returncode != 0 or FAILED.search(done.stdout):
-            raise SystemExit(f"sizing: ngspice failed on {deck}:\n{done.stdout[-1500:]}")
+        if done.returncode != 0 or FAILED.search(done.stdout) or FAILED.search(done.stderr):
+            raise SystemExit(f"sizing: ngspice failed on {deck}:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
         return values
 
 
@@ -190,7 +191,8 @@ def pair_drift(simulator, current, corner, celsius, vbe, pgate_low, pgate_high):
     for drain in (pgate_low, pgate_high):
         body = "\n".join([f"Vdd vdd 0 {VDD_HIGH}", f"Vd drain 0 {drain}", f"Vs source 0 {vbe}", "Vg gate 0 0.9",
                           nfet("M2", "drain", "gate", "source", PAIR, PAIR["units"]).replace(" 0 sky130", " 0 sky130")])
-        values = simulator.run(body, corner, celsius, "dc Vg 0.7 1.4 0.0005\nlet id = -i(Vd)\nwrdata drift.dat id")
+        (simulator.folder / "drift.dat").unlink(missing_ok=True)
+        simulator.run(body, corner, celsius, "dc Vg 0.7 1.4 0.0005\nlet id = -i(Vd)\nwrdata drift.dat id")
         data = numpy.loadtxt(simulator.folder / "drift.dat")
         sweep.append(numpy.interp(current, data[:, 1], data[:, 0]))
     return sweep[1] - sweep[0]
@@ -254,7 +256,7 @@ def size(simulator):
     # PTAT resistor
     target = dvbe_37 / current
     length = segment_length(target / SEGMENTS)
-    squares = round(length / RESISTOR_WIDTH_UM)
+    squares = math.ceil(length / RESISTOR_WIDTH_UM)  # up, so the current stays at or below the chosen step
     length = round(squares * RESISTOR_WIDTH_UM, 3)
     total = SEGMENTS * resistance(length, celsius=NOMINAL_C)
     current = dvbe_37 / total
@@ -268,6 +270,10 @@ def size(simulator):
                  "weak inversion; their offset moves the current and so VBE only, which the trim removes"))
     rows.append(("M5, M6", f"{CASCODE['units']} x {CASCODE['w']:g}/{CASCODE['l']:g} um",
                  "low-voltage cascode, so both mirror drains sit at the same voltage"))
+    supply_current = current * (2 + 2 * BIAS_COPY_UNITS / MIRROR["units"])
+    rows.append(("supply current at 37 °C", f"{supply_current * 1e9:.0f} nA",
+                 f"two branches and two bias branches of {BIAS_COPY_UNITS}/{MIRROR['units']} of the branch; "
+                 "the start-up pull-up adds pA to nA"))
     rows.append(("M7 to M10", f"M7 {BIAS_COPY_UNITS} mirror units, M8 and M9 {BIAS_NMOS['w']:g}/{BIAS_NMOS['l']:g} um, "
                  f"M10 {BIAS_DIODE['w']:g}/{BIAS_DIODE['l']:g} um",
                  f"cascode bias from a quarter of the branch current, set by M10's VSG"))
@@ -317,6 +323,7 @@ def size(simulator):
     return rows, table, {"ratio_c": ratio_term, "current_c": current_term}, {
         "generator": "model/sizing.py",
         "branch_current_a": current,
+        "supply_current_a": supply_current,
         "ptat_segments": SEGMENTS,
         "ptat_squares": squares,
         "ptat_length_um": length,

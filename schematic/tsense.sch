@@ -16,19 +16,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=M6 L=1 W=20 nf=1 mult=10 model
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M5 L=1 W=20 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -520 0 0 {name=M2 L=4 W=10 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -520 0 0 {name=M1 L=4 W=10 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 -380 0 0 {name=R1 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 540 -380 0 0 {name=R2 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 -380 0 0 {name=R3 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 660 -380 0 0 {name=R4 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 -380 0 0 {name=R5 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 -260 0 0 {name=R6 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 540 -260 0 0 {name=R7 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 -260 0 0 {name=R8 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 660 -260 0 0 {name=R9 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 -260 0 0 {name=R10 L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 -380 0 0 {name=R1 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 540 -380 0 0 {name=R2 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 -380 0 0 {name=R3 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 660 -380 0 0 {name=R4 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 -380 0 0 {name=R5 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 -260 0 0 {name=R6 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 540 -260 0 0 {name=R7 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 -260 0 0 {name=R8 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 660 -260 0 0 {name=R9 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 -260 0 0 {name=R10 L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 600 -40 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 900 -40 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-T {PTAT resistor: 10 x 28 squares} 460 -120 0 0 0.3 0.3 {}
+T {PTAT resistor: 10 x 29 squares} 460 -120 0 0 0.3 0.3 {}
 T {Cascode bias} 60 -1000 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -850 0 0 {name=M7 L=1 W=20 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -520 0 0 {name=M8 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
-from readout import Readout, ReadoutError, check_outputs, read_records, signed_worst, trimmed_errors  # noqa: E402
+from readout import (Readout, ReadoutError, check_outputs, read_record, read_records,  # noqa: E402
+                     signed_worst, trimmed_errors)
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 DESIGN = ROOT / "model" / "design.json"
@@ -54,9 +55,8 @@ def supply(folder, readout):
 
 
 def noise(folder, readout):
-    record, (totals,) = read_records(folder / "noise.dat", ("noise_vbe", "noise_vbe8", "noise_difference"),
-                                     head=("v(vbe)", "v(vbe8)"))
-    record.update(totals)
+    record = read_record(folder / "noise.dat", ("noise_vbe", "noise_vbe8", "noise_difference"),
+                         head=("v(vbe)", "v(vbe8)"))
     vbe, vbe8 = record["v(vbe)"], record["v(vbe8)"]
     check_outputs(vbe, vbe8, "noise.dat")
     by_vbe, by_dvbe = readout.sensitivities(vbe, vbe - vbe8)
@@ -72,10 +72,12 @@ def noise(folder, readout):
 
 
 def settle(folder, readout):
-    record, (settled,) = read_records(folder / "settle.dat", ("vbe_settled", "vbe8_settled"),
-                                      head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
-    record.update(settled)
+    record = read_record(folder / "settle.dat", ("vbe_settled", "vbe8_settled"),
+                         head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
     design = load_design()
+    if record["segment"] <= 0:
+        raise ReadoutError(f"settle.dat gives the replica segment {record['segment']:g} Ω")
+    check_outputs(record["v(vbe)"], record["v(vbe8)"], "settle.dat, live operating point")
     branch = (record["v(xdut.rtop)"] - record["v(vbe8)"]) / (design["ptat_segments"] * record["segment"])
     if branch < design["branch_current_a"] / 2:
         raise ReadoutError(f"the reference operating point carries {branch * 1e9:.3g} nA, less than half the "
@@ -114,9 +116,13 @@ def adc(folder, readout):
 
 def load_design():
     try:
-        return json.loads(DESIGN.read_text())
-    except (OSError, ValueError) as error:
+        design = json.loads(DESIGN.read_text())
+        for key in ("branch_current_a", "ptat_segments"):
+            if type(design[key]) not in (int, float) or design[key] <= 0:
+                raise ValueError(f"{key} is {design[key]!r}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReadoutError(f"{DESIGN}: unreadable sized design ({error})") from None
+    return design
 
 
 BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc}

@@ -24,16 +24,16 @@ C {devices/lab_pin.sym} -400 -210 0 0 {name=l14 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 300 -20 0 0 {name=Vreplica value=0.05 savecurrent=false}
 C {devices/lab_pin.sym} 300 -50 0 0 {name=l8 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 300 10 0 0 {name=l9 sig_type=std_logic lab=0}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 -20 0 0 {name=Rreplica L=19.32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 -20 0 0 {name=Rreplica L=20.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 -50 0 0 {name=l10 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 440 10 0 0 {name=l11 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 420 -20 0 0 {name=l12 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 60 0 0 {name=control only_toplevel=true value="
 .param live = 1
 * nodesets at the sized operating point, 1.8 V and 37 C
-.nodeset v(vbe)=0.596 v(vbe8)=0.54 v(xdut.ngate)=1.128 v(xdut.pgate)=1.129 v(xdut.cascode)=0.866
-.nodeset v(xdut.nbias)=0.429 v(xdut.mirror_in)=1.62 v(xdut.mirror_out)=1.62
-.nodeset v(xdut.rtop)=0.596 v(xdut.ptat1)=0.59 v(xdut.ptat2)=0.585 v(xdut.ptat3)=0.579 v(xdut.ptat4)=0.574 v(xdut.ptat5)=0.568 v(xdut.ptat6)=0.562 v(xdut.ptat7)=0.557 v(xdut.ptat8)=0.551 v(xdut.ptat9)=0.546
+.nodeset v(vbe)=0.595 v(vbe8)=0.539 v(xdut.ngate)=1.126 v(xdut.pgate)=1.13 v(xdut.cascode)=0.868
+.nodeset v(xdut.nbias)=0.428 v(xdut.mirror_in)=1.621 v(xdut.mirror_out)=1.621
+.nodeset v(xdut.rtop)=0.595 v(xdut.ptat1)=0.589 v(xdut.ptat2)=0.584 v(xdut.ptat3)=0.578 v(xdut.ptat4)=0.572 v(xdut.ptat5)=0.567 v(xdut.ptat6)=0.561 v(xdut.ptat7)=0.556 v(xdut.ptat8)=0.55 v(xdut.ptat9)=0.544
 .nodeset v(xdut.pullup)=1.8 v(xdut.kick)=0 v(xdut.en_b)=0
 .control
 set numdgt=10

@@ -22,9 +22,9 @@ C {devices/code_shown.sym} -300 0 0 0 {name=control only_toplevel=true value="
 * of some nodes left at 37 C, the solver settled now and then on false solutions
 * with the PTAT string at gigavolts, which the resistor model allows because its
 * resistance turns negative past about 160 V across a segment.
-.param ns_vbe=0.596 ns_vbe8=0.54 ns_ngate=1.128 ns_pgate=1.129 ns_cascode=0.866 ns_nbias=0.429 ns_mirror_in=1.62 ns_mirror_out=1.62
-.param ns_rtop=0.596 ns_ptat1=0.59 ns_ptat2=0.585 ns_ptat3=0.579 ns_ptat4=0.574 ns_ptat5=0.568
-.param ns_ptat6=0.562 ns_ptat7=0.557 ns_ptat8=0.551 ns_ptat9=0.546 ns_pullup=1.8
+.param ns_vbe=0.595 ns_vbe8=0.539 ns_ngate=1.126 ns_pgate=1.13 ns_cascode=0.868 ns_nbias=0.428 ns_mirror_in=1.621 ns_mirror_out=1.621
+.param ns_rtop=0.595 ns_ptat1=0.589 ns_ptat2=0.584 ns_ptat3=0.578 ns_ptat4=0.572 ns_ptat5=0.567
+.param ns_ptat6=0.561 ns_ptat7=0.556 ns_ptat8=0.55 ns_ptat9=0.544 ns_pullup=1.8
 .nodeset v(vbe)=\{ns_vbe\} v(vbe8)=\{ns_vbe8\} v(xdut.ngate)=\{ns_ngate\} v(xdut.pgate)=\{ns_pgate\} v(xdut.cascode)=\{ns_cascode\} v(xdut.nbias)=\{ns_nbias\} v(xdut.mirror_in)=\{ns_mirror_in\} v(xdut.mirror_out)=\{ns_mirror_out\}
 .nodeset v(xdut.rtop)=\{ns_rtop\} v(xdut.ptat1)=\{ns_ptat1\} v(xdut.ptat2)=\{ns_ptat2\} v(xdut.ptat3)=\{ns_ptat3\} v(xdut.ptat4)=\{ns_ptat4\} v(xdut.ptat5)=\{ns_ptat5\}
 .nodeset v(xdut.ptat6)=\{ns_ptat6\} v(xdut.ptat7)=\{ns_ptat7\} v(xdut.ptat8)=\{ns_ptat8\} v(xdut.ptat9)=\{ns_ptat9\} v(xdut.pullup)=\{ns_pullup\}
@@ -40,24 +40,24 @@ while point <= 55
   let temperature = point
   print temperature v(vbe) v(vbe8) >> temp.dat
   if point = 0
-    alterparam ns_vbe = 0.596
-    alterparam ns_vbe8 = 0.54
-    alterparam ns_ngate = 1.128
-    alterparam ns_pgate = 1.129
-    alterparam ns_cascode = 0.866
-    alterparam ns_nbias = 0.429
-    alterparam ns_mirror_in = 1.62
-    alterparam ns_mirror_out = 1.62
-    alterparam ns_rtop = 0.596
-    alterparam ns_ptat1 = 0.59
-    alterparam ns_ptat2 = 0.585
-    alterparam ns_ptat3 = 0.579
-    alterparam ns_ptat4 = 0.574
-    alterparam ns_ptat5 = 0.568
-    alterparam ns_ptat6 = 0.562
-    alterparam ns_ptat7 = 0.557
-    alterparam ns_ptat8 = 0.551
-    alterparam ns_ptat9 = 0.546
+    alterparam ns_vbe = 0.595
+    alterparam ns_vbe8 = 0.539
+    alterparam ns_ngate = 1.126
+    alterparam ns_pgate = 1.13
+    alterparam ns_cascode = 0.868
+    alterparam ns_nbias = 0.428
+    alterparam ns_mirror_in = 1.621
+    alterparam ns_mirror_out = 1.621
+    alterparam ns_rtop = 0.595
+    alterparam ns_ptat1 = 0.589
+    alterparam ns_ptat2 = 0.584
+    alterparam ns_ptat3 = 0.578
+    alterparam ns_ptat4 = 0.572
+    alterparam ns_ptat5 = 0.567
+    alterparam ns_ptat6 = 0.561
+    alterparam ns_ptat7 = 0.556
+    alterparam ns_ptat8 = 0.55
+    alterparam ns_ptat9 = 0.544
     alterparam ns_pullup = 1.8
     let direction = 1
     let point = 37

@@ -1,0 +1,384 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import figures
+from readout import Readout, ReadoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURES = ROOT / "benches" / "tsense" / "figures.py"
+NOISE_DECK = ROOT / "build" / "bench" / "tsense_noise.spice"
+DESIGN = json.loads((ROOT / "model" / "design.json").read_text())
+BOLTZMANN = 1.380649e-23
+IDEAL_SLOPE = 8.617333262e-5 * math.log(8)
+
+# hand point: dT/dVBE = -200 °C/V and dT/dΔVBE = 2000 °C/V at VBE 0.6 V, ΔVBE 0.06 V
+HAND = Readout(15.0, 500.0, -270.0)
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(FIGURES), *map(str, arguments)],
+                          capture_output=True, text=True, env=env, timeout=60)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def refused(result, message):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("figures: ") and message in result.stderr
+
+
+# real ngspice output
+
+@pytest.mark.parametrize("bench, expected", [
+    ("temp", "slope_err_pct = 0.766436\ntrim_error_c = -0.000411469\nwide_error_c = -0.00786925\n"
+             "dvbe_mv = 56.4272\n"),
+    ("supply", "shift_c = 0.0986619\n"),
+    ("noise", "resolution_c = 0.371534\n"),
+    ("settle", "live_branch_na = 77.0798\nvbe_error_pct = 3.80923e-05\ndvbe_error_pct = 0.00130167\n"),
+    ("adc", "vbe_first_c = 0.0195546\nvbe8_first_c = -0.0176766\nerror_c = 0.0195546\n"),
+])
+def test_real_data(tmp_path, bench, expected):
+    shutil.copy(CASES / f"tsense_{bench}.dat", tmp_path / f"{bench}.dat")
+    result = run(bench, tmp_path, CASES / "tsense_coefficients.json")
+    assert (result.returncode, result.stdout, result.stderr) == (0, expected, "")
+
+
+def test_folder_from_signoff_dir(tmp_path):
+    shutil.copy(CASES / "tsense_noise.dat", tmp_path / "noise.dat")
+    result = run("noise", env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert set(printed(result)) == {"resolution_c"}
+
+
+# command line refusals
+
+@pytest.mark.parametrize("arguments", [(), ("op",), ("temp", ".", "coefficients.json", "extra")])
+def test_usage(arguments):
+    result = run(*arguments)
+    assert result.returncode == 2 and "usage" in result.stderr
+
+
+@pytest.mark.parametrize("bench", sorted(figures.BENCHES))
+def test_missing_data_file(tmp_path, bench):
+    refused(run(bench, tmp_path), f"{bench}.dat: no such data file")
+
+
+def test_missing_coefficients(tmp_path):
+    shutil.copy(CASES / "tsense_noise.dat", tmp_path / "noise.dat")
+    refused(run("noise", tmp_path, tmp_path / "coefficients.json"), "no coefficients")
+
+
+RECORD_12 = "temperature = 1.2000000000e+01\nv(vbe) = 6.4666392049e-01\nv(vbe8) = 5.9474685561e-01\n"
+RECORD_37 = "temperature = 3.7000000000e+01\nv(vbe) = 5.9595969633e-01\nv(vbe8) = 5.3953249437e-01\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v(vbe8) = 5.3953249437e-01", "v(vbe8) 5.3953249437e-01", "temp.dat:4: unparsed line"),
+    ("v(vbe8) = 5.3953249437e-01", "v(vbe8) = 5.39532494.37e-01", "temp.dat:4: '5.39532494.37e-01' is not a"),
+    ("v(vbe8) = 5.3953249437e-01", "v(vbe8) = nan", "temp.dat:4: v(vbe8) is nan"),
+    ("v(vbe8) = 5.3953249437e-01", "v(vbe8) = inf", "temp.dat:4: v(vbe8) is inf"),
+    ("v(vbe) = 5.9595969633e-01\nv(vbe8) = 5.3953249437e-01",
+     "v(vbe8) = 5.3953249437e-01\nv(vbe) = 5.9595969633e-01", "record 1 holds temperature v(vbe8) v(vbe)"),
+    (RECORD_12, "", "each whole degree"),
+    (RECORD_37, RECORD_37 * 2, "each whole degree"),
+])
+def test_temp_refuses_bad_file(tmp_path, old, new, message):
+    text = (CASES / "tsense_temp.dat").read_text()
+    assert old in text
+    (tmp_path / "temp.dat").write_text(text.replace(old, new, 1))
+    refused(run("temp", tmp_path, CASES / "tsense_coefficients.json"), message)
+
+
+# temp
+
+def temp_points(readout, outputs, error=lambda celsius: 0.0, temperatures=range(56), scale=1.0):
+    pairs = []
+
+    # every reading also carries 0.4 °C of offset, which the trim takes off
+    for celsius in temperatures:
+        vbe, vbe8 = outputs(readout, celsius + error(celsius) + 0.4, celsius, scale)
+        pairs += [("temperature", celsius), ("v(vbe)", vbe), ("v(vbe8)", vbe8)]
+    return pairs
+
+
+def test_temp_by_hand(tmp_path, write, outputs):
+    # ΔVBE 1 % steeper than kT/q ln 8; at 37 °C it is 1.01 * 8.617333e-5 * 2.0794415 * 310.15 = 56.1323 mV
+    readout = Readout.load()
+    write(tmp_path / "temp.dat", temp_points(readout, outputs, lambda celsius: 0.01 * (celsius - 37), scale=1.01))
+    result = figures.temp(tmp_path, readout)
+    assert result["slope_err_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert result["dvbe_mv"] == pytest.approx(1.01e3 * IDEAL_SLOPE * 310.15, rel=1e-9)
+    assert result["dvbe_mv"] == pytest.approx(56.1323, rel=1e-5)
+    assert result["trim_error_c"] == pytest.approx(-0.12, abs=1e-9)
+    assert result["wide_error_c"] == pytest.approx(-0.37, abs=1e-9)
+
+
+def test_temp_worst_at_45_and_inside_fit_range(tmp_path, write, outputs):
+    # error 0.001 (T - 37) below 37 °C and 0.02 (T - 37) above: -0.012 at 25, +0.16 at 45, +0.36 at 55
+    readout = Readout.load()
+    write(tmp_path / "temp.dat",
+          temp_points(readout, outputs, lambda celsius: (0.02 if celsius > 37 else 0.001) * (celsius - 37)))
+    result = figures.temp(tmp_path, readout)
+    assert result["trim_error_c"] == pytest.approx(0.16, abs=1e-9)
+    assert result["wide_error_c"] == pytest.approx(0.36, abs=1e-9)
+    assert result["slope_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("temperatures", [
+    [t for t in range(56) if t != 12], range(1, 56), range(55), range(57), range(-1, 56),
+    [*range(56), 20], [12.5 if t == 12 else t for t in range(56)],
+])
+def test_temp_needs_each_whole_degree_once(tmp_path, write, outputs, temperatures):
+    write(tmp_path / "temp.dat", temp_points(Readout.load(), outputs, temperatures=temperatures))
+    with pytest.raises(ReadoutError, match="each whole degree"):
+        figures.temp(tmp_path, Readout.load())
+
+
+def test_temp_refuses_dead_point(tmp_path, write, outputs):
+    pairs = temp_points(Readout.load(), outputs)
+    pairs[3 * 12 + 2] = ("v(vbe8)", pairs[3 * 12 + 1][1])
+    write(tmp_path / "temp.dat", pairs)
+    with pytest.raises(ReadoutError, match="temp.dat at 12 °C"):
+        figures.temp(tmp_path, Readout.load())
+
+
+# supply
+
+def supply_points(readout, outputs, changes):
+    pairs = []
+    for volts, change in changes.items():
+        vbe, vbe8 = outputs(readout, 37 + change, 37)
+        pairs += [("const.supply", volts), ("op1.v(vbe)", vbe), ("op1.v(vbe8)", vbe8)]
+    return pairs
+
+
+@pytest.mark.parametrize("changes, shift", [
+    ({1.8: 0, 1.6: -0.2, 2.0: 0.1}, 0.2),
+    ({1.8: 0, 1.6: 0.1, 2.0: -0.2}, 0.2),
+    ({1.8: 0, 1.6: -0.1, 2.0: 0.2}, 0.2),
+    ({1.8: 0, 1.6: 0.2, 2.0: -0.1}, 0.2),
+    ({1.8: 0, 1.6: 0.05, 1.7: -0.3, 2.0: 0.1}, 0.3),
+])
+def test_supply_shift_is_largest_change(tmp_path, write, outputs, changes, shift):
+    write(tmp_path / "supply.dat", supply_points(Readout.load(), outputs, changes))
+    assert figures.supply(tmp_path, Readout.load())["shift_c"] == pytest.approx(shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("volts, accepted", [
+    ((1.6, 1.8, 2.0), True), ((1.5, 1.8, 2.1), True),
+    ((1.60001, 1.8, 2.0), False), ((1.6, 1.8, 1.99999), False), ((1.6, 1.80001, 2.0), False),
+])
+def test_supply_range(tmp_path, write, outputs, volts, accepted):
+    write(tmp_path / "supply.dat", supply_points(Readout.load(), outputs, dict.fromkeys(volts, 0.1)))
+    if accepted:
+        assert figures.supply(tmp_path, Readout.load())["shift_c"] == pytest.approx(0.0, abs=1e-9)
+    else:
+        with pytest.raises(ReadoutError, match="reach 1.6 and 2.0 V and hold 1.8 V"):
+            figures.supply(tmp_path, Readout.load())
+
+
+def test_supply_refuses_repeated_point(tmp_path, write, outputs):
+    pairs = supply_points(Readout.load(), outputs, {1.8: 0, 1.6: 0, 2.0: 0})
+    write(tmp_path / "supply.dat", pairs + pairs[3:6])
+    with pytest.raises(ReadoutError, match="1.6 V twice"):
+        figures.supply(tmp_path, Readout.load())
+
+
+def test_supply_refuses_dead_point(tmp_path, write, outputs):
+    pairs = supply_points(Readout.load(), outputs, {1.8: 0, 1.6: 0, 2.0: 0})
+    pairs[4] = ("op1.v(vbe)", 0.2)
+    write(tmp_path / "supply.dat", pairs)
+    with pytest.raises(ReadoutError, match="supply.dat at 1.6 V"):
+        figures.supply(tmp_path, Readout.load())
+
+
+# noise
+
+def noise_pairs(noise_vbe, noise_vbe8, noise_difference):
+    return [("v(vbe)", 0.6), ("v(vbe8)", 0.54), ("noise_vbe", noise_vbe), ("noise_vbe8", noise_vbe8),
+            ("noise_difference", noise_difference)]
+
+
+def test_noise_by_hand(tmp_path, write):
+    # T moves by -200 + 2000 = 1800 °C per volt of VBE and by -2000 per volt of VBE8.
+    # 20 µV, 10 µV and 15 µV rms give a covariance of (400 + 100 - 225) / 2 = 137.5e-12 V², so
+    # variance = 1800² 400e-12 + 2000² 100e-12 - 2 * 1800 * 2000 * 137.5e-12 = 7.06e-4 K²
+    write(tmp_path / "noise.dat", noise_pairs(20e-6, 10e-6, 15e-6))
+    assert figures.noise(tmp_path, HAND)["resolution_c"] == pytest.approx(3 * math.sqrt(7.06e-4), rel=1e-9)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_noise_variance_sign(tmp_path, write, side):
+    # variance = 1800² 400e-12 + 2000² 100e-12 - 1800 * 2000 (500e-12 - d²), zero at d² = 28.89e-12 V²
+    power = (500 - (1800 ** 2 * 400 + 2000 ** 2 * 100) / (1800 * 2000)) * 1e-12
+    write(tmp_path / "noise.dat", noise_pairs(20e-6, 10e-6, math.sqrt(power * (1 + side * 1e-6))))
+    if side > 0:
+        resolution = 3 * math.sqrt(1800 * 2000 * power * 1e-6)
+        assert figures.noise(tmp_path, HAND)["resolution_c"] == pytest.approx(resolution, rel=1e-6)
+    else:
+        with pytest.raises(ReadoutError, match="negative reading variance"):
+            figures.noise(tmp_path, HAND)
+
+
+def test_noise_refuses_head_out_of_order(tmp_path, write):
+    pairs = noise_pairs(20e-6, 10e-6, 15e-6)
+    write(tmp_path / "noise.dat", [pairs[1], pairs[0], *pairs[2:]])
+    with pytest.raises(ReadoutError, match="does not start with v"):
+        figures.noise(tmp_path, HAND)
+
+
+def test_noise_refuses_second_record(tmp_path, write):
+    pairs = noise_pairs(20e-6, 10e-6, 15e-6)
+    write(tmp_path / "noise.dat", pairs + pairs[2:])
+    with pytest.raises(ReadoutError):
+        figures.noise(tmp_path, HAND)
+
+
+STAND_IN = """.subckt tsense VDD VSS EN VBE VBE8
+Vvbe vbe_source VSS 0.59
+Rvbe vbe_source VBE 300k
+Cvbe VBE VSS 2p
+Vvbe8 vbe8_source VSS 0.53
+Rvbe8 vbe8_source VBE8 300k
+Cvbe8 VBE8 VSS 10p
+.ends"""
+
+
+def test_noise_against_ideal_stand_in(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert NOISE_DECK.is_file(), f"{NOISE_DECK} is missing; run make schematic"
+    title, _, body = NOISE_DECK.read_text().partition("\n")
+    head, found, rest = body.partition(".subckt tsense ")
+    assert found, "the noise deck holds no subcircuit tsense"
+    (tmp_path / "noise.spice").write_text(f"{title}\n.param vdd=1.8\n.temp 37\n{head}{STAND_IN}"
+                                          f"{rest.partition('.ends')[2]}")
+
+    # ngspice reads .spiceinit from SPICE_USERINIT_DIR
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    simulation = subprocess.run(["ngspice", "-b", "noise.spice"], cwd=tmp_path, capture_output=True, text=True,
+                                env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=300)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    # each RC output integrates to kT/C
+    readout = Readout.load()
+    by_vbe, by_dvbe = readout.sensitivities(0.59, 0.06)
+    thermal = BOLTZMANN * 310.15
+    expected = 3 * math.sqrt((by_vbe + by_dvbe) ** 2 * thermal / 2e-12 + by_dvbe ** 2 * thermal / 10e-12)
+    assert figures.noise(tmp_path, readout)["resolution_c"] == pytest.approx(expected, rel=0.02)
+
+
+# settle
+
+def settle_pairs(branch, vbe_settled=0.6, vbe8_settled=0.54):
+    segment = 60e3
+    rtop = 0.54 + branch * DESIGN["ptat_segments"] * segment
+    return [("v(vbe)", 0.6), ("v(vbe8)", 0.54), ("v(xdut.rtop)", rtop), ("segment", segment),
+            ("vbe_settled", vbe_settled), ("vbe8_settled", vbe8_settled)]
+
+
+def test_settle_by_hand(tmp_path, write):
+    # VBE settles 0.1 % high at 0.6006 V and ΔVBE 2 % low at 0.0588 V
+    write(tmp_path / "settle.dat", settle_pairs(80e-9, 0.6006, 0.6006 - 0.0588))
+    result = figures.settle(tmp_path, HAND)
+    assert result["live_branch_na"] == pytest.approx(80.0, rel=1e-9)
+    assert result["vbe_error_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert result["dvbe_error_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_settle_liveness_threshold(tmp_path, write, side):
+    branch = DESIGN["branch_current_a"] / 2 * (1 + side * 1e-6)
+    write(tmp_path / "settle.dat", settle_pairs(branch))
+    if side > 0:
+        assert figures.settle(tmp_path, HAND)["live_branch_na"] == pytest.approx(branch * 1e9, rel=1e-9)
+    else:
+        with pytest.raises(ReadoutError, match="not the live one"):
+            figures.settle(tmp_path, HAND)
+
+
+def test_settle_refuses_second_record(tmp_path, write):
+    pairs = settle_pairs(80e-9)
+    write(tmp_path / "settle.dat", pairs + pairs[4:])
+    with pytest.raises(ReadoutError):
+        figures.settle(tmp_path, HAND)
+
+
+def test_settle_refuses_zero_segment(tmp_path, write):
+    pairs = settle_pairs(80e-9)
+    pairs[3] = ("segment", 0.0)
+    write(tmp_path / "settle.dat", pairs)
+    with pytest.raises(ReadoutError):
+        figures.settle(tmp_path, HAND)
+
+
+def test_settle_dead_transient_gives_a_figure(tmp_path, write):
+    # a core that never starts must fail the row through its figure, not crash
+    write(tmp_path / "settle.dat", settle_pairs(80e-9, 1e-4, 2e-4))
+    result = figures.settle(tmp_path, HAND)
+    assert result["vbe_error_pct"] == pytest.approx(100 * (1 - 1e-4 / 0.6), rel=1e-9)
+
+
+def test_settle_refuses_dead_reference(tmp_path, write):
+    pairs = settle_pairs(80e-9)
+    pairs[0] = ("v(vbe)", 0.05)
+    write(tmp_path / "settle.dat", pairs)
+    with pytest.raises(ReadoutError, match="not a live core"):
+        figures.settle(tmp_path, HAND)
+
+
+@pytest.mark.parametrize("text", ['{"ptat_segments": 10}', '{"branch_current_a": 9e-8, "ptat_segments": "10"}',
+                                  '{"branch_current_a": 0, "ptat_segments": 10}', "{"])
+def test_settle_refuses_bad_design(tmp_path, write, monkeypatch, text):
+    design = tmp_path / "design.json"
+    design.write_text(text)
+    monkeypatch.setattr(figures, "DESIGN", design)
+    write(tmp_path / "settle.dat", settle_pairs(80e-9))
+    with pytest.raises(ReadoutError, match="unreadable sized design"):
+        figures.settle(tmp_path, HAND)
+
+
+# adc
+
+def adc_pairs(readout, outputs, errors, orders=(0, 1)):
+    pairs = list(zip(("v(vbe)", "v(vbe8)"), outputs(readout, 37, 37)))
+    for order in orders:
+        vbe, vbe8 = outputs(readout, 37 + errors[order], 37)
+        first, second = (vbe, vbe8) if order == 0 else (vbe8, vbe)
+        pairs += [("order", order), ("sample_first", first), ("sample_second", second)]
+    return pairs
+
+
+@pytest.mark.parametrize("errors, worst", [((0.05, -0.08), 0.08), ((-0.08, 0.05), 0.08),
+                                           ((0.08, -0.05), 0.08), ((-0.05, 0.08), 0.08)])
+def test_adc_error_is_larger_order(tmp_path, write, outputs, errors, worst):
+    write(tmp_path / "adc.dat", adc_pairs(Readout.load(), outputs, dict(enumerate(errors))))
+    result = figures.adc(tmp_path, Readout.load())
+    assert result["vbe_first_c"] == pytest.approx(errors[0], abs=1e-9)
+    assert result["vbe8_first_c"] == pytest.approx(errors[1], abs=1e-9)
+    assert result["error_c"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("orders", [(0,), (1,), (0, 0), (1, 0, 1), (0, 2)])
+def test_adc_needs_both_orders_once(tmp_path, write, outputs, orders):
+    write(tmp_path / "adc.dat", adc_pairs(Readout.load(), outputs, {0: 0.0, 1: 0.0, 2: 0.0}, orders))
+    with pytest.raises(ReadoutError, match="orders 0 and 1 once each"):
+        figures.adc(tmp_path, Readout.load())
+
+
+def test_adc_refuses_record_out_of_order(tmp_path, write, outputs):
+    pairs = adc_pairs(Readout.load(), outputs, {0: 0.0, 1: 0.0})
+    pairs[2], pairs[3] = pairs[3], pairs[2]
+    write(tmp_path / "adc.dat", pairs)
+    with pytest.raises(ReadoutError, match="record 1 holds sample_first order"):
+        figures.adc(tmp_path, Readout.load())
