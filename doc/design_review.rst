@@ -6,8 +6,10 @@ who had only the specification and the plan. They worked concrete cases by hand 
 ngspice runs on stand-in sizes, so none of their figures is post-layout. Each
 fault they could show is listed below with its fix and the test or run that
 covers it. A second reading of the plan and the specification later added the
-ADC-load case at the end. No limit of the specification was eased for any
-fix.
+ADC-load case (row 10), and the work on the front end's schematic added rows
+11 and 12. The front end's figures are from ``signoff run
+signoff/tsense.toml`` at commit 9f04f17, on the schematic. No limit of the
+specification was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +29,9 @@ fix.
      - high
      - Every sign-off configuration sets reltol = 1e-5 and vntol = 1e-8.
      - The dvbe bench at ff at the configured and at ten times tighter
-       tolerances, in doc/pnp_array_tolerance.rst. The same run of the front
-       end's temp and supply benches.
-     - PNP arrays yes. Front end with its benches.
+       tolerances, in doc/pnp_array_tolerance.rst, and the front end's temp
+       and supply benches the same way, in doc/tsense_tolerance.rst.
+     - Yes, on the schematic.
    * - 2
      - The supply budget held ΔVBE only, but the readout also reads VBE
        (−0.25 °C per mV). With a 40/4 µm PMOS mirror at 130 nA and 25 °C the
@@ -42,9 +44,10 @@ fix.
        wide NMOS pair, and a headroom table and both supply terms printed by
        the sizing script. The fallback is an amplifier loop, which gets a
        review of its own before it is drawn.
-     - The sizing script's headroom table, and the supply bench on the
-       schematic at tt, ss and ff, 25 °C.
-     - No. Front end.
+     - The sizing script's headroom table (M2 keeps 0.17 V at 0 °C), held
+       to the op bench within 15 mV by tests/test_sizing.py, and the supply
+       bench at tt, ss and ff, 25, 37 and 45 °C (at most 0.102 °C).
+     - Yes, on the schematic.
    * - 3
      - Hold capacitors of 2.5 pF were sized without the √2 of two outputs and
        without the 3σ factor. Through the readout that is 0.47 °C at 3σ against
@@ -52,9 +55,10 @@ fix.
      - medium
      - At least 5 pF on each output, sized from the readout's sensitivities.
        A noise bench and a resolution row (3σ ≤ 1 °C).
-     - noise.resolution_c at every corner, compared once with the kT/C hand
-       figure.
-     - No. Front end.
+     - noise.resolution_c at every corner (0.36 to 0.39 °C against 0.30 °C
+       of kT/C alone), and the noise deck run on an RC stand-in, which matches
+       kT/C within 0.04 % in tests/test_figures.py.
+     - Yes, on the schematic.
    * - 4
      - Each kit PNP cell has its own closed collector ring, and at the array
        pitch these abut into a closed grid. A check on flattened geometry
@@ -86,11 +90,12 @@ fix.
        figure compares two dead runs. op.idd_na is also met by a dead core.
      - medium
      - The settling reference is the live operating point, found with
-       nodesets and checked to carry at least half the sized current. A goal
-       holds the branch current at no less than half the sized value.
-     - The start-up fault fails settle_vbe and the goal, and the clean design
-       passes both at ss, 25 °C.
-     - No. Front end.
+       nodesets and checked to carry at least half the sized current. A row of
+       the project's own (live) holds the branch current at no less than half
+       the sized value, because signoff's goals see only the rows' figures.
+     - The start-up fault fails settle_vbe (100 %), and the clean design
+       passes it and the row live at every corner.
+     - Yes, on the schematic.
    * - 7
      - R was planned as squares times sheet resistance. The kit's model has
        l − 0.059 µm, w − 0.056 µm, head resistance and a crowding term, so
@@ -101,16 +106,19 @@ fix.
        coefficient, and states the silicon coefficient apart. The design note
        carries a second run with the card's coefficient.
      - A unit test of the sizing script's R against a one-resistor ngspice run
-       at 25 and 45 °C within 1 %.
-     - No. Front end.
+       at 25 and 45 °C within 1 % (it agrees within 0.003 %), and the study in
+       doc/tsense_resistor_tc.rst, where the card's coefficient moves the trim
+       error to about +0.2 °C with the committed coefficients.
+     - Yes, on the schematic.
    * - 8
      - A 3σ ΔVBE offset target of 0.18 mV lies below the PNPs' own floor of
        about 0.23 mV, and the mirror adds 2 to 3 mV at 50 µm² a device.
      - low
      - The stretch target is 3σ ≤ 1.0 mV, which needs about 340 µm² per mirror
        device. The trim row does not depend on it.
-     - temp.dvbe_mv over 40 samples at tt.
-     - No. Front end.
+     - temp.dvbe_mv over 40 samples at tt: 3σ = 0.92 mV with 480 µm² per
+       mirror device, which the sizing script chose from a mismatch run.
+     - Yes, on the schematic.
    * - 9
      - At 4 s per ngspice start, 302 front-end runs alone would take 21
        minutes of CI.
@@ -120,7 +128,8 @@ fix.
        is held to 30 minutes on 2 cores.
      - .ci/run timed on this machine, with each configuration's time in the
        README.
-     - PNP arrays yes. Grows with each configuration.
+     - PNP arrays and the front end's schematic. Grows with each
+       configuration.
    * - 10
      - The ADC's sampling capacitor upsets the held outputs. With VBE settled
        at 0.60 V on 5 pF, a discharged 1 pF sampler pulls it down by 100 mV,
@@ -132,6 +141,27 @@ fix.
        capacitance, the input leakage and the shortest acquisition time with
        EN high. A transient bench switches that load onto each output, with a
        goal on the recovered reading.
-     - The sampling-load bench of the front end, held open in signoff/pending
-       under unbuilt:tsense:schematic.
-     - No. Front end.
+     - The adc bench: a 1 pF sampler, 20 pA of leakage and 100 µs on each
+       output, either output first, held by the row adc_load to 0.1 °C; it
+       gives at most 0.018 °C.
+     - Yes, on the schematic.
+   * - 11
+     - Work on the front end: the temp and supply benches settled now and
+       then on false solutions, with the PTAT string at gigavolts, or stopped
+       with an overflow in the resistor model. The kit's res_xhigh_po turns
+       negative past about 160 V across a segment, and a .dc temp sweep starts
+       each point afresh.
+     - high
+     - Each point starts from the previous solution on every node of the core,
+       and figures.py refuses outputs that no live core gives.
+     - The 123 runs of the temp bench converge without gmin stepping.
+     - Yes, on the schematic.
+   * - 12
+     - Work on the front end: at the sized 220 nA a halved PTAT resistor gives
+       532 nA at ff, which the specification's 800 nA current row passes.
+     - medium
+     - A row of the project's own (sized_current) holds the supply current to
+       1.5 times the sized value, beyond which M2 loses its headroom at 1.6 V
+       and 0 °C. The design is not made to draw more current.
+     - The resistor_halved fault fails sized_current.
+     - Yes, on the schematic.

@@ -1,12 +1,12 @@
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 from scipy.optimize import least_squares
 
+from provenance import source_commit
 from readout import COEFFICIENTS, Readout, ReadoutError, check_outputs, read_records
 
 FIT_C = (25, 45)
@@ -52,7 +52,7 @@ def main(arguments):
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = source_commit(Path(options.output))
     table = {
         "alpha": readout.alpha,
         "gain_c": readout.gain,

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches" / "tsense"))
 
 import calibrate  # noqa: E402
 import figures  # noqa: E402
+from provenance import source_commit  # noqa: E402
 import sizing  # noqa: E402
 from readout import Readout, ReadoutError, read_records  # noqa: E402
 
@@ -93,7 +94,7 @@ def main():
     except ReadoutError as error:
         raise SystemExit(f"resistor_tc: {error}")
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = source_commit(REPORT)
     lines = [
         "Temperature coefficient of the PTAT resistor",
         "=============================================",

@@ -1,0 +1,401 @@
+Temperature front end
+=====================
+
+tsense is a self-biased ΔVBE core without an amplifier. Two pnp_05v5 devices,
+Q1 of one unit and Q2 of eight, carry equal currents that a cascoded PMOS
+mirror copies from one branch to the other. The NMOS pair M1 and M2 has its
+gates tied, so the emitter of Q1 (VBE) is held at the emitter of Q2 (VBE8)
+plus the drop across the PTAT resistor R1 to R10. Each branch then carries
+
+    I = (kT/q) ln 8 / R
+
+and ΔVBE = VBE - VBE8 follows the ratio of the two branch currents alone. An
+offset of the NMOS pair moves the current and therefore VBE, which the one-point
+trim removes, but it does not move ΔVBE. Both emitters carry a cap_mim_m3_1 hold
+capacitor to VSS, and the external ADC samples VBE and VBE8.
+
+The branch with R drives the PMOS diode (M4 through its cascode M6), and M1 on
+the unit side is the NMOS diode. The degenerated branch therefore has the
+lower transconductance, so the loop gain of this positive feedback loop is
+below one at the operating point (about 0.5 by a hand estimate with
+weak-inversion slopes), and the live point is stable.
+
+The schematic is schematic/tsense.sch, with its symbol schematic/tsense.sym.
+model/sizing.py derives every size below. model/readout.py turns the two
+outputs into a temperature.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD
+     - supply
+     - 1.8 V nominal, 1.6 to 2.0 V
+   * - VSS
+     - ground
+     - substrate, PNP bases and collectors
+   * - EN
+     - input
+     - high enables the core (1.8 V logic); low turns every branch off and discharges both outputs
+   * - VBE
+     - output
+     - emitter of Q1, on 5.9 pF
+   * - VBE8
+     - output
+     - emitter of Q2, on 5.9 pF
+
+The ADC that reads the outputs must keep within these bounds, which the adc
+bench holds the reading to (0.1 °C).
+
+.. list-table:: ADC interface
+   :header-rows: 1
+
+   * - quantity
+     - bound
+   * - sampling capacitance
+     - at most 1 pF
+   * - input leakage on either output
+     - at most 20 pA
+   * - acquisition time on each output, with EN high
+     - at least 100 µs
+   * - time from EN rising to the first sample
+     - at least 500 µs
+
+A discharged 1 pF sampler pulls VBE down by about 85 mV, below VBE8, and the
+loop current falls and has to regenerate. After 100 µs the reading has
+recovered to within 0.018 °C at every corner (Results).
+
+Circuit
+-------
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - role
+     - size
+   * - Q1, Q2
+     - ΔVBE pair, 1:8
+     - pnp_05v5 W3p40L3p40, m = 1 and m = 8
+   * - R1 to R10
+     - PTAT resistor
+     - res_xhigh_po, w 0.69 µm, 10 segments of 29 squares (l 20.01 µm)
+   * - M1, M2
+     - NMOS pair with tied gates
+     - nfet_01v8, 4 units of 10/4 µm each
+   * - M3, M4
+     - PMOS mirror
+     - pfet_01v8, 24 units of 20/1 µm each
+   * - M5, M6
+     - low-voltage cascodes of the mirror
+     - pfet_01v8, 10 units of 20/1 µm each
+   * - M7 to M10
+     - cascode bias: a copy of a quarter of the branch current (M7), an NMOS mirror (M8, M9) and a PMOS diode (M10) that sets the cascode gate one VSG below VDD
+     - M7 6 mirror units, M8 and M9 5/4 µm, M10 2/4 µm
+   * - M11
+     - start-up device, pulls the mirror gate down
+     - nfet_01v8 0.42/2 µm
+   * - M12 to M15
+     - start-up sense: M14 holds kick low once the NMOS gate is up, M12 pulls it high while the core is off, M13 and M15 gate it with EN
+     - M12 0.42/20 µm, others minimum
+   * - M16 to M23
+     - EN inverter, pull-ups of the PMOS gates and discharge of VBE, VBE8, the NMOS gate and the bias gate while EN is low
+     - minimum, L 2 µm for the switches
+   * - C1, C2
+     - hold capacitors
+     - cap_mim_m3_1, 4 units of 27 x 27 µm on each output
+
+The cascode gate comes from a PMOS diode (M10) referred to VDD, so both mirror
+drains sit one fixed VSD below VDD over the whole supply range. A gate referred
+to VSS leaves a window of about 0.1 V between the mirror leaving saturation at
+1.6 V and the diode-side cascode entering the linear region at 2.0 V.
+
+The start-up sense watches the NMOS gate. In the zero-current state that gate
+is at VSS, M12 pulls kick high, and M11 pulls the mirror gate down, so current
+flows into both branches. Once the NMOS gate rises above about 1 V, M14 holds
+kick at tens of nV and M11 is off. Off, M11 takes 1.9 pA from the mirror gate at
+ff, 55 °C and 2.0 V, 21 ppm of the branch current. M12 conducts while the core
+runs, most at 2.0 V, and its current adds to the supply current but not to the
+branches.
+
+Sizing
+------
+
+The sizes come from ``python3 model/sizing.py`` at commit 9f04f17, which runs
+22 small ngspice decks on the kit's models.
+
+- ΔVBE at 37 °C is (kT/q) ln 8 = 55.58 mV.
+- The mirror is sized for the offset stretch row. Over 60 pairs drawn in one
+  mismatch run, 24 units of 20/1 µm give a 3σ ΔVBE offset of 0.86 mV, 0.84 mV
+  from the mirror and 0.21 mV from the PNPs, against a target of 0.9 mV. The
+  W/L of 480 also keeps the mirror's VSG low, which the headroom needs.
+- The branch current is the largest 5 nA step at which M2 keeps 0.17 V of VDS
+  at 1.6 V, ss and 0 °C: the 0.15 V headroom rule plus 0.02 V for the pair's
+  offset and the layout's wiring. That is 90 nA at 37 °C.
+- The PTAT resistor follows from the kit's equations for res_xhigh_po, with
+  the effective length and width, the heads and the crowding term. The square
+  count is rounded up, so the current stays at or below the step. Ten
+  segments of 29 squares are 631.2 kΩ at 37 °C, so each branch carries
+  88.1 nA, and the supply current is 220 nA.
+- The hold capacitors come from the readout's sensitivities,
+  ∂T/∂VBE = -0.254 °C/mV and ∂T/∂ΔVBE = 2.716 °C/mV. kT/C on both outputs
+  gives a 3σ reading noise of 0.33 °C, a third of the 1 °C resolution, with
+  4.76 pF. We keep at least 5 pF at the low capacitor corner, which gives
+  four 27 x 27 µm units, 5.90 pF nominal.
+
+Headroom at 1.6 V, ss
+---------------------
+
+The headroom rule is at least 0.15 V of VDS on every core device at 1.6 V and
+ss, at 25 °C for the binding rows and at 0 °C for the wide-range stretch row.
+The table is the open-loop estimate of model/sizing.py at commit 9f04f17, with
+the resistor branch replaced by the sized current. tests/test_sizing.py holds it
+to within 15 mV of the op bench at ss, 25 °C and 1.6 V.
+
+.. list-table:: VDS in V
+   :header-rows: 1
+
+   * - device
+     - 25 °C
+     - 0 °C
+   * - M1
+     - 0.561
+     - 0.595
+   * - M2
+     - 0.275
+     - 0.172
+   * - M3
+     - 0.173
+     - 0.167
+   * - M4
+     - 0.174
+     - 0.168
+   * - M5
+     - 0.246
+     - 0.168
+   * - M6
+     - 0.532
+     - 0.590
+
+M2 sets the branch current. Its drain sits one mirror VSG below VDD and its
+source at VBE, so the wide mirror and the modest current are what keep it in
+saturation at 0 °C.
+
+Budgets
+-------
+
+Current. Two branches and two bias branches of a quarter each give 2.5 times
+the branch current, 220 nA sized and 198 to 268 nA across the corners, against
+the specification's 800 nA. The project's row sized_current holds it to 1.5
+times the sized value (330 nA), because beyond that the PTAT resistor is not
+the sized one and M2 loses its headroom. A halved resistor gives 532 nA at ff,
+which the current row alone would pass.
+
+Supply. The reading moves through two terms. The mirror ratio (ΔVBE) term is
+held by the cascode, and model/sizing.py gives +0.010 °C from 1.6 to 2.0 V. The
+branch current (VBE) term comes from M2, whose drain follows VDD; its VGS at
+the sized current falls with VDS, the current rises and VBE with it. Sizing
+gives -0.237 °C for that term, and the supply bench gives at most 0.102 °C from
+the 1.8 V reading, against the specification's 0.5 °C.
+
+Noise. The kT/C figure for 5.90 pF on each output is 0.30 °C at 3σ. The noise
+bench gives 0.36 to 0.39 °C, because the channel noise of the mirror and the
+pair and the PNPs' shot noise add to the capacitors' share. tests/test_figures.py
+runs the same deck on a stand-in of two RC outputs and matches kT/C within
+0.04 %, which checks the integration and the mapping through the sensitivities.
+
+Matching. A constant ΔVBE offset δ becomes a reading offset of 2.7 °C per mV,
+which the trim at 37 °C removes, and it leaves a gain error of δ/ΔVBE, roughly
+0.1 °C per mV at 12 °C from the trim point by hand. The NMOS pair's offset moves VBE
+only. Over 40 samples at each corner the trim error stays within -0.10 to
++0.13 °C.
+
+Readout
+-------
+
+The readout is the usual ratiometric form
+
+    μ = α ΔVBE / (VBE + α ΔVBE),   T = A μ + B
+
+model/calibrate.py fits α, A and B once, on the typical corner over 25 to 45 °C,
+and writes model/coefficients.json (α = 12.658, A = 607.31 °C, B = -294.33 °C,
+largest fit residual 0.0003 °C). Each part then gets a one-point trim at 37 °C,
+which removes its offset. The same coefficients serve every corner and every
+mismatch sample, as they would in production.
+
+benches/tsense/figures.py reads what each bench wrote and prints the figures.
+It refuses a missing file, a missing temperature point, an unparsed line and
+outputs that no live core gives.
+
+Benches
+-------
+
+The benches are xschem testbenches in benches/tsense, netlisted by ``make`` into
+build/bench. signoff/tsense.toml runs them at reltol = 1e-5 and vntol = 1e-8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - figures
+   * - op
+     - operating point with EN high
+     - idd_na, branch_na, headroom of M1 to M6
+   * - temp
+     - 0 to 55 °C in 1 °C steps
+     - slope_err_pct, trim_error_c, wide_error_c, dvbe_mv
+   * - supply
+     - VDD 1.6 to 2.0 V in 10 mV steps, at 25, 37 and 45 °C
+     - shift_c
+   * - settle
+     - EN low for 100 µs, then high; outputs 500 µs later against the live operating point
+     - vbe_error_pct, dvbe_error_pct, live_branch_na
+   * - noise
+     - noise of VBE, VBE8 and VBE - VBE8 from 1 Hz to 1 GHz
+     - resolution_c
+   * - psrr
+     - AC on VDD at 1 kHz
+     - vbe_1k_db
+   * - adc
+     - 1 pF sampler onto each output for 100 µs, either output first, 20 pA leakage
+     - error_c
+
+The branch current is the voltage across the PTAT string over ten times the
+resistance of one replica segment in the bench, so it needs no probe inside a
+device. The settle bench finds its reference from nodesets in the same deck,
+and figures.py refuses a reference that carries less than half the sized
+branch current, so a core that fails to start is compared with a live one.
+
+The temp and supply benches solve one operating point per step, each starting
+from the previous solution on every node of the core. A .dc temp sweep starts
+each point afresh, and so did a loop that kept some nodesets at the 37 °C
+values. Both settled now and then on false solutions with the PTAT string at
+gigavolts, or stopped with an overflow in the resistor model. The kit's
+res_xhigh_po allows such solutions because its resistance turns negative past
+about 160 V across a segment. With every node followed, the 123 runs of the
+temp bench converged without gmin stepping.
+
+Results on the schematic
+------------------------
+
+All figures are from ``signoff run signoff/tsense.toml`` at commit 9f04f17, on
+the schematic netlist because the layout does not exist yet. The trim and wide
+rows take 40 fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - supply current (nA)
+     - ≤ 800
+     - 228
+     - 198
+     - 268
+   * - ΔVBE slope error (%)
+     - ±3
+     - +0.75
+     - +0.60
+     - +0.91
+   * - error after trim, 25 to 45 °C, 40 samples (°C)
+     - ±1
+     - -0.08 to +0.11
+     - -0.06 to +0.13
+     - -0.10 to +0.08
+   * - reading shift, 1.6 to 2.0 V, worst of 25, 37, 45 °C (°C)
+     - ≤ 0.5
+     - 0.100
+     - 0.102
+     - 0.099
+   * - settling at 500 µs, VBE / ΔVBE (%)
+     - ≤ 1
+     -
+     - 4e-5 / 0.0015
+     -
+   * - resolution, 3σ reading noise (°C)
+     - ≤ 1
+     - 0.374
+     - 0.357
+     - 0.389
+   * - error over 0 to 55 °C, 40 samples (°C, stretch)
+     - ±1
+     - -0.24 to +0.31
+     - -0.17 to +0.38
+     - -0.30 to +0.23
+   * - 3σ ΔVBE offset, 40 samples (mV, stretch)
+     - ≤ 1.0
+     - 0.92
+     -
+     -
+   * - PSRR of VBE at 1 kHz (dB, stretch)
+     - ≥ 40
+     - 54.1
+     - 53.9
+     - 54.2
+   * - branch current (nA, own row)
+     - ≥ 44.03
+     - 89.4
+     - 77.8
+     - 105.2
+   * - reading error under the ADC load (°C, own row)
+     - ≤ 0.1
+     - 0.015
+     - 0.018
+     - 0.013
+
+The area and the Verilog-A rows wait for the layout and the hand-over views.
+The run ends SIGNOFF OPEN, and every row stands in signoff/pending.
+
+Faults
+------
+
+Each fault is planted in the schematic until the layout exists. The run above
+caught all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - the 8-unit PNP drawn with seven units (1:7)
+     - tests/faults/emitter_removed.patch
+     - slope, -5.86 % at ss
+   * - M11's drain opened
+     - tests/faults/startup_open.patch
+     - settle_vbe, 100 % at ss, 25 °C
+   * - each PTAT segment at half its length
+     - tests/faults/resistor_halved.patch
+     - sized_current, 532 nA at ff
+
+Studies
+-------
+
+doc/tsense_tolerance.rst reruns the temp and supply decks at ff with ten times
+tighter tolerances (design review finding 1). The largest difference is 0.2 %
+of a limit.
+
+doc/tsense_resistor_tc.rst reruns the nominal temp and supply benches with the
+model card's coefficient on the PTAT string, which ngspice drops (design review
+finding 7). With the committed coefficients the trim error grows to about
++0.2 °C, and coefficients fitted on such a part bring it back to the simulated
+figures.
+
+Open points
+-----------
+
+- The layout, its extraction and every row after extraction.
+- The Verilog-A model, the LEF, the datasheet and the 400-sample run.
+- The current of M12 at 2.0 V, ff and 55 °C has not been measured by a
+  recorded run.
+- The mismatch samples of the temp bench were not rerun with the card's
+  resistor coefficient.

@@ -9,15 +9,18 @@ oscillator.
 
 The first primitive is built: pnp_array, a common-centroid 1:N array of
 pnp_05v5 units for N = 1 to 8, with a dummy ring and a closed p-tap guard ring
-on VSS. Its design note is doc/pnp_array.rst. The resistor and capacitor
-arrays, the mirrors and pairs, and the front end follow, and every part not
-built yet is a row of signoff/pending.
+on VSS. Its design note is doc/pnp_array.rst. The front end exists as an
+xschem schematic with its testbenches, sizing script and readout model, and
+meets every binding row on the schematic. Its layout, the resistor and
+capacitor arrays, and the mirrors and pairs follow, and every part not built
+yet is a row of signoff/pending.
 
 | part | state | design note |
 |---|---|---|
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
 | res_array, cap_array, mirror, pair | not built | |
-| tsense front end and its views | not built | |
+| tsense front end, schematic, benches, sizing and readout | SIGNOFF OPEN: every row met on the schematic, no layout yet | doc/tsense.rst |
+| tsense layout and hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
 
 ## Commands
 
@@ -26,14 +29,19 @@ Both commands start from a fresh clone and build what they need.
 | command | does |
 |---|---|
 | `make signoff` | the main job: builds every layout (build/mag, build/gds) and schematic netlist (build/spice) from source, and runs `signoff run` on every configuration |
-| `make check` | the tests: the Tcl unit tests, then `make signoff`, then prints signoff/pending |
+| `make check` | the tests: the Tcl unit tests and the pytest cases, then `make signoff`, then prints signoff/pending |
 
-.ci/run installs the Debian packages it uses where they are missing, checks
-that the tools below are present, and runs `make check`.
+.ci/run installs the Debian packages it uses where they are missing and the
+Python packages numpy, scipy and pytest with pip, checks that the tools below
+are present, and runs `make check`.
 
 Other targets are `make` (build only), `make geometry` (the PNP array
-geometry check), `make tolerance` (the solver tolerance study of design review
-finding 1, which rewrites doc/pnp_array_tolerance.rst) and `make clean`.
+geometry check), `make tolerance` (the solver tolerance studies of design
+review finding 1, which rewrite doc/pnp_array_tolerance.rst and
+doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
+`make calibrate` (rewrites model/coefficients.json from the typical temp run),
+`make resistor-tc` (the study of finding 7, doc/tsense_resistor_tc.rst) and
+`make clean`.
 
 ## Tools
 
@@ -42,7 +50,9 @@ finding 1, which rewrites doc/pnp_array_tolerance.rst) and `make clean`.
 | `signoff` | sign-off: DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the faults |
 | Magic | layout generation, the geometry check, and the Tcl tests |
 | Netgen, KLayout | called by `signoff` |
-| ngspice | the benches, and the tolerance study |
+| ngspice | the benches, the sizing script and the studies |
+| xschem | netlists the front end's schematic and testbenches with the kit's xschemrc |
+| Python 3 with numpy, scipy and pytest | the sizing script, the readout model and its calibration, the benches' figures, the tests |
 | tclsh 8.6 with tcltest | the schematic writer and the tests |
 | sky130A under `$PDK_ROOT` | devices, models and rule decks |
 
@@ -58,11 +68,12 @@ list is signed off.
 | pastrel/ | the Tcl package: route primitives and generators |
 | cells/ | the parameter lists of the cells that CI builds |
 | layout/ | the layout driver |
-| schematic/ | the schematic writer, independent of the generators |
+| schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
+| model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
 | check/ | the project's own geometry check |
-| benches/ | testbench decks and the tolerance study |
+| benches/ | testbench decks and xschem testbenches, their figures script, and the studies |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
-| tests/ | tcltest files, test inputs (cases), fault patches (faults) |
+| tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
 | doc/ | design notes and the design review table |
 
 ## Run times
