@@ -84,3 +84,5 @@ Measured on this machine (2 cores), with `time`.
 |---|---|---|
 | `signoff run signoff/pnp_array.toml`, after `make` | 30e4486 | 32 s |
 | `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
+| `signoff run signoff/tsense.toml`, its spec check, inside `.ci/run` on 2 cores (`taskset -c 0,1`) | f203d17 | 152 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | f203d17 | 3 min 18 s |
