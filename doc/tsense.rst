@@ -66,7 +66,7 @@ bench holds the reading to (0.1 °C).
    * - time from EN rising to the first sample
      - at least 500 µs
 
-A discharged 1 pF sampler pulls VBE down by about 85 mV, below VBE8, and the
+A discharged 1 pF sampler pulls VBE down by about 85 mV by hand, below VBE8, and the
 loop current falls and has to regenerate. After 100 µs the reading has
 recovered to within 0.018 °C at every corner (Results).
 
@@ -118,8 +118,8 @@ to VSS leaves a window of about 0.1 V between the mirror leaving saturation at
 The start-up sense watches the NMOS gate. In the zero-current state that gate
 is at VSS, M12 pulls kick high, and M11 pulls the mirror gate down, so current
 flows into both branches. Once the NMOS gate rises above about 1 V, M14 holds
-kick at tens of nV and M11 is off. Off, M11 takes 1.9 pA from the mirror gate at
-ff, 55 °C and 2.0 V, 21 ppm of the branch current. M12 conducts while the core
+kick near VSS and M11 is off. Off, M11 takes 1.9 pA from the mirror gate at
+ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py). M12 conducts while the core
 runs, most at 2.0 V, and its current adds to the supply current but not to the
 branches.
 

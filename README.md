@@ -78,7 +78,8 @@ list is signed off.
 
 ## Run times
 
-Measured on this machine (2 cores), with `time`.
+Measured on this machine with `time`. The rows marked 2 cores ran under
+`taskset -c 0,1`.
 
 | run | commit | wall time |
 |---|---|---|
