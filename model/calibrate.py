@@ -7,7 +7,7 @@ import numpy
 from scipy.optimize import least_squares
 
 from provenance import source_commit
-from readout import COEFFICIENTS, Readout, ReadoutError, check_outputs, read_records
+from readout import COEFFICIENTS, Readout, ReadoutError, read_temperature_points
 
 FIT_C = (25, 45)
 
@@ -43,16 +43,11 @@ def main(arguments):
     options = parser.parse_args(arguments)
 
     try:
-        _, records = read_records(Path(options.folder) / "temp.dat", ("temperature", "v(vbe)", "v(vbe8)"))
-        points = [(record["temperature"], record["v(vbe)"], record["v(vbe8)"]) for record in records]
-        for celsius, vbe, vbe8 in points:
-            check_outputs(vbe, vbe8, f"temp.dat at {celsius:g} °C")
-        readout, residual = fit(points)
+        readout, residual = fit(read_temperature_points(Path(options.folder) / "temp.dat"))
     except ReadoutError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
 
-    commit = source_commit(Path(options.output))
     table = {
         "alpha": readout.alpha,
         "gain_c": readout.gain,
@@ -61,7 +56,7 @@ def main(arguments):
         "largest_fit_residual_c": residual,
         "generator": "model/calibrate.py",
         "run": options.run,
-        "commit": commit or "unknown",
+        "commit": source_commit(Path(options.output)),
     }
     Path(options.output).write_text(json.dumps(table, indent=2) + "\n")
     print(f"calibrate: alpha {readout.alpha:.5g}, gain {readout.gain:.5g} °C, offset {readout.offset:.5g} °C, "

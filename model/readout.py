@@ -65,6 +65,15 @@ def read_records(path, fields, head=()):
     return first, records
 
 
+def read_temperature_points(path):
+    """The temp bench's points as (°C, VBE, VBE8), by temperature, each from a live core."""
+    _, records = read_records(path, ("temperature", "v(vbe)", "v(vbe8)"))
+    points = sorted((record["temperature"], record["v(vbe)"], record["v(vbe8)"]) for record in records)
+    for celsius, vbe, vbe8 in points:
+        check_outputs(vbe, vbe8, f"{Path(path).name} at {celsius:g} °C")
+    return points
+
+
 def check_outputs(vbe, vbe8, where):
     """Refuses outputs that no live core gives, such as a false solution or a dead core."""
     if not 0.3 < vbe < 0.9 or not 0.0 < vbe - vbe8 < 0.1:
@@ -109,7 +118,7 @@ def trimmed_errors(readout, points):
     """Reading errors after the one-point trim at 37 °C, for points of (°C, VBE, VBE8)."""
     reference = [point for point in points if abs(point[0] - TRIM_C) < 1e-9]
     if len(reference) != 1:
-        raise ReadoutError(f"the trim point at {TRIM_C:g} °C is missing")
+        raise ReadoutError(f"the trim point at {TRIM_C:g} °C is missing or repeated")
     _, vbe, vbe8 = reference[0]
     trim = readout.celsius(vbe, vbe - vbe8) - TRIM_C
     return [(celsius, readout.celsius(vbe, vbe - vbe8) - trim - celsius) for celsius, vbe, vbe8 in points]

@@ -65,12 +65,12 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + ZERO_C) / CHARGE
 
 
-def resistance(length_um, width_um=RESISTOR_WIDTH_UM, celsius=25.0, card=False):
+def resistance(length_um, width_um=RESISTOR_WIDTH_UM, celsius=25.0, card=False, sheet_ohm=SHEET_OHM, head_factor=1.0):
     """One res_xhigh_po segment as ngspice computes it (card=True adds the body's own coefficient)."""
     width_eff = width_um - WIDTH_SHRINK_UM - CROWDING_UM * max(RESISTOR_WIDTH_UM - width_um, 0.0)
     delta = celsius - 25.0
-    body = SHEET_OHM * (length_um - LENGTH_SHRINK_UM) / width_eff
-    head = HEAD_OHM_UM / (width_eff + HEAD_WIDTH_UM)
+    body = sheet_ohm * (length_um - LENGTH_SHRINK_UM) / width_eff
+    head = head_factor * HEAD_OHM_UM / (width_eff + HEAD_WIDTH_UM)
     if card:
         body *= 1 + BODY_TC1 * delta + BODY_TC2 * delta ** 2
     return body + 2 * head * (1 + HEAD_TC1 * delta + HEAD_TC2 * delta ** 2)
@@ -151,13 +151,12 @@ def open_loop(simulator, current, corner, celsius, vdd):
         f"Ibranch pgate 0 {current}",
         pfet("M3", "mirror_out", "pgate", "vdd", MIRROR, MIRROR["units"]),
         pfet("M5", "ngate", "cascode", "mirror_out", CASCODE, CASCODE["units"]),
-        f"XM1 ngate ngate vbe 0 sky130_fd_pr__nfet_01v8 W={PAIR['w']} L={PAIR['l']} nf=1 mult={PAIR['units']} m={PAIR['units']}",
+        nfet("M1", "ngate", "ngate", "vbe", PAIR, PAIR["units"]),
         "XQ1 0 0 vbe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1",
         pfet("M7", "nbias", "pgate", "vdd", MIRROR, BIAS_COPY_UNITS),
         nfet("M8", "nbias", "nbias", "0", BIAS_NMOS),
         nfet("M9", "cascode", "nbias", "0", BIAS_NMOS),
         pfet("M10", "cascode", "cascode", "vdd", BIAS_DIODE),
-        "Vsense ngate_sense 0 0",
     ])
     control = ("op\n" + "\n".join(f"print v({node})" for node in
                ("vdd", "pgate", "mirror_in", "mirror_out", "ngate", "vbe", "cascode", "nbias"))
@@ -190,7 +189,7 @@ def pair_drift(simulator, current, corner, celsius, vbe, pgate_low, pgate_high):
     sweep = []
     for drain in (pgate_low, pgate_high):
         body = "\n".join([f"Vdd vdd 0 {VDD_HIGH}", f"Vd drain 0 {drain}", f"Vs source 0 {vbe}", "Vg gate 0 0.9",
-                          nfet("M2", "drain", "gate", "source", PAIR, PAIR["units"]).replace(" 0 sky130", " 0 sky130")])
+                          nfet("M2", "drain", "gate", "source", PAIR, PAIR["units"])])
         (simulator.folder / "drift.dat").unlink(missing_ok=True)
         simulator.run(body, corner, celsius, "dc Vg 0.7 1.4 0.0005\nlet id = -i(Vd)\nwrdata drift.dat id")
         data = numpy.loadtxt(simulator.folder / "drift.dat")
@@ -202,9 +201,8 @@ def offset_spread(simulator, current, units):
     """σ of ΔVBE (V) from the mirror's ratio and from the PNP pair, over pairs drawn in one mismatch run."""
     lines = [f"Vdd vdd 0 {VDD_HIGH}"]
     for pair in range(MISMATCH_PAIRS):
-        device = {**MIRROR}
-        lines += [pfet(f"A{pair}", f"gate{pair}", f"gate{pair}", "vdd", device, units),
-                  pfet(f"B{pair}", f"drain{pair}", f"gate{pair}", "vdd", device, units),
+        lines += [pfet(f"A{pair}", f"gate{pair}", f"gate{pair}", "vdd", MIRROR, units),
+                  pfet(f"B{pair}", f"drain{pair}", f"gate{pair}", "vdd", MIRROR, units),
                   f"Iin{pair} gate{pair} 0 {current}", f"Vout{pair} drain{pair} 0 {VDD_HIGH - 0.8}",
                   f"XQ1_{pair} 0 0 unit{pair} sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1",
                   f"XQ8_{pair} 0 0 array{pair} sky130_fd_pr__pnp_05v5_W3p40L3p40 m={RATIO} mult={RATIO}",

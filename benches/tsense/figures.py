@@ -8,19 +8,16 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
 from readout import (Readout, ReadoutError, check_outputs, read_record, read_records,  # noqa: E402
-                     signed_worst, trimmed_errors)
+                     read_temperature_points, signed_worst, trimmed_errors)
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 DESIGN = ROOT / "model" / "design.json"
 
 
 def temp(folder, readout):
-    _, records = read_records(folder / "temp.dat", ("temperature", "v(vbe)", "v(vbe8)"))
-    points = sorted((record["temperature"], record["v(vbe)"], record["v(vbe8)"]) for record in records)
+    points = read_temperature_points(folder / "temp.dat")
     if [celsius for celsius, _, _ in points] != list(range(0, 56)):
         raise ReadoutError("temp.dat must hold each whole degree from 0 to 55 °C once")
-    for celsius, vbe, vbe8 in points:
-        check_outputs(vbe, vbe8, f"temp.dat at {celsius:g} °C")
 
     # least-squares slope of ΔVBE over 25 to 45 °C
     implant = [(celsius, vbe - vbe8) for celsius, vbe, vbe8 in points if 25 <= celsius <= 45]

@@ -13,7 +13,7 @@ import calibrate  # noqa: E402
 import figures  # noqa: E402
 from provenance import source_commit  # noqa: E402
 import sizing  # noqa: E402
-from readout import Readout, ReadoutError, read_records  # noqa: E402
+from readout import Readout, ReadoutError, read_temperature_points  # noqa: E402
 
 CORNERS = {"tt": (2000.0, 1.0), "ss": (2300.0, 1.125), "ff": (1700.0, 0.875)}  # sheet ohm, head factor
 WORK = ROOT / "build" / "resistor_tc"
@@ -24,10 +24,7 @@ SEGMENT = re.compile(r"^X(R\d+) (\S+) (\S+) (\S+) sky130_fd_pr__res_xhigh_po_0p6
 def segment_ohm(length_um, corner):
     """One segment at 25 °C by the kit's equations, at a passive corner."""
     sheet, head_factor = CORNERS[corner]
-    width_eff = sizing.RESISTOR_WIDTH_UM - sizing.WIDTH_SHRINK_UM
-    body = sheet * (length_um - sizing.LENGTH_SHRINK_UM) / width_eff
-    head = head_factor * sizing.HEAD_OHM_UM / (width_eff + sizing.HEAD_WIDTH_UM)
-    return body + 2 * head
+    return sizing.resistance(length_um, sheet_ohm=sheet, head_factor=head_factor)
 
 
 def with_card_coefficient(cells, corner):
@@ -76,8 +73,7 @@ def main():
     rows = []
     try:
         folders = {corner: rerun(temp_runs / corner, f"temp_{corner}") for corner in CORNERS}
-        _, records = read_records(folders["tt"] / "temp.dat", ("temperature", "v(vbe)", "v(vbe8)"))
-        refit, _ = calibrate.fit([(r["temperature"], r["v(vbe)"], r["v(vbe8)"]) for r in records])
+        refit, _ = calibrate.fit(read_temperature_points(folders["tt"] / "temp.dat"))
         for corner in CORNERS:
             simulated = figures.temp(temp_runs / corner, committed)
             card = figures.temp(folders[corner], committed)
