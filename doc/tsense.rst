@@ -119,14 +119,14 @@ The start-up sense watches the NMOS gate. In the zero-current state that gate
 is at VSS, M12 pulls kick high, and M11 pulls the mirror gate down, so current
 flows into both branches. Once the NMOS gate rises above about 1 V, M14 holds
 kick near VSS and M11 is off. Off, M11 takes 1.9 pA from the mirror gate at
-ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py). M12 conducts while the core
+ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e). M12 conducts while the core
 runs, most at 2.0 V, and its current adds to the supply current but not to the
 branches.
 
 Sizing
 ------
 
-The sizes come from ``python3 model/sizing.py`` at commit 9f04f17, which runs
+The sizes come from ``python3 model/sizing.py`` at commit 377ba4e, which runs
 22 small ngspice decks on the kit's models.
 
 - ΔVBE at 37 °C is (kT/q) ln 8 = 55.58 mV.
@@ -143,9 +143,9 @@ The sizes come from ``python3 model/sizing.py`` at commit 9f04f17, which runs
   segments of 29 squares are 631.2 kΩ at 37 °C, so each branch carries
   88.1 nA, and the supply current is 220 nA.
 - The hold capacitors come from the readout's sensitivities,
-  ∂T/∂VBE = -0.254 °C/mV and ∂T/∂ΔVBE = 2.716 °C/mV. kT/C on both outputs
+  ∂T/∂VBE = -0.254 °C/mV and ∂T/∂ΔVBE = 2.713 °C/mV. kT/C on both outputs
   gives a 3σ reading noise of 0.33 °C, a third of the 1 °C resolution, with
-  4.76 pF. We keep at least 5 pF at the low capacitor corner, which gives
+  4.74 pF. We keep at least 5 pF at the low capacitor corner, which gives
   four 27 x 27 µm units, 5.90 pF nominal.
 
 Headroom at 1.6 V, ss
@@ -153,7 +153,7 @@ Headroom at 1.6 V, ss
 
 The headroom rule is at least 0.15 V of VDS on every core device at 1.6 V and
 ss, at 25 °C for the binding rows and at 0 °C for the wide-range stretch row.
-The table is the open-loop estimate of model/sizing.py at commit 9f04f17, with
+The table is the open-loop estimate of model/sizing.py at commit 377ba4e, with
 the resistor branch replaced by the sized current. tests/test_sizing.py holds it
 to within 15 mV of the op bench at ss, 25 °C and 1.6 V.
 
@@ -197,13 +197,14 @@ the sized one and M2 loses its headroom. A halved resistor gives 532 nA at ff,
 which the current row alone would pass.
 
 Supply. The reading moves through two terms. The mirror ratio (ΔVBE) term is
-held by the cascode, and model/sizing.py gives +0.010 °C from 1.6 to 2.0 V. The
+held by the cascode, and model/sizing.py (377ba4e) gives +0.010 °C from 1.6 to 2.0 V. The
 branch current (VBE) term comes from M2, whose drain follows VDD; its VGS at
 the sized current falls with VDS, the current rises and VBE with it. Sizing
-gives -0.237 °C for that term, and the supply bench gives at most 0.102 °C from
+gives -0.236 °C for that term, and the supply bench gives at most 0.102 °C from
 the 1.8 V reading, against the specification's 0.5 °C.
 
-Noise. The kT/C figure for 5.90 pF on each output is 0.30 °C at 3σ. The noise
+Noise. The kT/C figure for 5.90 pF on each output is 0.30 °C at 3σ, by hand
+with the sensitivities above. The noise
 bench gives 0.36 to 0.39 °C, because the channel noise of the mirror and the
 pair and the PNPs' shot noise add to the capacitors' share. tests/test_figures.py
 runs the same deck on a stand-in of two RC outputs and matches kT/C within

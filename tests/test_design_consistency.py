@@ -1,0 +1,59 @@
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = json.loads((ROOT / "model" / "design.json").read_text())
+INSTANCE = re.compile(r"^X(\w+) (.*?) sky130_fd_pr__(\S+) (.*)$")
+
+
+def instances(path):
+    assert path.is_file(), f"{path} is not built; run make schematic"
+    text = path.read_text().replace("\n+", " ")
+    found = {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            parameters = dict(re.findall(r"(\w+)=('[^']*'|\S+)", match[4]))
+            found[match[1]] = (match[3], {key.lower(): value for key, value in parameters.items()})
+    return found
+
+
+def test_schematic_devices_are_the_sized_ones():
+    netlist = instances(ROOT / "build" / "spice" / "tsense.spice")
+    for name, size in DESIGN["devices"].items():
+        _, parameters = netlist[name]
+        assert (float(parameters["w"]), float(parameters["l"]), int(parameters["m"])) == \
+            (size["w"], size["l"], size["units"]), name
+
+
+def test_schematic_resistor_and_capacitors_are_the_sized_ones():
+    netlist = instances(ROOT / "build" / "spice" / "tsense.spice")
+    segments = [parameters for model, parameters in netlist.values() if model.startswith("res_xhigh_po")]
+    assert len(segments) == DESIGN["ptat_segments"]
+    assert {float(parameters["l"]) for parameters in segments} == {DESIGN["ptat_length_um"]}
+    for name in ("C1", "C2"):
+        _, parameters = netlist[name]
+        assert float(parameters["w"]) == float(parameters["l"]) == DESIGN["hold_side_um"]
+        assert int(parameters["m"]) == DESIGN["hold_units"]
+
+
+@pytest.mark.parametrize("bench", ("op", "settle"))
+def test_replica_segment_is_the_sized_one(bench):
+    deck = instances(ROOT / "build" / "bench" / f"tsense_{bench}.spice")
+    assert float(deck["Rreplica"][1]["l"]) == DESIGN["ptat_length_um"]
+
+
+def test_op_bench_divides_by_the_segment_count():
+    deck = (ROOT / "build" / "bench" / "tsense_op.spice").read_text()
+    assert f"({DESIGN['ptat_segments']} * segment)" in deck
+
+
+def test_own_rows_follow_the_sized_currents():
+    configuration = tomllib.loads((ROOT / "signoff" / "tsense.toml").read_text())
+    rows = {row["name"]: row for row in configuration["spec"]}
+    assert rows["live"]["min"] == pytest.approx(DESIGN["branch_current_a"] / 2 * 1e9, abs=0.01)
+    assert rows["sized_current"]["max"] == pytest.approx(DESIGN["supply_current_a"] * 1.5 * 1e9, abs=1.0)
