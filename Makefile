@@ -16,12 +16,12 @@ LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 TSENSE_BENCHES := op temp supply settle noise psrr adc
 TSENSE_SYMBOL := schematic/tsense.sch schematic/tsense.sym
 
-CONFIGURATIONS := pnp_array tsense
+CONFIGURATIONS := pnp_array res_array cap_array tsense
 
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry tolerance sizing calibrate resistor-tc clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths tolerance sizing calibrate resistor-tc clean
 
 all: layout schematic
 
@@ -36,12 +36,17 @@ build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 
 # SCHEMATIC
 
-schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice)
+schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice) \
+    build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp
 
-build/spice/.stamp: schematic/primitives.tcl $(CELL_LISTS)
+build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@
+
+build/bench/%_ratio.sp: benches/%/ratio.tcl cells/%.txt schematic/cell_list.tcl
+	@mkdir -p build/bench
+	tclsh $< cells/$*.txt $@
 
 # xschem exits 0 on a schematic that it could not read, so the netlist's last
 # line is checked. Runs started together need their own .xschem in HOME.
@@ -67,6 +72,15 @@ geometry: $(PNP_CELLS:%=build/mag/%.mag)
 	passed=$$(grep -c '^geometry: .* PASS: ' <<< "$$output"); \
 	[ $$status -eq 0 ] && [ $$passed -eq $(words $^) ] \
 	    || { echo "geometry: FAIL: $$passed of $(words $^) cells pass"; exit 1; }
+
+# signoff's LVS merges series segments and compares within 1 %, so this
+# holds every resistor's extracted length to its parameters.
+RES_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/res_array.txt)
+
+resistor-lengths: $(RES_CELLS:%=build/gds/%.gds)
+	signoff extract signoff/res_array.toml $(RES_CELLS) > build/log/extract.log 2>&1 \
+	    || { tail -5 build/log/extract.log; exit 1; }
+	tclsh check/resistor_lengths.tcl cells/res_array.txt build/extracted
 
 test: all
 	status=0; \

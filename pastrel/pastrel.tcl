@@ -6,5 +6,7 @@ namespace eval pastrel {
 
 source [file join $pastrel::home route.tcl]
 source [file join $pastrel::home pnp_array.tcl]
+source [file join $pastrel::home res_array.tcl]
+source [file join $pastrel::home cap_array.tcl]
 
 package provide pastrel 1.0

@@ -1,21 +1,4 @@
-proc read_cells {path} {
-    set cells {}
-    set handle [open $path]
-    set number 0
-    foreach line [split [read $handle] \n] {
-        incr number
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count % 2 != 1} {
-            close $handle
-            error "$path:$number: expected a cell name and key value pairs"
-        }
-        lappend cells [lindex $line 0] [lrange $line 1 end]
-    }
-    close $handle
-    return $cells
-}
+source [file join [file dirname [info script]] cell_list.tcl]
 
 # PNP ARRAY
 
@@ -40,6 +23,96 @@ proc pnp_array {cell parameters} {
         ".ends $cell"] \n]
 }
 
+# RESISTOR ARRAY
+
+# Each resistor is its units in series from X1 to X2, and each dummy is
+# shorted to VSS. The body of every segment is the substrate, on VSS.
+proc res_array {cell parameters} {
+    set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    set w [format %.2f [dict get $parameters w]]
+    set l [dict get $parameters l]
+    if {![dict exists $widths $w]} {
+        error "$cell: unknown resistor width $w"
+    }
+    if {![string is double -strict $l] || $l < 0.5} {
+        error "$cell: resistor length must be at least 0.5 um"
+    }
+    set dummies 1
+    if {[dict exists $parameters dummies]} {
+        set dummies [dict get $parameters dummies]
+    }
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "$cell: at least one dummy at each end"
+    }
+    set device sky130_fd_pr__res_xhigh_po_[dict get $widths $w]
+
+    set ports {}
+    set lines {}
+    foreach {group units} [dict get $parameters groups] {
+        if {![string is integer -strict $units] || $units < 1} {
+            error "$cell: group $group needs a positive unit count"
+        }
+        lappend ports ${group}1 ${group}2
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set from [expr {$unit == 1 ? "${group}1" : "${group}_$unit"}]
+            set to [expr {$unit == $units ? "${group}2" : "${group}_[expr {$unit + 1}]"}]
+            lappend lines "XR$group$unit $from $to VSS $device l=$l"
+        }
+    }
+    for {set dummy 1} {$dummy <= 2 * $dummies} {incr dummy} {
+        lappend lines "XRD$dummy VSS VSS VSS $device l=$l"
+    }
+    return [join [list ".subckt $cell [join $ports] VSS" {*}$lines ".ends $cell"] \n]
+}
+
+# CAPACITOR ARRAY
+
+# Each group is its units in parallel from its top plate to BOT, and each
+# dummy has both plates on BOT.
+proc cap_array {cell parameters} {
+    set rows [dict get $parameters rows]
+    set columns [dict get $parameters columns]
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    foreach value [list $rows $columns] {
+        if {![string is integer -strict $value] || $value < 2 || $value > 4} {
+            error "$cell: rows and columns must be from 2 to 4"
+        }
+    }
+    foreach value [list $w $l] {
+        if {![string is double -strict $value] || $value < 2 || $value > 30} {
+            error "$cell: unit sides must be from 2 to 30 um"
+        }
+    }
+    set letters [join [dict get $parameters pattern] ""]
+    if {[string length $letters] != $rows * $columns} {
+        error "$cell: the pattern does not hold $rows x $columns units"
+    }
+    set counts {}
+    foreach letter [split $letters ""] {
+        dict incr counts $letter
+    }
+    set groups [lsort [dict keys $counts]]
+    if {[llength $groups] != 2} {
+        error "$cell: the pattern must hold exactly two groups"
+    }
+    set dummies 1
+    if {[dict exists $parameters dummies]} {
+        set dummies [dict get $parameters dummies]
+    }
+    set device sky130_fd_pr__cap_mim_m3_1
+
+    set lines {}
+    foreach group $groups {
+        lappend lines "XC$group $group BOT $device w=$w l=$l m=[dict get $counts $group]"
+    }
+    if {$dummies} {
+        set ring [expr {2 * ($rows + $columns) + 4}]
+        lappend lines "XCD BOT BOT $device w=$w l=$l m=$ring"
+    }
+    return [join [list ".subckt $cell [join $groups] BOT VSS" {*}$lines ".ends $cell"] \n]
+}
+
 # MAIN
 
 lassign $argv list_path output
@@ -51,7 +124,7 @@ if {[catch {
     file mkdir $output
     foreach {cell parameters} [read_cells $list_path] {
         set generator [dict get $parameters generator]
-        if {$generator ni {pnp_array}} {
+        if {$generator ni {pnp_array res_array cap_array}} {
             error "$cell: unknown generator '$generator'"
         }
         set text [$generator $cell [dict remove $parameters generator]]

@@ -1,0 +1,65 @@
+set frequency 1e6
+
+source [file join [file dirname [info script]] .. .. schematic cell_list.tcl]
+
+lassign $argv list_path output
+if {$output eq ""} {
+    puts stderr "usage: tclsh benches/cap_array/ratio.tcl CELL_LIST DECK"
+    exit 2
+}
+if {[catch {
+    set instances {}
+    set measures {}
+    foreach {cell parameters} [read_cells $list_path] {
+        if {[dict get $parameters generator] ne "cap_array"} {
+            error "$cell: not a capacitor array"
+        }
+        set counts {}
+        foreach letter [split [join [dict get $parameters pattern] ""] ""] {
+            dict incr counts $letter
+        }
+        set groups [lsort [dict keys $counts]]
+        if {[llength $groups] != 2} {
+            error "$cell: the bench takes two groups"
+        }
+
+        # One copy of the array for each group: the group's top plate is
+        # driven and every other port is held at ground.
+        set capacitance {}
+        foreach driven $groups {
+            set copy ${cell}_$driven
+            set nodes {}
+            foreach port [list {*}$groups BOT VSS] {
+                lappend nodes ${copy}_$port
+                if {$port eq $driven} {
+                    lappend instances "V${copy}_$port ${copy}_$port 0 dc 0 ac 1"
+                } else {
+                    lappend instances "V${copy}_$port ${copy}_$port 0 0"
+                }
+            }
+            lappend instances "X$copy [join $nodes] $cell"
+            lappend capacitance "abs(imag(i(V${copy}_$driven))) / (2 * pi * $frequency) / [dict get $counts $driven]"
+        }
+        lassign $capacitance first second
+        lappend measures "echo $cell" \
+            "let error_pct = 100 * (($second) / ($first) - 1)" \
+            "print error_pct"
+    }
+
+    set handle [open $output w]
+    puts $handle "* cap_array: capacitance ratio of each array at $frequency Hz"
+    puts $handle "* written by benches/cap_array/ratio.tcl from $list_path"
+    puts $handle ""
+    puts $handle [join $instances \n]
+    puts $handle ""
+    puts $handle ".control"
+    puts $handle "ac lin 1 $frequency $frequency"
+    puts $handle [join $measures \n]
+    puts $handle ".endc"
+    puts $handle ""
+    puts $handle ".end"
+    close $handle
+} message]} {
+    puts stderr "ratio: $message"
+    exit 1
+}

@@ -1,0 +1,253 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $root
+package require pastrel
+
+set work [file join $root build tests cap_array]
+file delete -force $work
+file mkdir $work
+
+proc refused {parameters} {
+    set name refused_cell
+    if {![catch {dict exists $parameters name} named] && $named} {
+        set name [dict get $parameters name]
+    }
+    set failed [catch {pastrel::cap_array $parameters} message]
+    return [list $failed $message [cellname list exists $name]]
+}
+
+proc accepted {parameters} {
+    set checked [pastrel::cap_array_check $parameters]
+    return [dict remove $checked plan groups name]
+}
+
+# Ports of the edit cell in their order
+proc ports {} {
+    set names {}
+    for {set index [port first]} {$index >= 0 && $index <= [port last]} {incr index} {
+        lappend names [port $index name]
+    }
+    return $names
+}
+
+proc drc_errors {name} {
+    load $name
+    select top cell
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+# Extracts a drawn cell in the scratch directory. Returns the ports of its
+# subcircuit and, flat, the number of MiM devices on each top-plate net,
+# with the shorted ones (top on BOT) counted as dummy.
+proc extracted {name} {
+    global work
+    set here [pwd]
+    cd $work
+    load $name
+    select top cell
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice -o $name.flat.spice
+    ext2spice hierarchy on
+    ext2spice -o $name.spice
+    cd $here
+
+    set handle [open [file join $work $name.spice]]
+    set text [read $handle]
+    close $handle
+    regexp -line "^\\.subckt $name (.*)\$" $text -> subckt_ports
+
+    set counts {}
+    set handle [open [file join $work $name.flat.spice]]
+    foreach line [split [read $handle] \n] {
+        if {[lindex $line 3] ne "sky130_fd_pr__cap_mim_m3_1"} {
+            continue
+        }
+        lassign $line -> top bottom
+        set key [expr {$top eq "BOT" ? "dummy" : "$top/$bottom"}]
+        dict incr counts $key
+    }
+    close $handle
+    return [list [string trim $subckt_ports] [lsort -stride 2 $counts]]
+}
+
+# NOT A DICT, KEYS
+
+test refuse-list {parameters that are not a dict are refused} {
+    refused {rows}
+} {1 {cap_array: parameters must be a dict, got 'rows'} 0}
+
+test refuse-key {an unknown parameter is refused} {
+    refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ratio 3 name refused_key}
+} {1 {cap_array: unknown parameter 'ratio' (known: rows columns w l pattern dummies name)} 0}
+
+foreach key {rows columns w l pattern} {
+    test refuse-missing-$key "a missing $key is refused" {
+        refused [dict remove {rows 2 columns 2 w 20 l 20 pattern {AB BA} name refused_missing} $key]
+    } [list 1 "cap_array: parameter $key is required" 0]
+}
+
+# ARRAY SIZE
+
+foreach {key value} {rows 1 rows 5 columns 1 columns 5 rows 2.5 columns two rows {}} {
+    test refuse-$key-$value "$key '$value' is refused" {
+        refused [dict replace {rows 2 columns 2 w 20 l 20 pattern {AB BA} name refused_size} $key $value]
+    } [list 1 "cap_array: $key must be an integer from 2 to 4, got '$value'" 0]
+}
+
+test accept-size-limits {2 and 4 rows and columns are accepted} {
+    list [accepted {rows 2 columns 4 w 20 l 20 pattern {ABAB BABA}}] \
+         [accepted {rows 4 columns 2 w 20 l 20 pattern {AB BA AB BA}}]
+} {{rows 2 columns 4 w 20 l 20 pattern {ABAB BABA} dummies 1} {rows 4 columns 2 w 20 l 20 pattern {AB BA AB BA} dummies 1}}
+
+# UNIT SIZE
+
+foreach {key value} {w 1.995 w 30.005 l 1.99 l 30.01 w wide l {} w NaN l Inf w -20} {
+    test refuse-$key-$value "$key '$value' is refused" {
+        refused [dict replace {rows 2 columns 2 w 20 l 20 pattern {AB BA} name refused_unit} $key $value]
+    } [list 1 "cap_array: $key must be a number from 2 to 30 um, got '$value'" 0]
+}
+
+foreach {key value} {w 20.005 l 2.015 w 20.001 l 29.995} {
+    test refuse-grid-$key-$value "$key '$value', off the 10 nm grid, is refused" {
+        refused [dict replace {rows 2 columns 2 w 20 l 20 pattern {AB BA} name refused_grid} $key $value]
+    } [list 1 "cap_array: $key must lie on the 0.01 um grid, got '$value'" 0]
+}
+
+test accept-unit-limits {2 and 30 um units are accepted, written plainly} {
+    list [dict get [accepted {rows 2 columns 2 w 2.000 l 30 pattern {AB BA}}] w] \
+         [dict get [accepted {rows 2 columns 2 w 30.0 l 2 pattern {AB BA}}] w] \
+         [dict get [accepted {rows 2 columns 2 w 2.01 l 29.99 pattern {AB BA}}] l]
+} {2 30 29.99}
+
+# PATTERN
+
+foreach {label pattern message} {
+    rows-short {AB} {pattern must have 2 rows, got 1 in 'AB'}
+    rows-long {AB BA AB} {pattern must have 2 rows, got 3 in 'AB BA AB'}
+    row-short {AB B} {pattern row 'B' must have 2 letters}
+    row-long {ABA BA} {pattern row 'ABA' must have 2 letters}
+    one-letter {AA AA} {pattern must use exactly two letters, got 'A'}
+    three-letters {AB BC} {pattern must use exactly two letters, got 'ABC'}
+    lowercase {ab ba} {pattern row 'ab' must be uppercase letters only}
+    digits {A1 1A} {pattern row 'A1' must be uppercase letters only}
+} {
+    test refuse-pattern-$label "pattern $label is refused" {
+        refused [list rows 2 columns 2 w 20 l 20 pattern $pattern name refused_pattern]
+    } [list 1 "cap_array: $message" 0]
+}
+
+test refuse-pattern-not-a-list {a pattern that is not a list is refused} {
+    refused [list rows 2 columns 2 w 20 l 20 pattern "\{AB BA" name refused_pattern]
+} [list 1 "cap_array: pattern must be a list of rows, got '\{AB BA'" 0]
+
+# DUMMIES AND NAME
+
+foreach value {2 yes 1.0} {
+    test refuse-dummies-$value "dummies '$value' is refused" {
+        refused [list rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies $value name refused_dummies]
+    } [list 1 "cap_array: dummies must be 0 or 1, got '$value'" 0]
+}
+
+test refuse-name {a cell name Magic cannot file is refused} {
+    refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} name {two words}}
+} {1 {cap_array: bad cell name 'two words'} 0}
+
+test default-name {the name defaults to the array size} {
+    dict get [pastrel::cap_array_check {rows 3 columns 4 w 20 l 20 pattern {ABAB BABA ABAB}}] name
+} cap_array_3x4
+
+# CHANNEL PLAN
+
+proc fingers {pattern} {
+    set groups [lsort -unique [split [join $pattern ""] ""]]
+    set owners [dict get [pastrel::cap_array_plan $pattern $groups] owners]
+    set result {}
+    foreach group $groups {
+        lappend result $group [llength [lsearch -all [dict values $owners] $group]]
+    }
+    return $result
+}
+
+test plan-one-in-four {1:3 in 2x2: one finger for A, one for B} {
+    fingers {AB BB}
+} {A 1 B 1}
+
+test plan-centre {a lone centre unit takes one finger} {
+    list [fingers {BBB BAB BBB}] [fingers {BBBB BABB BBBB BBBB}]
+} {{A 1 B 2} {A 1 B 2}}
+
+test plan-checkerboard {a checkerboard fills every channel} {
+    list [fingers {ABAB BABA}] [fingers {CDDC DCCD CDDC DCCD}]
+} {{A 2 B 1} {C 3 D 2}}
+
+test plan-one-channel-each {every unit uses a channel next to it that its own group owns} {
+    set pattern {ABBA BAAB ABBA}
+    set plan [pastrel::cap_array_plan $pattern {A B}]
+    set bad 0
+    dict for {unit k} [dict get $plan uses] {
+        lassign [split $unit ,] row column
+        if {$k ni [list $row [expr {$row + 1}]]
+            || [dict get $plan owners $k] ne [string index [lindex $pattern $row] $column]} {
+            incr bad
+        }
+    }
+    list [dict size [dict get $plan uses]] $bad
+} {12 0}
+
+# Two letters always have a plan, so the refusal is reached here with a unit
+# whose letter is in neither group.
+test plan-refused {a unit with no channel of its own group is refused} {
+    list [catch {pastrel::cap_array_plan {AC BB} {A B}} message] $message
+} {1 {cap_array: pattern 'AC BB' leaves some unit with no channel of its own group}}
+
+# DRAWN ARRAYS
+
+foreach {name parameters instances groups} {
+    cap_test_2x2 {rows 2 columns 2 w 20 l 20 pattern {AB BB}} 16 {A 1 B 3 dummy 12}
+    cap_test_3x3 {rows 3 columns 3 w 10 l 10 pattern {BBB BAB BBB}} 25 {A 1 B 8 dummy 16}
+    cap_test_hold {rows 2 columns 4 w 27 l 27 pattern {ABAB BABA}} 24 {A 4 B 4 dummy 16}
+    cap_test_bare {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0} 4 {A 2 B 2}
+    cap_test_limits {rows 2 columns 3 w 30 l 2 pattern {XYX YYY}} 20 {X 2 Y 4 dummy 14}
+    cap_test_narrow {rows 4 columns 2 w 2 l 30 pattern {PQ QP QP PQ}} 24 {P 4 Q 4 dummy 16}
+} {
+    set ports [concat [lsort -unique [split [join [dict get $parameters pattern] ""] ""]] BOT VSS]
+    set devices {}
+    foreach {group count} $groups {
+        dict set devices [expr {$group eq "dummy" ? $group : "$group/BOT"}] $count
+    }
+
+    test drawn-$name "$name is drawn with its units and ports" {
+        pastrel::cap_array [dict replace $parameters name $name]
+        set kit [cellname list children $name]
+        list [llength [instance list children]] [llength $kit] \
+            [string match sky130_fd_pr__cap_mim_m3_1_* $kit] [ports]
+    } [list $instances 1 1 $ports]
+
+    test drc-$name "$name is clean in Magic" {
+        drc_errors $name
+    } 0
+
+    test extract-$name "$name extracts with each group on its own port" {
+        extracted $name
+    } [list [join $ports] [lsort -stride 2 $devices]]
+}
+
+test properties {parameters and centroids are recorded} {
+    list [cellname property cap_test_2x2 parameters] [cellname property cap_test_2x2 centroids] \
+         [cellname property cap_test_hold centroids]
+} {{rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 1} {A {1 0 0} B {3 0.667 0.667}} {A {4 1.5 0.5} B {4 1.5 0.5}}}
+
+test refuse-existing {a name already drawn in this session is refused} {
+    list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \
+         $message
+} {1 {cap_array: cell cap_test_2x2 already exists in this session}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+quit [expr {$failed > 0}] -noprompt
