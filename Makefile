@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths tolerance sizing calibrate resistor-tc clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc clean
 
 all: layout schematic
 
@@ -81,6 +81,14 @@ resistor-lengths: $(RES_CELLS:%=build/gds/%.gds)
 	signoff extract signoff/res_array.toml $(RES_CELLS) > build/log/extract.log 2>&1 \
 	    || { tail -5 build/log/extract.log; exit 1; }
 	tclsh check/resistor_lengths.tcl cells/res_array.txt build/extracted
+
+# Kit equations against one extracted resistor and one capacitor group
+hand-check: build/gds/res_ptat.gds build/gds/cap_hold.gds
+	signoff extract signoff/res_array.toml res_ptat > build/log/extract.log 2>&1 \
+	    || { tail -5 build/log/extract.log; exit 1; }
+	signoff extract signoff/cap_array.toml cap_hold >> build/log/extract.log 2>&1 \
+	    || { tail -5 build/log/extract.log; exit 1; }
+	python3 benches/hand_check.py build/extracted
 
 test: all
 	status=0; \

@@ -57,3 +57,27 @@ def test_own_rows_follow_the_sized_currents():
     rows = {row["name"]: row for row in configuration["spec"]}
     assert rows["live"]["min"] == pytest.approx(DESIGN["branch_current_a"] / 2 * 1e9, abs=0.01)
     assert rows["sized_current"]["max"] == pytest.approx(DESIGN["supply_current_a"] * 1.5 * 1e9, abs=1.0)
+
+
+def cell_parameters(list_name, cell):
+    """The key value pairs of one cell list line, with braced values kept whole."""
+    for line in (ROOT / "cells" / list_name).read_text().splitlines():
+        words = re.findall(r"\{[^}]*\}|\S+", line)
+        if words and words[0] == cell:
+            pairs = words[1:]
+            return {key: value.strip("{}") for key, value in zip(pairs[::2], pairs[1::2])}
+    raise AssertionError(f"{cell} is not in cells/{list_name}")
+
+
+def test_front_end_resistor_cell_is_the_sized_string():
+    cell = cell_parameters("res_array.txt", "res_ptat")
+    assert cell["groups"].split() == ["A", str(DESIGN["ptat_segments"])]
+    assert float(cell["l"]) == DESIGN["ptat_length_um"]
+    assert float(cell["w"]) == DESIGN["ptat_width_um"]
+
+
+def test_front_end_hold_cell_is_the_sized_pair():
+    cell = cell_parameters("cap_array.txt", "cap_hold")
+    assert float(cell["w"]) == float(cell["l"]) == DESIGN["hold_side_um"]
+    letters = "".join(cell["pattern"].split())
+    assert sorted(letters.count(letter) for letter in set(letters)) == [DESIGN["hold_units"]] * 2
