@@ -6,10 +6,10 @@ who had only the specification and the plan. They worked concrete cases by hand 
 ngspice runs on stand-in sizes, so none of their figures is post-layout. Each
 fault they could show is listed below with its fix and the test or run that
 covers it. A second reading of the plan and the specification later added the
-ADC-load case (row 10), and the work on the front end's schematic added rows
-11 and 12. The front end's figures are from ``signoff run
-signoff/tsense.toml`` at commit 9f04f17, on the schematic. No limit of the
-specification was eased for any fix.
+ADC-load case (row 10), the work on the front end's schematic added rows 11
+and 12, and the work on the capacitor arrays rows 13 and 14. The front end's
+figures are from ``signoff run signoff/tsense.toml`` at commit 9f04f17, on
+the schematic. No limit of the specification was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +82,14 @@ specification was eased for any fix.
        The PTAT-string case stays as a 'tool:' pending row with a stand-in
        check of the extracted length, after a 20-square run shows whether
        resistor lengths are compared at all.
-     - signoff run signoff/res_array.toml with the fault.
-     - No. Resistor arrays.
+     - signoff run signoff/res_array.toml with the faults. The sized PTAT
+       string is 10 segments of 29 squares, so one square short is −0.34 %.
+       The 20-square run (square_short, res_1to1_w0p69) fails LVS on the
+       merged length, 13.11 µm against 13.8 µm, so lengths are compared.
+       ptat_square_short passes LVS and stands as a 'tool:' row, and
+       ptat_square_short_lengths fails the stand-in, ``make
+       resistor-lengths``.
+     - Yes, in the resistor arrays.
    * - 6
      - A dead core could pass. With the start-up removed at ss, 25 °C, the
        measured and the reference transients both stay dead, so the settling
@@ -165,3 +171,29 @@ specification was eased for any fix.
        and 0 °C. The design is not made to draw more current.
      - The resistor_halved fault fails sized_current.
      - Yes, on the schematic.
+   * - 13
+     - Work on the capacitor arrays: with one metal4 finger per routing
+       channel, two rows give three channels, so one group carries one more
+       finger than the other. cap_1to1_2x4 came out −1.38 % at tt and
+       −1.56 % at ff, and four of seven cells missed the specification's
+       ±0.5 %.
+     - high
+     - Two tracks per channel, one per group, and the group with less wiring
+       per unit gets dead-end extensions and balance wires until both carry
+       the same weighted wiring per unit. The weights come from Magic
+       extractions of 170 random arrays (make cap-weights).
+     - signoff run signoff/cap_array.toml: every cell within ±0.012 %.
+     - Yes.
+   * - 14
+     - Work on the capacitor arrays: Magic extracts 64.3 fF of metal4 to
+       metal3 capacitance beside the device on a lone kit MIM unit of
+       27 x 27 µm (4.4 %), so the extracted hold capacitors read 5.1 % above
+       the kit's card.
+     - low
+     - None in the layout, because every unit carries the same term and
+       ratios do not see it. The front end's figures from extracted netlists
+       will include it, which lowers the kT/C noise a little and lengthens
+       the hold capacitors' time constants by 5 %.
+     - make hand-check prints the devices alone and the whole group;
+       benches/cap_array/lone_unit.tcl extracts the lone unit.
+     - Yes, recorded.

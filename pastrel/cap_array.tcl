@@ -1,19 +1,22 @@
 namespace eval pastrel {
     # Geometry of the kit's MiM unit in its own frame, origin at the lower
     # left of the metal3 bottom plate: the plate is w + 1.86 by l + 0.4, the
-    # top plate metal4 is inset 0.395 from the plate on the left, top and
-    # bottom, and the kit's bottom-plate strip is metal4 from w + 1.36 to
-    # w + 1.84, 0.06 in from the plate at top and bottom.
+    # top plate metal4 runs from 0.395 to w + 0.005 across and is inset 0.395
+    # at top and bottom, and the kit's bottom-plate strip is metal4 from
+    # w + 1.36 to w + 1.84, 0.06 in from the plate at top and bottom.
     variable cap_plate_x 1.86
     variable cap_plate_y 0.4
     variable cap_top_inset 0.395
     variable cap_strip_x1 1.36
 
-    # Routing channel between rows. At 1.2 um the capm of neighbouring rows
-    # is 1.6 apart and 1.4 from the next plate (capm.11 in Magic wants 1.34),
-    # and a 0.5 finger on the centre line keeps 0.41 from both strips.
-    variable cap_channel 1.2
+    # Routing channel between rows, two metal4 tracks: the lower one for the
+    # row below, the upper one for the row above. A track keeps 0.35 from the
+    # plate edge, so 0.41 from the strip, and 1.0 from the other track to
+    # hold down the coupling between groups; the channel comes to 2.7 and
+    # capm to 2.9 from the next plate (capm.11 in Magic wants 1.34).
     variable cap_finger 0.5
+    variable cap_track_margin 0.35
+    variable cap_track_gap 1.0
     variable cap_stub 1.0
     variable cap_stub_overlap 0.5
     variable cap_bridge 0.5
@@ -21,6 +24,22 @@ namespace eval pastrel {
     variable cap_spine_gap 0.4
     variable cap_ring_gap 1.0
     variable cap_limits {2 30}
+
+    # Routing capacitance for the balance, in um of bare finger, for arrays
+    # with dummies and without: corrections per um of finger beside its own
+    # group's top plates and beside anybody else's (charged to that group as
+    # well when it is the other group's), across a free track from its own
+    # plates, beside the other group's wire or its own on the other track,
+    # and beside the guard ring; then per um of each spine, and per unit in
+    # the first column and in the outer rows. Fitted to Magic extractions of
+    # 170 random arrays, where a bare finger came to 0.113 fF/um with
+    # dummies and 0.134 fF/um without.
+    variable cap_weights {
+        1 {near_own -0.50 near_other 0.39 far_own -0.51 beside 0.18 beside_own -0.36
+           outer -0.11 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
+        0 {near_own -0.58 near_other 0.31 far_own -0.77 beside 0.05 beside_own -0.41
+           outer -0.12 spine_left 0.78 spine_right 1.35 edge_column -12.49 edge_row -1.69}
+    }
 
     # The kit draws each unit about its centre on the 5 nm grid, so a w or l
     # of an odd number of 5 nm steps comes out 5 nm larger than asked (7.005
@@ -114,185 +133,395 @@ proc pastrel::cap_array_check {parameters} {
         error "cap_array: bad cell name '$name'"
     }
 
-    set plan [cap_array_plan $pattern $groups]
+    set plan [cap_array_plan $pattern $groups $w $l $dummies]
     return [dict create rows $rows columns $columns w $w l $l pattern $pattern \
                 dummies $dummies name $name groups $groups plan $plan]
 }
 
-# CHANNEL PLAN
+# FRAME
 
-# Channel k runs below core row k. Each channel goes to the left group, the
-# right group or neither (3^5 plans at most), and the plan kept gives the
-# smaller group the fewest fingers, then the fewest and shortest in all.
-proc pastrel::cap_array_plan {pattern groups} {
-    lassign $groups left right
+proc pastrel::cap_array_frame {rows columns w l dummies} {
+    variable cap_plate_x
+    variable cap_plate_y
+    variable cap_finger
+    variable cap_track_margin
+    variable cap_track_gap
+    variable cap_stub
+    variable cap_spine
+    variable cap_spine_gap
+
+    set channel [expr {2 * ($cap_track_margin + $cap_finger) + $cap_track_gap}]
+    set pitch_x [expr {$w + $cap_plate_x}]
+    set plate_y [expr {$l + $cap_plate_y}]
+    set pitch_y [expr {$plate_y + $channel}]
+    set grid_columns [expr {$columns + 2 * $dummies}]
+    set grid_rows [expr {$rows + 2 * $dummies}]
+    set array_x [expr {$grid_columns * $pitch_x}]
+    set stub_x1 [expr {0.2 + $w / 2.0 - $cap_stub / 2.0}]
+    set left_x2 [expr {-$cap_spine_gap}]
+    set right_x1 [expr {$array_x + $cap_spine_gap}]
+    set edge [expr {$cap_track_margin + $cap_finger / 2.0}]
+    return [dict create channel $channel pitch_x $pitch_x pitch_y $pitch_y \
+                plate_y $plate_y grid_rows $grid_rows grid_columns $grid_columns \
+                array_x $array_x array_y [expr {($grid_rows - 1) * $pitch_y + $plate_y}] \
+                stub_x1 $stub_x1 stub_x2 [expr {$stub_x1 + $cap_stub}] top_x2 [expr {$w + 0.005}] \
+                left_x1 [expr {$left_x2 - $cap_spine}] left_x2 $left_x2 \
+                right_x1 $right_x1 right_x2 [expr {$right_x1 + $cap_spine}] \
+                upper_track [expr {-$edge}] lower_track [expr {$plate_y + $edge}]]
+}
+
+# ROUTING PLAN
+
+# Channel k runs below core row k and holds two tracks: the upper one for
+# the left group's row k, the lower one for the right group's row k - 1.
+# Both ways round are tried and the better balanced one is kept.
+proc pastrel::cap_array_plan {pattern groups w l dummies} {
     set rows [llength $pattern]
     set columns [string length [lindex $pattern 0]]
-    set count_left [regexp -all $left [join $pattern ""]]
-    set count_right [expr {$rows * $columns - $count_left}]
-    set channels [expr {$rows + 1}]
+    set frame [cap_array_frame $rows $columns $w $l $dummies]
+    set first [cap_array_route $pattern $groups $frame $dummies]
+    set second [cap_array_route $pattern [lreverse $groups] $frame $dummies]
+    if {[dict get $second residual] < [dict get $first residual] - 0.05} {
+        return $second
+    }
+    return $first
+}
 
-    set best {}
-    set best_cost {}
-    set total [expr {int(pow(3, $channels))}]
-    for {set code 0} {$code < $total} {incr code} {
-        set owner {}
-        set rest $code
-        for {set k 0} {$k < $channels} {incr k} {
-            lappend owner [lindex [list {} $left $right] [expr {$rest % 3}]]
-            set rest [expr {$rest / 3}]
+proc pastrel::cap_array_route {pattern sides frame dummies} {
+    dict with frame {}
+    lassign $sides left right
+    set rows [llength $pattern]
+
+    # fingers to the furthest unit
+    set wires {}
+    set counts [dict create $left 0 $right 0]
+    for {set row 0} {$row < $rows} {incr row} {
+        set letters [split [lindex $pattern $row] ""]
+        set units [lsearch -all $letters $left]
+        if {$units ne {}} {
+            set x [expr {([lindex $units end] + $dummies) * $pitch_x + $stub_x2}]
+            lappend wires [dict create group $left side left channel $row track upper \
+                               x1 $left_x1 x2 $x base $x limit $array_x]
+            dict incr counts $left [llength $units]
         }
+        set units [lsearch -all $letters $right]
+        if {$units ne {}} {
+            set x [expr {([lindex $units 0] + $dummies) * $pitch_x + $stub_x1}]
+            lappend wires [dict create group $right side right channel [expr {$row + 1}] \
+                               track lower x1 $x x2 $right_x2 base $x limit 0.0]
+            dict incr counts $right [llength $units]
+        }
+    }
+    set wires [cap_array_limits $wires]
+    set context [dict create pattern $pattern sides $sides frame $frame dummies $dummies \
+                     counts $counts]
 
-        # forced units first
-        set uses [dict create]
-        set open {}
-        set workable 1
+    # dead-end extensions
+    set cost [cap_array_cost $wires $context]
+    set short $left
+    if {[dict get $cost $right] / [dict get $counts $right]
+        < [dict get $cost $left] / [dict get $counts $left]} {
+        set short $right
+    }
+    dict set context short $short
+    set items [lsearch -all -exact [lmap wire $wires {dict get $wire group}] $short]
+    set wires [cap_array_stretch $wires $items $context]
+
+    # Once its fingers run out of track, the short group gets dead-end
+    # balance wires on free tracks: beside the dummy rows, inside the ring of
+    # dummies and then outside it, where they take a channel of their own,
+    # and last beside rows of its own units. A wire whose spine alone would
+    # overshoot is left out.
+    set top [expr {$rows + 1}]
+    if {$short eq $left} {
+        set candidates [list 0 lower $rows upper]
+        if {$dummies} {
+            lappend candidates -1 upper $top lower -1 lower $top upper
+        }
         for {set row 0} {$row < $rows} {incr row} {
-            for {set column 0} {$column < $columns} {incr column} {
-                set group [string index [lindex $pattern $row] $column]
-                set choices {}
-                foreach k [list $row [expr {$row + 1}]] {
-                    if {[lindex $owner $k] eq $group} {
-                        lappend choices $k
-                    }
-                }
-                switch [llength $choices] {
-                    0 {set workable 0}
-                    1 {dict set uses $row,$column [lindex $choices 0]}
-                    2 {lappend open [list $row $column $group]}
-                }
+            if {[string first $right [lindex $pattern $row]] < 0} {
+                lappend candidates [expr {$row + 1}] lower
             }
         }
-        if {!$workable} {
+    } else {
+        set candidates [list $rows upper 0 lower]
+        if {$dummies} {
+            lappend candidates $top lower -1 upper $top upper -1 lower
+        }
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[string first $left [lindex $pattern $row]] < 0} {
+                lappend candidates $row upper
+            }
+        }
+    }
+    foreach {k track} $candidates {
+        if {[cap_array_gap $wires $context] > -0.01} {
+            break
+        }
+        if {$short eq $left} {
+            set wire [dict create group $short side left channel $k track $track \
+                          x1 $left_x1 x2 $left_x2 base $left_x2 limit $array_x]
+        } else {
+            set wire [dict create group $short side right channel $k track $track \
+                          x1 $right_x1 x2 $right_x2 base $right_x1 limit 0.0]
+        }
+        set trial [cap_array_limits [linsert $wires end $wire]]
+        set trial_items [linsert $items end [expr {[llength $trial] - 1}]]
+        if {[cap_array_gap [cap_array_extend $trial $trial_items 0.0] $context] >= 0} {
             continue
         }
+        set items $trial_items
+        set wires [cap_array_stretch $trial $items $context]
+    }
 
-        # A unit with a choice joins a finger that already passes it, or
-        # else one that is already drawn, or else the one below.
-        foreach entry $open {
-            lassign $entry row column group
-            set reach [cap_array_reach $uses $pattern $left]
-            set pick {}
-            foreach k [list $row [expr {$row + 1}]] {
-                if {[dict exists $reach $k]} {
-                    set far [dict get $reach $k]
-                    if {($group eq $left && $far >= $column)
-                        || ($group eq $right && $far <= $column)} {
-                        set pick $k
-                        break
-                    }
-                }
-            }
-            if {$pick eq {}} {
-                foreach k [list $row [expr {$row + 1}]] {
-                    if {[dict exists $reach $k]} {
-                        set pick $k
-                        break
-                    }
-                }
-            }
-            if {$pick eq {}} {
-                set pick $row
-            }
-            dict set uses $row,$column $pick
-        }
+    set cost [cap_array_cost $wires $context]
+    set lengths {}
+    foreach group $sides {
+        dict set lengths $group [expr {[dict get $cost $group] / [dict get $counts $group]}]
+    }
+    return [dict create sides $sides wires $wires counts $counts lengths $lengths \
+                residual [expr {abs([cap_array_gap $wires $context])}]]
+}
 
-        # cost of this plan
-        set reach [cap_array_reach $uses $pattern $left]
-        set fingers_left 0
-        set fingers_right 0
-        set length 0
-        dict for {k far} $reach {
-            if {[lindex $owner $k] eq $left} {
-                incr fingers_left
-                incr length [expr {$far + 1}]
+# A free end may run to the far edge of the array, but no further than
+# where the other group's wire on the other track of the channel begins:
+# beside it, an extension would add the same coupling to both groups.
+proc pastrel::cap_array_limits {wires} {
+    set index 0
+    foreach wire $wires {
+        set partner [cap_array_partner $wires $index]
+        if {$partner ne {} && [dict get $partner group] ne [dict get $wire group]} {
+            set base [dict get $wire base]
+            set limit [dict get $wire limit]
+            if {[dict get $wire side] eq "left"} {
+                dict set wire limit [expr {max($base, min($limit, [dict get $partner x1]))}]
             } else {
-                incr fingers_right
-                incr length [expr {$columns - $far}]
+                dict set wire limit [expr {min($base, max($limit, [dict get $partner x2]))}]
             }
+            lset wires $index $wire
         }
-        if {$count_left < $count_right} {
-            set minority $fingers_left
-        } elseif {$count_right < $count_left} {
-            set minority $fingers_right
-        } else {
-            set minority [expr {max($fingers_left, $fingers_right)}]
-        }
-        set cost [list $minority [expr {$fingers_left + $fingers_right}] $length]
-        if {$best_cost eq {} || [cap_array_cheaper $cost $best_cost]} {
-            set best_cost $cost
-            set owners {}
-            dict for {k far} $reach {
-                dict set owners $k [lindex $owner $k]
-            }
-            set best [dict create owners $owners uses $uses reach $reach]
-        }
+        incr index
     }
-    if {$best eq {}} {
-        error "cap_array: pattern '$pattern' leaves some unit with no channel of its own group"
-    }
-    return $best
+    return $wires
 }
 
-# Furthest column each used channel reaches from its spine
-proc pastrel::cap_array_reach {uses pattern left} {
-    set reach [dict create]
-    dict for {unit k} $uses {
-        lassign [split $unit ,] row column
-        set group [string index [lindex $pattern $row] $column]
-        if {![dict exists $reach $k]} {
-            dict set reach $k $column
-        } elseif {$group eq $left} {
-            dict set reach $k [expr {max([dict get $reach $k], $column)}]
-        } else {
-            dict set reach $k [expr {min([dict get $reach $k], $column)}]
+# Wire on the other track of the same channel
+proc pastrel::cap_array_partner {wires index} {
+    set wire [lindex $wires $index]
+    set other 0
+    foreach candidate $wires {
+        if {$other != $index && [dict get $candidate channel] == [dict get $wire channel]
+            && [dict get $candidate track] ne [dict get $wire track]} {
+            return $candidate
         }
+        incr other
     }
-    return $reach
+    return {}
 }
 
-proc pastrel::cap_array_cheaper {cost other} {
-    foreach a $cost b $other {
-        if {$a != $b} {
-            return [expr {$a < $b}]
+proc pastrel::cap_array_extend {wires items reach} {
+    foreach index $items {
+        set wire [lindex $wires $index]
+        set base [dict get $wire base]
+        set limit [dict get $wire limit]
+        if {[dict get $wire side] eq "left"} {
+            dict set wire x2 [snap [expr {min($limit, $base + $reach)}]]
+        } else {
+            dict set wire x1 [snap [expr {max($limit, $base - $reach)}]]
+        }
+        lset wires $index $wire
+    }
+    return $wires
+}
+
+# Common extension of the listed wires that balances the groups, or all the
+# way out if even that falls short
+proc pastrel::cap_array_stretch {wires items context} {
+    set high 0.0
+    foreach index $items {
+        set wire [lindex $wires $index]
+        set high [expr {max($high, abs([dict get $wire limit] - [dict get $wire base]))}]
+    }
+    set full [cap_array_extend $wires $items $high]
+    if {[cap_array_gap $full $context] <= 0} {
+        return $full
+    }
+    set low 0.0
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[cap_array_gap [cap_array_extend $wires $items $middle] $context] < 0} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return 0
+    set below [cap_array_extend $wires $items $low]
+    set above [cap_array_extend $wires $items $high]
+    if {abs([cap_array_gap $below $context]) <= abs([cap_array_gap $above $context])} {
+        return $below
+    }
+    return $above
+}
+
+# Routing length per unit of the short group less that of the other
+proc pastrel::cap_array_gap {wires context} {
+    set cost [cap_array_cost $wires $context]
+    set counts [dict get $context counts]
+    set short [dict get $context short]
+    set long [lindex [dict keys [dict remove $counts $short]] 0]
+    return [expr {[dict get $cost $short] / [dict get $counts $short]
+                  - [dict get $cost $long] / [dict get $counts $long]}]
+}
+
+# Owner and span of each top plate in grid row k, dummies owned by nobody
+proc pastrel::cap_array_plates {pattern frame dummies k} {
+    variable cap_top_inset
+
+    dict with frame {}
+    set plates {}
+    if {$k < 0 || $k >= $grid_rows} {
+        return $plates
+    }
+    set row [expr {$k - $dummies}]
+    for {set column 0} {$column < $grid_columns} {incr column} {
+        set owner ""
+        if {$row >= 0 && $row < [llength $pattern] && $column >= $dummies
+            && $column < $grid_columns - $dummies} {
+            set owner [string index [lindex $pattern $row] [expr {$column - $dummies}]]
+        }
+        set x [expr {$column * $pitch_x}]
+        lappend plates $owner [expr {$x + $cap_top_inset}] [expr {$x + $top_x2}]
+    }
+    return $plates
+}
+
+proc pastrel::cap_array_overlap {from to start end} {
+    return [expr {max(0.0, min($to, $end) - max($from, $start))}]
+}
+
+proc pastrel::cap_array_track_y {frame dummies k track} {
+    set pitch_y [dict get $frame pitch_y]
+    if {$track eq "upper"} {
+        return [expr {($k + $dummies) * $pitch_y + [dict get $frame upper_track]}]
+    }
+    return [expr {($k + $dummies - 1) * $pitch_y + [dict get $frame lower_track]}]
+}
+
+# Routing capacitance of each group, in um of bare finger
+proc pastrel::cap_array_cost {wires context} {
+    variable cap_finger
+    variable cap_weights
+
+    set pattern [dict get $context pattern]
+    set frame [dict get $context frame]
+    set dummies [dict get $context dummies]
+    set grid_rows [dict get $frame grid_rows]
+    lassign [dict get $context sides] left right
+    foreach {key value} [dict get $cap_weights $dummies] {
+        set weight($key) $value
+    }
+    set cost($left) 0.0
+    set cost($right) 0.0
+    set spans($left) {}
+    set spans($right) {}
+
+    set index 0
+    foreach wire $wires {
+        dict with wire {}
+        set other [expr {$group eq $left ? $right : $left}]
+        if {$track eq "upper"} {
+            set near [expr {$channel + $dummies}]
+            set far [expr {$near - 1}]
+        } else {
+            set far [expr {$channel + $dummies}]
+            set near [expr {$far - 1}]
+        }
+        lappend spans($group) [cap_array_track_y $frame $dummies $channel $track]
+        set cost($group) [expr {$cost($group) + $x2 - $x1}]
+
+        # plates alongside
+        foreach {owner from to} [cap_array_plates $pattern $frame $dummies $near] {
+            set length [cap_array_overlap $x1 $x2 $from $to]
+            if {$owner eq $group} {
+                set cost($group) [expr {$cost($group) + $weight(near_own) * $length}]
+                continue
+            }
+            set cost($group) [expr {$cost($group) + $weight(near_other) * $length}]
+            if {$owner eq $other} {
+                set cost($other) [expr {$cost($other) + $weight(near_other) * $length}]
+            }
+        }
+
+        # other track, and the plates across it where it is free
+        set open [list $x1 $x2]
+        set partner [cap_array_partner $wires $index]
+        if {$partner ne {}} {
+            set start [dict get $partner x1]
+            set end [dict get $partner x2]
+            set key [expr {[dict get $partner group] eq $group ? "beside_own" : "beside"}]
+            set length [cap_array_overlap $x1 $x2 $start $end]
+            set cost($group) [expr {$cost($group) + $weight($key) * $length}]
+            set open [list $x1 [expr {min($x2, $start)}] [expr {max($x1, $end)}] $x2]
+        }
+        if {min($near, $far) < 0 || max($near, $far) >= $grid_rows} {
+            set cost($group) [expr {$cost($group) + $weight(outer) * ($x2 - $x1)}]
+        }
+        foreach {from to} $open {
+            if {$to <= $from} {
+                continue
+            }
+            foreach {owner start end} [cap_array_plates $pattern $frame $dummies $far] {
+                if {$owner eq $group} {
+                    set length [cap_array_overlap $from $to $start $end]
+                    set cost($group) [expr {$cost($group) + $weight(far_own) * $length}]
+                }
+            }
+        }
+        incr index
+    }
+
+    # Without dummies, the first column has no strip of a neighbour on its
+    # left and the outer rows no wire beyond them.
+    if {!$dummies} {
+        set rows [llength $pattern]
+        set row 0
+        foreach letters $pattern {
+            set group [string index $letters 0]
+            set cost($group) [expr {$cost($group) + $weight(edge_column)}]
+            if {$row == 0 || $row == $rows - 1} {
+                foreach group [split $letters ""] {
+                    set cost($group) [expr {$cost($group) + $weight(edge_row)}]
+                }
+            }
+            incr row
+        }
+    }
+
+    # spines
+    foreach group [list $left $right] key {spine_left spine_right} {
+        set length [expr {[tcl::mathfunc::max {*}$spans($group)]
+                          - [tcl::mathfunc::min {*}$spans($group)] + $cap_finger}]
+        set cost($group) [expr {$cost($group) + $weight($key) * $length}]
+    }
+    return [dict create $left $cost($left) $right $cost($right)]
 }
 
 # DRAWING
 
 proc pastrel::cap_array {parameters} {
-    variable cap_plate_x
-    variable cap_plate_y
     variable cap_top_inset
     variable cap_strip_x1
-    variable cap_channel
     variable cap_finger
-    variable cap_stub
+    variable cap_track_margin
     variable cap_stub_overlap
     variable cap_bridge
-    variable cap_spine
-    variable cap_spine_gap
     variable cap_ring_gap
 
     set checked [cap_array_check $parameters]
     dict with checked {}
-    lassign $groups left right
-    set owners [dict get $plan owners]
-    set uses [dict get $plan uses]
-    set reach [dict get $plan reach]
-
-    # PITCH AND OFFSETS
-    set pitch_x [expr {$w + $cap_plate_x}]
-    set pitch_y [expr {$l + $cap_plate_y + $cap_channel}]
-    set plate_y [expr {$l + $cap_plate_y}]
-    set grid_columns [expr {$columns + 2 * $dummies}]
-    set grid_rows [expr {$rows + 2 * $dummies}]
-    set array_x [expr {$grid_columns * $pitch_x}]
-    set array_y [expr {($grid_rows - 1) * $pitch_y + $plate_y}]
-    set stub_x1 [expr {0.2 + $w / 2.0 - $cap_stub / 2.0}]
-    set stub_x2 [expr {$stub_x1 + $cap_stub}]
+    set frame [cap_array_frame $rows $columns $w $l $dummies]
+    dict with frame {}
+    lassign [dict get $plan sides] left right
     set top_y1 [expr {$cap_top_inset + $cap_stub_overlap}]
     set top_y2 [expr {$l + 0.005 - $cap_stub_overlap}]
 
@@ -324,7 +553,7 @@ proc pastrel::cap_array {parameters} {
 
     # BOTTOM PLATE BRIDGES
     for {set row 1} {$row < $grid_rows} {incr row} {
-        set y1 [expr {$row * $pitch_y - $cap_channel}]
+        set y1 [expr {$row * $pitch_y - $channel}]
         set y2 [expr {$row * $pitch_y}]
         rect metal3 0 $y1 $cap_bridge $y2
         for {set column 0} {$column < $grid_columns} {incr column} {
@@ -350,39 +579,32 @@ proc pastrel::cap_array {parameters} {
     }
 
     # STUBS
-    set half [expr {$cap_finger / 2.0}]
-    dict for {unit k} $uses {
-        lassign [split $unit ,] row column
-        set x [expr {($column + $dummies) * $pitch_x}]
+    set reach [expr {$cap_track_margin + $cap_finger}]
+    for {set row 0} {$row < $rows} {incr row} {
         set y [expr {($row + $dummies) * $pitch_y}]
-        if {$k == $row} {
-            set y1 [expr {$y - $cap_channel / 2.0 - $half}]
-            set y2 [expr {$y + $top_y1}]
-        } else {
-            set y1 [expr {$y + $top_y2}]
-            set y2 [expr {$y + $plate_y + $cap_channel / 2.0 + $half}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {($column + $dummies) * $pitch_x}]
+            if {[string index [lindex $pattern $row] $column] eq $left} {
+                set y1 [expr {$y - $reach}]
+                set y2 [expr {$y + $top_y1}]
+            } else {
+                set y1 [expr {$y + $top_y2}]
+                set y2 [expr {$y + $plate_y + $reach}]
+            }
+            rect metal4 [expr {$x + $stub_x1}] $y1 [expr {$x + $stub_x2}] $y2
         }
-        rect metal4 [expr {$x + $stub_x1}] $y1 [expr {$x + $stub_x2}] $y2
     }
 
     # FINGERS AND SPINES
-    set left_x2 [expr {-$cap_spine_gap}]
-    set left_x1 [expr {$left_x2 - $cap_spine}]
-    set right_x1 [expr {$array_x + $cap_spine_gap}]
-    set right_x2 [expr {$right_x1 + $cap_spine}]
     set spans [dict create $left {} $right {}]
-    dict for {k far} $reach {
-        set finger_y [expr {($k + $dummies) * $pitch_y - $cap_channel / 2.0}]
-        set x [expr {($far + $dummies) * $pitch_x}]
-        if {[dict get $owners $k] eq $left} {
-            wire_horizontal metal4 $finger_y $left_x1 [expr {$x + $stub_x2}] $cap_finger
-        } else {
-            wire_horizontal metal4 $finger_y [expr {$x + $stub_x1}] $right_x2 $cap_finger
-        }
-        dict lappend spans [dict get $owners $k] $finger_y
+    foreach wire [dict get $plan wires] {
+        set y [cap_array_track_y $frame $dummies [dict get $wire channel] [dict get $wire track]]
+        wire_horizontal metal4 $y [dict get $wire x1] [dict get $wire x2] $cap_finger
+        dict lappend spans [dict get $wire group] $y
     }
+    set half [expr {$cap_finger / 2.0}]
     set spines {}
-    foreach group $groups x1 [list $left_x1 $right_x1] x2 [list $left_x2 $right_x2] {
+    foreach group [list $left $right] x1 [list $left_x1 $right_x1] x2 [list $left_x2 $right_x2] {
         set ys [dict get $spans $group]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
@@ -391,24 +613,34 @@ proc pastrel::cap_array {parameters} {
     }
 
     # GUARD RING
-    set outer_y [expr {$dummies ? 0.0 : $cap_channel}]
+    set below [expr {$dummies ? 0.0 : $channel}]
+    set above $below
+    foreach wire [dict get $plan wires] {
+        if {[dict get $wire channel] < 0} {
+            set below $channel
+        }
+        if {[dict get $wire channel] > $rows} {
+            set above $channel
+        }
+    }
     set ring [substrate_ring [expr {$left_x1 - $cap_ring_gap}] \
-                  [expr {-$outer_y - $cap_ring_gap}] \
+                  [expr {-$below - $cap_ring_gap}] \
                   [expr {$right_x2 + $cap_ring_gap}] \
-                  [expr {$array_y + $outer_y + $cap_ring_gap}]]
+                  [expr {$array_y + $above + $cap_ring_gap}]]
 
     # PINS
     set index 0
     foreach group $groups {
         pin $group metal4 [incr index] {*}[dict get $spines $group]
     }
-    pin BOT metal3 [incr index] 0 [expr {$pitch_y - $cap_channel}] $cap_bridge $pitch_y
+    pin BOT metal3 [incr index] 0 [expr {$pitch_y - $channel}] $cap_bridge $pitch_y
     lassign $ring ring_x1 ring_y1
     pin VSS metal1 [incr index] [expr {$ring_x1 + 1.0}] $ring_y1 \
         [expr {$ring_x1 + 1.6}] [expr {$ring_y1 + 0.6}]
 
     # PROPERTIES
     set centroids {}
+    set routing {}
     foreach group $groups {
         set count 0
         set sum_x 0
@@ -424,10 +656,12 @@ proc pastrel::cap_array {parameters} {
         }
         lappend centroids $group [list $count [cap_plain [expr {double($sum_x) / $count}]] \
                                       [cap_plain [expr {double($sum_y) / $count}]]]
+        lappend routing $group [format %.1f [dict get $plan lengths $group]]
     }
     property parameters [list rows $rows columns $columns w $w l $l \
                              pattern $pattern dummies $dummies]
     property centroids $centroids
+    property routing $routing
     select top cell
     return $name
 }

@@ -162,49 +162,131 @@ test default-name {the name defaults to the array size} {
     dict get [pastrel::cap_array_check {rows 3 columns 4 w 20 l 20 pattern {ABAB BABA ABAB}}] name
 } cap_array_3x4
 
-# CHANNEL PLAN
+# ROUTING PLAN
 
-proc fingers {pattern} {
-    set groups [lsort -unique [split [join $pattern ""] ""]]
-    set owners [dict get [pastrel::cap_array_plan $pattern $groups] owners]
-    set result {}
-    foreach group $groups {
-        lappend result $group [llength [lsearch -all [dict values $owners] $group]]
-    }
-    return $result
+proc plan {pattern {w 20} {dummies 1}} {
+    set rows [llength $pattern]
+    set columns [string length [lindex $pattern 0]]
+    set checked [pastrel::cap_array_check [list rows $rows columns $columns w $w l $w \
+                                               pattern $pattern dummies $dummies]]
+    return [dict get $checked plan]
 }
 
-test plan-one-in-four {1:3 in 2x2: one finger for A, one for B} {
-    fingers {AB BB}
-} {A 1 B 1}
+# Whether the two groups come to the same routing length per unit
+proc balanced {pattern {w 20} {dummies 1}} {
+    set lengths [dict get [plan $pattern $w $dummies] lengths]
+    lassign [dict values $lengths] first second
+    return [expr {abs($first - $second) < 0.01}]
+}
 
-test plan-centre {a lone centre unit takes one finger} {
-    list [fingers {BBB BAB BBB}] [fingers {BBBB BABB BBBB BBBB}]
-} {{A 1 B 2} {A 1 B 2}}
-
-test plan-checkerboard {a checkerboard fills every channel} {
-    list [fingers {ABAB BABA}] [fingers {CDDC DCCD CDDC DCCD}]
-} {{A 2 B 1} {C 3 D 2}}
-
-test plan-one-channel-each {every unit uses a channel next to it that its own group owns} {
+test route-tracks {each row's units of a group sit on one finger on that group's track next to the row} {
     set pattern {ABBA BAAB ABBA}
-    set plan [pastrel::cap_array_plan $pattern {A B}]
+    set plan [plan $pattern]
+    lassign [dict get $plan sides] left right
+    set frame [pastrel::cap_array_frame 3 4 20 20 1]
+    set checked 0
     set bad 0
-    dict for {unit k} [dict get $plan uses] {
-        lassign [split $unit ,] row column
-        if {$k ni [list $row [expr {$row + 1}]]
-            || [dict get $plan owners $k] ne [string index [lindex $pattern $row] $column]} {
-            incr bad
+    for {set row 0} {$row < 3} {incr row} {
+        foreach group [list $left $right] channel [list $row [expr {$row + 1}]] \
+            track {upper lower} {
+            set found {}
+            foreach wire [dict get $plan wires] {
+                if {[dict get $wire group] eq $group && [dict get $wire channel] == $channel
+                    && [dict get $wire track] eq $track} {
+                    lappend found $wire
+                }
+            }
+            incr checked
+            if {[llength $found] != 1} {
+                incr bad
+                continue
+            }
+            set wire [lindex $found 0]
+            foreach column [lsearch -all [split [lindex $pattern $row] ""] $group] {
+                set x [expr {($column + 1) * [dict get $frame pitch_x]}]
+                if {[dict get $wire x1] > $x + [dict get $frame stub_x1]
+                    || [dict get $wire x2] < $x + [dict get $frame stub_x2]} {
+                    incr bad
+                }
+            }
         }
     }
-    list [dict size [dict get $plan uses]] $bad
-} {12 0}
+    list $checked $bad
+} {6 0}
 
-# Two letters always have a plan, so the refusal is reached here with a unit
-# whose letter is in neither group.
-test plan-refused {a unit with no channel of its own group is refused} {
-    list [catch {pastrel::cap_array_plan {AC BB} {A B}} message] $message
-} {1 {cap_array: pattern 'AC BB' leaves some unit with no channel of its own group}}
+test route-one-wire-a-track {no two wires share a track} {
+    set shared 0
+    foreach pattern {{ABBA BAAB ABBA} {BBBB BABB BBBB BBBB} {AAAA ABAA AAAA AAAA}
+                     {AB BB} {ABAB BABA}} {
+        set tracks {}
+        foreach wire [dict get [plan $pattern] wires] {
+            set track [list [dict get $wire channel] [dict get $wire track]]
+            if {$track in $tracks} {
+                incr shared
+            }
+            lappend tracks $track
+        }
+    }
+    set shared
+} 0
+
+test route-sides {the group nearer the right edge takes the right spine, a tie goes to the first letter} {
+    list [dict get [plan {BBBB BBAB BBBB BBBB}] sides] [dict get [plan {BBBB BABB BBBB BBBB}] sides] \
+        [dict get [plan {AB BA}] sides] [dict get [plan {ABAB BABA} 27 0] sides]
+} {{B A} {A B} {A B} {A B}}
+
+test route-extension-clear {no extension runs beside the other group's wire} {
+    set beside 0
+    foreach pattern {{ABBA BAAB ABBA} {BBBB BABB BBBB BBBB} {AAAA ABAA AAAA AAAA}
+                     {ABBB BAAB BBBA} {AB BB}} {
+        set wires [dict get [plan $pattern] wires]
+        foreach wire $wires {
+            if {[dict get $wire side] eq "left"} {
+                set from [dict get $wire base]
+                set to [dict get $wire x2]
+            } else {
+                set from [dict get $wire x1]
+                set to [dict get $wire base]
+            }
+            foreach other $wires {
+                if {[dict get $other group] ne [dict get $wire group]
+                    && [dict get $other channel] == [dict get $wire channel]
+                    && min($to, [dict get $other x2]) - max($from, [dict get $other x1]) > 0} {
+                    incr beside
+                }
+            }
+        }
+    }
+    set beside
+} 0
+
+foreach {label pattern} {
+    1to15 {BBBB BABB BBBB BBBB}
+    15to1 {AAAA ABAA AAAA AAAA}
+    1to15-corner {ABBB BBBB BBBB BBBB}
+    15to1-corner {BAAA AAAA AAAA AAAA}
+    1to8 {BBB BAB BBB}
+    8to1 {AAA ABA AAA}
+    1to3 {AB BB}
+    3to1 {BA AA}
+} {
+    test balance-$label "pattern $pattern balances at 2, 20 and 30 um" {
+        list [balanced $pattern 2] [balanced $pattern 20] [balanced $pattern 30]
+    } {1 1 1}
+}
+
+test balance-bare {without dummies an even pattern balances} {
+    list [balanced {ABAB BABA} 27 0] [balanced {AB BA} 20 0]
+} {1 1}
+
+test outer-channels {balance wires leave the ring of dummies only when the inner tracks run out} {
+    set result {}
+    foreach pattern {{AB BB} {BBBB BABB BBBB BBBB}} {
+        set channels [lmap wire [dict get [plan $pattern] wires] {dict get $wire channel}]
+        lappend result [tcl::mathfunc::min {*}$channels] [tcl::mathfunc::max {*}$channels]
+    }
+    set result
+} {0 2 -1 5}
 
 # DRAWN ARRAYS
 
@@ -215,6 +297,8 @@ foreach {name parameters instances groups} {
     cap_test_bare {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0} 4 {A 2 B 2}
     cap_test_limits {rows 2 columns 3 w 30 l 2 pattern {XYX YYY}} 20 {X 2 Y 4 dummy 14}
     cap_test_narrow {rows 4 columns 2 w 2 l 30 pattern {PQ QP QP PQ}} 24 {P 4 Q 4 dummy 16}
+    cap_test_1to15 {rows 4 columns 4 w 20 l 20 pattern {BBBB BABB BBBB BBBB}} 36 {A 1 B 15 dummy 20}
+    cap_test_15to1 {rows 4 columns 4 w 20 l 20 pattern {AAAA ABAA AAAA AAAA}} 36 {A 15 B 1 dummy 20}
 } {
     set ports [concat [lsort -unique [split [join [dict get $parameters pattern] ""] ""]] BOT VSS]
     set devices {}
@@ -242,6 +326,70 @@ test properties {parameters and centroids are recorded} {
     list [cellname property cap_test_2x2 parameters] [cellname property cap_test_2x2 centroids] \
          [cellname property cap_test_hold centroids]
 } {{rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 1} {A {1 0 0} B {3 0.667 0.667}} {A {4 1.5 0.5} B {4 1.5 0.5}}}
+
+test property-routing {the per-unit routing lengths are recorded and agree} {
+    set result {}
+    foreach name {cap_test_2x2 cap_test_hold cap_test_1to15 cap_test_15to1} {
+        lassign [cellname property $name routing] first a second b
+        lappend result [list $first $second] [expr {$a == $b && $a > 0}]
+    }
+    set result
+} {{A B} 1 {A B} 1 {A B} 1 {A B} 1}
+
+# Extracts the flattened cell with every coupling capacitance kept and
+# returns the routing capacitance per unit of each group in fF, a coupling
+# between the groups counted in both.
+proc routing_capacitance {name counts} {
+    global work
+    set here [pwd]
+    cd $work
+    load $name
+    select top cell
+    flatten ${name}_flat
+    load ${name}_flat
+    select top cell
+    extract do local
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice -o ${name}_flat.spice
+    cd $here
+
+    set scale {f 1.0 p 1000.0 a 0.001}
+    set totals {}
+    set handle [open [file join $work ${name}_flat.spice]]
+    foreach line [split [read $handle] \n] {
+        if {![regexp {^C\S+ (\S+) (\S+) ([0-9.e+-]+)([fpa])} $line -> first second value unit]} {
+            continue
+        }
+        foreach node [list $first $second] {
+            if {![dict exists $totals $node]} {
+                dict set totals $node 0.0
+            }
+            dict set totals $node [expr {[dict get $totals $node] + $value * [dict get $scale $unit]}]
+        }
+    }
+    close $handle
+    set result {}
+    dict for {group count} $counts {
+        lappend result $group [expr {[dict get $totals $group] / $count}]
+    }
+    return $result
+}
+
+# 0.5 fF is 0.06 % of a 20 um unit.
+foreach {name counts} {
+    cap_test_2x2 {A 1 B 3}
+    cap_test_1to15 {A 1 B 15}
+    cap_test_15to1 {A 15 B 1}
+} {
+    test balance-extracted-$name "$name has the same routing capacitance per unit in both groups" {
+        lassign [routing_capacitance $name $counts] -> a -> b
+        expr {abs($a - $b) < 0.5 ? "within" : "A $a B $b fF"}
+    } within
+}
 
 test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \

@@ -1,0 +1,197 @@
+Capacitor array
+===============
+
+cap_array draws two matched capacitors as a grid of equal cap_mim_m3_1
+units, from 2x2 to 4x4, with an optional ring of dummy units. Every unit is an
+instance of the kit's Magic device generator
+(``magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1``), so no kit geometry
+is copied. The front end's hold capacitors, cap_hold, are a cell of this
+generator.
+
+Design
+------
+
+The pattern gives each unit's group as a capital letter, bottom row first,
+and must hold exactly two letters. The units stand on a grid whose metal3
+bottom plates abut in x (pitch w + 1.86 µm). Between rows is a routing
+channel of 2.7 µm, so the row pitch is l + 3.1 µm. The bottom plates of all
+rows, dummies included, are one net (BOT), joined by metal3 bridges across
+every channel at each column edge and at the left edge. The channels carry
+no other metal3, to keep the top-plate wiring off the bottom plate.
+
+The top plates are routed in metal4 alone, so the two groups must never
+cross. One group's fingers start from a spine on the left of the array and
+the other group's from a spine on the right. Every channel holds two tracks,
+1.0 µm apart and 0.35 µm from the plates. The upper track serves the row
+above it and belongs to the left group, and the lower track serves the row
+below and belongs to the right group. Each unit has one metal4 stub of the
+same size into its group's track, down for the left group and up for the
+right, so every row has at most one finger of each group and nothing
+crosses.
+
+A finger first runs from its spine to the furthest unit that it serves.
+The routing then adds the same wiring capacitance per unit to both groups,
+because any difference shows up directly in the ratio. The first cut, with
+one finger per channel, missed the specification's ±0.5 % on four of seven
+cells (down to −1.56 % at ff), because one group carried one more finger than
+the other. The generator now estimates each group's wiring from the lengths
+of its fingers and spines, weighted by what lies beside each piece of wire
+(its own plates, the other group's plates, the other track, the guard ring).
+It then extends the fingers of the group with less wiring per unit as dead
+ends along their own tracks, and where they run out of track, adds dead-end
+balance wires on free tracks beside the dummy rows or in an extra channel
+outside them. The weights were fitted to Magic extractions of 170 random
+arrays (``make cap-weights``). A bare finger costs about 0.11 fF/µm. The cell
+records each group's weighted wiring per unit, in µm of bare finger, in its
+``routing`` property.
+
+With ``dummies 1`` a ring of dummy units surrounds the core. Each dummy's
+top plate is tied to its own bottom-plate strip in metal4, so LVS drops it.
+A closed p-tap ring painted by the route primitive, 1 µm outside the spines
+and the outer channels, carries the VSS pin. The cell also records each
+group's unit count and centroid in its ``centroids`` property.
+
+.. list-table:: Ports, in this order
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - first group's letter
+     - metal4
+     - top plates of the first group, on its spine
+   * - second group's letter
+     - metal4
+     - top plates of the second group, on its spine
+   * - BOT
+     - metal3
+     - the shared bottom plate, on the left bridge of the lowest channel
+   * - VSS
+     - metal1
+     - the guard ring and the substrate
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - values
+     - default
+   * - rows, columns
+     - integers from 2 to 4
+     - required
+   * - w, l
+     - the unit's MIM width and length, 2 to 30 µm, on a 10 nm grid
+     - required
+   * - pattern
+     - one string of capital letters per row, bottom first, two letters in all
+     - required
+   * - dummies
+     - 0 or 1
+     - 1
+   * - name
+     - a Magic cell name
+     - cap_array_\ *rows*\ x\ *columns*
+
+Sizes are held to 10 nm because the kit draws a unit about its centre on the
+5 nm grid, so an odd number of 5 nm steps comes out 5 nm larger than asked
+(w = 7.005 extracts as 7.01). Any other parameter or value is refused before
+a cell is created, and tests/cap_array.test holds a case for each refusal.
+The schematic writer writes each group as one device with m equal to its
+unit count, and the dummies as one device with both plates on BOT, from the
+same cells/cap_array.txt and with no code shared with the generator.
+
+Results
+-------
+
+The ratio bench (build/bench/cap_array_ratio.sp, written by
+benches/cap_array/ratio.tcl from the cell list) holds two copies of each
+extracted array. In each copy one group's top plate is driven with 1 V at
+1 MHz and every other port is held at ground, so the current gives that
+group's capacitance to everything, wiring included. It prints
+100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
+
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit RUNCOMMIT
+   :header-rows: 1
+
+   * - cell
+     - area (µm²)
+     - tt (%)
+     - ss (%)
+     - ff (%)
+   * - cap_1to3_2x2
+     - 8727.2
+     - -0.0100
+     - -0.0089
+     - -0.0113
+   * - cap_1to8_3x3
+     - 13744.7
+     - +0.0084
+     - +0.0075
+     - +0.0094
+   * - cap_1to3_4x4
+     - 19148.1
+     - +0.0015
+     - +0.0014
+     - +0.0017
+   * - cap_1to15_4x4
+     - 19890.1
+     - +0.0061
+     - +0.0055
+     - +0.0069
+   * - cap_1to2_3x4
+     - 16344.9
+     - +0.0020
+     - +0.0018
+     - +0.0022
+   * - cap_1to1_2x4
+     - 4114.3
+     - -0.0011
+     - -0.0010
+     - -0.0013
+   * - cap_hold
+     - 8074.1
+     - -0.0084
+     - -0.0075
+     - -0.0095
+
+Every cell is clean in the kit's DRC and matches its schematic in LVS in the
+same run. The hold capacitors of the front end are drawn without dummies to
+save area.
+
+The fault unit_moved wires the bottom-row, third-column unit of cap_hold to
+the other group. signoff's LVS fails it on the merged group sizes: ``XCA is
+cap_mim_m3_1 area=2916 in the schematic and area=2187 in the layout``.
+
+Hand check
+----------
+
+``make hand-check`` extracts cap_hold and simulates group A at tt, 27 °C,
+against the kit's card, 2 fF/µm²·(w + 0.15 µm)·(l + 0.15 µm) per unit. The
+card's 0.15 µm growth of each side is its perimeter term.
+
+.. list-table:: Hand check, from ``make hand-check`` at commit RUNCOMMIT
+   :header-rows: 1
+
+   * - figure
+     - kit equations
+     - extracted, ngspice tt 27 °C
+     - difference
+     - held to 2 %
+   * - cap_hold, A (4 units of 27 x 27 um), devices
+     - 5.897 pF
+     - 5.897 pF
+     - +0.00 %
+     - yes
+   * - cap_hold, A, devices and extracted wiring
+     - 5.897 pF
+     - 6.199 pF
+     - +5.11 %
+     - no
+
+The devices match the card. The extracted wiring adds 5.1 %, and nearly all
+of it is not ours: Magic extracts 64.3 fF of metal4-to-metal3 capacitance
+beside the device on a lone kit unit of 27 x 27 µm, with no wiring of ours at
+all (4.4 % of its 1.474 pF, from benches/cap_array/lone_unit.tcl). The array's own wiring, balance wires included, is the remaining 0.8 %.
+Every unit carries the same term, so ratios do not see it, but an absolute
+capacitance read from signoff's netlists is about 5 % above the card. The
+design review records this.

@@ -7,18 +7,21 @@ gives VBE and ΔVBE of a 1:8 pnp_05v5 pair to an external ADC, and a per-chip
 lookup table turns the reading into a correction of the pill's crystal-less
 oscillator.
 
-The first primitive is built: pnp_array, a common-centroid 1:N array of
+Three primitives are built. pnp_array is a common-centroid 1:N array of
 pnp_05v5 units for N = 1 to 8, with a dummy ring and a closed p-tap guard ring
-on VSS. Its design note is doc/pnp_array.rst. The front end exists as an
-xschem schematic with its testbenches, sizing script and readout model, and
-meets every binding row on the schematic. Its layout, the resistor and
-capacitor arrays, and the mirrors and pairs follow, and every part not built
-yet is a row of signoff/pending.
+on VSS. res_array is a row of interleaved res_xhigh_po segments with dummy
+ends, and cap_array a grid of cap_mim_m3_1 units in two groups. The front end
+exists as an xschem schematic with its testbenches, sizing script and readout
+model, and meets every binding row on the schematic. Its layout and the
+mirrors and pairs follow, and every part not built yet is a row of
+signoff/pending.
 
 | part | state | design note |
 |---|---|---|
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
-| res_array, cap_array, mirror, pair | not built | |
+| res_array, 14 ratio cells and the front end's PTAT string | built, SIGNOFF OPEN on one 'tool:' row (the PTAT-string fault that LVS cannot see) | doc/res_array.rst |
+| cap_array, 2x2 to 4x4 and the front end's hold capacitors | built, SIGNOFF PASS | doc/cap_array.rst |
+| mirror, pair, device | not built | |
 | tsense front end, schematic, benches, sizing and readout | SIGNOFF OPEN: every row met on the schematic, no layout yet | doc/tsense.rst |
 | tsense layout and hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
 
@@ -40,8 +43,11 @@ geometry check), `make tolerance` (the solver tolerance studies of design
 review finding 1, which rewrite doc/pnp_array_tolerance.rst and
 doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
 `make calibrate` (rewrites model/coefficients.json from the typical temp run),
-`make resistor-tc` (the study of finding 7, doc/tsense_resistor_tc.rst) and
-`make clean`.
+`make resistor-tc` (the study of finding 7, doc/tsense_resistor_tc.rst),
+`make resistor-lengths` (the extracted length of every resistor against its
+parameters, which stands in where LVS cannot see one square), `make
+hand-check` (one extracted resistor and one capacitor group against the
+kit's equations) and `make clean`.
 
 ## Tools
 
@@ -70,7 +76,7 @@ list is signed off.
 | layout/ | the layout driver |
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
-| check/ | the project's own geometry check |
+| check/ | the project's own checks: the PNP array geometry and the resistor lengths |
 | benches/ | testbench decks and xschem testbenches, their figures script, and the studies |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
