@@ -44,7 +44,7 @@ build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LIST
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@
 
-build/bench/%_ratio.sp: benches/%/ratio.tcl cells/%.txt schematic/cell_list.tcl
+build/bench/%_ratio.sp: benches/%/ratio.tcl benches/deck.tcl cells/%.txt schematic/cell_list.tcl
 	@mkdir -p build/bench
 	tclsh $< cells/$*.txt $@
 

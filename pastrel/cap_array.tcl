@@ -57,20 +57,8 @@ proc pastrel::cap_array_check {parameters} {
     variable cap_limits
     variable cap_grid
 
-    if {[catch {dict size $parameters}]} {
-        error "cap_array: parameters must be a dict, got '$parameters'"
-    }
-    set known {rows columns w l pattern dummies name}
-    foreach key [dict keys $parameters] {
-        if {$key ni $known} {
-            error "cap_array: unknown parameter '$key' (known: $known)"
-        }
-    }
-    foreach key {rows columns w l pattern} {
-        if {![dict exists $parameters $key]} {
-            error "cap_array: parameter $key is required"
-        }
-    }
+    check_keys cap_array $parameters {rows columns w l pattern dummies name} \
+        {rows columns w l pattern}
 
     # ARRAY SIZE
     foreach key {rows columns} {
@@ -525,13 +513,7 @@ proc pastrel::cap_array {parameters} {
     set top_y1 [expr {$cap_top_inset + $cap_stub_overlap}]
     set top_y2 [expr {$l + 0.005 - $cap_stub_overlap}]
 
-    if {[cellname list exists $name] ne "0"} {
-        error "cap_array: cell $name already exists in this session"
-    }
-    cellname create $name
-    load $name
-    select top cell
-    edit
+    new_cell cap_array $name
 
     # UNITS
     for {set row 0} {$row < $grid_rows} {incr row} {

@@ -37,17 +37,7 @@ proc pastrel::pnp_array_check {parameters} {
     variable pnp_patterns
     variable pnp_units
 
-    if {[catch {dict size $parameters}]} {
-        error "pnp_array: parameters must be a dict, got '$parameters'"
-    }
-    foreach key [dict keys $parameters] {
-        if {$key ni {n unit name}} {
-            error "pnp_array: unknown parameter '$key' (known: n unit name)"
-        }
-    }
-    if {![dict exists $parameters n]} {
-        error "pnp_array: parameter n is required"
-    }
+    check_keys pnp_array $parameters {n unit name} {n}
     set n [dict get $parameters n]
     if {![string is integer -strict $n] || $n < 1 || $n > 8} {
         error "pnp_array: n must be an integer from 1 to 8, got '$n'"
@@ -94,15 +84,7 @@ proc pastrel::pnp_array {parameters} {
     lappend grid [string repeat D $columns]
     set row_count [llength $grid]
 
-    # A fresh cell in memory, so that a file of the same name on the search
-    # path is never read back in.
-    if {[cellname list exists $name] ne "0"} {
-        error "pnp_array: cell $name already exists in this session"
-    }
-    cellname create $name
-    load $name
-    select top cell
-    edit
+    new_cell pnp_array $name
 
     # UNITS
     for {set row 0} {$row < $row_count} {incr row} {

@@ -22,20 +22,7 @@ proc pastrel::res_array_check {parameters} {
     variable res_minimum_length
     variable grid
 
-    if {[catch {dict size $parameters}]} {
-        error "res_array: parameters must be a dict, got '$parameters'"
-    }
-    set known {groups w l pattern dummies ring name}
-    foreach key [dict keys $parameters] {
-        if {$key ni $known} {
-            error "res_array: unknown parameter '$key' (known: $known)"
-        }
-    }
-    foreach key {groups w l} {
-        if {![dict exists $parameters $key]} {
-            error "res_array: parameter $key is required"
-        }
-    }
+    check_keys res_array $parameters {groups w l pattern dummies ring name} {groups w l}
 
     # GROUPS
     set groups [dict get $parameters groups]
@@ -179,13 +166,7 @@ proc pastrel::res_array {parameters} {
     set height [expr {$l + $res_extra}]
     set stub [expr {min(0.3, $w - 2 * $head_inset)}]
 
-    if {[cellname list exists $name] ne "0"} {
-        error "res_array: cell $name already exists in this session"
-    }
-    cellname create $name
-    load $name
-    select top cell
-    edit
+    new_cell res_array $name
 
     # SEGMENTS
     for {set column 0} {$column < [string length $row]} {incr column} {

@@ -2,6 +2,36 @@ namespace eval pastrel {
     variable grid 0.005
 }
 
+# CELLS
+
+proc pastrel::check_keys {generator parameters known required} {
+    if {[catch {dict size $parameters}]} {
+        error "$generator: parameters must be a dict, got '$parameters'"
+    }
+    foreach key [dict keys $parameters] {
+        if {$key ni $known} {
+            error "$generator: unknown parameter '$key' (known: $known)"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $parameters $key]} {
+            error "$generator: parameter $key is required"
+        }
+    }
+}
+
+# A fresh cell in memory, so that a file of the same name on the search
+# path is never read back in.
+proc pastrel::new_cell {generator name} {
+    if {[cellname list exists $name] ne "0"} {
+        error "$generator: cell $name already exists in this session"
+    }
+    cellname create $name
+    load $name
+    select top cell
+    edit
+}
+
 # BOXES IN MICRONS
 
 proc pastrel::snap {value} {

@@ -1,6 +1,7 @@
 set frequency 1e6
 
 source [file join [file dirname [info script]] .. .. schematic cell_list.tcl]
+source [file join [file dirname [info script]] .. deck.tcl]
 
 lassign $argv list_path output
 if {$output eq ""} {
@@ -46,19 +47,9 @@ if {[catch {
             "print error_pct"
     }
 
-    set handle [open $output w]
-    puts $handle "* cap_array: capacitance ratio of each array at $frequency Hz"
-    puts $handle "* written by benches/cap_array/ratio.tcl from $list_path"
-    puts $handle ""
-    puts $handle [join $instances \n]
-    puts $handle ""
-    puts $handle ".control"
-    puts $handle "ac lin 1 $frequency $frequency"
-    puts $handle [join $measures \n]
-    puts $handle ".endc"
-    puts $handle ""
-    puts $handle ".end"
-    close $handle
+    write_deck $output "cap_array: capacitance ratio of each array at $frequency Hz" \
+        benches/cap_array/ratio.tcl $list_path \
+        $instances "ac lin 1 $frequency $frequency" $measures
 } message]} {
     puts stderr "ratio: $message"
     exit 1

@@ -1,6 +1,7 @@
 set volts_per_unit 0.1
 
 source [file join [file dirname [info script]] .. .. schematic cell_list.tcl]
+source [file join [file dirname [info script]] .. deck.tcl]
 
 lassign $argv list_path output
 if {$output eq ""} {
@@ -56,19 +57,9 @@ if {[catch {
         }
     }
 
-    set handle [open $output w]
-    puts $handle "* res_array: resistance ratio of each array at $volts_per_unit V per unit"
-    puts $handle "* written by benches/res_array/ratio.tcl from $list_path"
-    puts $handle ""
-    puts $handle [join $instances \n]
-    puts $handle ""
-    puts $handle ".control"
-    puts $handle "op"
-    puts $handle [join $measures \n]
-    puts $handle ".endc"
-    puts $handle ""
-    puts $handle ".end"
-    close $handle
+    write_deck $output "res_array: resistance ratio of each array at $volts_per_unit V per unit" \
+        benches/res_array/ratio.tcl $list_path \
+        $instances op $measures
 } message]} {
     puts stderr "ratio: $message"
     exit 1
