@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights clean
 
 all: layout schematic
 
@@ -114,6 +114,9 @@ calibrate: all
 
 resistor-tc: all
 	python3 benches/tsense/resistor_tc.py
+
+cap-weights:
+	python3 benches/cap_array/weights/fit.py
 
 # SIGN-OFF
 

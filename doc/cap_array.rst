@@ -40,8 +40,17 @@ of its fingers and spines, weighted by what lies beside each piece of wire
 It then extends the fingers of the group with less wiring per unit as dead
 ends along their own tracks, and where they run out of track, adds dead-end
 balance wires on free tracks beside the dummy rows or in an extra channel
-outside them. The weights were fitted to Magic extractions of 170 random
-arrays (``make cap-weights``). A bare finger costs about 0.11 fF/µm. The cell
+outside them. The weights are a least-squares fit to Magic extractions of
+170 random arrays and the seven listed cells (``make cap-weights``,
+benches/cap_array/weights/fit.py, which also checks the balance on 85 fresh
+arrays). A bare finger costs 0.114 fF/µm with dummies and 0.132 fF/µm
+without. Because the routing depends on the weights, a refit of the arrays
+without dummies moves their weights by a few hundredths, so the committed
+block is one round of the fit, at commit c450f8b. Arrays without dummies
+whose small group is sparse can run out of free track before they balance.
+In the validation run 12 of 30 such arrays stayed unbalanced, between −0.45 %
+and +0.17 %, while every array with dummies balanced to within ±0.05 %. No
+listed cell is of that kind, and the ratio bench holds every listed cell. The cell
 records each group's weighted wiring per unit, in µm of bare finger, in its
 ``routing`` property.
 

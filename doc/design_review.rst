@@ -181,7 +181,9 @@ the schematic. No limit of the specification was eased for any fix.
      - Two tracks per channel, one per group, and the group with less wiring
        per unit gets dead-end extensions and balance wires until both carry
        the same weighted wiring per unit. The weights come from Magic
-       extractions of 170 random arrays (make cap-weights).
+       extractions of 170 random arrays and the listed cells (make
+       cap-weights). Arrays without dummies and with a sparse small group can
+       still run out of track (12 of 30 in the validation, down to −0.45 %).
      - signoff run signoff/cap_array.toml: every cell within ±0.012 %.
      - Yes.
    * - 14

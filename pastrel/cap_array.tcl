@@ -31,14 +31,15 @@ namespace eval pastrel {
     # well when it is the other group's), across a free track from its own
     # plates, beside the other group's wire or its own on the other track,
     # and beside the guard ring; then per um of each spine, and per unit in
-    # the first column and in the outer rows. Fitted to Magic extractions of
-    # 170 random arrays, where a bare finger came to 0.113 fF/um with
-    # dummies and 0.134 fF/um without.
+    # the first column and in the outer rows. The block is the output of
+    # make cap-weights (benches/cap_array/weights/fit.py) at commit c450f8b.
+    # The routing it is fitted on depends on it, so a refit moves the block
+    # without dummies by a few hundredths, up to 0.4 on edge_row.
     variable cap_weights {
-        1 {near_own -0.50 near_other 0.39 far_own -0.51 beside 0.18 beside_own -0.36
-           outer -0.11 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
-        0 {near_own -0.58 near_other 0.31 far_own -0.77 beside 0.05 beside_own -0.41
-           outer -0.12 spine_left 0.78 spine_right 1.35 edge_column -12.49 edge_row -1.69}
+        1 {near_own -0.52 near_other 0.39 far_own -0.50 beside 0.18 beside_own -0.36
+           outer -0.10 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
+        0 {near_own -0.49 near_other 0.33 far_own -0.74 beside 0.10 beside_own -0.43
+           outer -0.11 spine_left 0.81 spine_right 1.42 edge_column -12.74 edge_row -1.32}
     }
 
     # The kit draws each unit about its centre on the 5 nm grid, so a w or l

@@ -10,7 +10,6 @@ namespace eval pastrel {
 
     # Drawn geometry of a segment: each contact head is 2.16 um long, the
     # body between them l - 0.16, so a segment is l + 4.16 tall.
-    variable res_head 2.16
     variable res_extra 4.16
     variable res_gap 0.5
     variable res_level 0.6
@@ -36,7 +35,7 @@ proc pastrel::res_array_check {parameters} {
         if {![regexp {^[A-C]$|^[E-Z]$} $group]} {
             error "res_array: group '$group' must be one capital letter other than D"
         }
-        if {![regexp {^[0-9]+$} $units] || $units < 1} {
+        if {![regexp {^[1-9][0-9]*$} $units]} {
             error "res_array: group $group needs a positive integer unit count, got '$units'"
         }
     }
@@ -69,7 +68,7 @@ proc pastrel::res_array_check {parameters} {
     if {[dict exists $parameters dummies]} {
         set dummies [dict get $parameters dummies]
     }
-    if {![regexp {^[0-9]+$} $dummies] || $dummies < 1} {
+    if {![regexp {^[1-9][0-9]*$} $dummies]} {
         error "res_array: dummies must be at least one at each end, got '$dummies'"
     }
     set ring 1
@@ -152,7 +151,6 @@ proc pastrel::res_level_y {end level height} {
 
 proc pastrel::res_array {parameters} {
     variable res_widths
-    variable res_head
     variable res_extra
     variable res_gap
     variable res_level
