@@ -119,7 +119,7 @@ extracted array. In each copy one group's top plate is driven with 1 V at
 group's capacitance to everything, wiring included. It prints
 100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit RUNCOMMIT
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 86d1ed5
    :header-rows: 1
 
    * - cell
@@ -129,39 +129,39 @@ group's capacitance to everything, wiring included. It prints
      - ff (%)
    * - cap_1to3_2x2
      - 8727.2
-     - -0.0100
-     - -0.0089
-     - -0.0113
+     - -0.0102
+     - -0.0091
+     - -0.0115
    * - cap_1to8_3x3
      - 13744.7
-     - +0.0084
-     - +0.0075
-     - +0.0094
+     - +0.0057
+     - +0.0051
+     - +0.0064
    * - cap_1to3_4x4
      - 19148.1
-     - +0.0015
-     - +0.0014
-     - +0.0017
+     - +0.0004
+     - +0.0004
+     - +0.0005
    * - cap_1to15_4x4
      - 19890.1
-     - +0.0061
-     - +0.0055
-     - +0.0069
+     - +0.0057
+     - +0.0051
+     - +0.0064
    * - cap_1to2_3x4
      - 16344.9
-     - +0.0020
      - +0.0018
-     - +0.0022
+     - +0.0016
+     - +0.0020
    * - cap_1to1_2x4
      - 4114.3
-     - -0.0011
      - -0.0010
-     - -0.0013
+     - -0.0009
+     - -0.0011
    * - cap_hold
      - 8074.1
-     - -0.0084
-     - -0.0075
-     - -0.0095
+     - +0.0005
+     - +0.0005
+     - +0.0006
 
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
 same run. The hold capacitors of the front end are drawn without dummies to
@@ -178,7 +178,7 @@ Hand check
 against the kit's card, 2 fF/µm²·(w + 0.15 µm)·(l + 0.15 µm) per unit. The
 card's 0.15 µm growth of each side is its perimeter term.
 
-.. list-table:: Hand check, from ``make hand-check`` at commit RUNCOMMIT
+.. list-table:: Hand check, from ``make hand-check`` at commit 86d1ed5
    :header-rows: 1
 
    * - figure
@@ -193,14 +193,15 @@ card's 0.15 µm growth of each side is its perimeter term.
      - yes
    * - cap_hold, A, devices and extracted wiring
      - 5.897 pF
-     - 6.199 pF
-     - +5.11 %
+     - 6.198 pF
+     - +5.10 %
      - no
 
 The devices match the card. The extracted wiring adds 5.1 %, and nearly all
-of it is not ours: Magic extracts 64.3 fF of metal4-to-metal3 capacitance
+of it is not ours. Magic extracts 64.3 fF of metal4-to-metal3 capacitance
 beside the device on a lone kit unit of 27 x 27 µm, with no wiring of ours at
-all (4.4 % of its 1.474 pF, from benches/cap_array/lone_unit.tcl). The array's own wiring, balance wires included, is the remaining 0.8 %.
+all (4.4 % of its 1.474 pF, from benches/cap_array/lone_unit.tcl). The
+array's own wiring, balance wires included, is the remaining 0.7 %.
 Every unit carries the same term, so ratios do not see it, but an absolute
 capacitance read from signoff's netlists is about 5 % above the card. The
 design review records this.

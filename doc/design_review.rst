@@ -184,7 +184,8 @@ the schematic. No limit of the specification was eased for any fix.
        extractions of 170 random arrays and the listed cells (make
        cap-weights). Arrays without dummies and with a sparse small group can
        still run out of track (12 of 30 in the validation, down to −0.45 %).
-     - signoff run signoff/cap_array.toml: every cell within ±0.012 %.
+     - signoff run signoff/cap_array.toml at commit 86d1ed5: every cell
+       within ±0.012 %.
      - Yes.
    * - 14
      - Work on the capacitor arrays: Magic extracts 64.3 fF of metal4 to

@@ -124,7 +124,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit RUNCOMMIT
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 86d1ed5
    :header-rows: 1
 
    * - cell
@@ -233,7 +233,8 @@ in the extracted netlist from X1 to X2 and holds every segment and every
 chain to the cell's l within 2.5 nm. It also requires every port on a net of
 its own, the dummies on VSS, and with a ring every body on VSS. The fault
 entry ptat_square_short_lengths plants the same patch and expects the check
-to print ``A is 199.410 um long, not 200.100`` (after ``res_ptat FAIL: a segment is 19.32 um long, not 20.01``).
+to print ``A is 199.410 um long, not 200.100``, which follows ``res_ptat
+FAIL: a segment is 19.32 um long, not 20.01``.
 tests/resistor_lengths.test runs the check on hand-written netlists and on a
 cut-down extraction of res_1to4_w0p69.
 
@@ -242,9 +243,10 @@ Hand check
 
 ``make hand-check`` extracts res_ptat and simulates its resistor at tt,
 27 °C, against the kit's equation for one segment, 2000 Ω·(l − 0.0592)/(w −
-0.056) plus two heads of 188.2 Ω·µm/(w − 0.056 + 1.41 µm), ten times.
+0.056) plus two heads of 188.2 Ω·µm/(w − 0.056 + 1.41 µm) with the heads'
+temperature coefficient, ten times.
 
-.. list-table:: Hand check, from ``make hand-check`` at commit RUNCOMMIT
+.. list-table:: Hand check, from ``make hand-check`` at commit 86d1ed5
    :header-rows: 1
 
    * - figure
@@ -257,3 +259,5 @@ Hand check
      - 631.5 kOhm
      - +0.04 %
      - yes
+
+The 0.04 % is the extracted wiring of the jumpers and ports.
