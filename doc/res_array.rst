@@ -235,8 +235,8 @@ its own, the dummies on VSS, and with a ring every body on VSS. The fault
 entry ptat_square_short_lengths plants the same patch and expects the check
 to print ``A is 199.410 um long, not 200.100``, which follows ``res_ptat
 FAIL: a segment is 19.32 um long, not 20.01``.
-tests/resistor_lengths.test runs the check on hand-written netlists and on a
-cut-down extraction of res_1to4_w0p69.
+tests/resistor_lengths.test runs the check on small netlists written for it
+and on a cut-down extraction of res_1to4_w0p69.
 
 Hand check
 ----------

@@ -47,7 +47,8 @@ doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
 `make resistor-lengths` (the extracted length of every resistor against its
 parameters, which stands in where LVS cannot see one square), `make
 hand-check` (one extracted resistor and one capacitor group against the
-kit's equations) and `make clean`.
+kit's equations), `make cap-weights` (the fit of the capacitor array's
+routing weights) and `make clean`.
 
 ## Tools
 
@@ -93,3 +94,7 @@ Measured on this machine with `time`. The rows marked 2 cores ran under
 | `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
 | `signoff run signoff/tsense.toml`, its spec check, inside `.ci/run` on 2 cores (`taskset -c 0,1`) | f203d17 | 152 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | f203d17 | 3 min 18 s |
+| `signoff run signoff/res_array.toml`, after `make`, on 2 cores | 4743156 | 84 s |
+| `signoff run signoff/cap_array.toml`, after `make`, on 2 cores | 4743156 | 73 s |
+| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | 4743156 | 7 min 21 s |
