@@ -102,10 +102,7 @@ proc lengths::check_cell {cell parameters netlist} {
     }
     set vss [dict get $ports VSS]
 
-    # Without a ring the bodies sit on the untied substrate.
-    set ring [expr {[dict exists $parameters ring] ? [dict get $parameters ring] : 1}]
-    set bodies {}
-    # Every port on a net of its own
+    # every port on a net of its own
     set owners {}
     dict for {port net} $ports {
         dict lappend owners $net $port
@@ -116,6 +113,9 @@ proc lengths::check_cell {cell parameters netlist} {
         }
     }
 
+    # Without a ring the bodies sit on the untied substrate.
+    set ring [expr {[dict exists $parameters ring] ? [dict get $parameters ring] : 1}]
+    set bodies {}
     set free {}
     set dummy_count 0
     foreach segment [dict get $netlist segments] {

@@ -32,9 +32,9 @@ crosses.
 A finger first runs from its spine to the furthest unit that it serves.
 The routing then adds the same wiring capacitance per unit to both groups,
 because any difference shows up directly in the ratio. The first cut, with
-one finger per channel, missed the specification's ±0.5 % on four of seven
-cells (down to −1.56 % at ff), because one group carried one more finger than
-the other. The generator now estimates each group's wiring from the lengths
+one finger per channel (``signoff run signoff/cap_array.toml`` at commit
+2d52f4b), missed the specification's ±0.5 % on four of seven cells (down to
+−1.56 % at ff), because one group carried one more finger than the other. The generator now estimates each group's wiring from the lengths
 of its fingers and spines, weighted by what lies beside each piece of wire
 (its own plates, the other group's plates, the other track, the guard ring).
 It then extends the fingers of the group with less wiring per unit as dead

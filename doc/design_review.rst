@@ -174,9 +174,9 @@ the schematic. No limit of the specification was eased for any fix.
    * - 13
      - Work on the capacitor arrays: with one metal4 finger per routing
        channel, two rows give three channels, so one group carries one more
-       finger than the other. cap_1to1_2x4 came out −1.38 % at tt and
-       −1.56 % at ff, and four of seven cells missed the specification's
-       ±0.5 %.
+       finger than the other. In signoff run signoff/cap_array.toml at
+       commit 2d52f4b, cap_1to1_2x4 came out −1.38 % at tt and −1.56 % at
+       ff, and four of seven cells missed the specification's ±0.5 %.
      - high
      - Two tracks per channel, one per group, and the group with less wiring
        per unit gets dead-end extensions and balance wires until both carry

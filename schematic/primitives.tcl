@@ -84,10 +84,16 @@ proc cap_array {cell parameters} {
             error "$cell: unit sides must be from 2 to 30 um"
         }
     }
-    set letters [join [dict get $parameters pattern] ""]
-    if {[string length $letters] != $rows * $columns} {
-        error "$cell: the pattern does not hold $rows x $columns units"
+    set pattern [dict get $parameters pattern]
+    if {[llength $pattern] != $rows} {
+        error "$cell: the pattern does not hold $rows rows"
     }
+    foreach row $pattern {
+        if {![regexp {^[A-Z]+$} $row] || [string length $row] != $columns} {
+            error "$cell: pattern row '$row' is not $columns capital letters"
+        }
+    }
+    set letters [join $pattern ""]
     set counts {}
     foreach letter [split $letters ""] {
         dict incr counts $letter
@@ -99,6 +105,9 @@ proc cap_array {cell parameters} {
     set dummies 1
     if {[dict exists $parameters dummies]} {
         set dummies [dict get $parameters dummies]
+    }
+    if {$dummies ni {0 1}} {
+        error "$cell: dummies must be 0 or 1"
     }
     set device sky130_fd_pr__cap_mim_m3_1
 

@@ -103,7 +103,7 @@ test no-subckt {a netlist without a .subckt line fails} -body {
 
 # CELL LISTS
 
-test main-clean {every array of the list passes and other generators are skipped} -body {
+test main-clean {every array of the list passes, and the pnp_array line is left out because it holds no resistor} -body {
     lengths::main [file join $cases lengths_cells.txt] $cases
 } -result 0 -output {resistor_lengths: lengths_clean PASS
 resistor_lengths: lengths_wires PASS
