@@ -43,16 +43,18 @@ balance wires on free tracks beside the dummy rows or in an extra channel
 outside them. The weights are a least-squares fit to Magic extractions of
 170 random arrays and the seven listed cells (``make cap-weights``,
 benches/cap_array/weights/fit.py, which also checks the balance on 85 fresh
-arrays). A bare finger costs 0.114 fF/µm with dummies and 0.132 fF/µm
-without. Because the routing depends on the weights, a refit of the arrays
-without dummies moves their weights by a few hundredths, so the committed
-block is one round of the fit, at commit c450f8b. Arrays without dummies
-whose small group is sparse can run out of free track before they balance.
-In the validation run 12 of 30 such arrays stayed unbalanced, between −0.45 %
-and +0.17 %, while every array with dummies balanced to within ±0.05 %. No
-listed cell is of that kind, and the ratio bench holds every listed cell. The cell
-records each group's weighted wiring per unit, in µm of bare finger, in its
-``routing`` property.
+arrays). The committed block is one round of the fit, at commit c450f8b.
+Because the routing depends on the weights, a refit moves them. In the run of
+``make cap-weights`` at commit afaf680 the block with dummies came back the
+same to two decimals, and the block without dummies moved by up to 0.08 (0.21
+on the first-column term). That run gives a bare finger 0.114 fF/µm with
+dummies and 0.126 fF/µm without. Arrays without dummies whose small group is
+sparse can run out of free track before they balance. In the same run 10 of
+30 such arrays stayed unbalanced, between −0.45 % and +0.17 %, while all 55
+arrays with dummies balanced to within ±0.05 %. No listed cell is of that
+kind, and the ratio bench holds every listed cell. The cell records each
+group's weighted wiring per unit, in µm of bare finger, in its ``routing``
+property.
 
 With ``dummies 1`` a ring of dummy units surrounds the core. Each dummy's
 top plate is tied to its own bottom-plate strip in metal4, so LVS drops it.

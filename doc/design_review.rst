@@ -183,7 +183,8 @@ the schematic. No limit of the specification was eased for any fix.
        the same weighted wiring per unit. The weights come from Magic
        extractions of 170 random arrays and the listed cells (make
        cap-weights). Arrays without dummies and with a sparse small group can
-       still run out of track (12 of 30 in the validation, down to −0.45 %).
+       still run out of track (10 of 30 in the validation of make
+       cap-weights at commit afaf680, down to −0.45 %).
      - signoff run signoff/cap_array.toml at commit 86d1ed5: every cell
        within ±0.012 %.
      - Yes.
@@ -191,7 +192,7 @@ the schematic. No limit of the specification was eased for any fix.
      - Work on the capacitor arrays: Magic extracts 64.3 fF of metal4 to
        metal3 capacitance beside the device on a lone kit MIM unit of
        27 x 27 µm (4.4 %), so the extracted hold capacitors read 5.1 % above
-       the kit's card.
+       the kit's card (make hand-check at commit 86d1ed5).
      - low
      - None in the layout, because every unit carries the same term and
        ratios do not see it. The front end's figures from extracted netlists

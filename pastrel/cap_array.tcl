@@ -34,7 +34,7 @@ namespace eval pastrel {
     # the first column and in the outer rows. The block is the output of
     # make cap-weights (benches/cap_array/weights/fit.py) at commit c450f8b.
     # The routing it is fitted on depends on it, so a refit moves the block
-    # without dummies by a few hundredths, up to 0.4 on edge_row.
+    # without dummies by up to 0.08, and its two edge terms by up to 0.4.
     variable cap_weights {
         1 {near_own -0.52 near_other 0.39 far_own -0.50 beside 0.18 beside_own -0.36
            outer -0.10 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
