@@ -187,3 +187,14 @@ def test_draw_is_fixed():
     first = weights.draw(1, 3, 20, 1)
     assert first == weights.draw(1, 3, 20, 1)
     assert first[0].pattern == ("ABAB", "BBBA")
+
+
+@pytest.mark.parametrize("gap, expected", ((0.099, True), (0.101, False)))
+def test_balanced_just_either_side_of_the_bound(gap, expected):
+    assert weights.balanced({"A": 40.0, "B": 40.0 + gap}, ["A", "B"]) is expected
+    assert weights.balanced({"A": 40.0 + gap, "B": 40.0}, ["A", "B"]) is expected
+
+
+def test_balanced_without_a_group_fails():
+    with pytest.raises(KeyError):
+        weights.balanced({"A": 40.0}, ["A", "B"])

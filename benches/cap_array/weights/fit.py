@@ -483,6 +483,12 @@ def train(workers):
     print("\n".join(summaries))
 
 
+def balanced(lengths, groups):
+    """Whether the generator brought both groups to the same routing length per unit"""
+    first, second = (lengths[group] for group in groups)
+    return abs(second - first) < BALANCED_UM
+
+
 def validate(workers):
     drawn = {(seed, w, dummies): draw(seed, count, w, dummies) for seed, count, w, dummies in VALIDATION}
     arrays = [array for group in drawn.values() for array in group]
@@ -490,21 +496,21 @@ def validate(workers):
     print(f"validation on {len(arrays)} fresh arrays as the generator routes them, "
           f"error of B per unit against A:")
     for (seed, w, dummies), group in drawn.items():
-        balanced = []
+        even = []
         unbalanced = []
         for array in group:
             build, totals = results[array]
             error = ratio_error(array, totals)
             first, second = (build.lengths[side] for side in array.groups)
-            if abs(second - first) < BALANCED_UM:
-                balanced.append((array.name, error))
+            if balanced(build.lengths, array.groups):
+                even.append((array.name, error))
             else:
                 unbalanced.append(f"    {error:+.3f} %  {array.name} {{{' '.join(array.pattern)}}}  "
                                   f"routing per unit {array.groups[0]} {first:.1f} {array.groups[1]} {second:.1f}")
-        line = f"r{seed} w {w} dummies {dummies}: {len(balanced)} balanced"
-        if balanced:
-            name, value = worst(balanced)
-            median = statistics.median(abs(error) for _, error in balanced)
+        line = f"r{seed} w {w} dummies {dummies}: {len(even)} balanced"
+        if even:
+            name, value = worst(even)
+            median = statistics.median(abs(error) for _, error in even)
             line += f", worst {value:+.3f} % ({name}), median {median:.3f} %"
         print(f"{line}; {len(unbalanced)} unbalanced")
         for entry in unbalanced:
