@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 TSENSE_BENCHES := op temp supply settle noise psrr adc
 TSENSE_SYMBOL := schematic/tsense.sch schematic/tsense.sym
 
-CONFIGURATIONS := pnp_array res_array cap_array tsense
+CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
@@ -37,7 +37,9 @@ build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 # SCHEMATIC
 
 schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice) \
-    build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp
+    build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp \
+    build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_range.sp \
+    build/bench/mirror_offset.sp
 
 build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
@@ -47,6 +49,15 @@ build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LIST
 build/bench/%_ratio.sp: benches/%/ratio.tcl benches/deck.tcl cells/%.txt schematic/cell_list.tcl
 	@mkdir -p build/bench
 	tclsh $< cells/$*.txt $@
+
+build/bench/mirror_match.sp build/bench/mirror_range.sp: build/bench/mirror_%.sp: \
+    benches/mirror/ratio.tcl benches/deck.tcl cells/mirror.txt schematic/cell_list.tcl
+	@mkdir -p build/bench
+	tclsh $< cells/mirror.txt $@ $*
+
+build/bench/mirror_offset.sp: benches/mirror/offset.tcl benches/deck.tcl cells/mirror.txt schematic/cell_list.tcl
+	@mkdir -p build/bench
+	tclsh $< cells/mirror.txt $@
 
 # xschem exits 0 on a schematic that it could not read, so the netlist's last
 # line is checked. Runs started together need their own .xschem in HOME.
@@ -82,11 +93,14 @@ resistor-lengths: $(RES_CELLS:%=build/gds/%.gds)
 	    || { tail -5 build/log/extract.log; exit 1; }
 	tclsh check/resistor_lengths.tcl cells/res_array.txt build/extracted
 
-# Kit equations against one extracted resistor and one capacitor group
-hand-check: build/gds/res_ptat.gds build/gds/cap_hold.gds
+# Kit equations against one extracted resistor and one capacitor group, and
+# the extracted 1:4 mirror against the same mirror from separate devices
+hand-check: build/gds/res_ptat.gds build/gds/cap_hold.gds build/gds/mirror_n_simple_1to4.gds
 	signoff extract signoff/res_array.toml res_ptat > build/log/extract.log 2>&1 \
 	    || { tail -5 build/log/extract.log; exit 1; }
 	signoff extract signoff/cap_array.toml cap_hold >> build/log/extract.log 2>&1 \
+	    || { tail -5 build/log/extract.log; exit 1; }
+	signoff extract signoff/mirror.toml mirror_n_simple_1to4 >> build/log/extract.log 2>&1 \
 	    || { tail -5 build/log/extract.log; exit 1; }
 	python3 benches/hand_check.py build/extracted
 

@@ -12,6 +12,12 @@ LIMIT_PCT = 2.0
 CELSIUS = 27.0
 FREQUENCY = 1e6
 
+# 1:4 MIRROR, SECOND SIMULATION
+MIRROR_CELL = "mirror_n_simple_1to4"
+MIRROR_LIMIT_PCT = 0.5
+MIRROR_CELSIUS = 37.0
+MIRROR_INPUT = 100e-9
+
 # CAP_MIM_M3_1 AT THE TYPICAL CORNER, FROM THE KIT'S MODEL CARD
 MIM_AREA = 2e-15  # F/um2
 MIM_GROW_UM = 0.15  # added to w and l, which is the card's perimeter term
@@ -57,6 +63,49 @@ def simulate_capacitor(simulator, netlist, cell):
     return values["capacitance"]
 
 
+def mirror_unit(list_path, cell):
+    """w, l and fingers of a mirror's unit, from its line in the cell list."""
+    list_path = Path(list_path)
+    if not list_path.is_file():
+        raise SystemExit(f"hand_check: no cell list {list_path}")
+    for line in list_path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == cell:
+            if len(words) % 2 != 1:
+                raise SystemExit(f"hand_check: {cell} in {list_path} is not key value pairs")
+            parameters = dict(zip(words[1::2], words[2::2]))
+            try:
+                w = float(parameters["w"])
+                length = float(parameters["l"])
+                fingers = int(parameters.get("fingers", "1"))
+            except (KeyError, ValueError) as problem:
+                raise SystemExit(f"hand_check: {cell} in {list_path} has a bad size: {problem}")
+            if parameters.get("generator") != "mirror" or parameters.get("polarity") != "n" \
+                    or parameters.get("type") != "simple" or parameters.get("ratio") != "4":
+                raise SystemExit(f"hand_check: {cell} in {list_path} is not a simple 1:4 NMOS mirror")
+            return w, length, fingers
+    raise SystemExit(f"hand_check: {cell} is not in {list_path}")
+
+
+def separate_mirror(name, w, length, fingers):
+    """The 1:4 mirror as one input device and four output devices, each a unit."""
+    card = f"sky130_fd_pr__nfet_01v8 w={w / fingers:.2f} l={length:.2f} m={fingers}"
+    lines = [f".subckt {name} IN OUT SOURCE BODY", f"XIN IN IN SOURCE BODY {card}"]
+    lines += [f"XOUT{index} OUT IN SOURCE BODY {card}" for index in range(1, 5)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def simulate_mirror(simulator, netlist, cell):
+    """OUT current at 100 nA into IN, with OUT held at IN's voltage."""
+    body = (f"{netlist}\nVdd vdd 0 1.8\nIin vdd in {MIRROR_INPUT}\nEout force 0 in 0 1\n"
+            f"Vsense force out 0\nXcell in out 0 0 {cell}\n")
+    values = simulator.run(body, "tt", MIRROR_CELSIUS, "op\nlet current = i(vsense)\nprint current")
+    if "current" not in values:
+        raise SystemExit(f"hand_check: the {cell} run printed no current")
+    return values["current"]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("netlists", help="folder of the netlists that signoff extract wrote")
@@ -80,18 +129,28 @@ def main(arguments):
     rows.append(("cap_hold, A (4 units of 27 x 27 um), devices", kit * 1e12, simulated * 1e12, "pF", True))
     simulated = simulate_capacitor(simulator, netlist, "cap_hold")
     rows.append(("cap_hold, A, devices and extracted wiring", kit * 1e12, simulated * 1e12, "pF", False))
+    rows = [(name, kit, simulated, unit, LIMIT_PCT if held else None, "kit equations", CELSIUS)
+            for name, kit, simulated, unit, held in rows]
+
+    netlist = read_netlist(folder / f"{MIRROR_CELL}.spice")
+    w, length, fingers = mirror_unit(ROOT / "cells" / "mirror.txt", MIRROR_CELL)
+    reference = simulate_mirror(simulator, separate_mirror("separate", w, length, fingers), "separate")
+    simulated = simulate_mirror(simulator, netlist, MIRROR_CELL)
+    rows.append((f"{MIRROR_CELL}, OUT at 100 nA into IN", reference * 1e9, simulated * 1e9, "nA",
+                 MIRROR_LIMIT_PCT, "five separate devices", MIRROR_CELSIUS))
 
     failed = False
-    print(f"| figure | kit equations | extracted, ngspice tt {CELSIUS:g} °C | unit | difference | held to {LIMIT_PCT:g} % |")
-    print("|---|---|---|---|---|---|")
-    for name, kit, simulated, unit, held in rows:
+    print("| figure | reference | reference value | extracted, ngspice tt | unit | difference | held to |")
+    print("|---|---|---|---|---|---|---|")
+    for name, kit, simulated, unit, limit, source, celsius in rows:
         difference = error_pct(kit, simulated)
-        failed |= held and abs(difference) > LIMIT_PCT
-        print(f"| {name} | {kit:.4g} | {simulated:.4g} | {unit} | {difference:+.2f} % | {'yes' if held else 'no'} |")
+        failed |= limit is not None and abs(difference) > limit
+        held = f"{limit:g} %" if limit is not None else "not held"
+        print(f"| {name} | {source}, {celsius:g} °C | {kit:.4g} | {simulated:.4g} | {unit} | {difference:+.2f} % | {held} |")
     if failed:
-        print(f"hand_check: FAIL: a difference is over {LIMIT_PCT} %")
+        print("hand_check: FAIL: a difference is over its limit")
         return 1
-    print(f"hand_check: PASS: every held difference within {LIMIT_PCT} %")
+    print("hand_check: PASS: every held difference within its limit")
     return 0
 
 

@@ -29,7 +29,7 @@ if {[catch {
         error "cell $cell is in no list under cells/"
     }
     set generator [dict get $found generator]
-    if {$generator ni {pnp_array res_array cap_array}} {
+    if {$generator ni {pnp_array res_array cap_array device mirror pair}} {
         error "cell $cell names an unknown generator '$generator'"
     }
     set parameters [dict remove $found generator]

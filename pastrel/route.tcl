@@ -87,10 +87,10 @@ proc pastrel::wire_horizontal {layer y x1 x2 width} {
 
 # GUARD RING
 
-# A closed p-tap ring painted in the edited cell itself, with its inner edge
-# on the given box: tap, contacts, li1 and metal1 all around. Returns the
-# outer edge.
-proc pastrel::substrate_ring {x1 y1 x2 y2 {width 0.6}} {
+# A closed tap ring painted in the edited cell itself, with its inner edge
+# on the given box: tap, contacts, li1 and metal1 all around. A p-tap
+# unless an n-tap's types are given. Returns the outer edge.
+proc pastrel::substrate_ring {x1 y1 x2 y2 {width 0.6} {tap psubdiff} {contact psc}} {
     set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
                    [expr {$x2 + $width}] [expr {$y2 + $width}]]
     lassign $outer ox1 oy1 ox2 oy2
@@ -102,9 +102,9 @@ proc pastrel::substrate_ring {x1 y1 x2 y2 {width 0.6}} {
 
     foreach side $sides {
         lassign $side sx1 sy1 sx2 sy2
-        rect psubdiff {*}$side
+        rect $tap {*}$side
         rect li {*}$side
-        rect psc [expr {$sx1 + 0.12}] [expr {$sy1 + 0.12}] \
+        rect $contact [expr {$sx1 + 0.12}] [expr {$sy1 + 0.12}] \
             [expr {$sx2 - 0.12}] [expr {$sy2 - 0.12}]
         rect metal1 {*}$side
         rect mcon [expr {$sx1 + 0.12}] [expr {$sy1 + 0.12}] \

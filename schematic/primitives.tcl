@@ -122,6 +122,106 @@ proc cap_array {cell parameters} {
     return [join [list ".subckt $cell [join $groups] BOT VSS" {*}$lines ".ends $cell"] \n]
 }
 
+# MOS CELLS
+
+# Every unit of one cell has the same fingers, and each finger is written as
+# a device of its own width, so m counts fingers. A dummy is one finger with
+# every terminal on BODY, one or more at each end of every row.
+proc mos_size {cell parameters} {
+    set polarity [dict get $parameters polarity]
+    if {$polarity ni {n p}} {
+        error "$cell: polarity must be n or p"
+    }
+    set fingers 1
+    if {[dict exists $parameters fingers]} {
+        set fingers [dict get $parameters fingers]
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$cell: fingers must be a positive integer"
+    }
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    foreach value [list $w $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$cell: w and l must be positive lengths"
+        }
+    }
+    set finger [expr {$w / double($fingers)}]
+    if {$finger < 0.42 - 1e-9 || $l < 0.15 - 1e-9} {
+        error "$cell: a finger must be at least 0.42 um wide and 0.15 um long"
+    }
+    if {abs($finger * 100 - round($finger * 100)) > 1e-6 || abs($l * 100 - round($l * 100)) > 1e-6} {
+        error "$cell: finger width and length must be whole hundredths of a micron"
+    }
+    set dummies 1
+    if {[dict exists $parameters dummies]} {
+        set dummies [dict get $parameters dummies]
+    }
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "$cell: at least one dummy at each end"
+    }
+    set model [expr {$polarity eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    return [list "$model w=[format %.2f $finger] l=[format %.2f $l]" $fingers $dummies]
+}
+
+proc device {cell parameters} {
+    lassign [mos_size $cell $parameters] card fingers dummies
+    return [join [list \
+        ".subckt $cell DRAIN GATE SOURCE BODY" \
+        "XM DRAIN GATE SOURCE BODY $card m=$fingers" \
+        "XMD BODY BODY BODY BODY $card m=[expr {2 * $dummies}]" \
+        ".ends $cell"] \n]
+}
+
+# The input side takes two units where an odd ratio keeps one unit off the
+# centroid. The cascode's mirror gates hang on IN.
+proc mirror {cell parameters} {
+    lassign [mos_size $cell $parameters] card fingers dummies
+    set ratio [dict get $parameters ratio]
+    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 4} {
+        error "$cell: ratio must be 1 to 4"
+    }
+    set input [expr {$ratio % 2 == 1 ? 2 : 1}]
+    set input_fingers [expr {$input * $fingers}]
+    set output_fingers [expr {$input * $ratio * $fingers}]
+    switch -- [dict get $parameters type] {
+        simple {
+            set lines [list ".subckt $cell IN OUT SOURCE BODY" \
+                "XMIN IN IN SOURCE BODY $card m=$input_fingers" \
+                "XMOUT OUT IN SOURCE BODY $card m=$output_fingers" \
+                "XMD BODY BODY BODY BODY $card m=[expr {2 * $dummies}]"]
+        }
+        cascode {
+            set lines [list ".subckt $cell IN OUT VB SOURCE BODY" \
+                "XMIN INNER_IN IN SOURCE BODY $card m=$input_fingers" \
+                "XMOUT INNER_OUT IN SOURCE BODY $card m=$output_fingers" \
+                "XMCIN IN VB INNER_IN BODY $card m=$input_fingers" \
+                "XMCOUT OUT VB INNER_OUT BODY $card m=$output_fingers" \
+                "XMD BODY BODY BODY BODY $card m=[expr {4 * $dummies}]"]
+        }
+        default {
+            error "$cell: type must be simple or cascode"
+        }
+    }
+    return [join [concat $lines [list ".ends $cell"]] \n]
+}
+
+# Two units a side, in one row (abba) or two (cross_quad).
+proc pair {cell parameters} {
+    lassign [mos_size $cell $parameters] card fingers dummies
+    switch -- [dict get $parameters pattern] {
+        abba {set rows 1}
+        cross_quad {set rows 2}
+        default {error "$cell: pattern must be abba or cross_quad"}
+    }
+    return [join [list \
+        ".subckt $cell G1 G2 D1 D2 SOURCE BODY" \
+        "XM1 D1 G1 SOURCE BODY $card m=[expr {2 * $fingers}]" \
+        "XM2 D2 G2 SOURCE BODY $card m=[expr {2 * $fingers}]" \
+        "XMD BODY BODY BODY BODY $card m=[expr {2 * $dummies * $rows}]" \
+        ".ends $cell"] \n]
+}
+
 # MAIN
 
 lassign $argv list_path output
@@ -133,7 +233,7 @@ if {[catch {
     file mkdir $output
     foreach {cell parameters} [read_cells $list_path] {
         set generator [dict get $parameters generator]
-        if {$generator ni {pnp_array res_array cap_array}} {
+        if {$generator ni {pnp_array res_array cap_array device mirror pair}} {
             error "$cell: unknown generator '$generator'"
         }
         set text [$generator $cell [dict remove $parameters generator]]

@@ -57,3 +57,48 @@ def test_netlist_without_subcircuit_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         hand_check.main([str(tmp_path / "none")])
+
+
+# 1:4 MIRROR
+
+def test_mirror_limit_either_side():
+    assert abs(hand_check.error_pct(400.0, 402.04)) > hand_check.MIRROR_LIMIT_PCT
+    assert abs(hand_check.error_pct(400.0, 401.96)) < hand_check.MIRROR_LIMIT_PCT
+    assert abs(hand_check.error_pct(402.04, 400.0)) > hand_check.MIRROR_LIMIT_PCT
+    assert abs(hand_check.error_pct(401.96, 400.0)) < hand_check.MIRROR_LIMIT_PCT
+
+
+def test_missing_output_unit_is_caught():
+    assert hand_check.error_pct(400.0, 300.0) == pytest.approx(-25.0)
+
+
+def test_mirror_unit_from_the_sweep():
+    assert hand_check.mirror_unit(ROOT / "cells" / "mirror.txt", hand_check.MIRROR_CELL) == (20.0, 1.0, 2)
+
+
+def test_separate_mirror_has_five_units():
+    lines = hand_check.separate_mirror("separate", 20.0, 1.0, 2).splitlines()
+    assert lines[0] == ".subckt separate IN OUT SOURCE BODY"
+    assert lines[1] == "XIN IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=1.00 m=2"
+    assert [line.split()[1:4] for line in lines[2:6]] == [["OUT", "IN", "SOURCE"]] * 4
+    assert lines[-1] == ".ends separate"
+
+
+def test_missing_cell_list_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        hand_check.mirror_unit(tmp_path / "mirror.txt", hand_check.MIRROR_CELL)
+
+
+@pytest.mark.parametrize("line", (
+    "mirror_n_simple_1to4 generator mirror type simple polarity n ratio 4 w 20 l",
+    "mirror_n_simple_1to4 generator mirror type simple polarity n ratio 4 w wide l 1",
+    "mirror_n_simple_1to4 generator mirror type simple polarity n ratio 3 w 20 l 1",
+    "mirror_n_simple_1to4 generator mirror type cascode polarity n ratio 4 w 20 l 1",
+    "mirror_n_simple_1to4 generator mirror type simple polarity p ratio 4 w 20 l 1",
+    "other_cell generator mirror type simple polarity n ratio 4 w 20 l 1",
+))
+def test_garbled_or_wrong_mirror_line_fails(tmp_path, line):
+    path = tmp_path / "mirror.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(SystemExit):
+        hand_check.mirror_unit(path, hand_check.MIRROR_CELL)

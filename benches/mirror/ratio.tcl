@@ -1,0 +1,133 @@
+set input_current 100e-9
+set cascode_swing 1.2  ;# OUT of a cascode, from the source rail
+set bias_offset 0.25   ;# VB beyond IN, towards OUT's rail
+set range_points {0.3 0.6 0.9 1.2 1.5}
+
+source [file join [file dirname [info script]] .. .. schematic cell_list.tcl]
+source [file join [file dirname [info script]] .. deck.tcl]
+
+# Each mirror takes 100 nA at IN. A simple mirror's OUT is held at IN's own
+# voltage, a cascode's at a fixed voltage, and the mode picks the mirrors
+# and what is printed: ratio (all, error at that point), match (the 1:1
+# mirrors) or range (all, error against OUT's distance from the source rail).
+lassign $argv list_path output mode
+if {$mode eq ""} {
+    set mode ratio
+}
+if {$output eq "" || $mode ni {ratio match range}} {
+    puts stderr "usage: tclsh benches/mirror/ratio.tcl CELL_LIST DECK \[ratio|match|range\]"
+    exit 2
+}
+if {[catch {
+    set instances [list "Vdd vdd 0 {vdd}"]
+    set measures {}
+    set sweeps {}
+    foreach {cell parameters} [read_cells $list_path] {
+        if {[dict get $parameters generator] ne "mirror"} {
+            continue
+        }
+        set ratio [dict get $parameters ratio]
+        set type [dict get $parameters type]
+        set polarity [dict get $parameters polarity]
+        if {![regexp {^[1-4]$} $ratio] || $type ni {simple cascode} || $polarity ni {n p}} {
+            error "$cell: bad mirror parameters"
+        }
+        if {$mode eq "match" && $ratio != 1} {
+            continue
+        }
+
+        set in ${cell}_in
+        set out ${cell}_out
+        set force ${cell}_force
+        if {$polarity eq "n"} {
+            set rail 0
+            lappend instances "I$cell vdd $in $input_current"
+            set toward +
+            set held [expr {$cascode_swing}]
+            set sign ""
+        } else {
+            set rail vdd
+            lappend instances "I$cell $in 0 $input_current"
+            set toward -
+            set held "{vdd - $cascode_swing}"
+            set sign -
+        }
+
+        if {$mode eq "range"} {
+            lappend instances "V${cell}_out $force 0 0"
+        } elseif {$type eq "simple"} {
+            lappend instances "E$cell $force 0 $in 0 1"
+        } else {
+            lappend instances "V${cell}_out $force 0 $held"
+        }
+        lappend instances "V${cell}_sense $force $out 0"
+        if {$type eq "simple"} {
+            lappend instances "X$cell $in $out $rail $rail $cell"
+        } else {
+            lappend instances "B${cell}_vb ${cell}_vb 0 v = v($in) $toward $bias_offset" \
+                "X$cell $in $out ${cell}_vb $rail $rail $cell"
+        }
+
+        set current "${sign}i(V${cell}_sense)"
+        set error "100 * ($current / [expr {$ratio * $input_current}] - 1)"
+        # Mismatch statistics need one value of each name a sample
+        if {$mode eq "range"} {
+            lappend sweeps [list $cell $polarity $error]
+        } elseif {$mode eq "match"} {
+            set name ${polarity}_${type}_pct
+            if {[lsearch -exact $measures "print $name"] >= 0} {
+                error "$cell: a second 1:1 mirror of kind $polarity $type"
+            }
+            lappend measures "echo $cell" "let $name = $error" "print $name"
+        } else {
+            lappend measures "echo $cell" "let error_pct = $error" "print error_pct"
+        }
+
+        # Drain-source voltage left to the mirror and cascode devices, for
+        # the design note
+        if {$mode eq "ratio" && $type eq "cascode"} {
+            set inner_in "v(x$cell.inner_in)"
+            set inner_out "v(x$cell.inner_out)"
+            if {$polarity eq "n"} {
+                set mirror_vds "min($inner_in, $inner_out)"
+                set cascode_vds "min(v($in) - $inner_in, v($out) - $inner_out)"
+            } else {
+                set mirror_vds "min(v(vdd) - $inner_in, v(vdd) - $inner_out)"
+                set cascode_vds "min($inner_in - v($in), $inner_out - v($out))"
+            }
+            lappend measures "let mirror_vds_v = $mirror_vds" "let cascode_vds_v = $cascode_vds" \
+                "print mirror_vds_v cascode_vds_v"
+        }
+    }
+    if {$mode ne "range" && $measures eq {}} {
+        error "no mirror in $list_path"
+    }
+
+    # One sweep a mirror, each read at fixed distances of OUT from its rail
+    if {$mode eq "range"} {
+        set analysis {}
+        foreach sweep $sweeps {
+            lassign $sweep cell polarity error
+            lappend analysis "dc V${cell}_out 0 1.8 0.01" "let error = $error" "echo $cell"
+            foreach point $range_points {
+                set at [expr {$polarity eq "n" ? $point : "[expr {1.8 - $point}]"}]
+                set name error_at_[string map {. p} $point]_pct
+                lappend analysis "meas dc $name find error at=$at"
+            }
+        }
+        set analysis [join $analysis \n]
+    } else {
+        set analysis op
+    }
+
+    set titles {
+        ratio "mirror: output current of each mirror at 100 nA in, against its ratio"
+        match "mirror: output current of each 1:1 mirror at 100 nA in"
+        range "mirror: output current of each mirror against its output voltage"
+    }
+    write_deck $output [dict get $titles $mode] benches/mirror/ratio.tcl $list_path \
+        $instances $analysis $measures
+} message]} {
+    puts stderr "ratio: $message"
+    exit 1
+}
