@@ -38,8 +38,8 @@ build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 
 schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice) \
     build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp \
-    build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_range.sp \
-    build/bench/mirror_offset.sp
+    build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_headroom.sp \
+    build/bench/mirror_range.sp build/bench/mirror_offset.sp
 
 build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
@@ -50,7 +50,7 @@ build/bench/%_ratio.sp: benches/%/ratio.tcl benches/deck.tcl cells/%.txt schemat
 	@mkdir -p build/bench
 	tclsh $< cells/$*.txt $@
 
-build/bench/mirror_match.sp build/bench/mirror_range.sp: build/bench/mirror_%.sp: \
+build/bench/mirror_match.sp build/bench/mirror_headroom.sp build/bench/mirror_range.sp: build/bench/mirror_%.sp: \
     benches/mirror/ratio.tcl benches/deck.tcl cells/mirror.txt schematic/cell_list.tcl
 	@mkdir -p build/bench
 	tclsh $< cells/mirror.txt $@ $*

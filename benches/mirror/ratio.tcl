@@ -9,13 +9,14 @@ source [file join [file dirname [info script]] .. deck.tcl]
 # Each mirror takes 100 nA at IN. A simple mirror's OUT is held at IN's own
 # voltage, a cascode's at a fixed voltage, and the mode picks the mirrors
 # and what is printed: ratio (all, error at that point), match (the 1:1
-# mirrors) or range (all, error against OUT's distance from the source rail).
+# mirrors), headroom (the cascodes' drain-source voltages at that point) or
+# range (all, error against OUT's distance from the source rail).
 lassign $argv list_path output mode
 if {$mode eq ""} {
     set mode ratio
 }
-if {$output eq "" || $mode ni {ratio match range}} {
-    puts stderr "usage: tclsh benches/mirror/ratio.tcl CELL_LIST DECK \[ratio|match|range\]"
+if {$output eq "" || $mode ni {ratio match headroom range}} {
+    puts stderr "usage: tclsh benches/mirror/ratio.tcl CELL_LIST DECK \[ratio|match|headroom|range\]"
     exit 2
 }
 if {[catch {
@@ -79,13 +80,13 @@ if {[catch {
                 error "$cell: a second 1:1 mirror of kind $polarity $type"
             }
             lappend measures "echo $cell" "let $name = $error" "print $name"
-        } else {
+        } elseif {$mode eq "ratio"} {
             lappend measures "echo $cell" "let error_pct = $error" "print error_pct"
         }
 
-        # Drain-source voltage left to the mirror and cascode devices, for
-        # the design note
-        if {$mode eq "ratio" && $type eq "cascode"} {
+        # Drain-source voltage left to the mirror and cascode devices. Inner
+        # nets carry no label, so a layout fault's run cannot probe them.
+        if {$mode eq "headroom" && $type eq "cascode"} {
             set inner_in "v(x$cell.inner_in)"
             set inner_out "v(x$cell.inner_out)"
             if {$polarity eq "n"} {
@@ -95,8 +96,8 @@ if {[catch {
                 set mirror_vds "min(v(vdd) - $inner_in, v(vdd) - $inner_out)"
                 set cascode_vds "min($inner_in - v($in), $inner_out - v($out))"
             }
-            lappend measures "let mirror_vds_v = $mirror_vds" "let cascode_vds_v = $cascode_vds" \
-                "print mirror_vds_v cascode_vds_v"
+            lappend measures "echo $cell" "let mirror_vds_v = $mirror_vds" \
+                "let cascode_vds_v = $cascode_vds" "print mirror_vds_v cascode_vds_v"
         }
     }
     if {$mode ne "range" && $measures eq {}} {
@@ -123,6 +124,7 @@ if {[catch {
     set titles {
         ratio "mirror: output current of each mirror at 100 nA in, against its ratio"
         match "mirror: output current of each 1:1 mirror at 100 nA in"
+        headroom "mirror: drain-source voltages of each cascode mirror at 100 nA in"
         range "mirror: output current of each mirror against its output voltage"
     }
     write_deck $output [dict get $titles $mode] benches/mirror/ratio.tcl $list_path \
