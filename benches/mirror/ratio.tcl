@@ -9,8 +9,9 @@ source [file join [file dirname [info script]] .. deck.tcl]
 # Each mirror takes 100 nA at IN. A simple mirror's OUT is held at IN's own
 # voltage, a cascode's at a fixed voltage, and the mode picks the mirrors
 # and what is printed: ratio (all, error at that point), match (the 1:1
-# mirrors), headroom (the cascodes' drain-source voltages at that point) or
-# range (all, error against OUT's distance from the source rail).
+# mirrors), headroom (the cascodes' drain-source voltages at that point, and
+# the unit's gate voltage and gm/Id) or range (all, error against OUT's
+# distance from the source rail).
 lassign $argv list_path output mode
 if {$mode eq ""} {
     set mode ratio
@@ -99,6 +100,20 @@ if {[catch {
             lappend measures "echo $cell" "let mirror_vds_v = $mirror_vds" \
                 "let cascode_vds_v = $cascode_vds" "print mirror_vds_v cascode_vds_v"
         }
+
+        # Gate voltage and gm/Id of the unit at 100 nA, from the input of a
+        # simple 1:2 mirror, which is one unit, swept by 20 % about its current
+        if {$mode eq "headroom" && $type eq "simple" && $ratio == 2} {
+            set gate [expr {$polarity eq "n" ? "v($in)" : "v(vdd) - v($in)"}]
+            lappend measures "echo $cell" "let gate_v = $gate" "print gate_v"
+            lappend sweeps "dc I$cell 90e-9 110e-9 20e-9" "echo $cell" \
+                "let gate_sweep = $gate" \
+                "let gm_over_id = ln(110 / 90) / abs(gate_sweep\[1\] - gate_sweep\[0\])" \
+                "print gm_over_id"
+        }
+    }
+    if {$mode eq "headroom"} {
+        set measures [concat $measures $sweeps]
     }
     if {$mode ne "range" && $measures eq {}} {
         error "no mirror in $list_path"
@@ -124,7 +139,7 @@ if {[catch {
     set titles {
         ratio "mirror: output current of each mirror at 100 nA in, against its ratio"
         match "mirror: output current of each 1:1 mirror at 100 nA in"
-        headroom "mirror: drain-source voltages of each cascode mirror at 100 nA in"
+        headroom "mirror: drain-source voltages of each cascode mirror and the unit's gate at 100 nA in"
         range "mirror: output current of each mirror against its output voltage"
     }
     write_deck $output [dict get $titles $mode] benches/mirror/ratio.tcl $list_path \
