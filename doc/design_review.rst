@@ -7,7 +7,8 @@ ngspice runs on stand-in sizes, so none of their figures is post-layout. Each
 fault they could show is listed below with its fix and the test or run that
 covers it. A second reading of the plan and the specification later added the
 ADC-load case (row 10), the work on the front end's schematic added rows 11
-and 12, and the work on the capacitor arrays rows 13 and 14. The front end's
+and 12, the work on the capacitor arrays rows 13 and 14, and the work on
+the mirrors row 15. The front end's
 figures are from ``signoff run signoff/tsense.toml`` at commit 9f04f17, on
 the schematic. No limit of the specification was eased for any fix.
 
@@ -201,3 +202,18 @@ the schematic. No limit of the specification was eased for any fix.
      - make hand-check prints the devices alone and the whole group;
        benches/cap_array/lone_unit.tcl extracts the lone unit.
      - Yes, recorded.
+   * - 15
+     - Work on the mirrors: the sweep's 1:1 mirrors, two units of 20/1 µm a
+       side, spread −6.1 to +7.1 % (NMOS) and −9.1 to +8.3 % (PMOS) at 3σ
+       over 40 mismatch samples at tt (signoff run signoff/mirror.toml at
+       commit 016b65d), while the ratio row is ±1 % and 0.7 % of mirror
+       ratio moves the reading by 0.5 °C.
+     - low
+     - None in the primitives. The ratio row is a nominal figure, and the
+       spread falls with the square root of the gate area. The front end's
+       mirror has 24 units a side, which predicts about ±2.5 % at 3σ, and its
+       ratio error is a constant ΔVBE offset that the 37 °C trim removes.
+     - The stretch rows match_n_simple, match_n_cascode, match_p_simple and
+       match_p_cascode of signoff/mirror.toml, and the front end's trim row
+       over 40 samples.
+     - Yes, on the schematic for the front end.

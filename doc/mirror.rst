@@ -1,0 +1,432 @@
+Mirrors, pairs and single devices
+=================================
+
+The MOS primitives draw rows of nfet_01v8 or pfet_01v8 unit cells, each cell
+one instance of the kit's Magic device generator
+(``magic::gencell sky130::sky130_fd_pr__nfet_01v8``, or the pfet) with its
+own guard ring turned off and its gate contact at the bottom only. The rows,
+the dummies, the straps, the routing, the tap ring and the port labels are
+Pastrel's own (pastrel/device.tcl). Three generators build on these rows:
+``device`` (one device), ``mirror`` (simple or cascode, 1:1 to 1:4) and
+``pair`` (a differential pair). The front end's cascoded PMOS mirror, NMOS
+pair, start-up device and enable switches will be drawn from them.
+
+Design
+------
+
+A unit is one kit cell of ``fingers`` fingers, each w / fingers wide and l
+long, so w is the unit's total width. Units stand side by side with 0.4 µm
+between their diffusions, and every row has a one-finger dummy of the same
+finger width and length at each end (``dummies`` of them). A dummy has its
+gate, drain and source on BODY, so it is off.
+
+In each unit the diffusion contacts alternate source and drain from the left,
+so a unit with an even number of fingers has source at both ends. Every
+drain and source column runs up in metal1 to a metal2 track of its net above
+the row, and every unit's gate contact is strapped across its fingers in
+metal1 and runs down to a metal2 track below the row. The tracks are
+0.6 µm apart. A net with more than one track (a diode-connected gate, for
+example) is joined by a metal1 spine left of the rows, and every BODY track
+runs into the ring. A closed tap ring surrounds the cell: a p-tap ring for
+NMOS cells and an n-tap ring for PMOS cells, whose n-well covers the whole
+cell. The ring carries the BODY pin, and each other port is a metal2 pin at
+the left end of its net's lowest track.
+
+The offsets of the kit cell from its placement point (the first contact
+column, the diffusion's lower edge and the gate contact's metal1) are
+constants of pastrel/device.tcl. They were read from the generator's output
+for both device types at widths of 0.42 to 10 µm, one to three fingers and
+lengths of 0.15 to 4 µm, and LVS of every cell of the sweep holds them for
+the sizes used there. The kit
+staggers the gate contacts of multi-finger devices shorter than 0.26 µm
+between top and bottom, which this routing does not follow, so such devices
+are refused.
+
+Mirror
+~~~~~~
+
+The input side (A) and the output side (B) of a 1:N mirror share one
+centroid. A row of N + 1 units cannot put a single input unit at the centre
+when N is odd, so then both sides are doubled (2 and 2N units), as in the
+PNP arrays. The order is symmetric about the row's centre.
+
+.. list-table:: Orders, left to right, without the dummies
+   :header-rows: 1
+
+   * - ratio
+     - input and output units
+     - row
+   * - 1:1
+     - 2 and 2
+     - ABBA
+   * - 1:2
+     - 1 and 2
+     - BAB
+   * - 1:3
+     - 2 and 6
+     - BABBBBAB
+   * - 1:4
+     - 1 and 4
+     - BBABB
+
+A cascode mirror has two rows. The mirror devices form the lower row and
+the cascode devices stand over them in the same order. The mirror's gates
+hang on IN, the top of the input cascode, which makes it the low-voltage
+(wide-swing) cascode: the mirror devices' drain voltage is VB less the
+cascode's gate-source voltage, and VB is a port of its own so that the level
+above sets it.
+
+Pair
+~~~~
+
+A pair has two units a side. ``abba`` places them in one row (ABBA), and
+``cross_quad`` in two rows (AB over BA), so each side's centroid is the
+cell's centre in both directions. For the front end's NMOS pair (four units
+of 10/4 µm a side) the sweep's pair_n_abba uses two-finger units of 20/4 µm.
+
+Ports
+-----
+
+.. list-table:: Mirror
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - IN
+     - metal2
+     - input current, the mirror's gates
+   * - OUT
+     - metal2
+     - output current, ratio times IN
+   * - VB
+     - metal2
+     - cascode gate bias (cascode only)
+   * - SOURCE
+     - metal2
+     - source rail of the mirror devices
+   * - BODY
+     - metal1 (ring)
+     - body of every device and every dummy terminal
+
+.. list-table:: Pair
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - G1, G2
+     - metal2
+     - gates of side A and side B
+   * - D1, D2
+     - metal2
+     - drains of side A and side B
+   * - SOURCE
+     - metal2
+     - common source
+   * - BODY
+     - metal1 (ring)
+     - body and dummies
+
+A single device has DRAIN, GATE and SOURCE on metal2 and BODY on the ring.
+The ports are numbered in the order of these tables, which is the order of
+the schematic's subcircuit.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - generators
+     - values
+     - default
+   * - polarity
+     - all
+     - n (nfet_01v8) or p (pfet_01v8)
+     - required
+   * - w
+     - all
+     - a unit's total width in µm, up to 100, with each finger at least
+       0.42 µm and on the 0.01 µm grid
+     - required
+   * - l
+     - all
+     - gate length in µm, 0.15 to 100, on the 0.01 µm grid
+     - required
+   * - fingers
+     - all
+     - 1 to 16 a unit, more than one only with l of at least 0.26 µm
+     - 1
+   * - dummies
+     - all
+     - one-finger dummies at each end of every row, 1 to 4
+     - 1
+   * - type
+     - mirror
+     - simple or cascode
+     - required
+   * - ratio
+     - mirror
+     - integer 1 to 4
+     - required
+   * - pattern
+     - pair
+     - abba or cross_quad
+     - required
+   * - name
+     - all
+     - cell name
+     - the generator's name
+
+Any other key, or a value out of these ranges, is refused with a message
+and no cell is written. The schematic writer (schematic/primitives.tcl)
+writes each cell from the same line of cells/mirror.txt and shares no code
+with the generators. It writes every finger as a device of the finger's
+width, with m counting fingers, and the dummies as devices with every
+terminal on BODY.
+
+Sweep
+-----
+
+cells/mirror.txt holds 28 cells, all built and signed off in CI:
+
+- the 16 mirrors, simple and cascode, NMOS and PMOS, at ratios 1 to 4, with
+  units of 20/1 µm in two fingers,
+- pair_n_abba (units 20/4 µm in two fingers, the front end's NMOS pair) and
+  pair_p_cross_quad (units 20/1 µm in two fingers),
+- the ten single devices that the front end's schematic uses: NMOS 0.42/2,
+  0.42/1, 0.5/0.5, 1/1 and 5/4 µm, and PMOS 0.42/1, 0.42/2, 0.42/20, 1/0.5
+  and 2/4 µm.
+
+The mirror unit is the front end's PMOS mirror unit. At 100 nA a unit the
+headroom bench (``signoff sim signoff/mirror.toml headroom``, commit
+03fbc8d, on the extracted simple 1:2 mirrors, whose input is one unit)
+gives these gate voltages and gm/Id:
+
+.. list-table:: Unit at 100 nA, 37 °C
+   :header-rows: 1
+
+   * - corner
+     - NMOS VGS (V)
+     - NMOS gm/Id (1/V)
+     - PMOS VSG (V)
+     - PMOS gm/Id (1/V)
+   * - tt
+     - 0.406
+     - 24.9
+     - 0.814
+     - 18.8
+   * - ss
+     - 0.422
+     - 24.9
+     - 0.827
+     - 18.8
+   * - ff
+     - 0.391
+     - 24.9
+     - 0.801
+     - 18.8
+
+Sign-off
+--------
+
+signoff/mirror.toml includes the locked mirror.limits.toml (tt, ss and ff at
+1.8 V and 37 °C, with high resistors and capacitors at ss and low at ff) and
+sets reltol = 1e-5 and vntol = 1e-8 (design review finding 1). The ratio
+bench (benches/mirror/ratio.tcl writes build/bench/mirror_ratio.sp from the
+cell list) drives 100 nA into IN of every mirror on its extracted netlist.
+A simple mirror's OUT is held at IN's own voltage by a voltage-controlled
+source. A cascode's OUT is held 1.2 V from its source rail (1.2 V for NMOS,
+VDD − 1.2 V for PMOS), and VB is held 0.25 V beyond IN towards OUT's rail
+(IN + 0.25 V for NMOS, IN − 0.25 V for PMOS). ratio.error_pct is the OUT
+current against N times 100 nA.
+
+Results
+-------
+
+``signoff run signoff/mirror.toml`` at commit 016b65d ended with SIGNOFF
+PASS: the 28 cells are clean in the kit's KLayout deck and Magic's full
+rules, all 28 match their schematics in LVS, and the ratio row holds at
+every corner. The ratio errors, from the runs' logs:
+
+.. list-table:: ratio.error_pct, 100 nA in (%)
+   :header-rows: 1
+
+   * - mirror
+     - tt
+     - ss
+     - ff
+   * - NMOS simple, 1:1 to 1:4
+     - 0.000
+     - 0.000
+     - 0.000
+   * - NMOS cascode 1:1 and 1:3
+     - +0.137
+     - +0.131
+     - +0.144
+   * - NMOS cascode 1:2 and 1:4
+     - +0.129
+     - +0.124
+     - +0.135
+   * - PMOS simple, 1:1 to 1:4
+     - 0.000
+     - 0.000
+     - 0.000
+   * - PMOS cascode 1:1 and 1:3
+     - +0.013
+     - +0.012
+     - +0.013
+   * - PMOS cascode 1:2 and 1:4
+     - +0.011
+     - +0.010
+     - +0.012
+
+The simple mirrors print zero to within 1e-7 % because both sides are the
+same devices at the same bias, so at this point the row tests the wiring and
+the unit count more than the accuracy. The cascodes' error is the output
+cascode's finite output resistance with OUT 0.8 V (NMOS) or 0.2 V (PMOS)
+away from IN. What sets a real mirror's accuracy is mismatch, below.
+
+In the cascodes at this bias, every mirror device keeps 0.198 to 0.201 V of
+drain-source voltage and every cascode device at least 0.165 V (NMOS input
+cascode at ff), which is more than six times kT/q, so every device is in
+saturation (headroom bench, commit 03fbc8d):
+
+.. list-table:: Smallest drain-source voltage in the cascode mirrors (V)
+   :header-rows: 1
+
+   * - corner
+     - mirror devices
+     - NMOS cascode devices
+     - PMOS cascode devices
+   * - tt
+     - 0.198
+     - 0.181
+     - 0.582
+   * - ss
+     - 0.198
+     - 0.197
+     - 0.595
+   * - ff
+     - 0.198
+     - 0.165
+     - 0.570
+
+Output range
+~~~~~~~~~~~~
+
+The range bench sweeps OUT from 0 to 1.8 V with VB still held 0.25 V beyond
+IN, and reads the error at fixed distances of OUT from the source rail
+(``signoff sim signoff/mirror.toml range``, commit 54045e7). The table gives
+the 1:1 mirrors at tt. The other ratios are within 0.8 points of these, and
+ss and ff within 0.7 points of tt.
+
+.. list-table:: Output error against OUT's distance from the source rail, tt (%)
+   :header-rows: 1
+
+   * - mirror
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
+     - 1.2 V
+     - 1.5 V
+   * - NMOS simple 1:1
+     - −1.63
+     - +4.15
+     - +9.40
+     - +14.46
+     - +19.43
+   * - NMOS cascode 1:1
+     - −0.03
+     - +0.05
+     - +0.09
+     - +0.14
+     - +0.18
+   * - PMOS simple 1:1
+     - −2.70
+     - −0.85
+     - +0.52
+     - +1.68
+     - +2.73
+   * - PMOS cascode 1:1
+     - −0.03
+     - −0.01
+     - +0.00
+     - +0.01
+     - +0.02
+
+The simple NMOS mirror of 1 µm devices changes by about 17 % per volt of
+output, and the PMOS by about 4.5 %, so a simple mirror meets ±1 % only
+within about 60 mV (NMOS) or 0.2 V (PMOS) of its input voltage. Every
+cascode stays within ±0.2 % from 0.3 to 1.5 V.
+
+Mismatch
+~~~~~~~~
+
+Four stretch rows of the project's own print the 3σ output error of each
+1:1 mirror over 40 fixed-seed mismatch samples at tt. They miss ±1 %
+(signoff run, commit 016b65d):
+
+.. list-table:: 3σ output error of the 1:1 mirrors, tt, 40 samples (%)
+   :header-rows: 1
+
+   * - mirror
+     - lower 3σ
+     - upper 3σ
+   * - NMOS simple
+     - −6.13
+     - +6.33
+   * - NMOS cascode
+     - −6.23
+     - +7.10
+   * - PMOS simple
+     - −7.42
+     - +8.33
+   * - PMOS cascode
+     - −9.07
+     - +8.14
+
+Each side of these mirrors is two units of 20/1 µm, 40 µm² of gate, and in
+weak inversion a threshold difference goes straight into the current
+through gm/Id. The spread falls as one over the square root of the gate
+area, so ±1 % at 3σ needs roughly 40 to 80 times the area a side. The front
+end's mirror has 24 units a side, twelve times the sweep's, which predicts
+about ±2.5 % at 3σ. Its ratio error enters ΔVBE as (kT/q)·δ and is
+a constant offset that the 37 °C trim removes, and the front end's trim row
+is met over its own 40 samples on the schematic (doc/tsense.rst).
+
+The offset bench (benches/mirror/offset.tcl) holds both drains of each
+pair at one voltage, with 200 nA in the tail, and finds the gate difference
+at which the drain currents are equal. Over 40 fixed-seed samples at tt
+(``signoff sim signoff/mirror.toml offset --samples 40``, commit 54045e7)
+the standard deviation is 0.418 mV for pair_n_abba and 1.10 mV for
+pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV.
+
+Checks
+------
+
+- ``make hand-check`` simulates the extracted 1:4 NMOS simple mirror and the
+  same mirror written as one input device and four separate output devices,
+  both at 100 nA with OUT at IN's voltage, in plain ngspice at tt and
+  37 °C, and holds them within 0.5 %. At commit 03fbc8d both gave 400 nA,
+  a difference under 0.01 %.
+- The fault output_unit_open (tests/faults/output_unit_open.patch) puts the
+  last output unit of every 1:4 NMOS mirror on a net of its own, so the
+  ratio is 1:3. It fails the ratio row (signoff run at commit 016b65d).
+- tests/mos.test refuses the bad parameters of every generator, holds the
+  orders to a common centroid, and extracts built cells. tests/primitives.test
+  holds the schematic writer's MOS cells.
+
+Open points
+-----------
+
+- The extraction and the models give no layout-dependent effects, so the
+  dummies' benefit (equal surroundings for every unit) does not show in
+  any figure here.
+- A PMOS cell has no substrate tap of its own. The level above must tie the
+  substrate around its n-well.
+- The pair's offset and the simple mirrors' output range are bench figures
+  with no row, so ``signoff run`` does not run those benches. They are run
+  with ``signoff sim`` as stated above.

@@ -7,13 +7,15 @@ gives VBE and ΔVBE of a 1:8 pnp_05v5 pair to an external ADC, and a per-chip
 lookup table turns the reading into a correction of the pill's crystal-less
 oscillator.
 
-Three primitives are built. pnp_array is a common-centroid 1:N array of
+Six primitives are built. pnp_array is a common-centroid 1:N array of
 pnp_05v5 units for N = 1 to 8, with a dummy ring and a closed p-tap guard ring
 on VSS. res_array is a row of interleaved res_xhigh_po segments with dummy
-ends, and cap_array a grid of cap_mim_m3_1 units in two groups. The front end
-exists as an xschem schematic with its testbenches, sizing script and readout
-model, and meets every binding row on the schematic. Its layout and the
-mirrors and pairs follow, and every part not built yet is a row of
+ends, and cap_array a grid of cap_mim_m3_1 units in two groups. mirror, pair
+and device draw rows of nfet_01v8 or pfet_01v8 units with dummies and a tap
+ring: simple and cascode mirrors at 1:1 to 1:4, differential pairs and
+single devices. The front end exists as an xschem schematic with its
+testbenches, sizing script and readout model, and meets every binding row on
+the schematic. Its layout follows, and every part not built yet is a row of
 signoff/pending.
 
 | part | state | design note |
@@ -21,7 +23,7 @@ signoff/pending.
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
 | res_array, 14 ratio cells and the front end's PTAT string | built, SIGNOFF OPEN on one 'tool:' row (the PTAT-string fault that LVS cannot see) | doc/res_array.rst |
 | cap_array, 2x2 to 4x4 and the front end's hold capacitors | built, SIGNOFF PASS | doc/cap_array.rst |
-| mirror, pair, device | not built | |
+| mirror, pair, device: 16 mirrors, 2 pairs and the front end's 10 single devices | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end, schematic, benches, sizing and readout | SIGNOFF OPEN: every row met on the schematic, no layout yet | doc/tsense.rst |
 | tsense layout and hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
 
@@ -47,7 +49,8 @@ doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
 `make resistor-lengths` (the extracted length of every resistor against its
 parameters, which stands in where LVS cannot see one square), `make
 hand-check` (one extracted resistor and one capacitor group against the
-kit's equations), `make cap-weights` (the fit of the capacitor array's
+kit's equations, and the extracted 1:4 mirror against the same mirror from
+separate devices), `make cap-weights` (the fit of the capacitor array's
 routing weights) and `make clean`.
 
 ## Tools
@@ -72,7 +75,7 @@ list is signed off.
 
 | folder | holds |
 |---|---|
-| pastrel/ | the Tcl package: route primitives and generators |
+| pastrel/ | the Tcl package: route primitives and generators (device.tcl holds the MOS rows that mirror and pair use) |
 | cells/ | the parameter lists of the cells that CI builds |
 | layout/ | the layout driver |
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
