@@ -16,6 +16,7 @@ namespace eval pastrel {
     variable mos_minimum_width 0.42
     variable mos_minimum_length 0.15
     variable mos_maximum 100
+    variable mos_maximum_finger 20
     variable mos_size_grid 0.01
 }
 
@@ -35,8 +36,8 @@ proc pastrel::mos_check {generator parameters default_name} {
     variable mos_minimum_width
     variable mos_minimum_length
     variable mos_maximum
+    variable mos_maximum_finger
     variable mos_size_grid
-    variable mos_contact_pitch
 
     set polarity [dict get $parameters polarity]
     if {![dict exists $mos_kit $polarity]} {
@@ -48,32 +49,39 @@ proc pastrel::mos_check {generator parameters default_name} {
         error "$generator: fingers must be an integer from 1 to 16, got '$fingers'"
     }
 
+    # Read as decimals, so that a leading zero is not octal
     foreach key {w l} {
         set value [dict get $parameters $key]
-        if {![regexp {^[0-9]+(\.[0-9]*)?$} $value] || $value > $mos_maximum} {
+        if {![regexp {^[0-9]+(\.[0-9]*)?$} $value] || [scan $value %f] > $mos_maximum} {
             error "$generator: $key must be a length in um up to $mos_maximum, got '$value'"
         }
     }
     set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    set finger_width [expr {double($w) / $fingers}]
+    set l [scan [dict get $parameters l] %f]
+    set finger_width [expr {[scan $w %f] / $fingers}]
     if {$finger_width < $mos_minimum_width - 1e-9} {
         error "$generator: each finger must be at least $mos_minimum_width um wide, got w $w over $fingers fingers"
+    }
+
+    # The kit's tap-spacing estimate never ends for a finger over 28 um wide
+    # and 28 um long, and wide fingers strain its 15 um diffusion-to-tap rule.
+    if {$finger_width > $mos_maximum_finger + 1e-9} {
+        error "$generator: each finger may be at most $mos_maximum_finger um wide, got w $w over $fingers fingers"
     }
     if {abs($finger_width / $mos_size_grid - round($finger_width / $mos_size_grid)) > 1e-6} {
         error "$generator: each finger's width must lie on the $mos_size_grid um grid, got w $w over $fingers fingers"
     }
     if {$l < $mos_minimum_length - 1e-9} {
-        error "$generator: l must be at least $mos_minimum_length um, got '$l'"
+        error "$generator: l must be at least $mos_minimum_length um, got '[dict get $parameters l]'"
     }
     if {abs($l / $mos_size_grid - round($l / $mos_size_grid)) > 1e-6} {
-        error "$generator: l must lie on the $mos_size_grid um grid, got '$l'"
+        error "$generator: l must lie on the $mos_size_grid um grid, got '[dict get $parameters l]'"
     }
 
     # The kit staggers the gate contacts of short fingers between top and
     # bottom, which the routing here does not follow.
     if {$fingers > 1 && $l < 0.26 - 1e-9} {
-        error "$generator: more than one finger needs l of at least 0.26 um, got '$l'"
+        error "$generator: more than one finger needs l of at least 0.26 um, got '[dict get $parameters l]'"
     }
 
     set dummies [mos_option $parameters dummies 1]
@@ -86,7 +94,8 @@ proc pastrel::mos_check {generator parameters default_name} {
         error "$generator: bad cell name '$name'"
     }
 
-    return [dict create polarity $polarity w [format %.2f $w] l [format %.2f $l] \
+    return [dict create generator $generator polarity $polarity \
+                w [format %.2f [scan $w %f]] l [format %.2f $l] \
                 fingers $fingers finger_width [format %.2f $finger_width] \
                 dummies $dummies name $name]
 }
@@ -113,7 +122,7 @@ proc pastrel::mos_block {checked rows ports} {
     set pitch [expr {$l + $mos_contact_pitch}]
     set dummy_unit {BODY BODY BODY}
 
-    new_cell mos_block $name
+    new_cell $generator $name
 
     # ROW CONTENTS
     # Each cell is {x fingers drain gate source}, x at its diffusion's
@@ -296,7 +305,7 @@ proc pastrel::mos_block {checked rows ports} {
                 [expr {$ring_x1 + 0.9}] [expr {$ring_y1 + 0.6}]
         } else {
             if {![dict exists $pin_spots $port]} {
-                error "mos_block: port $port is on no device"
+                error "$generator: port $port is on no device"
             }
             lassign [dict get $pin_spots $port] x y
             pin $port metal2 $index [expr {$x - 0.16}] [expr {$y - 0.16}] \
@@ -313,7 +322,7 @@ proc pastrel::device {parameters} {
     check_keys device $parameters {polarity w l fingers dummies name} {polarity w l}
     set checked [mos_check device $parameters device]
     set name [mos_block $checked [list [list {DRAIN GATE SOURCE}]] {DRAIN GATE SOURCE BODY}]
-    property parameters [dict remove $checked name finger_width]
+    property parameters [dict remove $checked generator name finger_width]
     select top cell
     return $name
 }

@@ -43,7 +43,7 @@ proc pastrel::mirror {parameters} {
     } else {
         set name [mos_block $checked [list $mirror_row $cascode_row] {IN OUT VB SOURCE BODY}]
     }
-    property parameters [dict merge [dict remove $checked name finger_width] \
+    property parameters [dict merge [dict remove $checked generator name finger_width] \
                              [dict create type $type ratio $ratio order $order]]
     select top cell
     return $name

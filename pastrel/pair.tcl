@@ -21,7 +21,7 @@ proc pastrel::pair {parameters} {
     }
 
     set name [mos_block $checked $rows {G1 G2 D1 D2 SOURCE BODY}]
-    property parameters [dict merge [dict remove $checked name finger_width] \
+    property parameters [dict merge [dict remove $checked generator name finger_width] \
                              [dict create pattern $pattern]]
     select top cell
     return $name

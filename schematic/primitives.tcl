@@ -130,35 +130,42 @@ proc cap_array {cell parameters} {
 proc mos_size {cell parameters} {
     set polarity [dict get $parameters polarity]
     if {$polarity ni {n p}} {
-        error "$cell: polarity must be n or p"
+        error "$cell: polarity must be n or p, got '$polarity'"
     }
     set fingers 1
     if {[dict exists $parameters fingers]} {
         set fingers [dict get $parameters fingers]
     }
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        error "$cell: fingers must be a positive integer"
+    if {![regexp {^[1-9][0-9]?$} $fingers] || $fingers > 16} {
+        error "$cell: fingers must be from 1 to 16, got '$fingers'"
     }
     set w [dict get $parameters w]
     set l [dict get $parameters l]
     foreach value [list $w $l] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$cell: w and l must be positive lengths"
+        if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || [scan $value %f] > 100} {
+            error "$cell: w and l must be decimal lengths up to 100 um, got w '$w' and l '$l'"
         }
     }
-    set finger [expr {$w / double($fingers)}]
-    if {$finger < 0.42 - 1e-9 || $l < 0.15 - 1e-9} {
-        error "$cell: a finger must be at least 0.42 um wide and 0.15 um long"
+    set finger [expr {[scan $w %f] / $fingers}]
+    set l [scan $l %f]
+    if {$finger < 0.42 - 1e-9 || $finger > 20 + 1e-9} {
+        error "$cell: a finger must be 0.42 to 20 um wide, got w $w over $fingers fingers"
+    }
+    if {$l < 0.15 - 1e-9} {
+        error "$cell: l must be at least 0.15 um, got $l"
+    }
+    if {$fingers > 1 && $l < 0.26 - 1e-9} {
+        error "$cell: fingers need l of at least 0.26 um, got $l"
     }
     if {abs($finger * 100 - round($finger * 100)) > 1e-6 || abs($l * 100 - round($l * 100)) > 1e-6} {
-        error "$cell: finger width and length must be whole hundredths of a micron"
+        error "$cell: finger width and length must be whole hundredths of a micron, got w $w over $fingers fingers and l $l"
     }
     set dummies 1
     if {[dict exists $parameters dummies]} {
         set dummies [dict get $parameters dummies]
     }
-    if {![string is integer -strict $dummies] || $dummies < 1} {
-        error "$cell: at least one dummy at each end"
+    if {![regexp {^[1-4]$} $dummies]} {
+        error "$cell: dummies must be from 1 to 4 at each end, got '$dummies'"
     }
     set model [expr {$polarity eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
     return [list "$model w=[format %.2f $finger] l=[format %.2f $l]" $fingers $dummies]
@@ -178,8 +185,8 @@ proc device {cell parameters} {
 proc mirror {cell parameters} {
     lassign [mos_size $cell $parameters] card fingers dummies
     set ratio [dict get $parameters ratio]
-    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 4} {
-        error "$cell: ratio must be 1 to 4"
+    if {![regexp {^[1-4]$} $ratio]} {
+        error "$cell: ratio must be 1 to 4, got '$ratio'"
     }
     set input [expr {$ratio % 2 == 1 ? 2 : 1}]
     set input_fingers [expr {$input * $fingers}]
@@ -200,7 +207,7 @@ proc mirror {cell parameters} {
                 "XMD BODY BODY BODY BODY $card m=[expr {4 * $dummies}]"]
         }
         default {
-            error "$cell: type must be simple or cascode"
+            error "$cell: type must be simple or cascode, got '[dict get $parameters type]'"
         }
     }
     return [join [concat $lines [list ".ends $cell"]] \n]
@@ -212,7 +219,7 @@ proc pair {cell parameters} {
     switch -- [dict get $parameters pattern] {
         abba {set rows 1}
         cross_quad {set rows 2}
-        default {error "$cell: pattern must be abba or cross_quad"}
+        default {error "$cell: pattern must be abba or cross_quad, got '[dict get $parameters pattern]'"}
     }
     return [join [list \
         ".subckt $cell G1 G2 D1 D2 SOURCE BODY" \

@@ -18,7 +18,7 @@ foreach path [lsort [glob -directory [file join $root tests] *.test]] {
     close $handle
     set start [string first "Using technology" $text]
     foreach line [split [string range $text [string first \n $text $start] end] \n] {
-        if {![regexp {^(Cell |Scaled magic|Extracting |Loading |Creating new cell|No such file|exttospice finished)} $line]} {
+        if {![regexp {^(Cell |Scaled magic|Extracting |Loading |Creating new cell|No such file|exttospice finished|Diagnostic: Device bounding box)} $line]} {
             puts $line
         }
     }

@@ -78,6 +78,106 @@ test missing {a missing list fails} {
     write_schematics no_such_list.txt
 } 1
 
+# MOS CELLS
+
+test written-mos-device {a device of two fingers is one card of m = 2 and two dummies a side} {
+    write_schematics cells_mos_schematic.txt
+    schematic_of case_mos_device
+} {{.subckt case_mos_device DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 m=2} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 m=4} {.ends case_mos_device}}
+
+test written-mos-simple-mirror {a 1:3 simple mirror doubles both sides} {
+    write_schematics cells_mos_schematic.txt
+    schematic_of case_mos_simple
+} {{.subckt case_mos_simple IN OUT SOURCE BODY} {XMIN IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=1.00 m=4} {XMOUT OUT IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=1.00 m=12} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=10.00 l=1.00 m=2} {.ends case_mos_simple}}
+
+test written-mos-cascode-mirror {a 1:4 cascode mirror stacks each side and has dummies on both rows} {
+    write_schematics cells_mos_schematic.txt
+    schematic_of case_mos_cascode
+} {{.subckt case_mos_cascode IN OUT VB SOURCE BODY} {XMIN INNER_IN IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=2} {XMOUT INNER_OUT IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=8} {XMCIN IN VB INNER_IN BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=2} {XMCOUT OUT VB INNER_OUT BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=8} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=4} {.ends case_mos_cascode}}
+
+test written-mos-abba-pair {an ABBA pair has two units a side and one row of dummies} {
+    write_schematics cells_mos_schematic.txt
+    schematic_of case_mos_abba
+} {{.subckt case_mos_abba G1 G2 D1 D2 SOURCE BODY} {XM1 D1 G1 SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=4} {XM2 D2 G2 SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=4} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=2} {.ends case_mos_abba}}
+
+test written-mos-cross-quad-pair {a cross-quad pair has two units a side and two rows of dummies} {
+    write_schematics cells_mos_schematic.txt
+    schematic_of case_mos_cross_quad
+} {{.subckt case_mos_cross_quad G1 G2 D1 D2 SOURCE BODY} {XM1 D1 G1 SOURCE BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=4} {XM2 D2 G2 SOURCE BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=4} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=10.00 l=1.00 m=4} {.ends case_mos_cross_quad}}
+
+test written-mos-limits {cells just inside every limit are written} {
+    list [write_schematics cells_mos_limits.txt] [schematic_of case_mos_minimum] \
+        [schematic_of case_mos_two_fingers] [schematic_of case_mos_on_grid] \
+        [schematic_of case_mos_ratio_one] [schematic_of case_mos_ratio_four]
+} [list 0 \
+    {{.subckt case_mos_minimum DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {.ends case_mos_minimum}} \
+    {{.subckt case_mos_two_fingers G1 G2 D1 D2 SOURCE BODY} {XM1 D1 G1 SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 m=4} {XM2 D2 G2 SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 m=4} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 m=2} {.ends case_mos_two_fingers}} \
+    {{.subckt case_mos_on_grid DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.43 l=1.01 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.43 l=1.01 m=2} {.ends case_mos_on_grid}} \
+    {{.subckt case_mos_ratio_one IN OUT SOURCE BODY} {XMIN IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=2} {XMOUT OUT IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=2} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=2} {.ends case_mos_ratio_one}} \
+    {{.subckt case_mos_ratio_four IN OUT VB SOURCE BODY} {XMIN INNER_IN IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=2.00 l=0.50 m=1} {XMOUT INNER_OUT IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=2.00 l=0.50 m=4} {XMCIN IN VB INNER_IN BODY sky130_fd_pr__pfet_01v8 w=2.00 l=0.50 m=1} {XMCOUT OUT VB INNER_OUT BODY sky130_fd_pr__pfet_01v8 w=2.00 l=0.50 m=4} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=2.00 l=0.50 m=4} {.ends case_mos_ratio_four}}]
+
+test written-mos-upper-limits {cells at the widest finger, the most fingers and dummies, and sizes with leading zeros are written} {
+    list [write_schematics cells_mos_limits.txt] [schematic_of case_mos_widest] \
+        [schematic_of case_mos_most] [schematic_of case_mos_leading_zero]
+} [list 0 \
+    {{.subckt case_mos_widest DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=20.00 l=100.00 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=20.00 l=100.00 m=2} {.ends case_mos_widest}} \
+    {{.subckt case_mos_most DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=16} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=8} {.ends case_mos_most}} \
+    {{.subckt case_mos_leading_zero DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=2.50 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=10.00 l=2.50 m=2} {.ends case_mos_leading_zero}}]
+
+# Returns the exit status, the first line printed and whether the cell's
+# netlist was written.
+proc refused_schematic {list_name cell} {
+    global root work
+    set failed [catch {
+        exec tclsh [file join $root schematic primitives.tcl] \
+            [file join $root tests cases $list_name] $work 2>@1
+    } output]
+    return [list $failed [lindex [split $output \n] 0] [file exists [file join $work $cell.spice]]]
+}
+
+foreach {label about cell message} {
+    polarity {polarity nmos} case_mos_polarity
+        {polarity must be n or p, got 'nmos'}
+    fingers-zero {no fingers} case_mos_fingers
+        {fingers must be from 1 to 16, got '0'}
+    width-short {a finger 0.01 um under the kit minimum width} case_mos_width
+        {a finger must be 0.42 to 20 um wide, got w 0.41 over 1 fingers}
+    finger-width-short {two fingers of 0.415 um} case_mos_finger_width
+        {a finger must be 0.42 to 20 um wide, got w 0.83 over 2 fingers}
+    finger-width-wide {one finger 0.01 um over the widest} case_mos_finger_wide
+        {a finger must be 0.42 to 20 um wide, got w 20.01 over 1 fingers}
+    length-short {a length 0.01 um under the kit minimum} case_mos_length
+        {l must be at least 0.15 um, got 0.14}
+    fingers-length-short {two fingers 0.01 um shorter than the staggered-contact limit} case_mos_fingers_short
+        {fingers need l of at least 0.26 um, got 0.25}
+    width-grid {a width 5 nm off the grid} case_mos_width_grid
+        {finger width and length must be whole hundredths of a micron, got w 0.425 over 1 fingers and l 0.5}
+    length-grid {a length 5 nm off the grid} case_mos_length_grid
+        {finger width and length must be whole hundredths of a micron, got w 2 over 1 fingers and l 1.005}
+    width-word {a width given as a word} case_mos_width_word
+        {w and l must be decimal lengths up to 100 um, got w 'Inf' and l '1'}
+    fingers-many {seventeen fingers} case_mos_fingers_many
+        {fingers must be from 1 to 16, got '17'}
+    fingers-hex {fingers written in hexadecimal} case_mos_fingers_hex
+        {fingers must be from 1 to 16, got '0x2'}
+    ratio-zero {a mirror ratio of 0} case_mos_ratio_zero
+        {ratio must be 1 to 4, got '0'}
+    ratio-five {a mirror ratio of 5} case_mos_ratio_five
+        {ratio must be 1 to 4, got '5'}
+    type {an unknown mirror type} case_mos_type
+        {type must be simple or cascode, got 'wilson'}
+    pattern {an unknown pair pattern} case_mos_pattern
+        {pattern must be abba or cross_quad, got 'abab'}
+    dummies-zero {no dummies} case_mos_dummies
+        {dummies must be from 1 to 4 at each end, got '0'}
+    dummies-many {five dummies at each end} case_mos_dummies_many
+        {dummies must be from 1 to 4 at each end, got '5'}
+} {
+    test refuse-mos-$label "$about fails and writes no netlist" \
+        [list refused_schematic [string map {case_mos_ cells_mos_bad_} $cell].txt $cell] \
+        [list 1 "primitives: $cell: $message" 0]
+}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 quit [expr {$failed > 0}] -noprompt

@@ -1,0 +1,384 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $root
+package require pastrel
+
+set work [file join $root build tests mos]
+file delete -force $work
+file mkdir $work
+
+# Each case changes a few keys of a small legal cell of its generator.
+set base {
+    device {polarity n w 2 l 0.5}
+    mirror {type simple polarity n ratio 2 w 2 l 0.5}
+    pair {polarity n pattern abba w 2 l 0.5}
+}
+
+proc refusal {generator parameters name} {
+    set failed [catch {pastrel::$generator $parameters} message]
+    return [list $failed $message [cellname list exists $name]]
+}
+
+proc refused {generator label changes} {
+    global base
+    set parameters [dict merge [dict get $base $generator] \
+                        [list name refused_${generator}_[string map {- _} $label]] $changes]
+    return [refusal $generator $parameters [dict get $parameters name]]
+}
+
+# Draws the cell and returns the given keys of the parameters it records
+proc accepted {generator label changes args} {
+    global base
+    set name accepted_${generator}_[string map {- _} $label]
+    pastrel::$generator [dict merge [dict get $base $generator] [list name $name] $changes]
+    set recorded [cellname property $name parameters]
+    return [lmap key $args {dict get $recorded $key}]
+}
+
+# SHARED LIMITS
+
+foreach {label about changes message} {
+    width-short {a finger 0.01 um under the kit minimum width}
+        {w 0.41}
+        {each finger must be at least 0.42 um wide, got w 0.41 over 1 fingers}
+    finger-width-short {two fingers of 0.415 um}
+        {w 0.83 fingers 2}
+        {each finger must be at least 0.42 um wide, got w 0.83 over 2 fingers}
+    length-short {a length 0.01 um under the kit minimum}
+        {l 0.14}
+        {l must be at least 0.15 um, got '0.14'}
+    width-grid {a width 5 nm off the grid}
+        {w 0.425}
+        {each finger's width must lie on the 0.01 um grid, got w 0.425 over 1 fingers}
+    width-grid-wide {a wider width 5 nm off the grid}
+        {w 1.005}
+        {each finger's width must lie on the 0.01 um grid, got w 1.005 over 1 fingers}
+    finger-width-grid {three fingers of two thirds of a micron}
+        {w 2 fingers 3}
+        {each finger's width must lie on the 0.01 um grid, got w 2 over 3 fingers}
+    length-grid {a length 5 nm off the grid}
+        {l 1.005}
+        {l must lie on the 0.01 um grid, got '1.005'}
+    width-word {a width given as a word}
+        {w wide}
+        {w must be a length in um up to 100, got 'wide'}
+    width-large {a width 0.01 um over the largest}
+        {w 100.01 fingers 6}
+        {w must be a length in um up to 100, got '100.01'}
+    finger-width-large {one finger 0.01 um wider than the widest}
+        {w 20.01}
+        {each finger may be at most 20 um wide, got w 20.01 over 1 fingers}
+    length-large {a length 0.01 um over the largest}
+        {l 100.01}
+        {l must be a length in um up to 100, got '100.01'}
+    fingers-zero {no fingers}
+        {fingers 0}
+        {fingers must be an integer from 1 to 16, got '0'}
+    fingers-seventeen {seventeen fingers of the minimum width}
+        {w 7.14 fingers 17}
+        {fingers must be an integer from 1 to 16, got '17'}
+    fingers-word {fingers given as a word}
+        {fingers two}
+        {fingers must be an integer from 1 to 16, got 'two'}
+    fingers-length-short {two fingers 0.01 um shorter than the staggered-contact limit}
+        {fingers 2 l 0.25}
+        {more than one finger needs l of at least 0.26 um, got '0.25'}
+    dummies-zero {no dummies}
+        {dummies 0}
+        {dummies must be from 1 to 4 at each end, got '0'}
+    dummies-five {five dummies at each end}
+        {dummies 5}
+        {dummies must be from 1 to 4 at each end, got '5'}
+    polarity-letter {polarity x}
+        {polarity x}
+        {polarity must be n or p, got 'x'}
+    polarity-word {polarity nmos}
+        {polarity nmos}
+        {polarity must be n or p, got 'nmos'}
+    name-space {a cell name with a space}
+        {name {two words}}
+        {bad cell name 'two words'}
+    name-digit {a cell name that starts with a digit}
+        {name 1to4}
+        {bad cell name '1to4'}
+} {
+    foreach generator {device mirror pair} {
+        test refuse-$generator-$label "$generator refuses $about and makes no cell" \
+            [list refused $generator $label $changes] [list 1 "$generator: $message" 0]
+    }
+}
+
+foreach {label about changes keys values} {
+    width-minimum {a finger of exactly the kit minimum width}
+        {w 0.42} w 0.42
+    finger-width-minimum {two fingers of exactly the kit minimum width}
+        {w 0.84 fingers 2} {w fingers} {0.84 2}
+    length-minimum {the kit minimum length}
+        {l 0.15} l 0.15
+    width-grid {a width on the grid}
+        {w 0.43} w 0.43
+    finger-width-grid {three fingers on the grid}
+        {w 2.01 fingers 3} {w fingers} {2.01 3}
+    length-grid {a length on the grid}
+        {l 1.01} l 1.01
+    width-maximum {the largest width, in five fingers of the widest}
+        {w 100 fingers 5} {w fingers} {100.00 5}
+    finger-width-maximum {one finger of the widest}
+        {w 20} w 20.00
+    width-leading-zero {a width with a leading zero, read as a decimal}
+        {w 010} w 10.00
+    length-leading-zero {a length with leading zeros, read as a decimal}
+        {l 008} l 8.00
+    length-maximum {the largest length}
+        {l 100} l 100.00
+    fingers-one {one finger}
+        {fingers 1} fingers 1
+    fingers-sixteen {sixteen fingers of the minimum width}
+        {w 6.72 fingers 16} fingers 16
+    fingers-length-minimum {two fingers at the staggered-contact limit}
+        {fingers 2 l 0.26} {fingers l} {2 0.26}
+    dummies-one {one dummy at each end}
+        {dummies 1} dummies 1
+    dummies-four {four dummies at each end}
+        {dummies 4} dummies 4
+    polarity-p {polarity p}
+        {polarity p} polarity p
+} {
+    foreach generator {device mirror pair} {
+        test accept-$generator-$label "$generator accepts $about" \
+            [list accepted $generator $label $changes {*}$keys] $values
+    }
+}
+
+# MIRROR RATIO AND TYPE
+
+foreach {label value} {zero 0 five 5 fraction 2.5 word two} {
+    test refuse-mirror-ratio-$label "mirror refuses ratio '$value' and makes no cell" \
+        [list refused mirror ratio-$label [list ratio $value]] \
+        [list 1 "mirror: ratio must be an integer from 1 to 4, got '$value'" 0]
+}
+
+test accept-mirror-ratio-one {mirror accepts ratio 1} {
+    accepted mirror ratio-one {ratio 1} ratio
+} 1
+
+test accept-mirror-ratio-four {mirror accepts ratio 4} {
+    accepted mirror ratio-four {ratio 4} ratio
+} 4
+
+test refuse-mirror-type {mirror refuses an unknown type and makes no cell} {
+    refused mirror type-unknown {type wilson}
+} {1 {mirror: type must be simple or cascode, got 'wilson'} 0}
+
+test accept-mirror-cascode {mirror accepts the cascode type} {
+    accepted mirror cascode {type cascode} type
+} cascode
+
+# PAIR PATTERN
+
+test refuse-pair-pattern {pair refuses an unknown pattern and makes no cell} {
+    refused pair pattern-unknown {pattern abab}
+} {1 {pair: pattern must be abba or cross_quad, got 'abab'} 0}
+
+test accept-pair-cross-quad {pair accepts the cross-quad pattern} {
+    accepted pair cross-quad {pattern cross_quad} pattern
+} cross_quad
+
+# KEYS
+
+test refuse-device-key {device refuses an unknown key} {
+    refusal device {polarity n w 2 l 0.5 ratio 2 name refused_device_key} refused_device_key
+} {1 {device: unknown parameter 'ratio' (known: polarity w l fingers dummies name)} 0}
+
+test refuse-mirror-key {mirror refuses an unknown key} {
+    refusal mirror {type simple polarity n ratio 2 w 2 l 0.5 pattern abba name refused_mirror_key} \
+        refused_mirror_key
+} {1 {mirror: unknown parameter 'pattern' (known: type polarity ratio w l fingers dummies name)} 0}
+
+test refuse-pair-key {pair refuses an unknown key} {
+    refusal pair {polarity n pattern abba w 2 l 0.5 ratio 2 name refused_pair_key} refused_pair_key
+} {1 {pair: unknown parameter 'ratio' (known: polarity pattern w l fingers dummies name)} 0}
+
+test refuse-device-missing-width {device refuses a missing w} {
+    refusal device {polarity n l 0.5 name refused_device_missing} refused_device_missing
+} {1 {device: parameter w is required} 0}
+
+test refuse-device-missing-polarity {device refuses a missing polarity} {
+    refusal device {w 2 l 0.5 name refused_device_unpolar} refused_device_unpolar
+} {1 {device: parameter polarity is required} 0}
+
+test refuse-mirror-missing-ratio {mirror refuses a missing ratio} {
+    refusal mirror {type simple polarity n w 2 l 0.5 name refused_mirror_missing} refused_mirror_missing
+} {1 {mirror: parameter ratio is required} 0}
+
+test refuse-mirror-missing-type {mirror refuses a missing type} {
+    refusal mirror {polarity n ratio 2 w 2 l 0.5 name refused_mirror_untyped} refused_mirror_untyped
+} {1 {mirror: parameter type is required} 0}
+
+test refuse-pair-missing-pattern {pair refuses a missing pattern} {
+    refusal pair {polarity n w 2 l 0.5 name refused_pair_missing} refused_pair_missing
+} {1 {pair: parameter pattern is required} 0}
+
+test refuse-pair-missing-length {pair refuses a missing l} {
+    refusal pair {polarity n pattern abba w 2 name refused_pair_short} refused_pair_short
+} {1 {pair: parameter l is required} 0}
+
+# Without a usable name the cell would take the generator's own name.
+test refuse-device-list {device refuses parameters that are not a dict} {
+    refusal device {polarity n w} device
+} {1 {device: parameters must be a dict, got 'polarity n w'} 0}
+
+test refuse-mirror-list {mirror refuses parameters that are not a dict} {
+    refusal mirror "type simple polarity \{n" mirror
+} [list 1 "mirror: parameters must be a dict, got 'type simple polarity \{n'" 0]
+
+test refuse-pair-list {pair refuses parameters that are not a dict} {
+    refusal pair {polarity n pattern} pair
+} {1 {pair: parameters must be a dict, got 'polarity n pattern'} 0}
+
+test refuse-device-taken {device refuses a name already in use} {
+    list [catch {pastrel::device {polarity n w 2 l 0.5 name accepted_device_fingers_one}} message] $message
+} {1 {device: cell accepted_device_fingers_one already exists in this session}}
+
+# MIRROR ORDER
+
+# Length of a ratio's order, the count of each side and its mean place, and
+# the middle of the row
+proc sides {ratio} {
+    set order [pastrel::mirror_order $ratio]
+    set places {A {} B {}}
+    for {set index 0} {$index < [string length $order]} {incr index} {
+        dict lappend places [string index $order $index] $index
+    }
+    set result [string length $order]
+    foreach side {A B} {
+        lappend result [llength [dict get $places $side]]
+    }
+    foreach side {A B} {
+        set indices [dict get $places $side]
+        lappend result [expr {double([tcl::mathop::+ {*}$indices]) / [llength $indices]}]
+    }
+    lappend result [expr {([string length $order] - 1) / 2.0}]
+    return $result
+}
+
+foreach {label ratio expected} {
+    one 1 {4 2 2 1.5 1.5 1.5}
+    two 2 {3 1 2 1.0 1.0 1.0}
+    three 3 {8 2 6 3.5 3.5 3.5}
+    four 4 {5 1 4 2.0 2.0 2.0}
+} {
+    test order-ratio-$label "ratio $ratio has k input and k * $ratio output units on the row's centre" \
+        [list sides $ratio] $expected
+}
+
+# EXTRACTION
+
+# Extracts a drawn cell in the work folder. Returns the ports of its
+# subcircuit and, from the flat netlist, the device cards and the number of
+# fingers on each set of terminals, written as the two channel ends, gate
+# and body. Nets that are no port are named inner1, inner2 and so on, in the
+# order of the ports they meet across a channel.
+proc extracted {name} {
+    global work
+    set here [pwd]
+    cd $work
+    try {
+        load $name
+        select top cell
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice -o $name.flat.spice
+        ext2spice hierarchy on
+        ext2spice -o $name.spice
+    } finally {
+        cd $here
+    }
+
+    set handle [open [file join $work $name.spice]]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set ports {}
+    regexp -line "^\\.subckt $name (.*)\$" $text -> ports
+    set ports [string trim $ports]
+
+    set handle [open [file join $work $name.flat.spice]]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set devices {}
+    set cards {}
+    foreach line [split $text \n] {
+        if {![string match X* $line]} {
+            continue
+        }
+        lappend devices [lrange $line 1 4]
+        set card [lindex $line 5]
+        foreach field [lrange $line 6 end] {
+            if {[regexp {^[wl]=} $field]} {
+                lappend card $field
+            }
+        }
+        lappend cards $card
+    }
+
+    set neighbours {}
+    foreach device $devices {
+        lassign $device drain gate source
+        foreach {net other} [list $drain $source $source $drain $gate {}] {
+            if {$net ni $ports} {
+                dict lappend neighbours $net {*}[expr {$other in $ports ? $other : {}}]
+            }
+        }
+    }
+    set keyed [lmap net [dict keys $neighbours] {list [lsort -unique [dict get $neighbours $net]] $net}]
+    set inner {}
+    set index 0
+    foreach pair [lsort -index 0 $keyed] {
+        dict set inner [lindex $pair 1] inner[incr index]
+    }
+
+    set counts {}
+    foreach device $devices {
+        set nets [lmap net $device {expr {[dict exists $inner $net] ? [dict get $inner $net] : $net}}]
+        lassign $nets drain gate source body
+        dict incr counts "[join [lsort [list $drain $source]] /] $gate $body"
+    }
+    return [list $ports [lsort -unique $cards] [lsort -stride 2 $counts]]
+}
+
+test extract-device-n {an NMOS device of two fingers extracts with one dummy finger at each end} {
+    pastrel::device {polarity n w 1 l 0.5 fingers 2 name extract_device_n}
+    extracted extract_device_n
+} {{DRAIN GATE SOURCE BODY} {{sky130_fd_pr__nfet_01v8 w=0.5 l=0.5}} {{BODY/BODY BODY BODY} 2 {DRAIN/SOURCE GATE BODY} 2}}
+
+test extract-device-p {a minimum PMOS device extracts with two dummy fingers at each end} {
+    pastrel::device {polarity p w 0.42 l 0.15 dummies 2 name extract_device_p}
+    extracted extract_device_p
+} {{DRAIN GATE SOURCE BODY} {{sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}} {{BODY/BODY BODY BODY} 4 {DRAIN/SOURCE GATE BODY} 1}}
+
+test extract-mirror-simple-n {a 1:4 simple NMOS mirror has 2 input and 8 output fingers} {
+    pastrel::mirror {type simple polarity n ratio 4 w 2 l 0.5 fingers 2 name extract_mirror_n}
+    extracted extract_mirror_n
+} {{IN OUT SOURCE BODY} {{sky130_fd_pr__nfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 2 {IN/SOURCE IN BODY} 2 {OUT/SOURCE IN BODY} 8}}
+
+test extract-mirror-cascode-p {a 1:3 cascode PMOS mirror has 4 input and 12 output fingers in each row} {
+    pastrel::mirror {type cascode polarity p ratio 3 w 2 l 0.5 fingers 2 name extract_mirror_p}
+    extracted extract_mirror_p
+} {{IN OUT VB SOURCE BODY} {{sky130_fd_pr__pfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 4 {IN/inner1 VB BODY} 4 {OUT/inner2 VB BODY} 12 {SOURCE/inner1 IN BODY} 4 {SOURCE/inner2 IN BODY} 12}}
+
+test extract-pair-abba-n {an ABBA NMOS pair has 4 fingers a side} {
+    pastrel::pair {polarity n pattern abba w 2 l 0.5 fingers 2 name extract_pair_n}
+    extracted extract_pair_n
+} {{G1 G2 D1 D2 SOURCE BODY} {{sky130_fd_pr__nfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 2 {D1/SOURCE G1 BODY} 4 {D2/SOURCE G2 BODY} 4}}
+
+test extract-pair-cross-quad-p {a cross-quad PMOS pair has 4 fingers a side and dummies on both rows} {
+    pastrel::pair {polarity p pattern cross_quad w 2 l 0.5 fingers 2 name extract_pair_p}
+    extracted extract_pair_p
+} {{G1 G2 D1 D2 SOURCE BODY} {{sky130_fd_pr__pfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 4 {D1/SOURCE G1 BODY} 4 {D2/SOURCE G2 BODY} 4}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+quit [expr {$failed > 0}] -noprompt
