@@ -148,8 +148,8 @@ Parameters
      - required
    * - w
      - all
-     - a unit's total width in µm, up to 100, with each finger at least
-       0.42 µm and on the 0.01 µm grid
+     - a unit's total width in µm, up to 100, with each finger 0.42 to
+       20 µm wide and on the 0.01 µm grid
      - required
    * - l
      - all
@@ -181,7 +181,10 @@ Parameters
      - the generator's name
 
 Any other key, or a value out of these ranges, is refused with a message
-and no cell is written. The schematic writer (schematic/primitives.tcl)
+and no cell is written. Fingers are kept to 20 µm because the kit
+generator's estimate of its 15 µm diffusion-to-tap rule never ends for a
+finger over 28 µm wide and 28 µm long. Sizes are read as decimals, so a
+leading zero is not octal. The schematic writer (schematic/primitives.tcl)
 writes each cell from the same line of cells/mirror.txt and shares no code
 with the generators. It writes every finger as a device of the finger's
 width, with m counting fingers, and the dummies as devices with every
@@ -247,7 +250,7 @@ Results
 -------
 
 ``signoff run signoff/mirror.toml`` at commit 016b65d ended with SIGNOFF
-PASS: the 28 cells are clean in the kit's KLayout deck and Magic's full
+PASS, and again at b0173f1 with the same figures: the 28 cells are clean in the kit's KLayout deck and Magic's full
 rules, all 28 match their schematics in LVS, and the ratio row holds at
 every corner. The ratio errors, from the runs' logs:
 
