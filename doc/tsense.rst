@@ -119,15 +119,40 @@ The start-up sense watches the NMOS gate. In the zero-current state that gate
 is at VSS, M12 pulls kick high, and M11 pulls the mirror gate down, so current
 flows into both branches. Once the NMOS gate rises above about 1 V, M14 holds
 kick near VSS and M11 is off. Off, M11 takes 1.9 pA from the mirror gate at
-ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e). M12 conducts while the core
-runs, most at 2.0 V, and its current adds to the supply current but not to the
-branches.
+ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e).
+
+M12 conducts while the core runs, because M13 holds its source at VDD and its
+gate sits at the NMOS gate, about 1 V. Its current adds to the supply current
+but not to the branches. The figures at ff, 55 °C and 2.0 V are from runs at
+29046d1 on a working tree with uncommitted edits.
+
+.. list-table:: Current of M12 at ff, 55 °C and 2.0 V
+   :header-rows: 1
+
+   * - source
+     - NMOS gate (V)
+     - M12 (nA)
+   * - model/sizing.py, M12 to M14 at the open-loop core's NMOS gate
+     - 1.047
+     - 11.6
+   * - op bench on the schematic
+     - 1.056
+     - 10.4
+
+The op bench prints no device current, so its deck from ``signoff sim
+signoff/tsense.toml op --corner ff --schematic --at temp=55 --at vdd=2.0`` was
+run again with M12's drain current printed. That run gives an idd_na of
+300.4 nA, of which M12 takes 3.5 %, and a branch current of 113.4 nA. The open-loop core of model/sizing.py
+carries the typical resistor's current, about 93 nA, so its NMOS gate sits 9 mV
+lower and M12 takes 11 % more. tests/test_sizing.py repeats the bench run, holds
+the small deck to within 1 % of the bench at the bench's NMOS gate, and holds
+the sized figure to within 20 % of the bench.
 
 Sizing
 ------
 
 The sizes come from ``python3 model/sizing.py`` at commit 377ba4e, which runs
-22 small ngspice decks on the kit's models.
+small ngspice decks on the kit's models.
 
 - ΔVBE at 37 °C is (kT/q) ln 8 = 55.58 mV.
 - The mirror is sized for the offset stretch row. Over 60 pairs drawn in one
@@ -389,14 +414,12 @@ doc/tsense_resistor_tc.rst reruns the nominal temp and supply benches with the
 model card's coefficient on the PTAT string, which ngspice drops (design review
 finding 7). With the committed coefficients the trim error grows to about
 +0.2 °C, and coefficients fitted on such a part bring it back to the simulated
-figures.
+figures. The same study reruns the trim row's 40 samples at each corner on the
+same dies, and the worst of them, sample 2 at ss, reads +0.36 °C against the
+±1 °C limit (run at 29046d1 on a working tree with uncommitted edits).
 
 Open points
 -----------
 
 - The layout, its extraction and every row after extraction.
 - The Verilog-A model, the LEF, the datasheet and the 400-sample run.
-- The current of M12 at 2.0 V, ff and 55 °C has not been measured by a
-  recorded run.
-- The mismatch samples of the temp bench were not rerun with the card's
-  resistor coefficient.

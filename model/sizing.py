@@ -28,6 +28,7 @@ HEADROOM_V = 0.15
 MARGIN_V = 0.02  # for the pair's offset and the layout's wiring
 BINDING_C = 25.0
 STRETCH_C = 0.0
+HOT_C = 55.0
 
 # RES_XHIGH_PO, THE KIT'S EQUATIONS
 SHEET_OHM = 2000.0
@@ -57,6 +58,8 @@ BIAS_NMOS = {"w": 5.0, "l": 4.0}
 BIAS_DIODE = {"w": 2.0, "l": 4.0}
 STARTUP = {"w": 0.42, "l": 2.0}
 PULL_UP = {"w": 0.42, "l": 20.0}
+PULL_UP_SWITCH = {"w": 0.42, "l": 1.0}
+KICK_HOLD = {"w": 1.0, "l": 1.0}
 OFFSET_TARGET_3SIGMA_MV = 0.9  # the stretch row's 1.0 mV, less a tenth for the cascodes and the pair
 MISMATCH_PAIRS = 60
 
@@ -221,6 +224,18 @@ def startup_leakage(simulator, corner, celsius, vdd):
     return abs(simulator.run(body, corner, celsius, "op\nprint i(Vd)")["i(vd)"])
 
 
+def pull_up_current(simulator, corner, celsius, vdd, ngate):
+    """M12 with the running core's NMOS gate on its gate, fed by M13 with EN high and held by M14."""
+    if not 0.0 < ngate < vdd:
+        raise SystemExit(f"sizing: an NMOS gate at {ngate:.3f} V lies outside the {vdd:g} V supply")
+    body = "\n".join([f"Vdd vdd 0 {vdd}", f"Vg ngate 0 {ngate}", "Ven en_b 0 0",
+                      pfet("M13", "pullup", "en_b", "vdd", PULL_UP_SWITCH),
+                      pfet("M12", "kick", "ngate", "pullup", PULL_UP),
+                      nfet("M14", "kick", "ngate", "0", KICK_HOLD)])
+    probe = "@m.xm12.msky130_fd_pr__pfet_01v8[id]"
+    return abs(simulator.run(body, corner, celsius, f"op\nprint {probe}")[probe])
+
+
 def size(simulator):
     rows = []  # (quantity, value, reason)
     dvbe_37 = thermal_voltage(NOMINAL_C) * math.log(RATIO)
@@ -270,19 +285,23 @@ def size(simulator):
                  "low-voltage cascode, so both mirror drains sit at the same voltage"))
     supply_current = current * (2 + 2 * BIAS_COPY_UNITS / MIRROR["units"])
     rows.append(("supply current at 37 °C", f"{supply_current * 1e9:.0f} nA",
-                 f"two branches and two bias branches of {BIAS_COPY_UNITS}/{MIRROR['units']} of the branch; "
-                 "the start-up pull-up adds pA to nA"))
+                 f"two branches and two bias branches of {BIAS_COPY_UNITS}/{MIRROR['units']} of the branch, "
+                 "and the start-up pull-up on top (M12)"))
     rows.append(("M7 to M10", f"M7 {BIAS_COPY_UNITS} mirror units, M8 and M9 {BIAS_NMOS['w']:g}/{BIAS_NMOS['l']:g} um, "
                  f"M10 {BIAS_DIODE['w']:g}/{BIAS_DIODE['l']:g} um",
                  f"cascode bias from a quarter of the branch current, set by M10's VSG"))
 
     # start-up
-    leak = startup_leakage(simulator, "ff", 55.0, VDD_HIGH)
+    leak = startup_leakage(simulator, "ff", HOT_C, VDD_HIGH)
     rows.append(("M11, start-up", f"{STARTUP['w']:g}/{STARTUP['l']:g} um",
-                 f"off, it takes {leak * 1e12:.2f} pA from the mirror's gate at ff, 55 °C, 2.0 V "
-                 f"({leak / branch_at(current, 55.0) * 1e6:.1f} ppm of the branch)"))
+                 f"off, it takes {leak * 1e12:.2f} pA from the mirror's gate at ff, {HOT_C:g} °C, {VDD_HIGH:.1f} V "
+                 f"({leak / branch_at(current, HOT_C) * 1e6:.1f} ppm of the branch)"))
+    ngate = open_loop(simulator, branch_at(current, HOT_C), "ff", HOT_C, VDD_HIGH)["ngate"]
+    pull_up = pull_up_current(simulator, "ff", HOT_C, VDD_HIGH, ngate)
     rows.append(("M12, start-up pull-up", f"{PULL_UP['w']:g}/{PULL_UP['l']:g} um",
-                 "long, because it conducts while the core runs, weakly at 1.6 V and most at 2.0 V"))
+                 f"long, because it conducts while the core runs. At ff, {HOT_C:g} °C, {VDD_HIGH:.1f} V, with the "
+                 f"NMOS gate at {ngate:.3f} V, it takes {pull_up * 1e9:.2f} nA "
+                 f"({100 * pull_up / supply_current:.1f} % of the sized supply current)"))
 
     # hold capacitors from the readout's sensitivities
     try:
