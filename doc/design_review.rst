@@ -115,7 +115,8 @@ the schematic. No limit of the specification was eased for any fix.
      - A unit test of the sizing script's R against a one-resistor ngspice run
        at 25 and 45 °C within 1 % (it agrees within 0.003 %), and the study in
        doc/tsense_resistor_tc.rst, where the card's coefficient moves the trim
-       error to about +0.2 °C with the committed coefficients.
+       error to about +0.2 °C with the committed coefficients, and to at most
+       +0.36 °C over the trim row's 40 samples at each corner.
      - Yes, on the schematic.
    * - 8
      - A 3σ ΔVBE offset target of 0.18 mV lies below the PNPs' own floor of
