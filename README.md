@@ -45,7 +45,8 @@ geometry check), `make tolerance` (the solver tolerance studies of design
 review finding 1, which rewrite doc/pnp_array_tolerance.rst and
 doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
 `make calibrate` (rewrites model/coefficients.json from the typical temp run),
-`make resistor-tc` (the study of finding 7, doc/tsense_resistor_tc.rst),
+`make resistor-tc` (the study of finding 7, with the trim row's mismatch
+samples, doc/tsense_resistor_tc.rst),
 `make resistor-lengths` (the extracted length of every resistor against its
 parameters, which stands in where LVS cannot see one square), `make
 hand-check` (one extracted resistor and one capacitor group against the
