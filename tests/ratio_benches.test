@@ -79,6 +79,141 @@ test cap-wrong-generator {a cell of another generator fails} {
     lindex [write_deck cap_array "cell_j  generator res_array  groups {A 1 B 1}  w 0.69  l 6.9"] 0
 } 1
 
+# MIRRORS
+
+proc write_mirror_deck {script mode list_text} {
+    global root work
+    set list_path [file join $work mirror_$mode.txt]
+    set handle [open $list_path w]
+    puts $handle $list_text
+    close $handle
+    set deck [file join $work mirror_$mode.sp]
+    file delete -force $deck
+    set command [list tclsh [file join $root benches mirror $script] $list_path $deck]
+    if {$mode ne "offset"} {
+        lappend command $mode
+    }
+    set failed [catch {exec {*}$command 2>@1}]
+    set text ""
+    if {[file exists $deck]} {
+        set handle [open $deck]
+        set text [read $handle]
+        close $handle
+    }
+    return [list $failed $text]
+}
+
+set simple_n "cell_k  generator mirror  type simple  polarity n  ratio 4  w 20  l 1  fingers 2"
+set cascode_p "cell_l  generator mirror  type cascode  polarity p  ratio 3  w 20  l 1  fingers 2"
+
+test mirror-simple-n {a simple NMOS mirror takes 100 nA from VDD and holds OUT at IN} {
+    lassign [write_mirror_deck ratio.tcl ratio $simple_n] failed text
+    list $failed [regexp {Icell_k vdd cell_k_in 100e-9} $text] \
+        [regexp {Ecell_k cell_k_force 0 cell_k_in 0 1} $text] \
+        [regexp {Xcell_k cell_k_in cell_k_out 0 0 cell_k} $text] \
+        [regexp {let error_pct = 100 \* \(i\(Vcell_k_sense\) / 4e-07 - 1\)} $text]
+} {0 1 1 1 1}
+
+test mirror-cascode-p {a cascode PMOS mirror pulls 100 nA out of IN, holds OUT 1.2 V below VDD and VB 0.25 V below IN} {
+    lassign [write_mirror_deck ratio.tcl ratio $cascode_p] failed text
+    list $failed [regexp {Icell_l cell_l_in 0 100e-9} $text] \
+        [regexp {Vcell_l_out cell_l_force 0 \{vdd - 1.2\}} $text] \
+        [regexp {Bcell_l_vb cell_l_vb 0 v = v\(cell_l_in\) - 0.25} $text] \
+        [regexp {Xcell_l cell_l_in cell_l_out cell_l_vb vdd vdd cell_l} $text] \
+        [regexp {let error_pct = 100 \* \(-i\(Vcell_l_sense\) / 3e-07 - 1\)} $text]
+} {0 1 1 1 1 1}
+
+test mirror-cascode-n-bias {a cascode NMOS mirror holds OUT at 1.2 V and VB 0.25 V above IN} {
+    lassign [write_mirror_deck ratio.tcl ratio \
+        "cell_m  generator mirror  type cascode  polarity n  ratio 2  w 20  l 1"] failed text
+    list $failed [regexp {Vcell_m_out cell_m_force 0 1.2} $text] \
+        [regexp {Bcell_m_vb cell_m_vb 0 v = v\(cell_m_in\) \+ 0.25} $text] \
+        [regexp {/ 2e-07 - 1\)} $text]
+} {0 1 1 1}
+
+test mirror-skips-other-cells {pairs and devices in the list get no bench} {
+    lassign [write_mirror_deck ratio.tcl ratio "$simple_n
+cell_n  generator pair  polarity n  pattern abba  w 20  l 4  fingers 2"] failed text
+    list $failed [regexp {cell_n} $text]
+} {0 0}
+
+test mirror-match-one-to-one {the match deck holds only the 1:1 mirrors, each under a name of its kind} {
+    lassign [write_mirror_deck ratio.tcl match "$simple_n
+cell_o  generator mirror  type simple  polarity n  ratio 1  w 20  l 1
+cell_p  generator mirror  type cascode  polarity p  ratio 1  w 20  l 1"] failed text
+    list $failed [regexp {cell_k} $text] [regexp {print n_simple_pct} $text] [regexp {print p_cascode_pct} $text]
+} {0 0 1 1}
+
+test mirror-match-twice {two 1:1 mirrors of one kind fail the match deck} {
+    lindex [write_mirror_deck ratio.tcl match "cell_q  generator mirror  type simple  polarity n  ratio 1  w 20  l 1
+cell_r  generator mirror  type simple  polarity n  ratio 1  w 10  l 2"] 0
+} 1
+
+test mirror-headroom {the headroom deck reads the cascode's inner nets and sweeps a 1:2 mirror's input} {
+    lassign [write_mirror_deck ratio.tcl headroom "$cascode_p
+cell_s  generator mirror  type simple  polarity n  ratio 2  w 20  l 1"] failed text
+    list $failed [regexp {min\(v\(vdd\) - v\(xcell_l.inner_in\), v\(vdd\) - v\(xcell_l.inner_out\)\)} $text] \
+        [regexp {dc Icell_s 90e-9 110e-9 20e-9} $text] [regexp {print error_pct} $text]
+} {0 1 1 0}
+
+test mirror-range {the range deck sweeps OUT and reads a PMOS mirror from VDD} {
+    lassign [write_mirror_deck ratio.tcl range "$simple_n
+$cascode_p"] failed text
+    list $failed [regexp {dc Vcell_k_out 0 1.8 0.01} $text] \
+        [regexp {meas dc error_at_0p3_pct find error at=0.3\n} $text] \
+        [regexp {meas dc error_at_0p3_pct find error at=1.5\n} $text]
+} {0 1 1 1}
+
+test mirror-ratio-five {a ratio of 5 fails} {
+    lindex [write_mirror_deck ratio.tcl ratio "cell_t  generator mirror  type simple  polarity n  ratio 5  w 20  l 1"] 0
+} 1
+
+test mirror-polarity {an unknown polarity fails} {
+    lindex [write_mirror_deck ratio.tcl ratio "cell_u  generator mirror  type simple  polarity x  ratio 2  w 20  l 1"] 0
+} 1
+
+test mirror-none {a list without a mirror fails} {
+    lindex [write_mirror_deck ratio.tcl ratio "cell_v  generator device  polarity n  w 1  l 1"] 0
+} 1
+
+test mirror-garbled {a line with a key and no value fails} {
+    lindex [write_mirror_deck ratio.tcl ratio "cell_w  generator mirror  type"] 0
+} 1
+
+test mirror-mode {an unknown mode fails} {
+    lindex [write_mirror_deck ratio.tcl sweep $simple_n] 0
+} 1
+
+test mirror-missing {a missing list fails} {
+    global root work
+    catch {exec tclsh [file join $root benches mirror ratio.tcl] [file join $work none.txt] [file join $work none.sp] 2>@1}
+} 1
+
+# PAIRS
+
+test offset-pair-n {an NMOS pair sinks 200 nA from its source and sweeps G2 about 0.9 V} {
+    lassign [write_mirror_deck offset.tcl offset "cell_x  generator pair  polarity n  pattern abba  w 20  l 4  fingers 2"] failed text
+    list $failed [regexp {Icell_x_tail cell_x_source 0 200e-9} $text] \
+        [regexp {Xcell_x cell_x_g1 cell_x_g2 cell_x_d1 cell_x_d2 cell_x_source 0 cell_x} $text] \
+        [regexp {dc Vcell_x_g2 0.8500 0.9500 0.0001} $text] \
+        [regexp {let cell_x_mv = 1000 \* \(balance - 0.9\)} $text]
+} {0 1 1 1 1}
+
+test offset-pair-p {a PMOS pair takes 200 nA from VDD with its drains at 0.3 V} {
+    lassign [write_mirror_deck offset.tcl offset "cell_y  generator pair  polarity p  pattern cross_quad  w 20  l 1"] failed text
+    list $failed [regexp {Icell_y_tail vdd cell_y_source 200e-9} $text] \
+        [regexp {Vcell_y_d1 cell_y_d1 0 0.3} $text] \
+        [regexp {dc Vcell_y_g2 0.5500 0.6500 0.0001} $text]
+} {0 1 1 1}
+
+test offset-none {a list without a pair fails} {
+    lindex [write_mirror_deck offset.tcl offset $simple_n] 0
+} 1
+
+test offset-polarity {an unknown polarity fails} {
+    lindex [write_mirror_deck offset.tcl offset "cell_z  generator pair  polarity x  pattern abba  w 20  l 4"] 0
+} 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 quit [expr {$failed > 0}] -noprompt

@@ -71,7 +71,7 @@ if {[catch {
         }
 
         set current "${sign}i(V${cell}_sense)"
-        set error "100 * ($current / [expr {$ratio * $input_current}] - 1)"
+        set error "100 * ($current / [format %g [expr {$ratio * $input_current}]] - 1)"
         # Mismatch statistics need one value of each name a sample
         if {$mode eq "range"} {
             lappend sweeps [list $cell $polarity $error]
