@@ -102,4 +102,5 @@ Measured on this machine with `time`. The rows marked 2 cores ran under
 | `signoff run signoff/cap_array.toml`, after `make`, on 2 cores | 4743156 | 73 s |
 | `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
 | `signoff run signoff/mirror.toml`, after `make`, on 2 cores | b0173f1 | 77 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | bf1c434 | 9 min 49 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | 4743156 | 7 min 21 s |
