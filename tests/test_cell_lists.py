@@ -14,7 +14,7 @@ def listed(name):
     return cells
 
 
-@pytest.mark.parametrize("name", ("pnp_array", "res_array", "cap_array"))
+@pytest.mark.parametrize("name", ("pnp_array", "res_array", "cap_array", "mirror"))
 def test_signoff_judges_every_listed_cell(name):
     configuration = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     assert configuration["library"]["cells"] == listed(name)

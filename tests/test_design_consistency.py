@@ -81,3 +81,41 @@ def test_front_end_hold_cell_is_the_sized_pair():
     assert float(cell["w"]) == float(cell["l"]) == DESIGN["hold_side_um"]
     letters = "".join(cell["pattern"].split())
     assert sorted(letters.count(letter) for letter in set(letters)) == [DESIGN["hold_units"]] * 2
+
+
+def mos_cells():
+    """The parameters of every cell in cells/mirror.txt, by name."""
+    cells = {}
+    for line in (ROOT / "cells" / "mirror.txt").read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            cells[words[0]] = cell_parameters("mirror.txt", words[0])
+    return cells
+
+
+def test_every_single_front_end_device_has_a_device_cell():
+    netlist = instances(ROOT / "build" / "spice" / "tsense.spice")
+    sized = {(cell["polarity"], float(cell["w"]), float(cell["l"]))
+             for cell in mos_cells().values() if cell["generator"] == "device" and cell.get("fingers", "1") == "1"}
+    single = set()
+    for model, parameters in netlist.values():
+        if model in ("nfet_01v8", "pfet_01v8") and int(parameters.get("m", "1")) == 1:
+            single.add((model[0], float(parameters["w"]), float(parameters["l"])))
+    assert single, "no single device found in the front end"
+    assert single <= sized, sorted(single - sized)
+
+
+def test_front_end_pair_cell_is_the_sized_pair():
+    cell = mos_cells()["pair_n_abba"]
+    size = DESIGN["devices"]["M1"]
+    assert cell["polarity"] == "n" and cell["pattern"] == "abba"
+    assert 2 * float(cell["w"]) == size["w"] * size["units"]
+    assert float(cell["l"]) == size["l"]
+    assert float(cell["w"]) / int(cell["fingers"]) == size["w"]
+
+
+def test_mirror_unit_is_the_front_end_mirror_unit():
+    size = DESIGN["devices"]["M3"]
+    for name, cell in mos_cells().items():
+        if cell["generator"] == "mirror":
+            assert (float(cell["w"]), float(cell["l"])) == (size["w"], size["l"]), name
