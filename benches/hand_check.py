@@ -37,6 +37,11 @@ def error_pct(kit, simulated):
     return 100.0 * (simulated / kit - 1.0)
 
 
+def over_limit(reference, value, limit):
+    """True where a held value lies further than limit percent from its reference."""
+    return limit is not None and abs(error_pct(reference, value)) > limit
+
+
 def read_netlist(path):
     path = Path(path)
     if not path.is_file():
@@ -117,7 +122,8 @@ def main(arguments):
     netlist = read_netlist(folder / "res_ptat.spice")
     kit = kit_resistor(10, 20.01, 0.69)
     simulated = simulate_resistor(simulator, netlist, "res_ptat", 10)
-    rows.append(("res_ptat, A (10 x 20.01 um at w = 0.69 um)", kit / 1e3, simulated / 1e3, "kOhm", True))
+    rows.append(("res_ptat, A (10 x 20.01 um at w = 0.69 um)", kit / 1e3, simulated / 1e3, "kOhm",
+                 LIMIT_PCT, "kit equations", CELSIUS))
 
     # Magic adds metal4 to metal3 capacitance over every kit MIM unit, so
     # the group is held to the equations without the extracted wiring, and
@@ -126,11 +132,11 @@ def main(arguments):
     kit = kit_capacitor(4, 27.0, 27.0)
     devices = "\n".join(line for line in netlist.splitlines() if not line.upper().startswith("C"))
     simulated = simulate_capacitor(simulator, devices, "cap_hold")
-    rows.append(("cap_hold, A (4 units of 27 x 27 um), devices", kit * 1e12, simulated * 1e12, "pF", True))
+    rows.append(("cap_hold, A (4 units of 27 x 27 um), devices", kit * 1e12, simulated * 1e12, "pF",
+                 LIMIT_PCT, "kit equations", CELSIUS))
     simulated = simulate_capacitor(simulator, netlist, "cap_hold")
-    rows.append(("cap_hold, A, devices and extracted wiring", kit * 1e12, simulated * 1e12, "pF", False))
-    rows = [(name, kit, simulated, unit, LIMIT_PCT if held else None, "kit equations", CELSIUS)
-            for name, kit, simulated, unit, held in rows]
+    rows.append(("cap_hold, A, devices and extracted wiring", kit * 1e12, simulated * 1e12, "pF",
+                 None, "kit equations", CELSIUS))
 
     netlist = read_netlist(folder / f"{MIRROR_CELL}.spice")
     w, length, fingers = mirror_unit(ROOT / "cells" / "mirror.txt", MIRROR_CELL)
@@ -144,7 +150,7 @@ def main(arguments):
     print("|---|---|---|---|---|---|---|")
     for name, kit, simulated, unit, limit, source, celsius in rows:
         difference = error_pct(kit, simulated)
-        failed |= limit is not None and abs(difference) > limit
+        failed |= over_limit(kit, simulated, limit)
         held = f"{limit:g} %" if limit is not None else "not held"
         print(f"| {name} | {source}, {celsius:g} °C | {kit:.4g} | {simulated:.4g} | {unit} | {difference:+.2f} % | {held} |")
     if failed:

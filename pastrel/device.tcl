@@ -126,7 +126,7 @@ proc pastrel::mos_block {checked rows ports} {
 
     # ROW CONTENTS
     # Each cell is {x fingers drain gate source}, x at its diffusion's
-    # left edge.
+    # left edge. A dummy keeps one finger.
     set layout {}
     foreach row $rows {
         set cells {}
@@ -200,8 +200,8 @@ proc pastrel::mos_block {checked rows ports} {
     set top_track [expr {$cursor - $mos_track}]
 
     # DEVICES AND DROPS
-    # A dummy keeps one finger. Drops end at their track with a via, and
-    # each track gathers the via positions of its net.
+    # Drops end at their track with a via, and each track gathers the via
+    # positions of its net.
     set row_index 0
     foreach row $planned {
         set row_y [dict get $row y]

@@ -102,3 +102,18 @@ def test_garbled_or_wrong_mirror_line_fails(tmp_path, line):
     path.write_text(line + "\n")
     with pytest.raises(SystemExit):
         hand_check.mirror_unit(path, hand_check.MIRROR_CELL)
+
+
+@pytest.mark.parametrize("reference, value, limit, over", (
+    (400.0, 402.04, 0.5, True), (402.04, 400.0, 0.5, True),
+    (400.0, 401.96, 0.5, False), (401.96, 400.0, 0.5, False),
+    (100.0, 102.01, 2.0, True), (100.0, 97.99, 2.0, True),
+    (100.0, 105.1, None, False),
+))
+def test_over_limit_either_side(reference, value, limit, over):
+    assert hand_check.over_limit(reference, value, limit) is over
+
+
+def test_over_limit_refuses_a_garbled_value():
+    with pytest.raises(ValueError):
+        hand_check.over_limit(400.0, math.nan, 0.5)
