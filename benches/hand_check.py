@@ -52,9 +52,28 @@ def read_netlist(path):
     return text
 
 
+def subcircuit_ports(netlist, cell):
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SystemExit(f"hand_check: no subcircuit {cell} in the netlist")
+
+
+def resistor_instance(netlist, cell):
+    """A1 on high, A2 on low, VSS on ground, and each junction tap on a node of its own"""
+    ports = subcircuit_ports(netlist, cell)
+    missing = {"A1", "A2", "VSS"} - set(ports)
+    if missing:
+        raise SystemExit(f"hand_check: {cell} has no port {', '.join(sorted(missing))}")
+    fixed = {"A1": "high", "A2": "low", "VSS": "0"}
+    nodes = [fixed.get(port, f"tap_{port.lower()}") for port in ports]
+    return f"Xcell {' '.join(nodes)} {cell}"
+
+
 def simulate_resistor(simulator, netlist, cell, units):
     volts = 0.1 * units
-    body = (f"{netlist}\nVhigh high 0 {volts}\nVsense low 0 0\nXcell high low 0 {cell}\n")
+    body = (f"{netlist}\nVhigh high 0 {volts}\nVsense low 0 0\n{resistor_instance(netlist, cell)}\n")
     values = simulator.run(body, "tt", CELSIUS, "op\nlet resistance = v(high) / i(vsense)\nprint resistance")
     return values["resistance"]
 

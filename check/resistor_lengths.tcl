@@ -83,8 +83,8 @@ proc lengths::root {parent net} {
 # CHECK
 
 # Returns a list of findings for one cell, empty when every resistor has
-# its units in one series chain of the drawn length and every dummy is on
-# VSS.
+# its units in one series chain of the drawn length, every dummy is on VSS
+# and, with taps, each junction port on its own junction.
 proc lengths::check_cell {cell parameters netlist} {
     variable tolerance
     variable widths
@@ -96,11 +96,29 @@ proc lengths::check_cell {cell parameters netlist} {
     set suffix [dict get $widths $w]
     set l [dict get $parameters l]
     set dummies [expr {[dict exists $parameters dummies] ? [dict get $parameters dummies] : 1}]
+    set taps [expr {[dict exists $parameters taps] ? [dict get $parameters taps] : 0}]
+    if {$taps ni {0 1}} {
+        return [list "taps must be 0 or 1, got '$taps'"]
+    }
     set ports [dict get $netlist ports]
     if {![dict exists $ports VSS]} {
         return [list "no VSS port"]
     }
     set vss [dict get $ports VSS]
+
+    # no port the cell lacks
+    set known [list VSS]
+    foreach {group units} [dict get $parameters groups] {
+        lappend known ${group}1 ${group}2
+        for {set unit 1} {$taps && $unit < $units} {incr unit} {
+            lappend known ${group}_$unit
+        }
+    }
+    foreach port [dict keys $ports] {
+        if {$port ni $known} {
+            lappend findings "a port $port that the cell does not have"
+        }
+    }
 
     # every port on a net of its own
     set owners {}
@@ -152,6 +170,7 @@ proc lengths::check_cell {cell parameters netlist} {
         set target [dict get $ports ${group}2]
         set total 0.0
         set count 0
+        set junctions {}
         while {$net ne $target} {
             set next {}
             set index 0
@@ -172,6 +191,7 @@ proc lengths::check_cell {cell parameters netlist} {
             set net [expr {$first eq $net ? $second : $first}]
             set total [expr {$total + $length}]
             incr count
+            lappend junctions $net
         }
         set expected [expr {$units * $l}]
         if {$count != $units} {
@@ -179,6 +199,24 @@ proc lengths::check_cell {cell parameters netlist} {
         }
         if {abs($total - $expected) > $tolerance} {
             lappend findings [format "%s is %.3f um long, not %.3f" $group $total $expected]
+        }
+
+        # junction ports, in the order of the chain
+        if {[lindex $junctions end] eq $target} {
+            set junctions [lrange $junctions 0 end-1]
+        }
+        for {set unit 1} {$taps && $unit < $units} {incr unit} {
+            set port ${group}_$unit
+            if {![dict exists $ports $port]} {
+                lappend findings "no port $port"
+                continue
+            }
+            set place [lsearch -exact $junctions [dict get $ports $port]]
+            if {$place < 0} {
+                lappend findings "$port is on no junction of $group"
+            } elseif {$place != $unit - 1} {
+                lappend findings "$port is on the junction after unit [expr {$place + 1}], not $unit"
+            }
         }
     }
     if {[llength $free] > 0} {

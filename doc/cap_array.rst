@@ -5,8 +5,8 @@ cap_array draws two matched capacitors as a grid of equal cap_mim_m3_1
 units, from 2x2 to 4x4, with an optional ring of dummy units. Every unit is an
 instance of the kit's Magic device generator
 (``magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1``), so no kit geometry
-is copied. The front end's hold capacitors, cap_hold, are a cell of this
-generator.
+is copied. The front end's hold capacitors, cap_hold, and their variant
+without a tap ring, cap_hold_ringless, are cells of this generator.
 
 Design
 ------
@@ -79,7 +79,7 @@ group's unit count and centroid in its ``centroids`` property.
      - the shared bottom plate, on the left bridge of the lowest channel
    * - VSS
      - metal1
-     - the guard ring and the substrate
+     - the guard ring and the substrate (only with ``ring 1``)
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -99,6 +99,9 @@ group's unit count and centroid in its ``centroids`` property.
    * - dummies
      - 0 or 1
      - 1
+   * - ring
+     - 0 or 1, and 0 only with ``dummies 0``
+     - 1
    * - name
      - a Magic cell name
      - cap_array_\ *rows*\ x\ *columns*
@@ -109,7 +112,91 @@ Sizes are held to 10 nm because the kit draws a unit about its centre on the
 a cell is created, and tests/cap_array.test holds a case for each refusal.
 The schematic writer writes each group as one device with m equal to its
 unit count, and the dummies as one device with both plates on BOT, from the
-same cells/cap_array.txt and with no code shared with the generator.
+same cells/cap_array.txt and with no code shared with the generator. It
+leaves VSS out of the subcircuit of an array with ``ring 0`` and refuses the
+same ring values as the generator.
+
+Array without its ring
+----------------------
+
+With ``ring 0`` the p-tap ring and the VSS pin are left out, and nothing
+else changes. The units, bridges, stubs, fingers and spines are the same as
+with the ring, and so is the routing plan. The cell's own paint is then
+metal3 and metal4, and the kit's unit cells add via3 and the MiM layers
+(mimcap and mimcapcontact in Magic). tests/cap_array.test lists the painted
+layers of the built cap_hold_ringless, subcells included, and fails on any
+other layer. An array without its ring must be drawn without dummies. A ring
+of dummies would only cost area where the array stands over other circuits,
+and no such cell has been built or signed off, so the generator and the
+schematic writer refuse it.
+
+.. list-table:: Ports of an array with ``ring 0``, in this order
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - first group's letter
+     - metal4
+     - top plates of the first group, on its spine
+   * - second group's letter
+     - metal4
+     - top plates of the second group, on its spine
+   * - BOT
+     - metal3
+     - the shared bottom plate, on the left bridge of the lowest channel
+
+The variant was drawn so that the front end could stand its hold capacitors
+over the MOS rows, with every wire below on metal2 or lower and BOT tied to
+VSS (design review finding L4). It has no substrate contact of its own, so
+signoff's extraction ties the substrate under it to ground. In the sign-off
+run of the results below, cap_hold_ringless covers 7354.5 µm² against
+cap_hold's 8074.1 µm², 719.6 µm² (8.9 %) less.
+
+The metal3 plates shield only the units. The three routing channels of
+2.7 µm and the two spines carry the top-plate wiring in metal4 over no
+metal3 apart from the bridges, so a wire below a channel or a spine is not
+shielded from VBE and VBE8.
+
+Over other circuits the array is held by the capm rules of the SKY130
+periphery rules (section capm). Only part of them is checked by the decks
+that signoff runs, Magic's rules and the kit's KLayout manufacturing deck.
+
+- capm.10: capm must not straddle nwell, diff, tap, poly, li1 or met1, so
+  no edge of such a shape may cross the capm outline of a unit (27 by 27 µm
+  in cap_hold_ringless). Neither deck that signoff runs checks it. The kit's
+  older KLayout deck, which signoff does not run, flags every edge of those
+  layers inside a capm, which would leave only metal2 and whole-covering
+  layers such as a shared n-well under a unit.
+- capm.8: no via1 under or near a capm (0.14 µm in the older deck, not
+  checked by signoff). Magic's rules hold via2 0.1 µm from a capm under the
+  same name.
+- capm.11 and capm.2b: other metal3 keeps 1.34 µm from a capm (Magic) and
+  1.2 µm from the bottom plate (KLayout), so a parent's own metal3 stays off
+  the array.
+
+No rule in either deck relates metal3 or metal4 to MOS devices, and signoff
+runs the density rules only on a finished tile.
+
+Front-end floorplan
+~~~~~~~~~~~~~~~~~~~
+
+We keep the hold capacitors beside the devices. Every MOS row, the PNP
+array and the resistor string are full of diffusion, poly, li1 and metal1
+edges, so by capm.10 no 27 µm unit can stand over them, and metal2 wiring
+alone is the only circuit that may run under a unit. The overlap would also
+rest on a rule that no deck of the sign-off checks. Side by side costs the
+whole capacitor area. The cells of the front end add up to 10,472 µm²
+without the hold capacitors (mirror_p_cascode_24_24_6 6066.5,
+pair_n_abba_split 880.7, pnp_array_n8 1280.3, res_ptat 513.8 and the single
+devices 1730.3 µm², from the cells built at commit PENDING), and to
+17,826 µm² with cap_hold_ringless or 18,546 µm² with cap_hold. The
+review's side-by-side estimate of about 24,400 µm² with routing is 19 %
+under the specification's 30,000 µm², against about 16,000 µm² with the
+overlap, so the decision costs about 8,400 µm² of the margin. The front end
+can use cap_hold_ringless beside cells whose own tap rings tie the
+substrate, which saves its ring's 719.6 µm², and can run metal2 wiring
+under its units.
 
 Results
 -------
@@ -121,7 +208,7 @@ extracted array. In each copy one group's top plate is driven with 1 V at
 group's capacitance to everything, wiring included. It prints
 100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 86d1ed5
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit PENDING
    :header-rows: 1
 
    * - cell
@@ -164,10 +251,19 @@ group's capacitance to everything, wiring included. It prints
      - +0.0005
      - +0.0005
      - +0.0006
+   * - cap_hold_ringless
+     - 7354.5
+     - +0.0041
+     - +0.0037
+     - +0.0046
 
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
 same run. The hold capacitors of the front end are drawn without dummies to
-save area.
+save area. The routing weights were not refitted for ``ring 0``. The outer
+term was fitted beside the ring, but in cap_hold's pattern the two groups
+run nearly the same length of wire in the outer channels, so the term
+almost cancels, and cap_hold_ringless stays within ±0.005 % at every
+corner.
 
 The fault unit_moved wires the bottom-row, third-column unit of cap_hold to
 the other group. signoff's LVS fails it on the merged group sizes: ``XCA is

@@ -8,7 +8,9 @@ fault they could show is listed below with its fix and the test or run that
 covers it. A second reading of the plan and the specification later added the
 ADC-load case (row 10), the work on the front end's schematic added rows 11
 and 12, the work on the capacitor arrays rows 13 and 14, and the work on
-the mirrors row 15. The front end's
+the mirrors row 15. The front-end layout part of the plan had a review of
+its own before it was drawn, whose findings are rows L1 to L4, and the work
+on the front end's cells added rows 16 and 17. The front end's
 figures are from ``signoff run signoff/tsense.toml`` at commit 9f04f17, on
 the schematic. No limit of the specification was eased for any fix.
 
@@ -218,3 +220,95 @@ the schematic. No limit of the specification was eased for any fix.
        match_p_cascode of signoff/mirror.toml, and the front end's trim row
        over 40 samples.
      - Yes, on the schematic for the front end.
+   * - 16
+     - Work on the front end's cells: the PMOS block stands its 20 µm fingers
+       in two rows inside one n-tap ring, which left the top of the mirror
+       row and the bottom of the cascode row up to 21 µm from any tap. Magic's
+       full rules gave 128 errors of LU.3 (p-diffusion within 15 µm of an
+       n-tap) on mirror_p_cascode_24_24_6 and 24 on mirror_p_cascode_8_8_2 in
+       the first signoff run of the blocks.
+     - medium
+     - A tap strip of tap and li1 runs between every two rows of a MOS cell,
+       under the metal2 tracks and into the ring at both sides, so no cell
+       grows.
+     - signoff run signoff/mirror.toml at commit PENDING: DRC clean on all 31
+       cells.
+     - Yes.
+   * - 17
+     - Work on the front end's cells: the plan stood the hold capacitors over
+       the MOS rows with every wire below on metal2 or lower. capm.10 of the
+       SKY130 periphery rules forbids a capm outline to straddle nwell, diff,
+       tap, poly, li1 or metal1, and capm.8 keeps via1 off it, so a 27 µm unit
+       over a MOS row breaks the rule at every device edge under its outline.
+       Neither Magic's rules nor the KLayout deck that signoff runs checks
+       either rule, so such a layout would pass the sign-off.
+     - medium
+     - The hold capacitors stand beside the devices (doc/cap_array.rst,
+       Front-end floorplan). This costs about 8,400 µm² of the area margin,
+       and the review's side-by-side estimate of 24,400 µm² stays under the
+       specification's 30,000 µm². cap_hold_ringless may stand beside cells
+       whose own rings tie the substrate, or over metal2 wiring.
+     - The area row of the front-end layout.
+     - Not yet, the layout is not drawn.
+   * - L1
+     - The benches name 19 inner nets in probes, nodesets and alterparam
+       lines, and under a layout fault signoff probes only the top cell's
+       labels. A run folder with mirror_out and ptat4 renamed gave
+       "Nodeset on non-existent node", which voids the run, so the layout
+       faults would go uncaught. ptat1 to ptat9 lay inside res_ptat with no
+       port, and mirror_in and mirror_out inside the mirror.
+     - high
+     - res_array gained ``taps``: every junction of a string is a port on its
+       own metal2 jumper, which a parent reaches with its own metal2 across
+       the ring, and res_ptat is drawn with it (ptat1 to ptat9 on A_1 to
+       A_9). The mirror by unit counts brings every cascoded device's inner
+       net out as a port (mirror_in and mirror_out on INNER_IN and
+       INNER_OUT). Every other inner net is already a port of some cell. The
+       labels in the top cell and the test that holds every net named in the
+       decks to a label follow with the front-end layout.
+     - tests/res_array.test draws a parent whose labelled metal2 reaches every
+       junction of a tapped string, clean in Magic's DRC and each label on its
+       own junction. signoff run signoff/res_array.toml and
+       signoff/mirror.toml at commit PENDING: both cells clean in DRC and LVS
+       with their new ports. The three layout faults of the front end.
+     - In part. The cells are done, the top-cell labels and faults are not.
+   * - L2
+     - M1's source is VBE and M2's is the top of the PTAT string, but the pair
+       had one SOURCE port. Drawn with it, R1 to R10 are shorted and LVS
+       fails.
+     - medium
+     - The pair gained ``source split`` (ports S1 and S2). The front end's
+       pair is pair_n_abba_split, four units of 10/4 µm a side as two-finger
+       units of 20/4 µm.
+     - signoff run signoff/mirror.toml at commit PENDING: pair_n_abba_split
+       clean in DRC and LVS. Its 3σ input offset is 1.21 mV over 40 samples at
+       tt with the sources joined (signoff sim, offset bench). LVS of the
+       front end.
+     - In part. The cell is done, the front end's LVS is not.
+   * - L3
+     - The extracted netlist has one device per finger. A 255-device stand-in
+       of tsense ran the temperature deck 10.4 times slower than the
+       schematic, about 26 minutes for the front end's check on 2 cores.
+     - medium
+     - The PMOS block draws every 20/1 µm unit as one 20 µm finger, so its
+       extracted netlist holds 78 devices (54 mirror, 20 cascode and 4
+       dummy). The temperature deck's 1 °C and 5 °C steps and the timed CI
+       run follow with the front-end layout.
+     - The block's extracted netlist in signoff run signoff/mirror.toml at
+       commit PENDING. .ci/run timed on 2 cores with the layout.
+     - In part.
+   * - L4
+     - cap_hold carries its own p-tap ring on tap, li1 and metal1, so it
+       cannot stand over the MOS rows, and side by side the front end comes
+       to about 24,400 µm², 19 % under the 30,000 µm² row.
+     - low
+     - cap_array gained ``ring 0``, which draws only metal3, metal4, via3 and
+       the kit's MiM layers, and cap_hold_ringless (7354.5 µm² against
+       8074.1 µm²) is signed off on its own. Row 17 then showed that a
+       capacitor over MOS rows breaks capm.10, so the capacitors stay beside
+       the devices.
+     - signoff run signoff/cap_array.toml at commit PENDING:
+       cap_hold_ringless clean in DRC and LVS and within ±0.005 % at tt, ss
+       and ff. tests/cap_array.test holds its layer set. The area row of the
+       front-end layout.
+     - In part. The variant is done, the area row is not.

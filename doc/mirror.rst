@@ -7,9 +7,11 @@ one instance of the kit's Magic device generator
 own guard ring turned off and its gate contact at the bottom only. The rows,
 the dummies, the straps, the routing, the tap ring and the port labels are
 Pastrel's own (pastrel/device.tcl). Three generators build on these rows:
-``device`` (one device), ``mirror`` (simple or cascode, 1:1 to 1:4) and
-``pair`` (a differential pair). The front end's cascoded PMOS mirror, NMOS
-pair, start-up device and enable switches will be drawn from them.
+``device`` (one device), ``mirror`` (simple or cascode, at a ratio of 1:1
+to 1:4 or at unit counts per device) and ``pair`` (a differential pair, on
+one source or a source a side). The front end's cascoded PMOS mirror block,
+NMOS pair, start-up device and enable switches are cells of these
+generators.
 
 Design
 ------
@@ -30,7 +32,18 @@ example) is joined by a metal1 spine left of the rows, and every BODY track
 runs into the ring. A closed tap ring surrounds the cell: a p-tap ring for
 NMOS cells and an n-tap ring for PMOS cells, whose n-well covers the whole
 cell. The ring carries the BODY pin, and each other port is a metal2 pin at
-the left end of its net's lowest track.
+the left end of its net's lowest track. Rows shorter than the widest are
+centred on it.
+
+Between two rows a tap strip of tap and li1 runs across the cell under the
+metal2 tracks and joins the ring at both sides. The kit requires every
+diffusion to lie within 15 µm of a tap of the other type (LU.2 and LU.3 in
+Magic's rules). With 20 µm fingers in two rows the ring alone leaves the top
+of the lower row and the bottom of the upper row up to 21 µm from it, which
+Magic's DRC flagged on the first build of the front end's block. The strip
+keeps no metal1, so the spines cross it, and it sits in the channel between
+the lower row's drain tracks and the upper row's gate tracks, so no cell
+grows.
 
 The offsets of the kit cell from its placement point (the first contact
 column, the diffusion's lower edge and the gate contact's metal1) are
@@ -76,13 +89,58 @@ hang on IN, the top of the input cascode, which makes it the low-voltage
 cascode's gate-source voltage, and VB is a port of its own so that the level
 above sets it.
 
+Given ``units`` instead of a ratio, the generator draws two or three devices
+on one gate (IN, OUT and OUT2, groups A, B and C) at the stated unit counts.
+Half of each count is spread along the row by always taking the group
+furthest behind its share, and the row is that half followed by its mirror
+image, so every device's centroid is the row's centre. A row can hold one
+odd count, whose extra unit takes the middle, and two or more odd counts are
+refused. A cascode mirror gives its cascode counts in ``cascode_units``, one
+for each device, in the same way. The input needs a cascode because the
+mirror's gates hang on it, and an output with 0 cascode units is bare, with
+its mirror device's drain on its own port. Every cascoded device brings its
+inner net out as a port (INNER_IN, INNER_OUT, INNER_OUT2), so that a parent
+cell can label it. The front end's benches probe mirror_in and mirror_out,
+and under a layout fault only the top cell's labels can be probed (design
+review finding L1).
+
+The front end's block, mirror_p_cascode_24_24_6, is M4 (IN), M3 (OUT) and
+M7 (OUT2) at 24, 24 and 6 units of 20/1 µm in one row, with the cascodes
+M6 and M5 at 10 units each in the row above and M7 bare. Each unit is a
+single 20 µm finger, because the extracted netlist has one device per
+finger and the front end's benches run about 150 times (design review
+finding L3).
+
+.. list-table:: Orders of the blocks, left to right, without the dummies
+   :header-rows: 1
+
+   * - cell
+     - row
+     - order
+   * - mirror_p_cascode_24_24_6
+     - mirror
+     - ABABCABABABABCABABABABCABAB BABACBABABABACBABABABACBABA
+   * - mirror_p_cascode_24_24_6
+     - cascode
+     - ABABABABAB BABABABABA
+   * - mirror_p_cascode_8_8_2
+     - mirror
+     - ABABCABAB BABACBABA
+   * - mirror_p_cascode_8_8_2
+     - cascode
+     - ABAB BABA
+
 Pair
 ~~~~
 
 A pair has two units a side. ``abba`` places them in one row (ABBA), and
 ``cross_quad`` in two rows (AB over BA), so each side's centroid is the
-cell's centre in both directions. For the front end's NMOS pair (four units
-of 10/4 µm a side) the sweep's pair_n_abba uses two-finger units of 20/4 µm.
+cell's centre in both directions. With ``source split`` each side has its
+own source net (S1 and S2) instead of the common SOURCE. The front end needs
+this, because M1's source is VBE and M2's is the top of the PTAT string, and
+a common source would short the string (design review finding L2). The
+front end's NMOS pair (four units of 10/4 µm a side) is pair_n_abba_split,
+two-finger units of 20/4 µm. pair_n_abba is the same pair on one source.
 
 Ports
 -----
@@ -99,9 +157,15 @@ Ports
    * - OUT
      - metal2
      - output current, ratio times IN
+   * - OUT2
+     - metal2
+     - second output (unit counts with three devices only)
    * - VB
      - metal2
      - cascode gate bias (cascode only)
+   * - INNER_IN, INNER_OUT, INNER_OUT2
+     - metal2
+     - drains of the cascoded mirror devices (cascode by unit counts only)
    * - SOURCE
      - metal2
      - source rail of the mirror devices
@@ -123,7 +187,10 @@ Ports
      - drains of side A and side B
    * - SOURCE
      - metal2
-     - common source
+     - common source (shared source only)
+   * - S1, S2
+     - metal2
+     - sources of side A and side B (split source only)
    * - BODY
      - metal1 (ring)
      - body and dummies
@@ -170,7 +237,20 @@ Parameters
    * - ratio
      - mirror
      - integer 1 to 4
-     - required
+     - ratio or units
+   * - units
+     - mirror
+     - 2 or 3 unit counts (IN, OUT, OUT2), each 1 to 48, at most one odd
+     - ratio or units
+   * - cascode_units
+     - mirror, cascode with units
+     - one count for each device, 0 to 48, at least 1 for IN, at most one
+       odd
+     - required there
+   * - source
+     - pair
+     - shared or split
+     - shared
    * - pattern
      - pair
      - abba or cross_quad
@@ -193,12 +273,16 @@ terminal on BODY.
 Sweep
 -----
 
-cells/mirror.txt holds 28 cells, all built and signed off in CI:
+cells/mirror.txt holds 31 cells, all built and signed off in CI:
 
 - the 16 mirrors, simple and cascode, NMOS and PMOS, at ratios 1 to 4, with
   units of 20/1 µm in two fingers,
-- pair_n_abba (units 20/4 µm in two fingers, the front end's NMOS pair) and
-  pair_p_cross_quad (units 20/1 µm in two fingers),
+- the front end's PMOS block mirror_p_cascode_24_24_6 and a smaller block of
+  the same kind, mirror_p_cascode_8_8_2 (8 + 8 + 2 units with 4 + 4
+  cascodes), both of single 20/1 µm fingers,
+- pair_n_abba (units 20/4 µm in two fingers), its split-source twin
+  pair_n_abba_split (the front end's NMOS pair) and pair_p_cross_quad (units
+  20/1 µm in two fingers),
 - the ten single devices that the front end's schematic uses: NMOS 0.42/2,
   0.42/1, 0.5/0.5, 1/1 and 5/4 µm, and PMOS 0.42/1, 0.42/2, 0.42/20, 1/0.5
   and 2/4 µm.
@@ -244,15 +328,20 @@ A simple mirror's OUT is held at IN's own voltage by a voltage-controlled
 source. A cascode's OUT is held 1.2 V from its source rail (1.2 V for NMOS,
 VDD − 1.2 V for PMOS), and VB is held 0.25 V beyond IN towards OUT's rail
 (IN + 0.25 V for NMOS, IN − 0.25 V for PMOS). ratio.error_pct is the OUT
-current against N times 100 nA.
+current against N times 100 nA. A block's outputs are each held against
+their unit count over the input's. A bare output of a cascode block (the
+front end's M7) is held at the input device's drain voltage (INNER_IN), the
+analogue of a simple mirror's OUT at IN, and prints a second error_pct.
 
 Results
 -------
 
-``signoff run signoff/mirror.toml`` at commit 016b65d ended with SIGNOFF
-PASS, and again at b0173f1 with the same figures: the 28 cells are clean in the kit's KLayout deck and Magic's full
-rules, all 28 match their schematics in LVS, and the ratio row holds at
-every corner. The ratio errors, from the runs' logs:
+``signoff run signoff/mirror.toml`` at commit PENDING ended with SIGNOFF
+PASS: the 31 cells are clean in the kit's KLayout deck and Magic's full
+rules, all 31 match their schematics in LVS, and the ratio row holds at
+every corner. The 28 cells of the earlier sweep gave the same ratio errors
+to three decimals as at commits 016b65d and b0173f1, before the tap strip
+between rows. The ratio errors, from the run's logs:
 
 .. list-table:: ratio.error_pct, 100 nA in (%)
    :header-rows: 1
@@ -285,6 +374,22 @@ every corner. The ratio errors, from the runs' logs:
      - +0.011
      - +0.010
      - +0.012
+   * - mirror_p_cascode_24_24_6, OUT (M3)
+     - +0.020
+     - +0.019
+     - +0.022
+   * - mirror_p_cascode_24_24_6, OUT2 (M7)
+     - −0.009
+     - −0.009
+     - −0.009
+   * - mirror_p_cascode_8_8_2, OUT
+     - +0.016
+     - +0.015
+     - +0.017
+   * - mirror_p_cascode_8_8_2, OUT2
+     - −0.004
+     - −0.004
+     - −0.004
 
 The simple mirrors print zero to within 1e-7 % because both sides are the
 same devices at the same bias, so at this point the row tests the wiring and
@@ -292,10 +397,15 @@ the unit count more than the accuracy. The cascodes' error is the output
 cascode's finite output resistance with OUT 0.8 V (NMOS) or 0.2 V (PMOS)
 away from IN. What sets a real mirror's accuracy is mismatch, below.
 
-In the cascodes at this bias, every mirror device keeps 0.198 to 0.201 V of
-drain-source voltage and every cascode device at least 0.165 V (NMOS input
-cascode at ff), which is more than six times kT/q, so every device is in
-saturation (headroom bench, commit 03fbc8d):
+In the cascodes of the ratio sweep at this bias, every mirror device keeps
+0.198 to 0.201 V of drain-source voltage and every cascode device at least
+0.165 V (NMOS input cascode at ff), which is more than six times kT/q, so
+every device is in saturation (headroom bench, commit 03fbc8d). The blocks'
+cascodes carry 2.4 (24_24_6) and 2 (8_8_2) times the mirror units' current
+density, so their larger gate-source voltage leaves the mirror devices
+0.169 V and 0.173 V at every corner, still over six times kT/q
+(``signoff sim signoff/mirror.toml headroom --corner CORNER``, commit
+PENDING):
 
 .. list-table:: Smallest drain-source voltage in the cascode mirrors (V)
    :header-rows: 1
@@ -316,6 +426,30 @@ saturation (headroom bench, commit 03fbc8d):
      - 0.198
      - 0.165
      - 0.570
+
+.. list-table:: Drain-source voltages in the PMOS blocks (V)
+   :header-rows: 1
+
+   * - corner
+     - 24_24_6 mirror devices
+     - 24_24_6 cascodes
+     - 8_8_2 mirror devices
+     - 8_8_2 cascodes
+   * - tt
+     - 0.169
+     - 0.505
+     - 0.173
+     - 0.546
+   * - ss
+     - 0.169
+     - 0.517
+     - 0.173
+     - 0.558
+   * - ff
+     - 0.169
+     - 0.492
+     - 0.173
+     - 0.533
 
 Output range
 ~~~~~~~~~~~~
@@ -405,7 +539,9 @@ pair at one voltage, with 200 nA in the tail, and finds the gate difference
 at which the drain currents are equal. Over 40 fixed-seed samples at tt
 (``signoff sim signoff/mirror.toml offset --samples 40``, commit 54045e7)
 the standard deviation is 0.418 mV for pair_n_abba and 1.10 mV for
-pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV.
+pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV. The same
+run at commit PENDING gave the same two figures, and 0.402 mV (1.21 mV at
+3σ) for pair_n_abba_split with its two sources joined at the tail.
 
 Checks
 ------
@@ -433,3 +569,12 @@ Open points
 - The pair's offset and the simple mirrors' output range are bench figures
   with no row, so ``signoff run`` does not run those benches. They are run
   with ``signoff sim`` as stated above.
+- The ratio bench holds the front end's M7 (OUT2) at its input's drain
+  voltage, about 0.17 V from VDD. In the front end its drain, nbias, sits at
+  M8's gate-source voltage above VSS, near 1.2 V from VDD. The range table
+  above puts the bare PMOS 1:1 mirror 4.4 points higher there than 0.3 V
+  from the rail. nbias only biases the cascode, and the front end's rows are
+  held with it on the schematic.
+- The pairs, the device cells and the blocks' inner nets have no row that
+  reads them, so they are signed off on DRC, LVS and extraction, plus the
+  bench figures above.

@@ -72,6 +72,9 @@ level above.
    * - A1, A2, B1, B2, ...
      - metal1
      - the two ends of each resistor, in the order of ``groups``
+   * - A_1, A_2, ..., B_1, ... (``taps 1``)
+     - metal2
+     - the junction after unit k of each resistor, between its two ends
    * - VSS
      - metal1 (ring) or metal2 (no ring)
      - dummies, and with a ring the substrate under every segment
@@ -101,6 +104,9 @@ level above.
    * - ring
      - 0 or 1
      - 1
+   * - taps
+     - 0 or 1 (1 needs ``ring 1``)
+     - 0
    * - name
      - a Magic cell name
      - res_array
@@ -108,9 +114,64 @@ level above.
 Any other parameter or value is refused before a cell is created, and
 tests/res_array.test holds a case for each refusal next to the accepted value
 at the limit. The schematic writer (schematic/primitives.tcl) writes each
-resistor as its units in series and each dummy with both ends and its body on
-VSS, from the same cells/res_array.txt and with no code shared with the
+resistor as its units in series through the nodes G_1 to G_(n−1), which are
+ports with ``taps 1``, and each dummy with both ends and its body on VSS,
+from the same cells/res_array.txt and with no code shared with the
 generator.
+
+Junction taps
+-------------
+
+The front end's benches probe the nine junctions of the PTAT string, and
+under a layout fault only nets labelled in the top cell can be probed. With
+``taps 1`` every junction is therefore a port of its own. The junction
+between unit k and unit k + 1 of group G is the port G_k, so a group of n
+units has the ports G1, G_1 to G_(n−1) and G2, in that order, and VSS comes
+last. The same order holds in the .mag port indices and in the schematic.
+
+The pin of a junction is a 0.32 µm square on the jumper's own metal2 track.
+A parent reaches it with its own metal2 run straight out from the row, which
+may cross the p-tap ring because the ring holds only tap, li1 and metal1.
+Where a longer jumper on a level further out covers part of the track, the
+pin moves along the track to the first place where a 0.32 µm wire keeps
+0.14 µm from every track further out. A junction with no such place is
+refused. In ``{A 2 B 5}`` with ``pattern centroid`` (D BABBBAB D), for
+example, the top jumper of A spans the whole of B_3's. Taps need ``ring 1``,
+because the metal2 VSS track of ``ring 0`` runs below the bottom jumpers.
+
+res_ptat is drawn with ``taps 1``. Its ten segments alternate ends, so A_1,
+A_3, A_5, A_7 and A_9 sit on the top jumpers and A_2, A_4, A_6 and A_8 on
+the bottom ones. Each end has one track level, so every pin is in the middle
+of its jumper.
+
+.. list-table:: Ports of res_ptat
+   :header-rows: 1
+
+   * - index
+     - port
+     - layer
+     - front-end net
+   * - 1
+     - A1
+     - metal1
+     - rtop
+   * - 2 to 10
+     - A_1 to A_9
+     - metal2
+     - ptat1 to ptat9
+   * - 11
+     - A2
+     - metal1
+     - VBE8
+   * - 12
+     - VSS
+     - metal1 (ring)
+     - VSS
+
+tests/res_array.test builds tapped cells, reads their ports in order,
+extracts them to find the net under each junction port, and draws a parent
+whose metal2 runs from every junction pin out past the ring. That parent is
+clean in Magic's DRC, and each of its labels lands on its own junction.
 
 Results
 -------
@@ -124,7 +185,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 86d1ed5
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit PENDING
    :header-rows: 1
 
    * - cell
@@ -204,14 +265,22 @@ it, with the ratio 10. The specification's row is ±0.5 %.
      - +0.0900
    * - res_ptat
      - 513.8
-     - +0.0443
-     - +0.0351
-     - +0.0568
+     - +0.0570
+     - +0.0461
+     - +0.0717
 
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
 same run. The ratios are exact to within the wiring, because every segment is
 the same device. The largest error is res_1to4_w5p73, whose 5.73 µm segments
 are only 5 squares long, so the jumpers' few ohms weigh most there.
+
+res_ptat read +0.0443 % at tt at commit 86d1ed5, before its taps. The
+geometry is the same, but Magic's resistance extraction now gives each of
+the four bottom junctions 53.6 Ω of wiring between its two segments, like
+the top ones, where it gave 33.5 Ω when they carried no port. The 80 Ω
+added to 631 kΩ is the 0.013 % rise. We read these values as the effective
+resistance of each junction's extracted wiring, from the netlists that
+``signoff extract`` wrote for res_ptat with and without taps.
 
 One square short
 ----------------
@@ -224,19 +293,31 @@ the first run of the fault, and it shows that LVS compares resistor lengths
 after merging series segments.
 
 The same fault on the PTAT string, ptat_square_short, leaves res_ptat at 289
-of 290 squares (−0.34 %). LVS passes it, because the merged lengths agree
-within its 1 % tolerance, so the fault entry fails and stands in
-signoff/pending as a 'tool:' row. The stand-in is our own check,
-``make resistor-lengths``. It runs ``signoff extract`` on every resistor
-array, then check/resistor_lengths.tcl follows each resistor's series chain
-in the extracted netlist from X1 to X2 and holds every segment and every
-chain to the cell's l within 2.5 nm. It also requires every port on a net of
-its own, the dummies on VSS, and with a ring every body on VSS. The fault
-entry ptat_square_short_lengths plants the same patch and expects the check
-to print ``A is 199.410 um long, not 200.100``, which follows ``res_ptat
-FAIL: a segment is 19.32 um long, not 20.01``.
-tests/resistor_lengths.test runs the check on small netlists written for it
-and on a cut-down extraction of res_1to4_w0p69.
+of 290 squares (−0.34 %). Before res_ptat had taps, LVS merged its ten
+segments and passed the fault within its 1 % tolerance, so the fault stood
+in signoff/pending as a 'tool:' row, with our own check as the stand-in.
+The junction ports now keep the segments apart, so LVS compares each one
+and fails the fault: ``XRA1 is res_xhigh_po W=0.69 L=20.01 in the schematic
+and W=0.69 L=19.32 in the layout`` (−3.4 % on that segment). The 'tool:'
+row is therefore closed and has left signoff/pending.
+
+Our own length check is ``make resistor-lengths``. It runs ``signoff extract`` on
+every resistor array, then check/resistor_lengths.tcl follows each
+resistor's series chain in the extracted netlist from X1 to X2 and holds
+every segment and every chain to the cell's l within 2.5 nm. It also
+requires every port the cell has and no other, every port on a net of its
+own, the dummies on VSS, and with a ring every body on VSS. With taps each
+junction port G_k must sit on the net after unit k of its chain, and a port
+on another junction, on an end or on no segment fails. It stays the
+stand-in for any string of more than 100 squares without taps, whose
+merged length LVS holds only to 1 %. No listed cell is such a string now.
+The fault entry ptat_square_short_lengths, which planted the PTAT fault
+under this command, was dropped with the 'tool:' row: ``signoff extract``
+runs the LVS match first, so the command stopped on the LVS message above
+before the check read a netlist, and the entry tested signoff rather than
+the check. tests/resistor_lengths.test runs the check on small
+netlists written for it, on a cut-down extraction of res_1to4_w0p69 and on
+the whole extraction of res_ptat with its taps.
 
 Hand check
 ----------
@@ -260,4 +341,8 @@ temperature coefficient, ten times.
      - +0.04 %
      - yes
 
-The 0.04 % is the extracted wiring of the jumpers and ports.
+The 0.04 % is the extracted wiring of the jumpers and ports. These figures
+predate the taps. benches/hand_check.py now reads the ports of the extracted
+subcircuit, puts A1 and A2 on the bench and leaves each junction tap on a
+node of its own. At commit PENDING it gave 631.6 kΩ for the tapped res_ptat
+against 631.2 kΩ from the kit's equations, +0.06 %.

@@ -35,6 +35,7 @@ namespace eval pastrel {
     # make cap-weights (benches/cap_array/weights/fit.py) at commit c450f8b.
     # The routing it is fitted on depends on it, so a refit moves the block
     # without dummies by up to 0.08, and its two edge terms by up to 0.4.
+    # Arrays drawn without their ring keep the outer term fitted beside it.
     variable cap_weights {
         1 {near_own -0.52 near_other 0.39 far_own -0.50 beside 0.18 beside_own -0.36
            outer -0.10 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
@@ -58,7 +59,7 @@ proc pastrel::cap_array_check {parameters} {
     variable cap_limits
     variable cap_grid
 
-    check_keys cap_array $parameters {rows columns w l pattern dummies name} \
+    check_keys cap_array $parameters {rows columns w l pattern dummies ring name} \
         {rows columns w l pattern}
 
     # ARRAY SIZE
@@ -106,13 +107,26 @@ proc pastrel::cap_array_check {parameters} {
     }
     set pattern [lmap row $pattern {set row}]
 
-    # DUMMIES AND NAME
+    # DUMMIES, RING AND NAME
     set dummies 1
     if {[dict exists $parameters dummies]} {
         set dummies [dict get $parameters dummies]
     }
     if {$dummies ni {0 1}} {
         error "cap_array: dummies must be 0 or 1, got '$dummies'"
+    }
+    set ring 1
+    if {[dict exists $parameters ring]} {
+        set ring [dict get $parameters ring]
+    }
+    if {$ring ni {0 1}} {
+        error "cap_array: ring must be 0 or 1, got '$ring'"
+    }
+
+    # A ringless array is drawn to save area over other circuits, and none
+    # with dummies has been built or signed off, so that case is refused.
+    if {$ring == 0 && $dummies == 1} {
+        error "cap_array: ring 0 needs dummies 0, got dummies '$dummies'"
     }
     set name cap_array_${rows}x$columns
     if {[dict exists $parameters name]} {
@@ -124,7 +138,7 @@ proc pastrel::cap_array_check {parameters} {
 
     set plan [cap_array_plan $pattern $groups $w $l $dummies]
     return [dict create rows $rows columns $columns w $w l $l pattern $pattern \
-                dummies $dummies name $name groups $groups plan $plan]
+                dummies $dummies ring $ring name $name groups $groups plan $plan]
 }
 
 # FRAME
@@ -596,20 +610,22 @@ proc pastrel::cap_array {parameters} {
     }
 
     # GUARD RING
-    set below [expr {$dummies ? 0.0 : $channel}]
-    set above $below
-    foreach wire [dict get $plan wires] {
-        if {[dict get $wire channel] < 0} {
-            set below $channel
+    if {$ring} {
+        set below [expr {$dummies ? 0.0 : $channel}]
+        set above $below
+        foreach wire [dict get $plan wires] {
+            if {[dict get $wire channel] < 0} {
+                set below $channel
+            }
+            if {[dict get $wire channel] > $rows} {
+                set above $channel
+            }
         }
-        if {[dict get $wire channel] > $rows} {
-            set above $channel
-        }
+        set corner [substrate_ring [expr {$left_x1 - $cap_ring_gap}] \
+                        [expr {-$below - $cap_ring_gap}] \
+                        [expr {$right_x2 + $cap_ring_gap}] \
+                        [expr {$array_y + $above + $cap_ring_gap}]]
     }
-    set ring [substrate_ring [expr {$left_x1 - $cap_ring_gap}] \
-                  [expr {-$below - $cap_ring_gap}] \
-                  [expr {$right_x2 + $cap_ring_gap}] \
-                  [expr {$array_y + $above + $cap_ring_gap}]]
 
     # PINS
     set index 0
@@ -617,9 +633,11 @@ proc pastrel::cap_array {parameters} {
         pin $group metal4 [incr index] {*}[dict get $spines $group]
     }
     pin BOT metal3 [incr index] 0 [expr {$pitch_y - $channel}] $cap_bridge $pitch_y
-    lassign $ring ring_x1 ring_y1
-    pin VSS metal1 [incr index] [expr {$ring_x1 + 1.0}] $ring_y1 \
-        [expr {$ring_x1 + 1.6}] [expr {$ring_y1 + 0.6}]
+    if {$ring} {
+        lassign $corner ring_x1 ring_y1
+        pin VSS metal1 [incr index] [expr {$ring_x1 + 1.0}] $ring_y1 \
+            [expr {$ring_x1 + 1.6}] [expr {$ring_y1 + 0.6}]
+    }
 
     # PROPERTIES
     set centroids {}
@@ -642,7 +660,7 @@ proc pastrel::cap_array {parameters} {
         lappend routing $group [format %.1f [dict get $plan lengths $group]]
     }
     property parameters [list rows $rows columns $columns w $w l $l \
-                             pattern $pattern dummies $dummies]
+                             pattern $pattern dummies $dummies ring $ring]
     property centroids $centroids
     property routing $routing
     select top cell

@@ -149,6 +149,17 @@ proc pastrel::mos_block {checked rows ports} {
         set right [expr {max($right, [dict get $row right])}]
     }
 
+    # Shorter rows are centred on the widest
+    set centred {}
+    foreach row $layout {
+        set shift [snap [expr {($right - [dict get $row right]) / 2.0}]]
+        dict set row cells [lmap cell [dict get $row cells] {
+            lset cell 0 [expr {[lindex $cell 0] + $shift}]
+        }]
+        lappend centred $row
+    }
+    set layout $centred
+
     # TRACK ORDER
     # BODY goes outermost in each channel.
     set rows_laid {}
@@ -175,6 +186,7 @@ proc pastrel::mos_block {checked rows ports} {
     set tracks {}
     set cursor 0.0
     set planned {}
+    set strips {}
     foreach row $rows_laid {
         set gate_nets [dict get $row gate_nets]
         set count [llength $gate_nets]
@@ -196,8 +208,10 @@ proc pastrel::mos_block {checked rows ports} {
         dict set row diffusion_top $diffusion_top
         set cursor [expr {$first + $index * $mos_track}]
         lappend planned $row
+        lappend strips [expr {$cursor - $mos_track / 2.0}]
     }
     set top_track [expr {$cursor - $mos_track}]
+    set strips [lrange $strips 0 end-1]
 
     # DEVICES AND DROPS
     # Drops end at their track with a via, and each track gathers the via
@@ -261,6 +275,19 @@ proc pastrel::mos_block {checked rows ports} {
     set outer [substrate_ring $left $ring_bottom [expr {$right + $mos_clearance}] $ring_top \
                    0.6 [dict get $kit tap] [dict get $kit contact]]
     set ring_x [expr {$left - 0.3}]
+
+    # A tap strip between rows keeps every diffusion within the kit's 15 um
+    # of a tap (LU.2, LU.3) when the fingers are tall. It runs under the
+    # metal2 tracks on tap and li1 alone, so the metal1 spines cross it.
+    foreach strip_y $strips {
+        set y1 [expr {$strip_y - 0.3}]
+        set y2 [expr {$strip_y + 0.3}]
+        set x2 [expr {$right + $mos_clearance}]
+        rect [dict get $kit tap] $left $y1 $x2 $y2
+        rect li $left $y1 $x2 $y2
+        rect [dict get $kit contact] [expr {$left + 0.12}] [expr {$y1 + 0.12}] \
+            [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    }
     if {$polarity eq "p"} {
         lassign $outer x1 y1 x2 y2
         rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]

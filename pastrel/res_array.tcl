@@ -21,7 +21,7 @@ proc pastrel::res_array_check {parameters} {
     variable res_minimum_length
     variable grid
 
-    check_keys res_array $parameters {groups w l pattern dummies ring name} {groups w l}
+    check_keys res_array $parameters {groups w l pattern dummies ring taps name} {groups w l}
 
     # GROUPS
     set groups [dict get $parameters groups]
@@ -78,6 +78,20 @@ proc pastrel::res_array_check {parameters} {
     if {$ring ni {0 1}} {
         error "res_array: ring must be 0 or 1, got '$ring'"
     }
+
+    # JUNCTION TAPS
+    # Without a ring the metal2 VSS track runs below the bottom jumpers and
+    # cuts off every way out to them, so taps need the ring.
+    set taps 0
+    if {[dict exists $parameters taps]} {
+        set taps [dict get $parameters taps]
+    }
+    if {$taps ni {0 1}} {
+        error "res_array: taps must be 0 or 1, got '$taps'"
+    }
+    if {$taps && !$ring} {
+        error "res_array: taps 1 needs ring 1, got ring $ring"
+    }
     set name res_array
     if {[dict exists $parameters name]} {
         set name [dict get $parameters name]
@@ -88,7 +102,7 @@ proc pastrel::res_array_check {parameters} {
 
     set order [res_order $groups $pattern]
     return [dict create groups $groups w $w l $l pattern $pattern \
-                dummies $dummies ring $ring name $name order $order]
+                dummies $dummies ring $ring taps $taps name $name order $order]
 }
 
 # Spreads each group's units evenly along the row by always taking the group
@@ -149,6 +163,37 @@ proc pastrel::res_level_y {end level height} {
     return [expr {$height + $res_level * ($level + 1)}]
 }
 
+# Returns the centre of a 0.32 um metal2 wire on the track from left to right
+# that keeps the metal2 spacing of 0.14 um to every blocking span, or an
+# empty string where there is none.
+proc pastrel::res_way_out {left right blocks} {
+    set keep [expr {0.16 + 0.14}]
+    set free [list [list $left $right]]
+    foreach block $blocks {
+        lassign $block block_left block_right
+        set remaining {}
+        foreach interval $free {
+            lassign $interval from to
+            if {$block_right + $keep <= $from + 1e-9 || $block_left - $keep >= $to - 1e-9} {
+                lappend remaining $interval
+                continue
+            }
+            if {$block_left - $keep >= $from - 1e-9} {
+                lappend remaining [list $from [expr {$block_left - $keep}]]
+            }
+            if {$block_right + $keep <= $to + 1e-9} {
+                lappend remaining [list [expr {$block_right + $keep}] $to]
+            }
+        }
+        set free $remaining
+    }
+    if {$free eq {}} {
+        return ""
+    }
+    lassign [lindex $free 0] from to
+    return [snap [expr {($from + $to) / 2.0}]]
+}
+
 proc pastrel::res_array {parameters} {
     variable res_widths
     variable res_extra
@@ -164,21 +209,13 @@ proc pastrel::res_array {parameters} {
     set height [expr {$l + $res_extra}]
     set stub [expr {min(0.3, $w - 2 * $head_inset)}]
 
-    new_cell res_array $name
-
-    # SEGMENTS
-    for {set column 0} {$column < [string length $row]} {incr column} {
-        set x [expr {$column * $pitch}]
-        place_box $x 0 $x 0
-        magic::gencell sky130::$device r_c$column w $w l $l guard 0
-        select clear
-    }
-
     # SERIES CHAINS
     # Each group runs up its first segment, then alternates ends. A jumper
-    # is a metal2 track on its own level beyond the heads.
+    # is a metal2 track on its own level beyond the heads, and carries the
+    # junction G_k between unit k and unit k + 1.
     set jumpers {bottom {} top {}}
     set ports {}
+    set port_order {}
     foreach {group units} $groups {
         set columns {}
         for {set column 0} {$column < [string length $row]} {incr column} {
@@ -187,13 +224,20 @@ proc pastrel::res_array {parameters} {
             }
         }
         lappend ports [list ${group}1 bottom [lindex $columns 0]]
+        lappend port_order ${group}1
         for {set index 0} {$index < [llength $columns] - 1} {incr index} {
             set end [expr {$index % 2 ? "bottom" : "top"}]
-            dict lappend jumpers $end [lrange $columns $index $index+1]
+            set junction ${group}_[expr {$index + 1}]
+            dict lappend jumpers $end [list {*}[lrange $columns $index $index+1] $junction]
+            if {$taps} {
+                lappend port_order $junction
+            }
         }
         set last_end [expr {[llength $columns] % 2 ? "top" : "bottom"}]
         lappend ports [list ${group}2 $last_end [lindex $columns end]]
+        lappend port_order ${group}2
     }
+    lappend port_order VSS
 
     # TRACK LEVELS
     # Jumpers that do not overlap share a level.
@@ -202,13 +246,13 @@ proc pastrel::res_array {parameters} {
     foreach end {bottom top} {
         set ends {}
         foreach jumper [lsort -integer -index 0 [dict get $jumpers $end]] {
-            lassign $jumper left right
+            lassign $jumper left right junction
             set level 0
             while {$level < [llength $ends] && [lindex $ends $level] >= $left} {
                 incr level
             }
             lset ends $level $right
-            dict lappend levels $end [list $left $right $level]
+            dict lappend levels $end [list $left $right $level $junction]
         }
         dict set level_count $end [llength $ends]
     }
@@ -219,6 +263,44 @@ proc pastrel::res_array {parameters} {
         }
     }
 
+    # JUNCTION PINS
+    # A parent reaches each junction with its own metal2, straight outward
+    # from the track, so the pin sits where no track further out crosses
+    # that path.
+    set tap_pins {}
+    if {$taps} {
+        foreach end {bottom top} {
+            foreach jumper [dict get $levels $end] {
+                lassign $jumper left right level junction
+                set blocks {}
+                foreach other [dict get $levels $end] {
+                    lassign $other other_left other_right other_level
+                    if {$other_level > $level} {
+                        lappend blocks [list [expr {$other_left * $pitch + $w / 2.0 - 0.16}] \
+                                            [expr {$other_right * $pitch + $w / 2.0 + 0.16}]]
+                    }
+                }
+                set x [res_way_out [expr {$left * $pitch + $w / 2.0}] \
+                           [expr {$right * $pitch + $w / 2.0}] $blocks]
+                if {$x eq ""} {
+                    error "res_array: junction $junction has no way out past the jumpers at the $end end"
+                }
+                dict set tap_pins $junction [list $x [res_level_y $end $level $height]]
+            }
+        }
+    }
+
+    new_cell res_array $name
+
+    # SEGMENTS
+    for {set column 0} {$column < [string length $row]} {incr column} {
+        set x [expr {$column * $pitch}]
+        place_box $x 0 $x 0
+        magic::gencell sky130::$device r_c$column w $w l $l guard 0
+        select clear
+    }
+
+    # JUMPERS
     foreach end {bottom top} {
         set head_y [expr {$end eq "bottom" ? 1.0 : $height - 1.0}]
         foreach jumper [dict get $levels $end] {
@@ -236,8 +318,6 @@ proc pastrel::res_array {parameters} {
     }
 
     # PORTS
-    set pin_index 1
-    set port_names {}
     foreach port $ports {
         lassign $port port_name end column
         set y [res_level_y $end [dict get $level_count $end] $height]
@@ -245,10 +325,13 @@ proc pastrel::res_array {parameters} {
         set x [expr {$column * $pitch + $w / 2.0}]
         wire_vertical metal1 $x [expr {min($head_y, $y - 0.16)}] [expr {max($head_y, $y + 0.16)}] $stub
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        pin $port_name metal1 $pin_index [expr {$x - 0.16}] [expr {$y - 0.16}] \
-            [expr {$x + 0.16}] [expr {$y + 0.16}]
-        lappend port_names $port_name
-        incr pin_index
+        pin $port_name metal1 [expr {[lsearch -exact $port_order $port_name] + 1}] \
+            [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+    dict for {junction place} $tap_pins {
+        lassign $place x y
+        pin $junction metal2 [expr {[lsearch -exact $port_order $junction] + 1}] \
+            [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }
 
     # DUMMIES
@@ -280,14 +363,14 @@ proc pastrel::res_array {parameters} {
     }
     if {$ring} {
         lassign $outer ring_x1 ring_y1
-        pin VSS metal1 $pin_index [expr {$ring_x1 + 0.3}] $ring_y1 \
+        pin VSS metal1 [llength $port_order] [expr {$ring_x1 + 0.3}] $ring_y1 \
             [expr {$ring_x1 + 0.9}] [expr {$ring_y1 + 0.6}]
     } else {
-        pin VSS metal2 $pin_index -0.16 [expr {$bottom_y - 0.16}] 0.16 [expr {$bottom_y + 0.16}]
+        pin VSS metal2 [llength $port_order] -0.16 [expr {$bottom_y - 0.16}] 0.16 [expr {$bottom_y + 0.16}]
     }
 
     property parameters [list groups $groups w $w l $l pattern $pattern \
-                             dummies $dummies ring $ring order $row]
+                             dummies $dummies ring $ring taps $taps order $row]
     select top cell
     return $name
 }

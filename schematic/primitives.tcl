@@ -25,8 +25,9 @@ proc pnp_array {cell parameters} {
 
 # RESISTOR ARRAY
 
-# Each resistor is its units in series from X1 to X2, and each dummy is
-# shorted to VSS. The body of every segment is the substrate, on VSS.
+# Each resistor is its units in series from X1 to X2 through the junctions
+# X_1 to X_(n-1), which are ports with taps 1, and each dummy is shorted to
+# VSS. The body of every segment is the substrate, on VSS.
 proc res_array {cell parameters} {
     set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     set w [format %.2f [dict get $parameters w]]
@@ -44,6 +45,13 @@ proc res_array {cell parameters} {
     if {![string is integer -strict $dummies] || $dummies < 1} {
         error "$cell: at least one dummy at each end"
     }
+    set taps 0
+    if {[dict exists $parameters taps]} {
+        set taps [dict get $parameters taps]
+    }
+    if {$taps ni {0 1}} {
+        error "$cell: taps must be 0 or 1, got '$taps'"
+    }
     set device sky130_fd_pr__res_xhigh_po_[dict get $widths $w]
 
     set ports {}
@@ -52,11 +60,18 @@ proc res_array {cell parameters} {
         if {![string is integer -strict $units] || $units < 1} {
             error "$cell: group $group needs a positive unit count"
         }
-        lappend ports ${group}1 ${group}2
+        set nodes [list ${group}1]
+        for {set unit 1} {$unit < $units} {incr unit} {
+            lappend nodes ${group}_$unit
+        }
+        lappend nodes ${group}2
+        if {$taps} {
+            lappend ports {*}$nodes
+        } else {
+            lappend ports ${group}1 ${group}2
+        }
         for {set unit 1} {$unit <= $units} {incr unit} {
-            set from [expr {$unit == 1 ? "${group}1" : "${group}_$unit"}]
-            set to [expr {$unit == $units ? "${group}2" : "${group}_[expr {$unit + 1}]"}]
-            lappend lines "XR$group$unit $from $to VSS $device l=$l"
+            lappend lines "XR$group$unit [lrange $nodes $unit-1 $unit] VSS $device l=$l"
         }
     }
     for {set dummy 1} {$dummy <= 2 * $dummies} {incr dummy} {
@@ -68,7 +83,7 @@ proc res_array {cell parameters} {
 # CAPACITOR ARRAY
 
 # Each group is its units in parallel from its top plate to BOT, and each
-# dummy has both plates on BOT.
+# dummy has both plates on BOT. Only an array with its tap ring has VSS.
 proc cap_array {cell parameters} {
     set rows [dict get $parameters rows]
     set columns [dict get $parameters columns]
@@ -109,6 +124,16 @@ proc cap_array {cell parameters} {
     if {$dummies ni {0 1}} {
         error "$cell: dummies must be 0 or 1"
     }
+    set ring 1
+    if {[dict exists $parameters ring]} {
+        set ring [dict get $parameters ring]
+    }
+    if {$ring ni {0 1}} {
+        error "$cell: ring must be 0 or 1, got '$ring'"
+    }
+    if {!$ring && $dummies} {
+        error "$cell: an array without its tap ring has no dummies, got dummies $dummies"
+    }
     set device sky130_fd_pr__cap_mim_m3_1
 
     set lines {}
@@ -116,10 +141,14 @@ proc cap_array {cell parameters} {
         lappend lines "XC$group $group BOT $device w=$w l=$l m=[dict get $counts $group]"
     }
     if {$dummies} {
-        set ring [expr {2 * ($rows + $columns) + 4}]
-        lappend lines "XCD BOT BOT $device w=$w l=$l m=$ring"
+        set around [expr {2 * ($rows + $columns) + 4}]
+        lappend lines "XCD BOT BOT $device w=$w l=$l m=$around"
     }
-    return [join [list ".subckt $cell [join $groups] BOT VSS" {*}$lines ".ends $cell"] \n]
+    set ports [list {*}$groups BOT]
+    if {$ring} {
+        lappend ports VSS
+    }
+    return [join [list ".subckt $cell [join $ports]" {*}$lines ".ends $cell"] \n]
 }
 
 # MOS CELLS
@@ -184,36 +213,97 @@ proc device {cell parameters} {
 # centroid. The cascode's mirror gates hang on IN.
 proc mirror {cell parameters} {
     lassign [mos_size $cell $parameters] card fingers dummies
-    set ratio [dict get $parameters ratio]
-    if {![regexp {^[1-4]$} $ratio]} {
-        error "$cell: ratio must be 1 to 4, got '$ratio'"
+    set type [dict get $parameters type]
+    if {$type ni {simple cascode}} {
+        error "$cell: type must be simple or cascode, got '$type'"
     }
-    set input [expr {$ratio % 2 == 1 ? 2 : 1}]
-    set input_fingers [expr {$input * $fingers}]
-    set output_fingers [expr {$input * $ratio * $fingers}]
-    switch -- [dict get $parameters type] {
-        simple {
-            set lines [list ".subckt $cell IN OUT SOURCE BODY" \
-                "XMIN IN IN SOURCE BODY $card m=$input_fingers" \
-                "XMOUT OUT IN SOURCE BODY $card m=$output_fingers" \
-                "XMD BODY BODY BODY BODY $card m=[expr {2 * $dummies}]"]
-        }
-        cascode {
-            set lines [list ".subckt $cell IN OUT VB SOURCE BODY" \
-                "XMIN INNER_IN IN SOURCE BODY $card m=$input_fingers" \
-                "XMOUT INNER_OUT IN SOURCE BODY $card m=$output_fingers" \
-                "XMCIN IN VB INNER_IN BODY $card m=$input_fingers" \
-                "XMCOUT OUT VB INNER_OUT BODY $card m=$output_fingers" \
-                "XMD BODY BODY BODY BODY $card m=[expr {4 * $dummies}]"]
-        }
-        default {
-            error "$cell: type must be simple or cascode, got '[dict get $parameters type]'"
-        }
+    if {[dict exists $parameters ratio] == [dict exists $parameters units]} {
+        error "$cell: a mirror takes either ratio or units"
     }
-    return [join [concat $lines [list ".ends $cell"]] \n]
+
+    # UNIT COUNTS
+    # Devices in port order, each with its units and its cascode's units
+    if {[dict exists $parameters ratio]} {
+        set ratio [dict get $parameters ratio]
+        if {![regexp {^[1-4]$} $ratio]} {
+            error "$cell: ratio must be 1 to 4, got '$ratio'"
+        }
+        if {[dict exists $parameters cascode_units]} {
+            error "$cell: cascode_units needs units, not ratio"
+        }
+        set input [expr {$ratio % 2 == 1 ? 2 : 1}]
+        set devices [list IN $input OUT [expr {$input * $ratio}]]
+        set cascodes [expr {$type eq "cascode" ? [list IN $input OUT [expr {$input * $ratio}]] : {}}]
+        set bare_inner 1
+    } else {
+        set units [dict get $parameters units]
+        if {[catch {llength $units} count] || $count ni {2 3}} {
+            error "$cell: units must hold 2 or 3 counts, got '$units'"
+        }
+        set devices {}
+        foreach port [lrange {IN OUT OUT2} 0 $count-1] value $units {
+            if {![regexp {^[1-9][0-9]?$} $value] || $value > 48} {
+                error "$cell: a unit count must be 1 to 48, got '$value'"
+            }
+            lappend devices $port $value
+        }
+        set cascodes {}
+        if {$type eq "simple" && [dict exists $parameters cascode_units]} {
+            error "$cell: a simple mirror has no cascode_units, got '[dict get $parameters cascode_units]'"
+        }
+        if {$type eq "cascode"} {
+            if {![dict exists $parameters cascode_units]} {
+                error "$cell: cascode_units are missing"
+            }
+            set cascode_units [dict get $parameters cascode_units]
+            if {[catch {llength $cascode_units} cascode_count] || $cascode_count != $count} {
+                error "$cell: cascode_units must hold $count counts, got '$cascode_units'"
+            }
+            foreach port [lrange {IN OUT OUT2} 0 $count-1] value $cascode_units {
+                if {![regexp {^(0|[1-9][0-9]?)$} $value] || $value > 48} {
+                    error "$cell: a cascode unit count must be 0 to 48, got '$value'"
+                }
+                if {$value > 0} {
+                    lappend cascodes $port $value
+                }
+            }
+            if {![dict exists $cascodes IN]} {
+                error "$cell: IN needs a cascode, got cascode_units '$cascode_units'"
+            }
+        }
+        foreach row [list $devices $cascodes] {
+            set odd [dict keys [dict filter $row value {*[13579]}]]
+            if {[llength $odd] > 1} {
+                error "$cell: at most one odd unit count a row, got [join $odd {, }]"
+            }
+        }
+        set bare_inner 0
+    }
+
+    # DEVICES
+    set ports [dict keys $devices]
+    set lines {}
+    dict for {port units} $devices {
+        set drain [expr {[dict exists $cascodes $port] ? "INNER_$port" : $port}]
+        lappend lines "XM$port $drain IN SOURCE BODY $card m=[expr {$units * $fingers}]"
+    }
+    dict for {port units} $cascodes {
+        lappend lines "XMC$port $port VB INNER_$port BODY $card m=[expr {$units * $fingers}]"
+    }
+    set rows 1
+    if {$type eq "cascode"} {
+        lappend ports VB
+        if {!$bare_inner} {
+            lappend ports {*}[lmap port [dict keys $cascodes] {string cat INNER_ $port}]
+        }
+        set rows 2
+    }
+    lappend lines "XMD BODY BODY BODY BODY $card m=[expr {2 * $rows * $dummies}]"
+    return [join [concat [list ".subckt $cell [join $ports] SOURCE BODY"] $lines [list ".ends $cell"]] \n]
 }
 
-# Two units a side, in one row (abba) or two (cross_quad).
+# Two units a side, in one row (abba) or two (cross_quad), on one source
+# or on a source each.
 proc pair {cell parameters} {
     lassign [mos_size $cell $parameters] card fingers dummies
     switch -- [dict get $parameters pattern] {
@@ -221,10 +311,20 @@ proc pair {cell parameters} {
         cross_quad {set rows 2}
         default {error "$cell: pattern must be abba or cross_quad, got '[dict get $parameters pattern]'"}
     }
+    set source shared
+    if {[dict exists $parameters source]} {
+        set source [dict get $parameters source]
+    }
+    switch -- $source {
+        shared {set sources {SOURCE SOURCE}}
+        split {set sources {S1 S2}}
+        default {error "$cell: source must be shared or split, got '$source'"}
+    }
+    lassign $sources first second
     return [join [list \
-        ".subckt $cell G1 G2 D1 D2 SOURCE BODY" \
-        "XM1 D1 G1 SOURCE BODY $card m=[expr {2 * $fingers}]" \
-        "XM2 D2 G2 SOURCE BODY $card m=[expr {2 * $fingers}]" \
+        ".subckt $cell G1 G2 D1 D2 [join [lsort -unique $sources]] BODY" \
+        "XM1 D1 G1 $first BODY $card m=[expr {2 * $fingers}]" \
+        "XM2 D2 G2 $second BODY $card m=[expr {2 * $fingers}]" \
         "XMD BODY BODY BODY BODY $card m=[expr {2 * $dummies * $rows}]" \
         ".ends $cell"] \n]
 }

@@ -84,7 +84,7 @@ test refuse-list {parameters that are not a dict are refused} {
 
 test refuse-key {an unknown parameter is refused} {
     refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ratio 3 name refused_key}
-} {1 {cap_array: unknown parameter 'ratio' (known: rows columns w l pattern dummies name)} 0}
+} {1 {cap_array: unknown parameter 'ratio' (known: rows columns w l pattern dummies ring name)} 0}
 
 foreach key {rows columns w l pattern} {
     test refuse-missing-$key "a missing $key is refused" {
@@ -103,7 +103,7 @@ foreach {key value} {rows 1 rows 5 columns 1 columns 5 rows 2.5 columns two rows
 test accept-size-limits {2 and 4 rows and columns are accepted} {
     list [accepted {rows 2 columns 4 w 20 l 20 pattern {ABAB BABA}}] \
          [accepted {rows 4 columns 2 w 20 l 20 pattern {AB BA AB BA}}]
-} {{rows 2 columns 4 w 20 l 20 pattern {ABAB BABA} dummies 1} {rows 4 columns 2 w 20 l 20 pattern {AB BA AB BA} dummies 1}}
+} {{rows 2 columns 4 w 20 l 20 pattern {ABAB BABA} dummies 1 ring 1} {rows 4 columns 2 w 20 l 20 pattern {AB BA AB BA} dummies 1 ring 1}}
 
 # UNIT SIZE
 
@@ -153,6 +153,27 @@ foreach value {2 yes 1.0} {
         refused [list rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies $value name refused_dummies]
     } [list 1 "cap_array: dummies must be 0 or 1, got '$value'" 0]
 }
+
+foreach value {-1 2 none 1.0 {}} {
+    test refuse-ring-$value "ring '$value' is refused" {
+        refused [list rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0 ring $value name refused_ring]
+    } [list 1 "cap_array: ring must be 0 or 1, got '$value'" 0]
+}
+
+test refuse-ring-dummies {an array without its ring and with dummies is refused, with either given first} {
+    list [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ring 0 name refused_ring}] \
+         [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ring 0 dummies 1 name refused_ring}] \
+         [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 1 ring 0 name refused_ring}]
+} [lrepeat 3 {1 {cap_array: ring 0 needs dummies 0, got dummies '1'} 0}]
+
+test accept-ring {ring 0 without dummies and ring 1 with or without them are accepted, 1 by default} {
+    lmap parameters {
+        {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0 ring 0}
+        {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0 ring 1}
+        {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 1 ring 1}
+        {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0}
+    } {list [dict get [accepted $parameters] dummies] [dict get [accepted $parameters] ring]}
+} {{0 0} {0 1} {1 1} {0 1}}
 
 test refuse-name {a cell name Magic cannot file is refused} {
     refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} name {two words}}
@@ -288,6 +309,15 @@ test outer-channels {balance wires leave the ring of dummies only when the inner
     set result
 } {0 2 -1 5}
 
+test route-ring {the routing plan does not depend on the ring} {
+    lmap pattern {{ABAB BABA} {AB BB} {BBBB BABB BBBB BBBB}} {
+        set parameters [list rows [llength $pattern] columns [string length [lindex $pattern 0]] \
+                            w 20 l 20 pattern $pattern dummies 0]
+        expr {[dict get [pastrel::cap_array_check [dict replace $parameters ring 0]] plan]
+              eq [dict get [pastrel::cap_array_check [dict replace $parameters ring 1]] plan]}
+    }
+} {1 1 1}
+
 # DRAWN ARRAYS
 
 foreach {name parameters instances groups} {
@@ -299,8 +329,13 @@ foreach {name parameters instances groups} {
     cap_test_narrow {rows 4 columns 2 w 2 l 30 pattern {PQ QP QP PQ}} 24 {P 4 Q 4 dummy 16}
     cap_test_1to15 {rows 4 columns 4 w 20 l 20 pattern {BBBB BABB BBBB BBBB}} 36 {A 1 B 15 dummy 20}
     cap_test_15to1 {rows 4 columns 4 w 20 l 20 pattern {AAAA ABAA AAAA AAAA}} 36 {A 15 B 1 dummy 20}
+    cap_test_ringless {rows 2 columns 4 w 27 l 27 pattern {ABAB BABA} dummies 0 ring 0} 8 {A 4 B 4}
+    cap_test_ringless_2x2 {rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 0 ring 0} 4 {A 1 B 3}
 } {
-    set ports [concat [lsort -unique [split [join [dict get $parameters pattern] ""] ""]] BOT VSS]
+    set ports [concat [lsort -unique [split [join [dict get $parameters pattern] ""] ""]] BOT]
+    if {![dict exists $parameters ring] || [dict get $parameters ring]} {
+        lappend ports VSS
+    }
     set devices {}
     foreach {group count} $groups {
         dict set devices [expr {$group eq "dummy" ? $group : "$group/BOT"}] $count
@@ -325,7 +360,11 @@ foreach {name parameters instances groups} {
 test properties {parameters and centroids are recorded} {
     list [cellname property cap_test_2x2 parameters] [cellname property cap_test_2x2 centroids] \
          [cellname property cap_test_hold centroids]
-} {{rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 1} {A {1 0 0} B {3 0.667 0.667}} {A {4 1.5 0.5} B {4 1.5 0.5}}}
+} {{rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 1 ring 1} {A {1 0 0} B {3 0.667 0.667}} {A {4 1.5 0.5} B {4 1.5 0.5}}}
+
+test property-ring {a ringless array records ring 0} {
+    dict get [cellname property cap_test_ringless parameters] ring
+} 0
 
 test property-routing {the per-unit routing lengths are recorded and agree} {
     set result {}
@@ -390,6 +429,81 @@ foreach {name counts} {
         expr {abs($a - $b) < 0.5 ? "within" : "A $a B $b fF"}
     } within
 }
+
+# LAYERS
+
+# Sorted layers that carry paint in a cell and its subcells, from a flat copy
+set painted {
+    proc painted_layers {name} {
+        load $name
+        select top cell
+        expand
+        flatten ${name}_painted
+        load ${name}_painted
+        select top cell
+        select area
+        set layers [lsort -unique [lindex [what -list] 0]]
+        select clear
+        return $layers
+    }
+}
+eval $painted
+
+# The built GDS is read in a Magic of its own, because the kit's unit cells
+# are named after their size and would clash with those drawn here.
+proc built_layers {name} {
+    global root work painted env
+    set kit sky130A
+    if {[info exists env(PDK)]} {
+        set kit $env(PDK)
+    }
+    set rc [file join $env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
+    set path [file join $root build gds $name.gds]
+    set script [file join $work layers_$name.tcl]
+    set handle [open $script w]
+    puts $handle $painted
+    puts $handle [list set name $name]
+    puts $handle [list set path $path]
+    puts $handle {
+        if {[catch {
+            if {![file exists $path]} {
+                error "no built layout $path"
+            }
+            gds read $path
+            puts "layers: [painted_layers $name]"
+        } message]} {
+            puts "layers failed: $message"
+        }
+        quit -noprompt
+    }
+    close $handle
+    set here [pwd]
+    cd $work
+    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null} output
+    cd $here
+    if {![regexp -line {^layers: (.*)$} $output -> layers]} {
+        return "no layer list: [lindex [regexp -inline -line {^layers failed: .*$} $output] 0]"
+    }
+    return $layers
+}
+
+set ringless_layers {metal3 metal4 mimcap mimcapcontact via3}
+
+test layers-drawn-ringless {a ringless array drawn here paints only metal3, metal4, via3 and the kit's MiM layers} {
+    painted_layers cap_test_ringless
+} $ringless_layers
+
+test layers-built-ringless {the built cap_hold_ringless paints only metal3, metal4, via3 and the kit's MiM layers} {
+    built_layers cap_hold_ringless
+} $ringless_layers
+
+test layers-built-ring {the same listing finds the tap ring of the built cap_hold} {
+    lmap layer [built_layers cap_hold] {if {$layer in $ringless_layers} continue; set layer}
+} {locali metal1 psubdiff psubdiffcont pwell viali}
+
+test layers-built-missing {a layout that was never built gives no layer list} {
+    string match "no layer list: layers failed: no built layout *" [built_layers cap_never_built]
+} 1
 
 test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \

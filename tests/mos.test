@@ -176,7 +176,123 @@ test accept-mirror-cascode {mirror accepts the cascode type} {
     accepted mirror cascode {type cascode} type
 } cascode
 
-# PAIR PATTERN
+# MIRROR UNIT COUNTS
+
+foreach {label about changes message} {
+    units-one {one unit count}
+        {ratio {} units 4}
+        {units must list 2 or 3 unit counts (IN, OUT, OUT2), got '4'}
+    units-four {four unit counts}
+        {ratio {} units {2 2 2 2}}
+        {units must list 2 or 3 unit counts (IN, OUT, OUT2), got '2 2 2 2'}
+    units-zero {an output of no units}
+        {ratio {} units {2 0}}
+        {each unit count must be an integer from 1 to 48, got '0' in '2 0'}
+    units-large {a device one unit over the largest}
+        {ratio {} units {2 49}}
+        {each unit count must be an integer from 1 to 48, got '49' in '2 49'}
+    units-word {a unit count given as a word}
+        {ratio {} units {2 four}}
+        {each unit count must be an integer from 1 to 48, got 'four' in '2 four'}
+    units-odd {two devices of odd unit counts}
+        {ratio {} units {3 5}}
+        {a common centroid takes at most one odd unit count in a row, got A, B odd}
+    units-simple-cascode {cascode counts on a simple mirror}
+        {ratio {} units {2 2} cascode_units {2 2}}
+        {a simple mirror takes no cascode_units, got '2 2'}
+    cascode-missing {a cascode mirror by units without cascode counts}
+        {ratio {} type cascode units {2 2}}
+        {a cascode mirror with units needs cascode_units}
+    cascode-short {fewer cascode counts than devices}
+        {ratio {} type cascode units {4 4 2} cascode_units {2 2}}
+        {cascode_units must list 3 counts, one for each device, got '2 2'}
+    cascode-large {a cascode one unit over the largest}
+        {ratio {} type cascode units {2 2} cascode_units {2 49}}
+        {each cascode unit count must be an integer from 0 to 48, got '49' in '2 49'}
+    cascode-negative {a negative cascode count}
+        {ratio {} type cascode units {2 2} cascode_units {2 -1}}
+        {each cascode unit count must be an integer from 0 to 48, got '-1' in '2 -1'}
+    cascode-input-bare {an input without a cascode}
+        {ratio {} type cascode units {2 2} cascode_units {0 2}}
+        {the input's gates hang on its cascode, so IN needs at least one cascode unit, got '0 2'}
+    cascode-odd {two odd cascode counts}
+        {ratio {} type cascode units {2 2} cascode_units {1 3}}
+        {a common centroid takes at most one odd unit count in a row, got A, B odd}
+    cascode-with-ratio {cascode counts with a ratio}
+        {type cascode cascode_units {2 2}}
+        {cascode_units goes with units, not with ratio}
+} {
+    set changes [dict merge {type simple} $changes]
+    if {[dict exists $changes ratio] && [dict get $changes ratio] eq ""} {
+        set changes [dict remove $changes ratio]
+        set parameters [dict merge [dict remove [dict get $base mirror] ratio] \
+                            [list name refused_mirror_[string map {- _} $label]] $changes]
+    } else {
+        set parameters [dict merge [dict get $base mirror] \
+                            [list name refused_mirror_[string map {- _} $label]] $changes]
+    }
+    test refuse-mirror-$label "mirror refuses $about and makes no cell" \
+        [list refusal mirror $parameters [dict get $parameters name]] [list 1 "mirror: $message" 0]
+}
+
+test refuse-mirror-units-garbled {mirror refuses unit counts with an open brace and makes no cell} {
+    refusal mirror [list type simple polarity n units "2 \{4" w 2 l 0.5 name refused_mirror_garbled] \
+        refused_mirror_garbled
+} [list 1 "mirror: units must list 2 or 3 unit counts (IN, OUT, OUT2), got '2 \{4'" 0]
+
+proc accepted_units {label changes args} {
+    global base
+    set name accepted_mirror_[string map {- _} $label]
+    pastrel::mirror [dict merge [dict remove [dict get $base mirror] ratio] [list name $name] $changes]
+    set recorded [cellname property $name parameters]
+    return [lmap key $args {dict get $recorded $key}]
+}
+
+test accept-mirror-units-least {mirror accepts one unit a side} {
+    accepted_units units-least {units {1 2}} units order
+} {{1 2} BAB}
+
+test accept-mirror-units-most {mirror accepts the largest count on every device} {
+    accepted_units units-most {units {48 48 48} w 0.42} units
+} {{48 48 48}}
+
+test accept-mirror-units-one-odd {mirror puts the one odd count in the middle} {
+    accepted_units units-one-odd {units {2 4 1}} order
+} {BABCBAB}
+
+test accept-mirror-cascode-bare-output {mirror accepts an output without a cascode} {
+    accepted_units cascode-bare {type cascode units {4 4 2} cascode_units {2 2 0}} cascode_units cascode_order
+} {{2 2 0} ABBA}
+
+# Mean place of each group in an order, and the middle of the row
+proc centres {order} {
+    set places {}
+    for {set index 0} {$index < [string length $order]} {incr index} {
+        dict lappend places [string index $order $index] $index
+    }
+    set result {}
+    foreach group [lsort [dict keys $places]] {
+        set indices [dict get $places $group]
+        lappend result $group [llength $indices] \
+            [expr {double([tcl::mathop::+ {*}$indices]) / [llength $indices]}]
+    }
+    lappend result [expr {([string length $order] - 1) / 2.0}]
+    return $result
+}
+
+test order-front-end-block {the front end's 24 + 24 + 6 units all sit on the row's centre} {
+    centres [pastrel::centroid_order mirror {A 24 B 24 C 6}]
+} {A 24 26.5 B 24 26.5 C 6 26.5 26.5}
+
+test order-front-end-cascodes {the front end's 10 + 10 cascodes sit on their row's centre} {
+    centres [pastrel::centroid_order mirror {A 10 B 10}]
+} {A 10 9.5 B 10 9.5 9.5}
+
+test order-odd-either-order {one odd count takes the middle whichever group it is} {
+    list [centres [pastrel::centroid_order mirror {A 3 B 2}]] [centres [pastrel::centroid_order mirror {A 2 B 3}]]
+} {{A 3 2.0 B 2 2.0 2.0} {A 2 2.0 B 3 2.0 2.0}}
+
+# PAIR PATTERN AND SOURCE
 
 test refuse-pair-pattern {pair refuses an unknown pattern and makes no cell} {
     refused pair pattern-unknown {pattern abab}
@@ -185,6 +301,16 @@ test refuse-pair-pattern {pair refuses an unknown pattern and makes no cell} {
 test accept-pair-cross-quad {pair accepts the cross-quad pattern} {
     accepted pair cross-quad {pattern cross_quad} pattern
 } cross_quad
+
+foreach {label value} {word both empty {} capital Split} {
+    test refuse-pair-source-$label "pair refuses source '$value' and makes no cell" \
+        [list refused pair source-$label [list source $value]] \
+        [list 1 "pair: source must be shared or split, got '$value'" 0]
+}
+
+test accept-pair-source {pair records a shared source unless told to split it} {
+    list {*}[accepted pair source-default {} source] {*}[accepted pair source-split {source split} source]
+} {shared split}
 
 # KEYS
 
@@ -195,11 +321,11 @@ test refuse-device-key {device refuses an unknown key} {
 test refuse-mirror-key {mirror refuses an unknown key} {
     refusal mirror {type simple polarity n ratio 2 w 2 l 0.5 pattern abba name refused_mirror_key} \
         refused_mirror_key
-} {1 {mirror: unknown parameter 'pattern' (known: type polarity ratio w l fingers dummies name)} 0}
+} {1 {mirror: unknown parameter 'pattern' (known: type polarity ratio units cascode_units w l fingers dummies name)} 0}
 
 test refuse-pair-key {pair refuses an unknown key} {
     refusal pair {polarity n pattern abba w 2 l 0.5 ratio 2 name refused_pair_key} refused_pair_key
-} {1 {pair: unknown parameter 'ratio' (known: polarity pattern w l fingers dummies name)} 0}
+} {1 {pair: unknown parameter 'ratio' (known: polarity pattern source w l fingers dummies name)} 0}
 
 test refuse-device-missing-width {device refuses a missing w} {
     refusal device {polarity n l 0.5 name refused_device_missing} refused_device_missing
@@ -209,9 +335,14 @@ test refuse-device-missing-polarity {device refuses a missing polarity} {
     refusal device {w 2 l 0.5 name refused_device_unpolar} refused_device_unpolar
 } {1 {device: parameter polarity is required} 0}
 
-test refuse-mirror-missing-ratio {mirror refuses a missing ratio} {
+test refuse-mirror-missing-ratio {mirror refuses neither a ratio nor unit counts} {
     refusal mirror {type simple polarity n w 2 l 0.5 name refused_mirror_missing} refused_mirror_missing
-} {1 {mirror: parameter ratio is required} 0}
+} {1 {mirror: give either ratio or units, not both or neither} 0}
+
+test refuse-mirror-both {mirror refuses a ratio and unit counts together} {
+    refusal mirror {type simple polarity n ratio 2 units {1 2} w 2 l 0.5 name refused_mirror_both} \
+        refused_mirror_both
+} {1 {mirror: give either ratio or units, not both or neither} 0}
 
 test refuse-mirror-missing-type {mirror refuses a missing type} {
     refusal mirror {polarity n ratio 2 w 2 l 0.5 name refused_mirror_untyped} refused_mirror_untyped
@@ -378,6 +509,21 @@ test extract-pair-cross-quad-p {a cross-quad PMOS pair has 4 fingers a side and 
     pastrel::pair {polarity p pattern cross_quad w 2 l 0.5 fingers 2 name extract_pair_p}
     extracted extract_pair_p
 } {{G1 G2 D1 D2 SOURCE BODY} {{sky130_fd_pr__pfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 4 {D1/SOURCE G1 BODY} 4 {D2/SOURCE G2 BODY} 4}}
+
+test extract-mirror-units-p {a cascode PMOS block by units has OUT2 bare and its inner nets as ports} {
+    pastrel::mirror {type cascode polarity p units {4 4 2} cascode_units {2 2 0} w 2 l 0.5 name extract_block_p}
+    extracted extract_block_p
+} {{IN OUT OUT2 VB INNER_IN INNER_OUT SOURCE BODY} {{sky130_fd_pr__pfet_01v8 w=2 l=0.5}} {{BODY/BODY BODY BODY} 4 {IN/INNER_IN VB BODY} 2 {INNER_IN/SOURCE IN BODY} 4 {INNER_OUT/OUT VB BODY} 2 {INNER_OUT/SOURCE IN BODY} 4 {OUT2/SOURCE IN BODY} 2}}
+
+test extract-mirror-units-n {a simple NMOS block by units has three outputs' worth of units} {
+    pastrel::mirror {type simple polarity n units {2 4 1} w 2 l 0.5 name extract_block_n}
+    extracted extract_block_n
+} {{IN OUT OUT2 SOURCE BODY} {{sky130_fd_pr__nfet_01v8 w=2 l=0.5}} {{BODY/BODY BODY BODY} 2 {IN/SOURCE IN BODY} 2 {OUT/SOURCE IN BODY} 4 {OUT2/SOURCE IN BODY} 1}}
+
+test extract-pair-split-n {a split-source ABBA pair keeps S1 and S2 apart} {
+    pastrel::pair {polarity n pattern abba source split w 2 l 0.5 fingers 2 name extract_pair_split}
+    extracted extract_pair_split
+} {{G1 G2 D1 D2 S1 S2 BODY} {{sky130_fd_pr__nfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 2 {D1/S1 G1 BODY} 4 {D2/S2 G2 BODY} 4}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

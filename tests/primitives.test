@@ -42,8 +42,29 @@ test written-resistors {each resistor is its units in series, and each dummy sit
     write_schematics cells_passives.txt
     list [schematic_of case_res] [schematic_of case_ptat]
 } [list \
-    {{.subckt case_res A1 A2 B1 B2 VSS} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRB1 B1 B_2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRB2 B_2 B2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {.ends case_res}} \
-    {{.subckt case_ptat A1 A2 VSS} {XRA1 A1 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA2 A_2 A_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA3 A_3 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {.ends case_ptat}}]
+    {{.subckt case_res A1 A2 B1 B2 VSS} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRB1 B1 B_1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRB2 B_1 B2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.9} {.ends case_res}} \
+    {{.subckt case_ptat A1 A2 VSS} {XRA1 A1 A_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA2 A_1 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA3 A_2 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {.ends case_ptat}}]
+
+test written-resistors-taps {with taps each junction is a port between its resistor's ends, and the nets are the same without} {
+    list [write_schematics cells_res_taps.txt] [schematic_of case_taps] [schematic_of case_taps_off]
+} [list 0 \
+    {{.subckt case_taps A1 A_1 A_2 A2 B1 B_1 B2 VSS} {XRA1 A1 A_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA2 A_1 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA3 A_2 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRB1 B1 B_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRB2 B_1 B2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {.ends case_taps}} \
+    {{.subckt case_taps_off A1 A2 B1 B2 VSS} {XRA1 A1 A_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA2 A_1 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRA3 A_2 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRB1 B1 B_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRB2 B_1 B2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5} {.ends case_taps_off}}]
+
+foreach {list_name cell value} {
+    cells_bad_res_taps case_res_taps_two 2
+    cells_bad_res_taps_below case_res_taps_below -1
+    cells_bad_res_taps_word case_res_taps_word yes
+    cells_bad_res_taps_empty case_res_taps_empty {}
+} {
+    test $list_name "taps '$value' fails, naming the cell and the value, and writes no netlist" -body {
+        set failed [catch {
+            exec tclsh [file join $root schematic primitives.tcl] \
+                [file join $root tests cases $list_name.txt] $work 2>@1
+        } output]
+        list $failed [lindex [split $output \n] 0] [file exists [file join $work $cell.spice]]
+    } -result [list 1 "primitives: $cell: taps must be 0 or 1, got '$value'" 0]
+}
 
 test written-capacitors {each group is one device of its unit count, and the dummy ring has both plates on BOT} {
     write_schematics cells_passives.txt
@@ -64,6 +85,33 @@ foreach {list_name about} {
     cells_bad_cap_dummies {a dummy setting other than 0 or 1}
 } {
     test $list_name "$about fails" [list write_schematics $list_name.txt] 1
+}
+
+test written-capacitors-ring {an array without its tap ring has no VSS port, and ring 1 keeps it} {
+    list [write_schematics cells_cap_ring.txt] [schematic_of case_ringless] [lindex [schematic_of case_ringed] 0]
+} [list 0 \
+    {{.subckt case_ringless A B BOT} {XCA A BOT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4} {XCB B BOT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4} {.ends case_ringless}} \
+    {.subckt case_ringed A B BOT VSS}]
+
+# First line of the writer's refusal
+proc refusal {list_name} {
+    global root work
+    set failed [catch {
+        exec tclsh [file join $root schematic primitives.tcl] \
+            [file join $root tests cases $list_name] $work 2>@1
+    } output]
+    return [list $failed [lindex [split $output \n] 0]]
+}
+
+foreach {list_name message} {
+    cells_bad_cap_ring_two {case_cap_ring_two: ring must be 0 or 1, got '2'}
+    cells_bad_cap_ring_below {case_cap_ring_below: ring must be 0 or 1, got '-1'}
+    cells_bad_cap_ring_word {case_cap_ring_word: ring must be 0 or 1, got 'none'}
+    cells_bad_cap_ring_empty {case_cap_ring_empty: ring must be 0 or 1, got ''}
+    cells_bad_cap_ring_dummies {case_cap_ring_dummies: an array without its tap ring has no dummies, got dummies 1}
+} {
+    test $list_name "the writer refuses $list_name, naming the cell and the value" \
+        [list refusal $list_name.txt] [list 1 "primitives: $message"]
 }
 
 test bad-generator {an unknown generator fails and runs nothing} {
@@ -124,6 +172,22 @@ test written-mos-upper-limits {cells at the widest finger, the most fingers and 
     {{.subckt case_mos_most DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=16} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 m=8} {.ends case_mos_most}} \
     {{.subckt case_mos_leading_zero DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=10.00 l=2.50 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=10.00 l=2.50 m=2} {.ends case_mos_leading_zero}}]
 
+test written-mos-block {the front end's PMOS block has OUT2 bare and its cascodes' inner nets as ports} {
+    list [write_schematics cells_mos_units.txt] [schematic_of case_mos_block]
+} [list 0 \
+    {{.subckt case_mos_block IN OUT OUT2 VB INNER_IN INNER_OUT SOURCE BODY} {XMIN INNER_IN IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=24} {XMOUT INNER_OUT IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=24} {XMOUT2 OUT2 IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=6} {XMCIN IN VB INNER_IN BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=10} {XMCOUT OUT VB INNER_OUT BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=10} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=20.00 l=1.00 m=4} {.ends case_mos_block}}]
+
+test written-mos-block-limits {a simple block with one odd output and a cascode block at the largest counts are written} {
+    list [write_schematics cells_mos_units.txt] [schematic_of case_mos_block_simple] [schematic_of case_mos_block_most]
+} [list 0 \
+    {{.subckt case_mos_block_simple IN OUT OUT2 SOURCE BODY} {XMIN IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=2} {XMOUT OUT IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=4} {XMOUT2 OUT2 IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 m=2} {.ends case_mos_block_simple}} \
+    {{.subckt case_mos_block_most IN OUT VB INNER_IN INNER_OUT SOURCE BODY} {XMIN INNER_IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 m=48} {XMOUT INNER_OUT IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 m=48} {XMCIN IN VB INNER_IN BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 m=48} {XMCOUT OUT VB INNER_OUT BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 m=48} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 m=4} {.ends case_mos_block_most}}]
+
+test written-mos-split-pair {a split-source pair has S1 and S2 in place of SOURCE} {
+    list [write_schematics cells_mos_units.txt] [schematic_of case_mos_split]
+} [list 0 \
+    {{.subckt case_mos_split G1 G2 D1 D2 S1 S2 BODY} {XM1 D1 G1 S1 BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=4} {XM2 D2 G2 S2 BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=4} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=10.00 l=4.00 m=2} {.ends case_mos_split}}]
+
 # Returns the exit status, the first line printed and whether the cell's
 # netlist was written.
 proc refused_schematic {list_name cell} {
@@ -172,6 +236,32 @@ foreach {label about cell message} {
         {dummies must be from 1 to 4 at each end, got '0'}
     dummies-many {five dummies at each end} case_mos_dummies_many
         {dummies must be from 1 to 4 at each end, got '5'}
+    units-count {one unit count} case_mos_units_count
+        {units must hold 2 or 3 counts, got '4'}
+    units-zero {an output of no units} case_mos_units_zero
+        {a unit count must be 1 to 48, got '0'}
+    units-large {a device one unit over the largest} case_mos_units_large
+        {a unit count must be 1 to 48, got '49'}
+    units-odd {two odd unit counts} case_mos_units_odd
+        {at most one odd unit count a row, got IN, OUT}
+    units-ratio {a ratio and unit counts together} case_mos_units_ratio
+        {a mirror takes either ratio or units}
+    cascode-missing {a cascode mirror by units without cascode counts} case_mos_cascode_missing
+        {cascode_units are missing}
+    cascode-simple {cascode counts on a simple mirror} case_mos_cascode_simple
+        {a simple mirror has no cascode_units, got '2 2'}
+    cascode-count {fewer cascode counts than devices} case_mos_cascode_count
+        {cascode_units must hold 3 counts, got '2 2'}
+    cascode-large {a cascode one unit over the largest} case_mos_cascode_large
+        {a cascode unit count must be 0 to 48, got '49'}
+    cascode-input {an input without a cascode} case_mos_cascode_input
+        {IN needs a cascode, got cascode_units '0 2'}
+    cascode-odd {two odd cascode counts} case_mos_cascode_odd
+        {at most one odd unit count a row, got IN, OUT}
+    cascode-ratio {cascode counts with a ratio} case_mos_cascode_ratio
+        {cascode_units needs units, not ratio}
+    source {an unknown pair source} case_mos_source
+        {source must be shared or split, got 'both'}
 } {
     test refuse-mos-$label "$about fails and writes no netlist" \
         [list refused_schematic [string map {case_mos_ cells_mos_bad_} $cell].txt $cell] \

@@ -37,6 +37,29 @@ test res-one-group {a single resistor is held against one kit segment of its siz
     list $failed [regexp {sky130_fd_pr__res_xhigh_po_0p69 l=20.01} $text] [regexp {/ 10\) /} $text]
 } {0 1 1}
 
+test res-taps {a tapped string gets a node of its own on each junction port, in the cell's port order} {
+    lassign [write_deck res_array "cell_t  generator res_array  groups {A 4}  w 0.69  l 20.01  taps 1"] failed text
+    list $failed [regexp {\nXcell_t cell_t_A1 cell_t_A_1 cell_t_A_2 cell_t_A_3 cell_t_A2 0 cell_t\n} $text] \
+        [regexp -all {cell_t_A_[0-9]} $text]
+} {0 1 3}
+
+test res-taps-pair {a tapped pair lists each group's junctions between its ends} {
+    lassign [write_deck res_array "cell_u  generator res_array  groups {A 2 B 3}  w 0.35  l 3.5  taps 1"] failed text
+    list $failed [regexp {\nXcell_u cell_u_A1 cell_u_A_1 cell_u_A2 cell_u_B1 cell_u_B_1 cell_u_B_2 cell_u_B2 0 cell_u\n} $text]
+} {0 1}
+
+test res-taps-off {without taps only the ends are connected} {
+    lassign [write_deck res_array "cell_v  generator res_array  groups {A 4}  w 0.69  l 20.01  taps 0"] failed text
+    list $failed [regexp {\nXcell_v cell_v_A1 cell_v_A2 0 cell_v\n} $text]
+} {0 1}
+
+foreach {label value} {two 2 word yes empty {{}}} {
+    test res-taps-$label "a taps setting of $value fails" {
+        lassign [write_deck res_array "cell_w  generator res_array  groups {A 4}  w 0.69  l 20.01  taps $value"] failed text
+        list $failed $text
+    } {1 {}}
+}
+
 test res-three-groups {three resistors in one cell fail} {
     lindex [write_deck res_array "cell_c  generator res_array  groups {A 1 B 1 C 1}  w 0.69  l 6.9"] 0
 } 1
@@ -70,6 +93,34 @@ test cap-counts-reversed {the larger group first gives the reversed counts} {
     lassign [write_deck cap_array "cell_h  generator cap_array  rows 2 columns 2  w 20 l 20  pattern {BA AA}"] failed text
     list $failed [regexp {/ 1\) / \(abs\(imag\(i\(Vcell_h_A_A\)\)\) / \(2 \* pi \* 1e6\) / 3\)} $text]
 } {0 1}
+
+test cap-ringless {an array without its tap ring has no VSS node, and one with it keeps its own} {
+    lassign [write_deck cap_array "cell_ga  generator cap_array  rows 2 columns 4  w 27 l 27  pattern {ABAB BABA}  dummies 0  ring 0
+cell_gb  generator cap_array  rows 2 columns 2  w 20 l 20  pattern {AB BB}  ring 1"] failed text
+    list $failed [regexp {VSS} [join [lsearch -all -inline [split $text \n] *cell_ga*] \n]] \
+        [regexp {\nXcell_ga_A cell_ga_A_A cell_ga_A_B cell_ga_A_BOT cell_ga\n} $text] \
+        [regexp {\nXcell_gb_B cell_gb_B_A cell_gb_B_B cell_gb_B_BOT cell_gb_B_VSS cell_gb\n} $text] \
+        [regexp {/ 4\) / \(abs\(imag\(i\(Vcell_ga_A_A\)\)\) / \(2 \* pi \* 1e6\) / 4\)} $text]
+} {0 0 1 1 1}
+
+# First line of what the capacitor bench printed, and whether it wrote a deck
+proc cap_refusal {list_text} {
+    global root work
+    set list_path [file join $work cap_refusal.txt]
+    set handle [open $list_path w]
+    puts $handle $list_text
+    close $handle
+    set deck [file join $work cap_refusal.sp]
+    file delete -force $deck
+    set failed [catch {exec tclsh [file join $root benches cap_array ratio.tcl] $list_path $deck 2>@1} output]
+    return [list $failed [lindex [split $output \n] 0] [file exists $deck]]
+}
+
+foreach value {2 -1 none} {
+    test cap-ring-$value "ring '$value' fails, naming the cell and the value" {
+        cap_refusal "cell_gc  generator cap_array  rows 2 columns 4  w 27 l 27  pattern {ABAB BABA}  dummies 0  ring $value"
+    } [list 1 "ratio: cell_gc: ring must be 0 or 1, got '$value'" 0]
+}
 
 test cap-one-group {a pattern of one letter fails} {
     lindex [write_deck cap_array "cell_i  generator cap_array  rows 2 columns 2  w 20 l 20  pattern {AA AA}"] 0
@@ -164,6 +215,39 @@ $cascode_p"] failed text
         [regexp {meas dc error_at_0p3_pct find error at=1.5\n} $text]
 } {0 1 1 1}
 
+set block_p "cell_ba  generator mirror  type cascode  polarity p  units {24 24 6}  cascode_units {10 10 0}  w 20  l 1"
+
+test mirror-units-block {a PMOS block holds OUT 1.2 V below VDD, OUT2 at the input device's drain, and reads OUT2 at a quarter} {
+    lassign [write_mirror_deck ratio.tcl ratio $block_p] failed text
+    list $failed \
+        [regexp {Xcell_ba cell_ba_in cell_ba_out cell_ba_out2 cell_ba_vb cell_ba_inner_in cell_ba_inner_out vdd vdd cell_ba\n} $text] \
+        [regexp {Vcell_ba_out cell_ba_force 0 \{vdd - 1.2\}} $text] \
+        [regexp {Ecell_ba_out2 cell_ba_out2_force 0 cell_ba_inner_in 0 1} $text] \
+        [regexp {let error_pct = 100 \* \(-i\(Vcell_ba_sense\) / 1e-07 - 1\)} $text] \
+        [regexp {echo cell_ba OUT2\nlet error_pct = 100 \* \(-i\(Vcell_ba_sense_out2\) / 2.5e-08 - 1\)} $text]
+} {0 1 1 1 1 1}
+
+test mirror-units-simple {a simple NMOS block holds both outputs at IN, at twice and half the input} {
+    lassign [write_mirror_deck ratio.tcl ratio \
+        "cell_bb  generator mirror  type simple  polarity n  units {2 4 1}  w 2  l 0.5"] failed text
+    list $failed [regexp {Xcell_bb cell_bb_in cell_bb_out cell_bb_out2 0 0 cell_bb\n} $text] \
+        [regexp {Ecell_bb cell_bb_force 0 cell_bb_in 0 1} $text] \
+        [regexp {Ecell_bb_out2 cell_bb_out2_force 0 cell_bb_in 0 1} $text] \
+        [regexp {/ 2e-07 - 1} $text] [regexp {/ 5e-08 - 1} $text]
+} {0 1 1 1 1 1}
+
+test mirror-units-headroom {the headroom deck reads a block's inner nets from its ports} {
+    lassign [write_mirror_deck ratio.tcl headroom $block_p] failed text
+    list $failed [regexp {v\(vdd\) - v\(cell_ba_inner_in\)} $text] [regexp {xcell_ba\.} $text]
+} {0 1 0}
+
+foreach {label units} {zero {0 2} word {2 four} one 4} {
+    test mirror-units-$label "unit counts '$units' fail" {
+        lindex [write_mirror_deck ratio.tcl ratio \
+            "cell_bc  generator mirror  type simple  polarity n  units {$units}  w 2  l 0.5"] 0
+    } 1
+}
+
 test mirror-ratio-five {a ratio of 5 fails} {
     lindex [write_mirror_deck ratio.tcl ratio "cell_t  generator mirror  type simple  polarity n  ratio 5  w 20  l 1"] 0
 } 1
@@ -205,6 +289,15 @@ test offset-pair-p {a PMOS pair takes 200 nA from VDD with its drains at 0.3 V} 
         [regexp {Vcell_y_d1 cell_y_d1 0 0.3} $text] \
         [regexp {dc Vcell_y_g2 0.5500 0.6500 0.0001} $text]
 } {0 1 1 1}
+
+test offset-pair-split {a split-source pair has both sources on the tail} {
+    lassign [write_mirror_deck offset.tcl offset "cell_xs  generator pair  polarity n  pattern abba  source split  w 20  l 4  fingers 2"] failed text
+    list $failed [regexp {Xcell_xs cell_xs_g1 cell_xs_g2 cell_xs_d1 cell_xs_d2 cell_xs_source cell_xs_source 0 cell_xs} $text]
+} {0 1}
+
+test offset-pair-source {an unknown source fails} {
+    lindex [write_mirror_deck offset.tcl offset "cell_xt  generator pair  polarity n  pattern abba  source both  w 20  l 4"] 0
+} 1
 
 test offset-none {a list without a pair fails} {
     lindex [write_mirror_deck offset.tcl offset $simple_n] 0

@@ -149,7 +149,7 @@ test refuse-groups-repeated {a group named twice is refused} -body {
 
 test refuse-key {an unknown parameter is refused} {
     refused {groups {A 1 B 2} w 0.35 l 3.5 ratio 2 name refused_key}
-} {1 {res_array: unknown parameter 'ratio' (known: groups w l pattern dummies ring name)} 0}
+} {1 {res_array: unknown parameter 'ratio' (known: groups w l pattern dummies ring taps name)} 0}
 
 test refuse-missing-w {a missing width is refused} {
     refused {groups {A 1 B 2} l 3.5 name refused_no_w}
@@ -209,6 +209,63 @@ test accept-centroid-one-odd {a centroid with one odd group is accepted} {
 test accept-interdigitated-odd {two odd groups interdigitate} {
     accepted {groups {A 1 B 1} w 0.35 l 3.5 pattern interdigitated} order
 } AB
+
+# JUNCTION TAPS
+
+test refuse-taps-two {a taps setting of 2 is refused} {
+    refused {groups {A 3} w 0.35 l 3.5 taps 2 name refused_taps2}
+} {1 {res_array: taps must be 0 or 1, got '2'} 0}
+
+test refuse-taps-negative {a taps setting of -1 is refused} {
+    refused {groups {A 3} w 0.35 l 3.5 taps -1 name refused_taps_negative}
+} {1 {res_array: taps must be 0 or 1, got '-1'} 0}
+
+test refuse-taps-word {a taps setting given as a word is refused} {
+    refused {groups {A 3} w 0.35 l 3.5 taps yes name refused_taps_word}
+} {1 {res_array: taps must be 0 or 1, got 'yes'} 0}
+
+test refuse-taps-empty {an empty taps setting is refused} {
+    refused {groups {A 3} w 0.35 l 3.5 taps {} name refused_taps_empty}
+} {1 {res_array: taps must be 0 or 1, got ''} 0}
+
+test accept-taps {taps 0 and taps 1 are accepted, and 0 is the default} {
+    list {*}[accepted {groups {A 3} w 0.35 l 3.5 taps 0} taps] \
+         {*}[accepted {groups {A 3} w 0.35 l 3.5 taps 1} taps] \
+         {*}[accepted {groups {A 3} w 0.35 l 3.5} taps]
+} {0 1 0}
+
+test refuse-taps-ring0 {taps without a ring are refused} {
+    refused {groups {A 3} w 0.35 l 3.5 taps 1 ring 0 name refused_taps_ring0}
+} {1 {res_array: taps 1 needs ring 1, got ring 0} 0}
+
+test accept-ring0-untapped {ring 0 without taps is accepted} {
+    accepted {groups {A 3} w 0.35 l 3.5 taps 0 ring 0} taps ring
+} {0 0}
+
+# In D BABBBAB D the A jumper spans the whole top of B_3's.
+test refuse-taps-enclosed {a junction under a wider jumper further out is refused} {
+    refused {groups {A 2 B 5} w 0.35 l 3.5 pattern centroid taps 1 name refused_enclosed}
+} {1 {res_array: junction B_3 has no way out past the jumpers at the top end} 0}
+
+test refuse-taps-enclosed-reversed {the same row with the counts swapped is refused} {
+    refused {groups {A 5 B 2} w 0.35 l 3.5 pattern centroid taps 1 name refused_enclosed_reversed}
+} {1 {res_array: junction A_3 has no way out past the jumpers at the top end} 0}
+
+test way-out-free {a track with nothing further out has its pin in the middle} {
+    pastrel::res_way_out 0 1 {}
+} 0.500
+
+test way-out-spacing {a block at exactly the spacing leaves the track free, one 10 nm closer does not} {
+    list [pastrel::res_way_out 0 1 {{-1 -0.30}}] [pastrel::res_way_out 0 1 {{-1 -0.29}}]
+} {0.500 0.505}
+
+test way-out-first {the first free piece of the track is taken} {
+    pastrel::res_way_out 0 1 {{0.31 0.69}}
+} 0.005
+
+test way-out-none {a track under a wider block has no way out} {
+    pastrel::res_way_out 0 1 {{-0.5 1.5}}
+} {}
 
 # ORDERS
 
@@ -343,6 +400,167 @@ test draw-extract {the extracted array has one segment per unit and dummy} {
     }
     list $ports [lsort $segments] [dict size $inner] $devices
 } {{A1 A2 B1 B2 VSS} {{A1 A2 VSS} {B1 inner VSS} {B2 inner VSS} {VSS VSS VSS} {VSS VSS VSS}} 1 {{sky130_fd_pr__res_xhigh_po_0p35 l=3.5}}}
+
+# TAPPED ARRAYS
+
+proc port_list {name} {
+    open_cell $name
+    set names {}
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        lappend names $index [port $index name]
+    }
+    return $names
+}
+
+# Extracts a cell in the scratch directory and returns its subcircuit's
+# lines.
+proc extracted_lines {name} {
+    global work
+    open_cell $name
+    set here [pwd]
+    cd $work
+    set failed [catch {
+        extract all
+        ext2spice lvs
+        ext2spice
+    } message]
+    cd $here
+    if {$failed} {
+        error $message
+    }
+    set handle [open [file join $work $name.spice]]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[lrange $line 0 1] eq [list .subckt $name]} {
+            set inside 1
+        } elseif {[string match .ends* $line]} {
+            set inside 0
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Follows each group's segments along the row in the extracted cell and
+# returns the net at its start, at each junction and at its end. Segment
+# instances are named by their column.
+proc chain_nets {name} {
+    set segments {}
+    foreach line [lrange [extracted_lines $name] 1 end] {
+        if {[regexp {^Xr_c([0-9]+) (\S+) (\S+) } $line -> column first second]} {
+            dict set segments $column [list $first $second]
+        }
+    }
+    set parameters [cellname property $name parameters]
+    set row [dict get $parameters order]
+    set result {}
+    foreach {group units} [dict get $parameters groups] {
+        set nets {}
+        for {set column 0} {$column < [string length $row]} {incr column} {
+            if {[string index $row $column] eq $group} {
+                lappend nets [dict get $segments $column]
+            }
+        }
+        lappend result {*}[lmap net [lindex $nets 0] {expr {$net in [lindex $nets 1] ? [continue] : $net}}]
+        for {set unit 1} {$unit < $units} {incr unit} {
+            lappend result {*}[lmap net [lindex $nets $unit-1] {
+                expr {$net in [lindex $nets $unit] ? $net : [continue]}
+            }]
+        }
+        lappend result {*}[lmap net [lindex $nets end] {expr {$net in [lindex $nets end-1] ? [continue] : $net}}]
+    }
+    return $result
+}
+
+test taps-ports {a tapped array has each group's start, junctions and end in order, then VSS} {
+    pastrel::res_array {groups {A 2 B 4} w 0.35 l 3.5 pattern centroid taps 1 name tapped_2to4}
+    port_list tapped_2to4
+} {1 A1 2 A_1 3 A2 4 B1 5 B_1 6 B_2 7 B_3 8 B2 9 VSS}
+
+test taps-ports-string {a tapped string of four units has three junction ports} {
+    pastrel::res_array {groups {A 4} w 0.69 l 3.5 taps 1 name tapped_string}
+    port_list tapped_string
+} {1 A1 2 A_1 3 A_2 4 A_3 5 A2 6 VSS}
+
+test taps-ports-untapped {the same array without taps keeps only the ends} {
+    pastrel::res_array {groups {A 2 B 4} w 0.35 l 3.5 pattern centroid name untapped_2to4}
+    port_list untapped_2to4
+} {1 A1 2 A2 3 B1 4 B2 5 VSS}
+
+test taps-extract {each junction port lands on the net between its two units} {
+    chain_nets tapped_2to4
+} {A1 A_1 A2 B1 B_1 B_2 B_3 B2}
+
+test taps-extract-string {each junction port of a string lands on its own junction} {
+    chain_nets tapped_string
+} {A1 A_1 A_2 A_3 A2}
+
+test taps-extract-ports {the tapped array's subcircuit lists the ports in the cell's order} {
+    lindex [extracted_lines tapped_2to4] 0
+} {.subckt tapped_2to4 A1 A_1 A2 B1 B_1 B_2 B_3 B2 VSS}
+
+# A parent draws metal2 from each junction pin straight out past the ring,
+# away from the row, and labels it outside the cell. The box reads in
+# Magic's internal units, and paint goes in microns, because paint given in
+# internal units lands at half scale in a cell created after the grid
+# was refined.
+proc reach_junctions {name} {
+    set ports [port_list $name]
+    pastrel::place_box 0 0 1 1
+    set micron [expr {double([lindex [box values] 2])}]
+    open_cell $name
+    lassign [lmap value [box values] {expr {$value / $micron}}] - bottom - top
+
+    pastrel::new_cell reach ${name}_parent
+    box values 0 0 0 0
+    getcell $name child 0 0 parent 0 0
+    set instance [instance list self]
+    set pins {}
+    foreach port [dict values $ports] {
+        if {![string match *_* $port]} {
+            continue
+        }
+        findlabel $instance/$port
+        lassign [lmap value [box values] {expr {$value / $micron}}] x1 y1 x2 y2
+        dict set pins $port 1
+        if {$y1 + $y2 > $bottom + $top} {
+            pastrel::rect metal2 $x1 $y1 $x2 [expr {$top + 1}]
+            pastrel::place_box $x1 [expr {$top + 1 - ($y2 - $y1)}] $x2 [expr {$top + 1}]
+        } else {
+            pastrel::rect metal2 $x1 [expr {$bottom - 1}] $x2 $y2
+            pastrel::place_box $x1 [expr {$bottom - 1}] $x2 [expr {$bottom - 1 + ($y2 - $y1)}]
+        }
+        label P_$port FreeSans 0.3um 0 0 0 c metal2
+    }
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+
+    # the instance's nets, by the child's port names
+    set text [join [extracted_lines ${name}_parent] \n]
+    set line [lsearch -inline [split [regsub -all {\n\+} $text " "] \n] "X$instance *"]
+    set nets {}
+    foreach port [dict values $ports] net [lrange $line 1 end-1] {
+        if {[dict exists $pins $port]} {
+            lappend nets $port $net
+        }
+    }
+    return [list $errors $nets]
+}
+
+test taps-reach {a parent's metal2 reaches every junction from outside the cell, clean in DRC} {
+    reach_junctions tapped_2to4
+} {0 {A_1 P_A_1 B_1 P_B_1 B_2 P_B_2 B_3 P_B_3}}
+
+test taps-reach-string {a parent's metal2 reaches every junction of a string} {
+    reach_junctions tapped_string
+} {0 {A_1 P_A_1 A_2 P_A_2 A_3 P_A_3}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -90,6 +90,62 @@ test shorted-vss {the end of A shorted to VSS fails} -body {
     expr {[llength [findings lengths_shorted_vss]] > 0}
 } -result 1
 
+# JUNCTION PORTS
+
+set string {groups {A 3} w 0.35 l 3.5 taps 1}
+
+proc tap_findings {name {changes {}}} {
+    global cases string
+    set netlist [lengths::read_netlist [file join $cases $name.spice]]
+    return [lengths::check_cell $name [dict merge $string $changes] $netlist]
+}
+
+test taps-clean {a string with each junction port on its own junction passes} {
+    tap_findings lengths_taps
+} {}
+
+test taps-extracted {the extracted res_ptat with its nine junction ports passes} {
+    set netlist [lengths::read_netlist [file join $cases lengths_ptat_taps.spice]]
+    lengths::check_cell res_ptat {groups {A 10} w 0.69 l 20.01 taps 1} $netlist
+} {}
+
+test taps-extracted-untapped {the same netlist fails where the cell has no taps} {
+    set netlist [lengths::read_netlist [file join $cases lengths_ptat_taps.spice]]
+    lrange [lengths::check_cell res_ptat {groups {A 10} w 0.69 l 20.01} $netlist] 0 1
+} {{a port A_1 that the cell does not have} {a port A_2 that the cell does not have}}
+
+test taps-off {junction ports fail where the cell has taps 0} {
+    tap_findings lengths_taps {taps 0}
+} {{a port A_1 that the cell does not have} {a port A_2 that the cell does not have}}
+
+test taps-swapped {junction ports on each other's junctions fail} {
+    tap_findings lengths_taps_swapped
+} {{A_1 is on the junction after unit 2, not 1} {A_2 is on the junction after unit 1, not 2}}
+
+test taps-shorted {two junction ports shorted together fail} {
+    lindex [tap_findings lengths_taps_shorted] 0
+} {ports A_1 and A_2 are shorted}
+
+test taps-shorted-chain {the short also breaks the chain and moves the second port} {
+    lrange [tap_findings lengths_taps_shorted] 1 end
+} {{A is not one series chain (2 segments at one node)} {A has 1 segments, not 3} {A is 3.500 um long, not 10.500} {A_2 is on the junction after unit 1, not 2} {2 segments in no resistor}}
+
+test taps-end {a junction port on the end of the string fails} {
+    tap_findings lengths_taps_end
+} {{ports A_2 and A2 are shorted} {A_2 is on no junction of A}}
+
+test taps-loose {a junction port on no segment fails} {
+    tap_findings lengths_taps_loose
+} {{A_2 is on no junction of A}}
+
+test taps-missing {a missing junction port fails} {
+    tap_findings lengths_taps_missing
+} {{no port A_2}}
+
+test taps-bad {a taps setting other than 0 or 1 fails} {
+    list [tap_findings lengths_taps {taps 2}] [tap_findings lengths_taps {taps yes}]
+} {{{taps must be 0 or 1, got '2'}} {{taps must be 0 or 1, got 'yes'}}}
+
 # BAD NETLISTS
 
 test unparsed {a line the reader does not know fails} -body {

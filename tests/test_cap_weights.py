@@ -176,11 +176,28 @@ def test_failed_run_fails(tmp_path, script):
 
 
 def test_library_list():
-    arrays = weights.read_library((ROOT / "cells" / "cap_array.txt").read_text())
+    arrays, ringless = weights.read_library((ROOT / "cells" / "cap_array.txt").read_text())
     hold = [array for array in arrays if array.name == "cap_hold"]
     assert len(hold) == 1 and hold[0].dummies == 0 and hold[0].pattern == ("ABAB", "BABA")
+    assert ringless == ["cap_hold_ringless"]
     with pytest.raises(weights.WeightsError):
         weights.read_library("cap_x generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB\n")
+
+
+def test_library_ringless_left_out():
+    arrays, ringless = weights.read_library(
+        "cap_y generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB} dummies 0 ring 0\n"
+        "cap_z generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB} ring 1\n")
+    assert [array.name for array in arrays] == ["cap_z"] and ringless == ["cap_y"]
+
+
+@pytest.mark.parametrize("line", (
+    "cap_y generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB} ring 2",
+    "cap_y generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB} shield 1",
+))
+def test_library_refuses_unknown_ring_and_keys(line):
+    with pytest.raises(weights.WeightsError):
+        weights.read_library(line + "\n")
 
 
 def test_draw_is_fixed():

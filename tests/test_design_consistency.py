@@ -119,3 +119,26 @@ def test_mirror_unit_is_the_front_end_mirror_unit():
     for name, cell in mos_cells().items():
         if cell["generator"] == "mirror":
             assert (float(cell["w"]), float(cell["l"])) == (size["w"], size["l"]), name
+
+
+def test_front_end_split_pair_cell_is_the_sized_pair():
+    cell = mos_cells()["pair_n_abba_split"]
+    assert cell["polarity"] == "n" and cell["pattern"] == "abba" and cell["source"] == "split"
+    for name in ("M1", "M2"):
+        size = DESIGN["devices"][name]
+        assert 2 * float(cell["w"]) == size["w"] * size["units"], name
+        assert float(cell["w"]) / int(cell["fingers"]) == size["w"], name
+        assert float(cell["l"]) == size["l"], name
+
+
+def test_front_end_mirror_block_is_the_sized_mirror():
+    cell = mos_cells()["mirror_p_cascode_24_24_6"]
+    devices = DESIGN["devices"]
+    assert cell["polarity"] == "p" and cell["type"] == "cascode"
+    assert [int(count) for count in cell["units"].split()] == \
+        [devices[name]["units"] for name in ("M4", "M3", "M7")]
+    assert [int(count) for count in cell["cascode_units"].split()] == \
+        [devices["M6"]["units"], devices["M5"]["units"], 0]
+    for name in ("M3", "M4", "M5", "M6", "M7"):
+        assert (float(cell["w"]) / int(cell.get("fingers", "1")), float(cell["l"])) == \
+            (devices[name]["w"], devices[name]["l"]), name

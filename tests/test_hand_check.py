@@ -117,3 +117,19 @@ def test_over_limit_either_side(reference, value, limit, over):
 def test_over_limit_refuses_a_garbled_value():
     with pytest.raises(ValueError):
         hand_check.over_limit(400.0, math.nan, 0.5)
+
+
+def test_tapped_string_instance_leaves_every_junction_open():
+    netlist = ".subckt res_ptat A1 A_1 A_2 A2 VSS\nR1 A1 A_1 1k\n.ends\n"
+    assert hand_check.resistor_instance(netlist, "res_ptat") == "Xcell high tap_a_1 tap_a_2 low 0 res_ptat"
+
+
+def test_plain_string_instance():
+    netlist = ".subckt res_ptat A1 A2 VSS\n.ends\n"
+    assert hand_check.resistor_instance(netlist, "res_ptat") == "Xcell high low 0 res_ptat"
+
+
+@pytest.mark.parametrize("netlist", (".subckt res_ptat A1 VSS\n.ends\n", ".subckt res_other A1 A2 VSS\n.ends\n"))
+def test_string_without_its_ports_fails(netlist):
+    with pytest.raises(SystemExit):
+        hand_check.resistor_instance(netlist, "res_ptat")

@@ -23,6 +23,16 @@ if {[catch {
         if {[llength $groups] != 2} {
             error "$cell: the bench takes two groups"
         }
+        set ports [list {*}$groups BOT]
+        set ring 1
+        if {[dict exists $parameters ring]} {
+            set ring [dict get $parameters ring]
+        }
+        switch -exact -- $ring {
+            1 {lappend ports VSS}
+            0 {}
+            default {error "$cell: ring must be 0 or 1, got '$ring'"}
+        }
 
         # One copy of the array for each group: the group's top plate is
         # driven and every other port is held at ground.
@@ -30,7 +40,7 @@ if {[catch {
         foreach driven $groups {
             set copy ${cell}_$driven
             set nodes {}
-            foreach port [list {*}$groups BOT VSS] {
+            foreach port $ports {
                 lappend nodes ${copy}_$port
                 if {$port eq $driven} {
                     lappend instances "V${copy}_$port ${copy}_$port 0 dc 0 ac 1"

@@ -30,6 +30,17 @@ if {[catch {
         if {![dict exists $levels $polarity]} {
             error "$cell: bad polarity '$polarity'"
         }
+        set source shared
+        if {[dict exists $parameters source]} {
+            set source [dict get $parameters source]
+        }
+
+        # A split pair's sources are joined at the tail
+        switch -- $source {
+            shared {set sources ${cell}_source}
+            split {set sources [list ${cell}_source ${cell}_source]}
+            default {error "$cell: bad source '$source'"}
+        }
         set common [dict get $levels $polarity common]
         set drain [dict get $levels $polarity drain]
         if {$polarity eq "n"} {
@@ -44,7 +55,7 @@ if {[catch {
             "V${cell}_g2 ${cell}_g2 0 $common" \
             "V${cell}_d1 ${cell}_d1 0 $drain" \
             "V${cell}_d2 ${cell}_d2 0 $drain" \
-            "X$cell ${cell}_g1 ${cell}_g2 ${cell}_d1 ${cell}_d2 ${cell}_source $body $cell"
+            "X$cell ${cell}_g1 ${cell}_g2 ${cell}_d1 ${cell}_d2 [join $sources] $body $cell"
         lappend analysis \
             "dc V${cell}_g2 [format %.4f [expr {$common - $sweep_half}]] [format %.4f [expr {$common + $sweep_half}]] 0.0001" \
             "let difference = i(V${cell}_d1) - i(V${cell}_d2)" \

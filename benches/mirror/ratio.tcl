@@ -28,19 +28,55 @@ if {[catch {
         if {[dict get $parameters generator] ne "mirror"} {
             continue
         }
-        set ratio [dict get $parameters ratio]
         set type [dict get $parameters type]
         set polarity [dict get $parameters polarity]
-        if {![regexp {^[1-4]$} $ratio] || $type ni {simple cascode} || $polarity ni {n p}} {
+        if {$type ni {simple cascode} || $polarity ni {n p}} {
             error "$cell: bad mirror parameters"
         }
-        if {$mode eq "match" && $ratio != 1} {
+
+        # Outputs, each {port ratio cascoded}, and the inner nets that are
+        # ports of a mirror given by unit counts
+        if {[dict exists $parameters ratio]} {
+            set ratio [dict get $parameters ratio]
+            if {![regexp {^[1-4]$} $ratio]} {
+                error "$cell: bad mirror ratio '$ratio'"
+            }
+            set outputs [list [list OUT $ratio [expr {$type eq "cascode"}]]]
+            set inner_ports {}
+        } else {
+            set units [dict get $parameters units]
+            set cascode_units [expr {$type eq "cascode" ? [dict get $parameters cascode_units] : {0 0 0}}]
+            if {[llength $units] ni {2 3} || [llength $cascode_units] < [llength $units]} {
+                error "$cell: bad unit counts '$units'"
+            }
+            foreach value [concat $units [lrange $cascode_units 0 [llength $units]-1]] {
+                if {![regexp {^[0-9]+$} $value]} {
+                    error "$cell: bad unit counts '$units'"
+                }
+            }
+            set input [lindex $units 0]
+            if {$input == 0} {
+                error "$cell: bad unit counts '$units'"
+            }
+            set outputs {}
+            set inner_ports {}
+            foreach port {IN OUT OUT2} count $units cascode $cascode_units {
+                if {$count eq ""} {
+                    continue
+                }
+                if {$port ne "IN"} {
+                    lappend outputs [list $port [format %g [expr {double($count) / $input}]] [expr {$cascode > 0}]]
+                }
+                if {$cascode > 0} {
+                    lappend inner_ports INNER_$port
+                }
+            }
+        }
+        if {$mode eq "match" && ([llength $outputs] != 1 || [lindex $outputs 0 1] != 1)} {
             continue
         }
 
         set in ${cell}_in
-        set out ${cell}_out
-        set force ${cell}_force
         if {$polarity eq "n"} {
             set rail 0
             lappend instances "I$cell vdd $in $input_current"
@@ -55,41 +91,67 @@ if {[catch {
             set sign -
         }
 
-        if {$mode eq "range"} {
-            lappend instances "V${cell}_out $force 0 0"
-        } elseif {$type eq "simple"} {
-            lappend instances "E$cell $force 0 $in 0 1"
-        } else {
-            lappend instances "V${cell}_out $force 0 $held"
+        # A simple output is held at IN, a cascoded one at a fixed voltage,
+        # and a bare output of a cascode mirror at the input device's drain.
+        # The range mode sweeps OUT instead.
+        set nodes {}
+        foreach driven $outputs {
+            lassign $driven port ratio cascoded
+            set suffix [expr {$port eq "OUT" ? "" : "_[string tolower $port]"}]
+            set out ${cell}_[string tolower $port]
+            set force ${cell}${suffix}_force
+            if {$mode eq "range" && $port eq "OUT"} {
+                lappend instances "V${cell}_out $force 0 0"
+            } elseif {$type eq "simple"} {
+                lappend instances "E$cell$suffix $force 0 $in 0 1"
+            } elseif {$cascoded} {
+                lappend instances "V$out $force 0 $held"
+            } else {
+                lappend instances "E$cell$suffix $force 0 ${cell}_inner_in 0 1"
+            }
+            lappend instances "V${cell}_sense$suffix $force $out 0"
+            lappend nodes $out
         }
-        lappend instances "V${cell}_sense $force $out 0"
+        set nodes [linsert $nodes 0 $in]
         if {$type eq "simple"} {
-            lappend instances "X$cell $in $out $rail $rail $cell"
+            lappend instances "X$cell [join $nodes] $rail $rail $cell"
         } else {
+            set inner_nodes [lmap port $inner_ports {string cat ${cell}_ [string tolower $port]}]
             lappend instances "B${cell}_vb ${cell}_vb 0 v = v($in) $toward $bias_offset" \
-                "X$cell $in $out ${cell}_vb $rail $rail $cell"
+                "X$cell [join [concat $nodes ${cell}_vb $inner_nodes $rail $rail $cell]]"
         }
 
-        set current "${sign}i(V${cell}_sense)"
-        set error "100 * ($current / [format %g [expr {$ratio * $input_current}]] - 1)"
         # Mismatch statistics need one value of each name a sample
-        if {$mode eq "range"} {
-            lappend sweeps [list $cell $polarity $error]
-        } elseif {$mode eq "match"} {
-            set name ${polarity}_${type}_pct
-            if {[lsearch -exact $measures "print $name"] >= 0} {
-                error "$cell: a second 1:1 mirror of kind $polarity $type"
+        foreach driven $outputs {
+            lassign $driven port ratio
+            set suffix [expr {$port eq "OUT" ? "" : "_[string tolower $port]"}]
+            set current "${sign}i(V${cell}_sense$suffix)"
+            set error "100 * ($current / [format %g [expr {$ratio * $input_current}]] - 1)"
+            if {$mode eq "range" && $port eq "OUT"} {
+                lappend sweeps [list $cell $polarity $error]
+            } elseif {$mode eq "match"} {
+                set name ${polarity}_${type}_pct
+                if {[lsearch -exact $measures "print $name"] >= 0} {
+                    error "$cell: a second 1:1 mirror of kind $polarity $type"
+                }
+                lappend measures "echo $cell" "let $name = $error" "print $name"
+            } elseif {$mode eq "ratio"} {
+                lappend measures [string trim "echo $cell [string map {OUT2 OUT2 OUT {}} $port]"] \
+                    "let error_pct = $error" "print error_pct"
             }
-            lappend measures "echo $cell" "let $name = $error" "print $name"
-        } elseif {$mode eq "ratio"} {
-            lappend measures "echo $cell" "let error_pct = $error" "print error_pct"
         }
 
         # Drain-source voltage left to the mirror and cascode devices. Inner
         # nets carry no label, so a layout fault's run cannot probe them.
         if {$mode eq "headroom" && $type eq "cascode"} {
-            set inner_in "v(x$cell.inner_in)"
-            set inner_out "v(x$cell.inner_out)"
+            if {$inner_ports eq {}} {
+                set inner_in "v(x$cell.inner_in)"
+                set inner_out "v(x$cell.inner_out)"
+            } else {
+                set inner_in "v(${cell}_inner_in)"
+                set inner_out "v(${cell}_inner_out)"
+            }
+            set out ${cell}_out
             if {$polarity eq "n"} {
                 set mirror_vds "min($inner_in, $inner_out)"
                 set cascode_vds "min(v($in) - $inner_in, v($out) - $inner_out)"
@@ -103,7 +165,8 @@ if {[catch {
 
         # Gate voltage and gm/Id of the unit at 100 nA, from the input of a
         # simple 1:2 mirror, which is one unit, swept by 20 % about its current
-        if {$mode eq "headroom" && $type eq "simple" && $ratio == 2} {
+        if {$mode eq "headroom" && $type eq "simple" && [dict exists $parameters ratio]
+            && [dict get $parameters ratio] == 2} {
             set gate [expr {$polarity eq "n" ? "v($in)" : "v(vdd) - v($in)"}]
             lappend measures "echo $cell" "let gate_v = $gate" "print gate_v"
             lappend sweeps "dc I$cell 90e-9 110e-9 20e-9" "echo $cell" \

@@ -16,6 +16,10 @@ if {[catch {
             error "$cell: not a resistor array"
         }
         set groups [dict get $parameters groups]
+        set taps [expr {[dict exists $parameters taps] ? [dict get $parameters taps] : 0}]
+        if {$taps ni {0 1}} {
+            error "$cell: taps must be 0 or 1, got '$taps'"
+        }
         set nodes {}
         foreach {group units} $groups {
             if {![string is integer -strict $units] || $units < 1} {
@@ -23,7 +27,15 @@ if {[catch {
             }
             set high ${cell}_${group}1
             set low ${cell}_${group}2
-            lappend nodes $high $low
+
+            # Each junction port stays open on a node of its own.
+            lappend nodes $high
+            if {$taps} {
+                for {set unit 1} {$unit < $units} {incr unit} {
+                    lappend nodes ${cell}_${group}_$unit
+                }
+            }
+            lappend nodes $low
             lappend instances \
                 "V${cell}_$group $high 0 [format %.3f [expr {$volts_per_unit * $units}]]" \
                 "V${cell}_${group}_sense $low 0 0"

@@ -117,9 +117,13 @@ def draw(seed, count, w, dummies):
     return arrays
 
 
+LIBRARY_KEYS = {"generator", "rows", "columns", "w", "l", "pattern", "dummies", "ring"}
+
+
 def read_library(text):
-    """The capacitor arrays of a cell list"""
+    """The capacitor arrays of a cell list with their guard ring, and the names of those without"""
     arrays = []
+    ringless = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -130,6 +134,17 @@ def read_library(text):
         values = dict(zip(pairs[::2], pairs[1::2]))
         if len(values) != len(pairs) // 2 or values.get("generator") != "cap_array":
             raise WeightsError(f"cell list line {number} is not one cap_array cell: {line!r}")
+        unknown = sorted(set(values) - LIBRARY_KEYS)
+        if unknown:
+            raise WeightsError(f"cell list line {number}: unknown key {', '.join(unknown)}: {line!r}")
+        if values.get("ring", "1") not in ("0", "1"):
+            raise WeightsError(f"cell list line {number}: ring must be 0 or 1: {line!r}")
+
+        # The weights hold a term for wire beside the guard ring, so arrays
+        # without one stay out of the fit.
+        if values.get("ring", "1") == "0":
+            ringless.append(name)
+            continue
         try:
             pattern = tuple(values["pattern"].strip("{}").split())
             array = Array(name, float(values["w"]), float(values["l"]), pattern, int(values.get("dummies", 1)))
@@ -140,7 +155,7 @@ def read_library(text):
         arrays.append(array)
     if not arrays:
         raise WeightsError("the cell list holds no arrays")
-    return arrays
+    return arrays, ringless
 
 
 # MAGIC
@@ -452,10 +467,12 @@ def same_weights(builds):
 
 def train(workers):
     arrays = [array for seed, count, w, dummies in TRAINING for array in draw(seed, count, w, dummies)]
-    library = read_library(LIBRARY.read_text())
+    library, ringless = read_library(LIBRARY.read_text())
     results = measure_all(arrays + library, WORK / "training", workers)
     print(f"cap_weights: {len(arrays)} drawn arrays and {len(library)} from {LIBRARY.relative_to(ROOT)}, "
           f"built and extracted")
+    if ringless:
+        print(f"cap_weights: left out of the fit, without a guard ring: {', '.join(ringless)}")
     arrays += library
 
     fits = {}

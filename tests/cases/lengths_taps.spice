@@ -1,0 +1,8 @@
+* lengths_taps
+.subckt lengths_taps A1 A_1 A_2 A2 VSS
+X0 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+X1 A_1 A1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+X2 A_1 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+X3 A2 A_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+X4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+.ends lengths_taps

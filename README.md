@@ -10,10 +10,13 @@ oscillator.
 Six primitives are built. pnp_array is a common-centroid 1:N array of
 pnp_05v5 units for N = 1 to 8, with a dummy ring and a closed p-tap guard ring
 on VSS. res_array is a row of interleaved res_xhigh_po segments with dummy
-ends, and cap_array a grid of cap_mim_m3_1 units in two groups. mirror, pair
-and device draw rows of nfet_01v8 or pfet_01v8 units with dummies and a tap
-ring: simple and cascode mirrors at 1:1 to 1:4, differential pairs and
-single devices. The front end exists as an xschem schematic with its
+ends and, where asked, each series junction on a port of its own, and
+cap_array a grid of cap_mim_m3_1 units in two groups, with or without its tap
+ring. mirror, pair and device draw rows of nfet_01v8 or pfet_01v8 units with
+dummies and a tap ring: simple and cascode mirrors at 1:1 to 1:4 or at unit
+counts per device, differential pairs on one source or a source a side, and
+single devices. Every cell of the front end's layout exists and is signed
+off in its own configuration. The front end exists as an xschem schematic with its
 testbenches, sizing script and readout model, and meets every binding row on
 the schematic. Its layout follows, and every part not built yet is a row of
 signoff/pending.
@@ -21,9 +24,9 @@ signoff/pending.
 | part | state | design note |
 |---|---|---|
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
-| res_array, 14 ratio cells and the front end's PTAT string | built, SIGNOFF OPEN on one 'tool:' row (the PTAT-string fault that LVS cannot see) | doc/res_array.rst |
-| cap_array, 2x2 to 4x4 and the front end's hold capacitors | built, SIGNOFF PASS | doc/cap_array.rst |
-| mirror, pair, device: 16 mirrors, 2 pairs and the front end's 10 single devices | built, SIGNOFF PASS | doc/mirror.rst |
+| res_array, 14 ratio cells and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
+| cap_array, 2x2 to 4x4 and the front end's hold capacitors, with and without the tap ring | built, SIGNOFF PASS | doc/cap_array.rst |
+| mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs and the front end's 10 single devices | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end, schematic, benches, sizing and readout | SIGNOFF OPEN: every row met on the schematic, no layout yet | doc/tsense.rst |
 | tsense layout and hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
 
