@@ -189,7 +189,7 @@ rest on a rule that no deck of the sign-off checks. Side by side costs the
 whole capacitor area. The cells of the front end add up to 10,472 µm²
 without the hold capacitors (mirror_p_cascode_24_24_6 6066.5,
 pair_n_abba_split 880.7, pnp_array_n8 1280.3, res_ptat 513.8 and the single
-devices 1730.3 µm², from the cells built at commit PENDING), and to
+devices 1730.3 µm², from the cells built at commit 08163a1), and to
 17,826 µm² with cap_hold_ringless or 18,546 µm² with cap_hold. The
 review's side-by-side estimate of about 24,400 µm² with routing is 19 %
 under the specification's 30,000 µm², against about 16,000 µm² with the
@@ -208,7 +208,7 @@ extracted array. In each copy one group's top plate is driven with 1 V at
 group's capacitance to everything, wiring included. It prints
 100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit PENDING
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 08163a1
    :header-rows: 1
 
    * - cell

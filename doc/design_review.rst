@@ -231,7 +231,7 @@ the schematic. No limit of the specification was eased for any fix.
      - A tap strip of tap and li1 runs between every two rows of a MOS cell,
        under the metal2 tracks and into the ring at both sides, so no cell
        grows.
-     - signoff run signoff/mirror.toml at commit PENDING: DRC clean on all 31
+     - signoff run signoff/mirror.toml at commit 08163a1: DRC clean on all 31
        cells.
      - Yes.
    * - 17
@@ -269,7 +269,7 @@ the schematic. No limit of the specification was eased for any fix.
      - tests/res_array.test draws a parent whose labelled metal2 reaches every
        junction of a tapped string, clean in Magic's DRC and each label on its
        own junction. signoff run signoff/res_array.toml and
-       signoff/mirror.toml at commit PENDING: both cells clean in DRC and LVS
+       signoff/mirror.toml at commit 08163a1: both cells clean in DRC and LVS
        with their new ports. The three layout faults of the front end.
      - In part. The cells are done, the top-cell labels and faults are not.
    * - L2
@@ -280,7 +280,7 @@ the schematic. No limit of the specification was eased for any fix.
      - The pair gained ``source split`` (ports S1 and S2). The front end's
        pair is pair_n_abba_split, four units of 10/4 µm a side as two-finger
        units of 20/4 µm.
-     - signoff run signoff/mirror.toml at commit PENDING: pair_n_abba_split
+     - signoff run signoff/mirror.toml at commit 08163a1: pair_n_abba_split
        clean in DRC and LVS. Its 3σ input offset is 1.21 mV over 40 samples at
        tt with the sources joined (signoff sim, offset bench). LVS of the
        front end.
@@ -295,7 +295,7 @@ the schematic. No limit of the specification was eased for any fix.
        dummy). The temperature deck's 1 °C and 5 °C steps and the timed CI
        run follow with the front-end layout.
      - The block's extracted netlist in signoff run signoff/mirror.toml at
-       commit PENDING. .ci/run timed on 2 cores with the layout.
+       commit 08163a1. .ci/run timed on 2 cores with the layout.
      - In part.
    * - L4
      - cap_hold carries its own p-tap ring on tap, li1 and metal1, so it
@@ -307,7 +307,7 @@ the schematic. No limit of the specification was eased for any fix.
        8074.1 µm²) is signed off on its own. Row 17 then showed that a
        capacitor over MOS rows breaks capm.10, so the capacitors stay beside
        the devices.
-     - signoff run signoff/cap_array.toml at commit PENDING:
+     - signoff run signoff/cap_array.toml at commit 08163a1:
        cap_hold_ringless clean in DRC and LVS and within ±0.005 % at tt, ss
        and ff. tests/cap_array.test holds its layer set. The area row of the
        front-end layout.

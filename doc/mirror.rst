@@ -336,7 +336,7 @@ analogue of a simple mirror's OUT at IN, and prints a second error_pct.
 Results
 -------
 
-``signoff run signoff/mirror.toml`` at commit PENDING ended with SIGNOFF
+``signoff run signoff/mirror.toml`` at commit 08163a1 ended with SIGNOFF
 PASS: the 31 cells are clean in the kit's KLayout deck and Magic's full
 rules, all 31 match their schematics in LVS, and the ratio row holds at
 every corner. The 28 cells of the earlier sweep gave the same ratio errors
@@ -405,7 +405,7 @@ cascodes carry 2.4 (24_24_6) and 2 (8_8_2) times the mirror units' current
 density, so their larger gate-source voltage leaves the mirror devices
 0.169 V and 0.173 V at every corner, still over six times kT/q
 (``signoff sim signoff/mirror.toml headroom --corner CORNER``, commit
-PENDING):
+08163a1):
 
 .. list-table:: Smallest drain-source voltage in the cascode mirrors (V)
    :header-rows: 1
@@ -540,7 +540,7 @@ at which the drain currents are equal. Over 40 fixed-seed samples at tt
 (``signoff sim signoff/mirror.toml offset --samples 40``, commit 54045e7)
 the standard deviation is 0.418 mV for pair_n_abba and 1.10 mV for
 pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV. The same
-run at commit PENDING gave the same two figures, and 0.402 mV (1.21 mV at
+run at commit 08163a1 gave the same two figures, and 0.402 mV (1.21 mV at
 3σ) for pair_n_abba_split with its two sources joined at the tail.
 
 Checks

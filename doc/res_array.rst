@@ -185,7 +185,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit PENDING
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 08163a1
    :header-rows: 1
 
    * - cell
@@ -344,5 +344,5 @@ temperature coefficient, ten times.
 The 0.04 % is the extracted wiring of the jumpers and ports. These figures
 predate the taps. benches/hand_check.py now reads the ports of the extracted
 subcircuit, puts A1 and A2 on the bench and leaves each junction tap on a
-node of its own. At commit PENDING it gave 631.6 kΩ for the tapped res_ptat
+node of its own. At commit 08163a1 it gave 631.6 kΩ for the tapped res_ptat
 against 631.2 kΩ from the kit's equations, +0.06 %.
