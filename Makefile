@@ -27,12 +27,19 @@ all: layout schematic
 
 # LAYOUT
 
-layout: $(ALL_CELLS:%=build/mag/%.mag)
+layout: $(ALL_CELLS:%=build/mag/%.mag) build/mag/tsense.mag
 
 build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/log
 	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/log/$*.layout.log 2>&1 \
 	    || { tail -5 build/log/$*.layout.log; exit 1; }
+
+# The front end draws its own copies of the cells that it places, so it
+# waits for none of them.
+build/mag/tsense.mag build/gds/tsense.gds: layout/tsense.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build/log
+	$(MAGIC) layout/tsense.tcl < /dev/null > build/log/tsense.layout.log 2>&1 \
+	    || { grep '^tsense:' build/log/tsense.layout.log; tail -5 build/log/tsense.layout.log; exit 1; }
 
 # SCHEMATIC
 

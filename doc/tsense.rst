@@ -255,8 +255,8 @@ which removes its offset. The same coefficients serve every corner and every
 mismatch sample, as they would in production.
 
 benches/tsense/figures.py reads what each bench wrote and prints the figures.
-It refuses a missing file, a missing temperature point, an unparsed line and
-outputs that no live core gives.
+It refuses a missing file, a temperature point missing, repeated or not of
+the temp bench's set, an unparsed line and outputs that no live core gives.
 
 Benches
 -------
@@ -274,7 +274,7 @@ build/bench. signoff/tsense.toml runs them at reltol = 1e-5 and vntol = 1e-8.
      - operating point with EN high
      - idd_na, branch_na, headroom of M1 to M6
    * - temp
-     - 0 to 55 °C in 1 °C steps
+     - 0 to 55 °C, 1 °C steps over 25 to 45 °C and 5 °C steps outside (28 points)
      - slope_err_pct, trim_error_c, wide_error_c, dvbe_mv
    * - supply
      - VDD 1.6 to 2.0 V in 10 mV steps, at 25, 37 and 45 °C
@@ -306,6 +306,80 @@ gigavolts, or stopped with an overflow in the resistor model. The kit's
 res_xhigh_po allows such solutions because its resistance turns negative past
 about 160 V across a segment. With every node followed, the 123 runs of the
 temp bench converged without gmin stepping.
+
+The temp bench solves 28 points, in 1 °C steps over 25 to 45 °C and in 5 °C
+steps outside (0, 5, 10, 15, 20, 50 and 55 °C). It runs from 37 °C down to
+0 °C, where the nodesets go back to the sized operating point, and then from
+38 °C up. figures.py refuses any other set of points. The front end is to be
+signed off on its extracted netlist, which has one device per finger. A
+255-device stand-in of it ran the earlier deck, 56 points in 1 °C steps, 10.4
+times slower than the schematic (design review finding L3), and a sign-off
+runs the deck 123 times, so at 56 points the front end's check would take
+about 26 minutes on 2 cores. The slope and the trim error read 25 to 45 °C
+alone. The wide stretch row reads all 28 points, and in all 123 runs of the
+28-point sign-off below its worst lies at 0 or 55 °C.
+
+We ran ``signoff run signoff/tsense.toml`` on the schematic with each deck,
+with 56 points at commit d0b0c5b and with 28 points at commit PENDING, on 8
+cores. Both end SIGNOFF OPEN. The points from 25 to 45 °C are solved in the
+same order from the same start, and their outputs are identical in all 123
+runs, so the slope, trim and ΔVBE figures did not change. The points outside
+now start from a solution 5 °C away and moved by at most 0.11 µV, which moves
+the wide error by up to 0.0004 °C. In two of the 123 runs with 56 points
+(samples 10 and 23 at ss) the worst wide error lay at 1 or 2 °C, 0.0001 °C
+above the error at 0 °C.
+
+.. list-table:: Temp rows with 56 and 28 points, on the schematic
+   :header-rows: 1
+
+   * - row
+     - points
+     - tt
+     - ss
+     - ff
+   * - ΔVBE slope error (%)
+     - 56
+     - +0.754
+     - +0.599
+     - +0.906
+   * - ΔVBE slope error (%)
+     - 28
+     - +0.754
+     - +0.599
+     - +0.906
+   * - error after trim, 25 to 45 °C, 40 samples (°C)
+     - 56
+     - -0.0794 to +0.1071
+     - -0.0597 to +0.1297
+     - -0.0999 to +0.0835
+   * - error after trim, 25 to 45 °C, 40 samples (°C)
+     - 28
+     - -0.0794 to +0.1071
+     - -0.0597 to +0.1297
+     - -0.0999 to +0.0835
+   * - error over 0 to 55 °C, 40 samples (°C, stretch)
+     - 56
+     - -0.2351 to +0.3082
+     - -0.1693 to +0.3833
+     - -0.3027 to +0.2295
+   * - error over 0 to 55 °C, 40 samples (°C, stretch)
+     - 28
+     - -0.2354 to +0.3078
+     - -0.1696 to +0.3830
+     - -0.3030 to +0.2291
+   * - 3σ ΔVBE offset, 40 samples (mV, stretch)
+     - 56
+     - 0.917
+     -
+     -
+   * - 3σ ΔVBE offset, 40 samples (mV, stretch)
+     - 28
+     - 0.917
+     -
+     -
+
+The run took 57 s of wall time and 5 min 11 s of user time with 56 points,
+and 32 s and 2 min 51 s with 28 points (``time``).
 
 Results on the schematic
 ------------------------

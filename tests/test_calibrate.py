@@ -7,9 +7,10 @@ import calibrate
 from readout import Readout, ReadoutError
 
 KNOWN = Readout(12.5, 600.0, -290.0)
+POINTS = [0, 5, 10, 15, 20, *range(25, 46), 50, 55]
 
 
-def points(outputs, temperatures=range(56), error=lambda celsius: 0.0):
+def points(outputs, temperatures=POINTS, error=lambda celsius: 0.0):
     return [(celsius, *outputs(KNOWN, celsius + error(celsius), celsius)) for celsius in temperatures]
 
 
@@ -81,7 +82,7 @@ def test_main_refuses_bad_data(tmp_path, write, outputs, capsys, change, message
 
 def test_main_refuses_dead_point(tmp_path, write, outputs, capsys):
     data = points(outputs)
-    data[40] = (40, 0.6, 0.6)
+    data[POINTS.index(40)] = (40, 0.6, 0.6)
     write_temp(tmp_path, write, data)
     output = tmp_path / "coefficients.json"
     assert calibrate.main([str(tmp_path), "--run", "make calibrate", "--output", str(output)]) == 1

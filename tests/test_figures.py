@@ -41,6 +41,8 @@ def refused(result, message):
 
 # real ngspice output
 
+# tsense_temp.dat is a 56-point run of the earlier 1 °C deck, cut down to the present deck's 28 points. Its
+# slope, trim and dvbe figures are those of the full run, and its wide error stays at 0 °C.
 @pytest.mark.parametrize("bench, expected", [
     ("temp", "slope_err_pct = 0.766436\ntrim_error_c = -0.000411469\nwide_error_c = -0.00786925\n"
              "dvbe_mv = 56.4272\n"),
@@ -79,7 +81,7 @@ def test_missing_coefficients(tmp_path):
     refused(run("noise", tmp_path, tmp_path / "coefficients.json"), "no coefficients")
 
 
-RECORD_12 = "temperature = 1.2000000000e+01\nv(vbe) = 6.4666392049e-01\nv(vbe8) = 5.9474685561e-01\n"
+RECORD_10 = "temperature = 1.0000000000e+01\nv(vbe) = 6.5068319164e-01\nv(vbe8) = 5.9912648779e-01\n"
 RECORD_37 = "temperature = 3.7000000000e+01\nv(vbe) = 5.9595969633e-01\nv(vbe8) = 5.3953249437e-01\n"
 
 
@@ -90,8 +92,8 @@ RECORD_37 = "temperature = 3.7000000000e+01\nv(vbe) = 5.9595969633e-01\nv(vbe8) 
     ("v(vbe8) = 5.3953249437e-01", "v(vbe8) = inf", "temp.dat:4: v(vbe8) is inf"),
     ("v(vbe) = 5.9595969633e-01\nv(vbe8) = 5.3953249437e-01",
      "v(vbe8) = 5.3953249437e-01\nv(vbe) = 5.9595969633e-01", "record 1 holds temperature v(vbe8) v(vbe)"),
-    (RECORD_12, "", "each whole degree"),
-    (RECORD_37, RECORD_37 * 2, "each whole degree"),
+    (RECORD_10, "", "0 to 55 °C once each"),
+    (RECORD_37, RECORD_37 * 2, "0 to 55 °C once each"),
 ])
 def test_temp_refuses_bad_file(tmp_path, old, new, message):
     text = (CASES / "tsense_temp.dat").read_text()
@@ -102,7 +104,10 @@ def test_temp_refuses_bad_file(tmp_path, old, new, message):
 
 # temp
 
-def temp_points(readout, outputs, error=lambda celsius: 0.0, temperatures=range(56), scale=1.0):
+POINTS = [0, 5, 10, 15, 20, *range(25, 46), 50, 55]
+
+
+def temp_points(readout, outputs, error=lambda celsius: 0.0, temperatures=POINTS, scale=1.0):
     pairs = []
 
     # every reading also carries 0.4 °C of offset, which the trim takes off
@@ -110,6 +115,17 @@ def temp_points(readout, outputs, error=lambda celsius: 0.0, temperatures=range(
         vbe, vbe8 = outputs(readout, celsius + error(celsius) + 0.4, celsius, scale)
         pairs += [("temperature", celsius), ("v(vbe)", vbe), ("v(vbe8)", vbe8)]
     return pairs
+
+
+def test_deck_steps_through_the_points():
+    deck = (ROOT / "benches" / "tsense" / "temp.sch").read_text()
+    lines = [line for line in deck.splitlines() if line.startswith("compose points values ")]
+    assert len(lines) == 1
+    order = [int(word) for word in lines[0].split()[3:]]
+    turn = order.index(0) + 1
+    assert order[:turn] == sorted(order[:turn], reverse=True) and order[0] == 37
+    assert order[turn:] == sorted(order[turn:]) and order[turn] == 38
+    assert sorted(order) == POINTS == figures.TEMPERATURES_C
 
 
 def test_temp_by_hand(tmp_path, write, outputs):
@@ -124,6 +140,18 @@ def test_temp_by_hand(tmp_path, write, outputs):
     assert result["wide_error_c"] == pytest.approx(-0.37, abs=1e-9)
 
 
+def test_temp_slope_of_a_straight_line(tmp_path, write):
+    # ΔVBE = 54 mV + 0.17 mV/K (T - 25) over 25 to 45 °C, and 1 mV off that line at every 5 °C point outside;
+    # 0.17e-3 / (8.617333e-5 * ln 8) = 0.17e-3 / 1.7919241e-4 = 0.948701, so -5.1299 %
+    pairs = []
+    for celsius in POINTS:
+        dvbe = 0.054 + 0.17e-3 * (celsius - 25) + (0.0 if 25 <= celsius <= 45 else 1e-3)
+        vbe = 0.7 - 2e-3 * celsius
+        pairs += [("temperature", celsius), ("v(vbe)", vbe), ("v(vbe8)", vbe - dvbe)]
+    write(tmp_path / "temp.dat", pairs)
+    assert figures.temp(tmp_path, HAND)["slope_err_pct"] == pytest.approx(-5.1299, abs=1e-4)
+
+
 def test_temp_worst_at_45_and_inside_fit_range(tmp_path, write, outputs):
     # error 0.001 (T - 37) below 37 °C and 0.02 (T - 37) above: -0.012 at 25, +0.16 at 45, +0.36 at 55
     readout = Readout.load()
@@ -135,21 +163,48 @@ def test_temp_worst_at_45_and_inside_fit_range(tmp_path, write, outputs):
     assert result["slope_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("temperatures", [
-    [t for t in range(56) if t != 12], range(1, 56), range(55), range(57), range(-1, 56),
-    [*range(56), 20], [12.5 if t == 12 else t for t in range(56)],
+# errors run linearly from low at 0 °C through zero at 37 °C to high at 55 °C
+@pytest.mark.parametrize("low, high, wide", [
+    (-0.3, 0.2, -0.3), (0.3, -0.2, 0.3), (-0.2, 0.3, 0.3), (0.2, -0.3, -0.3),
 ])
-def test_temp_needs_each_whole_degree_once(tmp_path, write, outputs, temperatures):
+def test_temp_wide_error_is_worst_end(tmp_path, write, outputs, low, high, wide):
+    readout = Readout.load()
+
+    def error(celsius):
+        return low * (37 - celsius) / 37 if celsius < 37 else high * (celsius - 37) / 18
+
+    write(tmp_path / "temp.dat", temp_points(readout, outputs, error))
+    result = figures.temp(tmp_path, readout)
+    assert result["wide_error_c"] == pytest.approx(wide, abs=1e-9)
+    assert result["trim_error_c"] == pytest.approx(max(low * 12 / 37, high * 8 / 18, key=abs), abs=1e-9)
+
+
+def test_temp_wide_error_reads_inner_coarse_point(tmp_path, write, outputs):
+    readout = Readout.load()
+    write(tmp_path / "temp.dat", temp_points(readout, outputs, lambda celsius: -0.25 * (celsius == 15)))
+    assert figures.temp(tmp_path, readout)["wide_error_c"] == pytest.approx(-0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("temperatures", [
+    [t for t in POINTS if t != 30], [t for t in POINTS if t != 10], POINTS[1:], POINTS[:-1],
+    [*POINTS, 60], [-5, *POINTS], [*POINTS, 47.5],
+    [*POINTS, 24], [*POINTS, 46], [*POINTS, 12], [*POINTS, 52], list(range(56)),
+    [*POINTS, 20], [*POINTS, 37], [10.5 if t == 10 else t for t in POINTS],
+], ids=["missing 30", "missing 10", "missing 0", "missing 55", "extra 60", "extra -5", "extra 47.5",
+        "1 C point at 24", "1 C point at 46", "1 C point at 12", "1 C point at 52", "every degree",
+        "repeated 20", "repeated 37", "10.5 for 10"])
+def test_temp_needs_each_point_once(tmp_path, write, outputs, temperatures):
     write(tmp_path / "temp.dat", temp_points(Readout.load(), outputs, temperatures=temperatures))
-    with pytest.raises(ReadoutError, match="each whole degree"):
+    with pytest.raises(ReadoutError, match="0 to 55 °C once each"):
         figures.temp(tmp_path, Readout.load())
 
 
 def test_temp_refuses_dead_point(tmp_path, write, outputs):
     pairs = temp_points(Readout.load(), outputs)
-    pairs[3 * 12 + 2] = ("v(vbe8)", pairs[3 * 12 + 1][1])
+    at_10 = 3 * POINTS.index(10)
+    pairs[at_10 + 2] = ("v(vbe8)", pairs[at_10 + 1][1])
     write(tmp_path / "temp.dat", pairs)
-    with pytest.raises(ReadoutError, match="temp.dat at 12 °C"):
+    with pytest.raises(ReadoutError, match="temp.dat at 10 °C"):
         figures.temp(tmp_path, Readout.load())
 
 

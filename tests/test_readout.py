@@ -164,7 +164,8 @@ def test_signed_worst_refuses_no_values():
 def test_trim_leaves_gain_error_only(outputs):
     # readings of 1.01 T + 0.5 °C: the trim at 37 °C takes off 0.87 °C and leaves 0.01 (T - 37)
     readout = Readout.load()
-    points = [(celsius, *outputs(readout, 1.01 * celsius + 0.5, celsius)) for celsius in range(56)]
+    temperatures = [0, 5, 10, 15, 20, *range(25, 46), 50, 55]
+    points = [(celsius, *outputs(readout, 1.01 * celsius + 0.5, celsius)) for celsius in temperatures]
     errors = dict(trimmed_errors(readout, points))
     assert errors[37] == pytest.approx(0.0, abs=1e-9)
     assert errors[25] == pytest.approx(-0.12, abs=1e-9)

@@ -13,11 +13,15 @@ from readout import (Readout, ReadoutError, check_outputs, read_record, read_rec
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 DESIGN = ROOT / "model" / "design.json"
 
+# 1 °C steps over the implant range, 5 °C outside it
+TEMPERATURES_C = [*range(0, 25, 5), *range(25, 46), 50, 55]
+
 
 def temp(folder, readout):
     points = read_temperature_points(folder / "temp.dat")
-    if [celsius for celsius, _, _ in points] != list(range(0, 56)):
-        raise ReadoutError("temp.dat must hold each whole degree from 0 to 55 °C once")
+    if [celsius for celsius, _, _ in points] != TEMPERATURES_C:
+        raise ReadoutError("temp.dat must hold 0 to 55 °C once each, in 1 °C steps over 25 to 45 °C "
+                           "and 5 °C steps outside")
 
     # least-squares slope of ΔVBE over 25 to 45 °C
     implant = [(celsius, vbe - vbe8) for celsius, vbe, vbe8 in points if 25 <= celsius <= 45]

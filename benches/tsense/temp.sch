@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Temperature sweep, 0 to 55 C in 1 C steps} -300 -460 0 0 0.4 0.4 {}
+T {Temperature sweep, 0 to 55 C, in 1 C steps over 25 to 45 C and 5 C steps outside} -300 -460 0 0 0.4 0.4 {}
 C {schematic/tsense.sym} 0 -240 0 0 {name=xdut}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -160 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -15,7 +15,8 @@ C {devices/vsource.sym} -260 -240 0 0 {name=Vdd value="\{vdd\}" savecurrent=fals
 C {devices/lab_pin.sym} -260 -270 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -260 -210 0 0 {name=l7 sig_type=std_logic lab=0}
 T {The sweep runs down from 37 C to 0 C, then up from 38 C, as operating points in a loop,
-because a .dc temp sweep starts each point afresh.} -300 -120 0 0 0.25 0.25 {}
+because a .dc temp sweep starts each point afresh. The 5 C steps outside 25 to 45 C keep the runs on the
+extracted netlist short.} -300 -120 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} -300 0 0 0 {name=control only_toplevel=true value="
 * Nodesets start at the sized operating point at 1.8 V and 37 C, and each point
 * then starts from the previous one on every node of the core. With the nodesets
@@ -32,9 +33,10 @@ C {devices/code_shown.sym} -300 0 0 0 {name=control only_toplevel=true value="
 .control
 set numdgt=10
 echo * temperature, then VBE and VBE8 at it > temp.dat
-let point = 37
-let direction = -1
-while point <= 55
+compose points values 37 36 35 34 33 32 31 30 29 28 27 26 25 20 15 10 5 0 38 39 40 41 42 43 44 45 50 55
+let index = 0
+while index < length(points)
+  let point = points[index]
   set temp = $&point
   op
   let temperature = point
@@ -59,8 +61,6 @@ while point <= 55
     alterparam ns_ptat8 = 0.55
     alterparam ns_ptat9 = 0.544
     alterparam ns_pullup = 1.8
-    let direction = 1
-    let point = 37
   else
     alterparam ns_vbe = $&v(vbe)
     alterparam ns_vbe8 = $&v(vbe8)
@@ -83,7 +83,7 @@ while point <= 55
     alterparam ns_pullup = $&v(xdut.pullup)
   end
   reset
-  let point = point + direction
+  let index = index + 1
 end
 .endc
 "}

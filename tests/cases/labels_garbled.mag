@@ -1,0 +1,4 @@
+magic
+<< labels >>
+flabel metal2 0 0 FreeSans pgate
+<< end >>
