@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture clean
 
 all: layout schematic
 
@@ -138,6 +138,10 @@ resistor-tc: all
 
 cap-weights:
 	python3 benches/cap_array/weights/fit.py
+
+# The front end's picture in its design note, drawn by KLayout
+picture: build/gds/tsense.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/tsense_layout.png
 
 # SIGN-OFF
 

@@ -11,8 +11,10 @@ and 12, the work on the capacitor arrays rows 13 and 14, and the work on
 the mirrors row 15. The front-end layout part of the plan had a review of
 its own before it was drawn, whose findings are rows L1 to L4, and the work
 on the front end's cells added rows 16 and 17. The front end's
-figures are from ``signoff run signoff/tsense.toml`` at commit 9f04f17, on
-the schematic. No limit of the specification was eased for any fix.
+figures in rows 1 to 12 are from ``signoff run signoff/tsense.toml`` at
+commit 9f04f17, on the schematic. The same rows are met after extraction of
+the layout at commit a8fe38f (doc/tsense.rst, Results after extraction). No
+limit of the specification was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +250,10 @@ the schematic. No limit of the specification was eased for any fix.
        and the review's side-by-side estimate of 24,400 µm² stays under the
        specification's 30,000 µm². cap_hold_ringless may stand beside cells
        whose own rings tie the substrate, or over metal2 wiring.
-     - The area row of the front-end layout.
-     - Not yet, the layout is not drawn.
+     - The area row of the front-end layout, 26,504 µm² with the capacitors
+       beside the devices (signoff run signoff/tsense.toml at commit
+       a8fe38f).
+     - Yes.
    * - L1
      - The benches name 19 inner nets in probes, nodesets and alterparam
        lines, and under a layout fault signoff probes only the top cell's
@@ -264,14 +268,16 @@ the schematic. No limit of the specification was eased for any fix.
        A_9). The mirror by unit counts brings every cascoded device's inner
        net out as a port (mirror_in and mirror_out on INNER_IN and
        INNER_OUT). Every other inner net is already a port of some cell. The
-       labels in the top cell and the test that holds every net named in the
-       decks to a label follow with the front-end layout.
+       front end's top cell labels all 19 inner nets and its five ports.
      - tests/res_array.test draws a parent whose labelled metal2 reaches every
        junction of a tapped string, clean in Magic's DRC and each label on its
        own junction. signoff run signoff/res_array.toml and
        signoff/mirror.toml at commit 08163a1: both cells clean in DRC and LVS
-       with their new ports. The three layout faults of the front end.
-     - In part. The cells are done, the top-cell labels and faults are not.
+       with their new ports. tests/test_probe_labels.py holds every inner net
+       that the decks name to a label of the built top cell. signoff run
+       signoff/tsense.toml at commit a8fe38f: the three layout faults caught
+       by their rows on completed runs with no ngspice error.
+     - Yes.
    * - L2
      - M1's source is VBE and M2's is the top of the PTAT string, but the pair
        had one SOURCE port. Drawn with it, R1 to R10 are shorted and LVS
@@ -283,8 +289,8 @@ the schematic. No limit of the specification was eased for any fix.
      - signoff run signoff/mirror.toml at commit 08163a1: pair_n_abba_split
        clean in DRC and LVS. Its 3σ input offset is 1.21 mV over 40 samples at
        tt with the sources joined (signoff sim, offset bench). LVS of the
-       front end.
-     - In part. The cell is done, the front end's LVS is not.
+       front end at commit a8fe38f, 37 devices and 5 ports matched.
+     - Yes.
    * - L3
      - The extracted netlist has one device per finger. A 255-device stand-in
        of tsense ran the temperature deck 10.4 times slower than the
@@ -292,11 +298,13 @@ the schematic. No limit of the specification was eased for any fix.
      - medium
      - The PMOS block draws every 20/1 µm unit as one 20 µm finger, so its
        extracted netlist holds 78 devices (54 mirror, 20 cascode and 4
-       dummy). The temperature deck's 1 °C and 5 °C steps and the timed CI
-       run follow with the front-end layout.
+       dummy), and the front end's 181. The temperature deck steps 1 °C over
+       25 to 45 °C and 5 °C outside, 28 points.
      - The block's extracted netlist in signoff run signoff/mirror.toml at
-       commit 08163a1. .ci/run timed on 2 cores with the layout.
-     - In part.
+       commit 08163a1. signoff run signoff/tsense.toml on the layout took
+       4 min 29 s on 2 cores at commit a8fe38f, and .ci/run the time in the
+       README.
+     - Yes.
    * - L4
      - cap_hold carries its own p-tap ring on tap, li1 and metal1, so it
        cannot stand over the MOS rows, and side by side the front end comes
@@ -310,5 +318,5 @@ the schematic. No limit of the specification was eased for any fix.
      - signoff run signoff/cap_array.toml at commit 08163a1:
        cap_hold_ringless clean in DRC and LVS and within ±0.005 % at tt, ss
        and ff. tests/cap_array.test holds its layer set. The area row of the
-       front-end layout.
-     - In part. The variant is done, the area row is not.
+       front-end layout, 26,504 µm² at commit a8fe38f.
+     - Yes.

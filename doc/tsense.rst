@@ -320,8 +320,10 @@ alone. The wide stretch row reads all 28 points, and in all 123 runs of the
 28-point sign-off below its worst lies at 0 or 55 °C.
 
 We ran ``signoff run signoff/tsense.toml`` on the schematic with each deck,
-with 56 points at commit d0b0c5b and with 28 points at commit PENDING, on 8
-cores. Both end SIGNOFF OPEN. The points from 25 to 45 °C are solved in the
+with 56 points at commit d0b0c5b and with 28 points on the working tree that
+became commit a8fe38f, on 8 cores. At commit a8fe38f, with the layout named,
+``signoff sim signoff/tsense.toml temp --schematic --samples 40`` at each
+corner gave the 28-point schematic figures below to every digit. Both end SIGNOFF OPEN. The points from 25 to 45 °C are solved in the
 same order from the same start, and their outputs are identical in all 123
 runs, so the slope, trim and ΔVBE figures did not change. The points outside
 now start from a solution 5 °C away and moved by at most 0.11 µV, which moves
@@ -380,6 +382,103 @@ above the error at 0 °C.
 
 The run took 57 s of wall time and 5 min 11 s of user time with 56 points,
 and 32 s and 2 min 51 s with 28 points (``time``).
+
+Layout
+------
+
+The front end is one cell, tsense, which layout/tsense.tcl draws in Magic
+from the library's own cells and nothing else: pnp_array_n8 for Q1 and Q2,
+res_ptat with its junction taps for R1 to R10, pair_n_abba_split for M1 and
+M2, mirror_p_cascode_24_24_6 for M3 to M7, one device cell for each of M8 to
+M23, and cap_hold_ringless for C1 and C2. The top cell holds only these
+instances, metal wires, vias and labels. ``make`` builds it with every other
+cell (build/mag/tsense.mag, build/gds/tsense.gds), and the script draws its
+own copies of the cells that it places.
+
+.. image:: tsense_layout.png
+   :width: 320
+
+The picture is drawn by KLayout from the built GDS with layout/picture.py and
+the kit's layer properties, at commit a8fe38f.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 133.4 µm wide and 198.7 µm tall, 26,504 µm² against the
+specification's 30,000 µm² (signoff's area figure at commit a8fe38f). From
+the bottom it holds:
+
+- the PNP array, the PTAT string and the NMOS pair in one row, with the
+  output switches M20 and M21 over the right half of the pair,
+- channel B, eleven metal4 tracks,
+- the PMOS block,
+- M14, M8, M9 and M12 in a row over the block,
+- M11, M15, M17, M22, M23, M10, M13, M16, M18 and M19 in the next row,
+- channel C, eight metal4 tracks,
+- the hold capacitors.
+
+The capacitors stand beside the devices and not over them, because capm.10
+forbids a capacitor outline across device shapes (doc/cap_array.rst,
+Front-end floorplan). The ringless variant saves 720 µm², since every cell
+around it carries its own tap ring.
+
+Routing
+~~~~~~~
+
+Every port of a cell leaves it in metal3, straight up or down to its net's
+track in channel B or C. The bottom row runs up into channel B, and the
+block and the row over it run down into it, the latter through the block,
+which has no metal3 of its own. The next row runs up into channel C. Where
+a device's gate lies within 0.8 µm of its drain or source, the gate (or in
+a row that runs down, the drain) first steps sideways into the gap beside
+its cell. Seven metal3 risers at the left edge join the nets that both
+channels carry. The script records every metal3 shape with its net and
+refuses one that comes within the metal3 spacing of another without touching
+it, so a crossing or a notch is caught when the cell is built.
+
+Every tap ring stands on a metal1 rail along its row, VSS from a strap at
+the left edge and VDD from a strap at the right, and the ring of the PMOS
+block joins the VDD strap. A source on a supply is tied to its own cell's
+ring in metal2. One VSS net ties the substrate everywhere.
+
+The matched wires are drawn alike:
+
+- M3 and M4, and M5 and M6, are wired inside the block, whose rows are
+  symmetric about the block's centre.
+- The two emitter buses of the array leave it through the same 2.0 µm
+  metal4 hop and 3.3 µm of metal3 to their tracks, and M1's and M2's sources
+  through 25.73 µm of metal3 each. VBE and rtop sit 1.0 µm and 1.2 µm above
+  VBE8 and VBE in channel B so that the lengths agree, and the script refuses
+  a difference over 2.5 nm.
+- M1's drain and gates form one net at the top level, because M1 is the
+  diode, so its drain wire has no twin.
+
+VBE and VBE8 never run beside EN or en_b. In channel B a VSS track parts
+VBE8, VBE and rtop from the other nets. The VBE riser runs up the left edge
+to the capacitors with a VSS shield riser between it and the other risers,
+and the VBE8 riser runs up the right edge alone.
+
+Every net that a deck names in a probe, nodeset or alterparam line carries a
+label in the top cell: the channel nets on their tracks, mirror_in and
+mirror_out on the block's INNER_IN and INNER_OUT, and ptat1 to ptat9 on the
+string's taps, 19 inner nets besides the five ports. check/probe_labels.py
+reads the inner nets that the decks name and the labels of the built top
+cell, and tests/test_probe_labels.py fails on any net without a label.
+
+Sign-off after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/tsense.toml names build/gds/tsense.gds. It is clean in the kit's
+KLayout deck and Magic's full rules, and it matches the xschem netlist in LVS
+with its five ports in order, 37 devices and their sizes (after parallel
+devices are merged and shorted dummies dropped). The extracted netlist holds
+181 devices, one per finger, and 110 wiring capacitances.
+
+The extraction is "c". With "rc", Magic's resistance extraction changed the
+circuit around the PNP array (three pnp_05v5 classes against two in the
+schematic, and an extra net), and signoff refused the netlist. At 88 nA a
+branch the wires drop microvolts, so wire resistance matters less than the
+capacitance, which "c" keeps.
 
 Results on the schematic
 ------------------------
@@ -452,14 +551,132 @@ rows take 40 fixed-seed mismatch samples at each corner.
      - 0.018
      - 0.013
 
-The area and the Verilog-A rows wait for the layout and the hand-over views.
-The run ends SIGNOFF OPEN, and every row stands in signoff/pending.
+These figures are from before the layout. The temp rows with the 28-point
+deck are in the table of the Benches section.
+
+Results after extraction
+------------------------
+
+All figures are from ``signoff run signoff/tsense.toml`` at commit a8fe38f, on
+the extracted netlist of the layout, at tt, ss and ff with 40 fixed-seed
+mismatch samples at each corner for the trim and wide rows. The run ends
+SIGNOFF OPEN on the two Verilog-A rows alone, which wait for the model and
+its bench. The margin is the distance of the worst figure from its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - margin
+   * - supply current (nA)
+     - ≤ 800
+     - 228.0
+     - 198.2
+     - 268.2
+     - 531.8
+   * - ΔVBE slope error (%)
+     - ±3
+     - +0.754
+     - +0.599
+     - +0.906
+     - 2.094
+   * - error after trim, 25 to 45 °C, 40 samples (°C)
+     - ±1
+     - -0.128 to +0.090
+     - -0.107 to +0.109
+     - -0.148 to +0.069
+     - 0.852
+   * - reading shift, 1.6 to 2.0 V, worst of 25, 37, 45 °C (°C)
+     - ≤ 0.5
+     - 0.100
+     - 0.102
+     - 0.099
+     - 0.398
+   * - settling at 500 µs, VBE / ΔVBE (%)
+     - ≤ 1
+     -
+     - 3e-5 / 0.0013
+     -
+     - 0.999
+   * - layout area (µm²)
+     - ≤ 30000
+     - 26504
+     -
+     -
+     - 3496
+   * - resolution, 3σ reading noise (°C)
+     - ≤ 1
+     - 0.369
+     - 0.353
+     - 0.383
+     - 0.617
+   * - error over 0 to 55 °C, 40 samples (°C, stretch)
+     - ±1
+     - -0.371 to +0.267
+     - -0.303 to +0.332
+     - -0.440 to +0.198
+     - 0.560
+   * - 3σ ΔVBE offset, 40 samples (mV, stretch)
+     - ≤ 1.0
+     - 0.86
+     -
+     -
+     - 0.14
+   * - PSRR of VBE at 1 kHz (dB, stretch)
+     - ≥ 40
+     - 53.1
+     - 52.6
+     - 53.5
+     - 12.6
+   * - branch current (nA, own row)
+     - ≥ 44.03
+     - 89.4
+     - 77.8
+     - 105.2
+     - 33.8
+   * - supply current (nA, own row)
+     - ≤ 330
+     - 228.0
+     - 198.2
+     - 268.2
+     - 61.8
+   * - reading error under the ADC load (°C, own row)
+     - ≤ 0.1
+     - 0.015
+     - 0.018
+     - 0.013
+     - 0.082
+
+Between the schematic and the extracted netlist:
+
+- The operating point did not move. Supply and branch currents, the slope,
+  the supply shift and the ADC-load error agree with the schematic to the
+  digits shown. The extraction adds capacitance only, which no DC figure
+  sees, and the devices have the schematic's sizes.
+- The trim and wide spreads moved, from -0.10 to +0.13 °C to -0.15 to
+  +0.11 °C for trim and from -0.30 to +0.38 °C to -0.44 to +0.33 °C for the
+  wide row. The schematic draws one mismatch for each device with its
+  multiplier, which scales the spread, while the extracted netlist holds one
+  device per finger with a draw of its own. Both average over the same gate
+  area, but the 40 draws differ, so the worst samples differ. The 3σ ΔVBE
+  offset fell from 0.92 to 0.86 mV for the same reason.
+- The resolution figures fell by about 1.4 %, because Magic adds about 5 %
+  of wiring capacitance over the hold capacitors (design review row 14) and
+  kT/C noise falls with it.
+- The PSRR fell by about 1 dB at every corner. We have not traced which
+  extracted capacitance couples VDD into VBE.
 
 Faults
 ------
 
-Each fault is planted in the schematic until the layout exists. The run above
-caught all three.
+Each fault of the specification is planted in the layout by a patch that the
+sign-off applies to a copy of the project, which then rebuilds the layout and
+runs the fault's row alone on its extraction. In the run at commit a8fe38f
+each run completed with no ngspice error in its log, and each row failed:
 
 .. list-table::
    :header-rows: 1
@@ -467,15 +684,21 @@ caught all three.
    * - fault
      - patch
      - caught by
-   * - the 8-unit PNP drawn with seven units (1:7)
-     - tests/faults/emitter_removed.patch
+   * - the emitter of one Q2 unit left off the VBE8 wire (1:7)
+     - tests/faults/emitter_removed.patch, in pastrel/pnp_array.tcl
      - slope, -5.86 % at ss
-   * - M11's drain opened
-     - tests/faults/startup_open.patch
+   * - M11's drain wire removed
+     - tests/faults/startup_open.patch, in layout/tsense.tcl
      - settle_vbe, 100 % at ss, 25 °C
-   * - each PTAT segment at half its length
-     - tests/faults/resistor_halved.patch
-     - sized_current, 532 nA at ff
+   * - every PTAT segment drawn at half its length
+     - tests/faults/resistor_halved.patch, in pastrel/res_array.tcl
+     - sized_current, 531 nA at ff
+
+Each fault also fails LVS, which the fault's own run does not judge. Before
+the layout existed the same three faults were planted in the schematic and
+caught the same way (at commit 9f04f17). Once the configuration names the
+layout, a row is judged on the extraction, so the schematic patches no
+longer reach it and were removed.
 
 Studies
 -------
@@ -495,5 +718,8 @@ same dies, and the worst of them, sample 2 at ss, reads +0.36 °C against the
 Open points
 -----------
 
-- The layout, its extraction and every row after extraction.
 - The Verilog-A model, the LEF, the datasheet and the 400-sample run.
+- The layout has no wire resistance in its extraction ("c", above).
+- The 1 dB loss of PSRR after extraction is not traced.
+- The extraction and the models give no layout-dependent effects, and the
+  stress of the metal over the mirror is not modelled.

@@ -589,6 +589,11 @@ proc tsense::finish {plan routes} {
 
 # MAIN
 
+# The tests source this file for its procedures alone
+if {[info exists tsense::library_only]} {
+    return
+}
+
 if {[catch {
     set plan [tsense::draw]
     set routes [tsense::route $plan]

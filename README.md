@@ -15,10 +15,11 @@ cap_array a grid of cap_mim_m3_1 units in two groups, with or without its tap
 ring. mirror, pair and device draw rows of nfet_01v8 or pfet_01v8 units with
 dummies and a tap ring: simple and cascode mirrors at 1:1 to 1:4 or at unit
 counts per device, differential pairs on one source or a source a side, and
-single devices. Every cell of the front end's layout exists and is signed
-off in its own configuration. The front end exists as an xschem schematic with its
-testbenches, sizing script and readout model, and meets every binding row on
-the schematic. Its layout follows, and every part not built yet is a row of
+single devices. The front end is an xschem schematic with its testbenches,
+sizing script and readout model, and a layout drawn only from these cells by
+layout/tsense.tcl. It is clean in DRC and LVS and meets every binding row on
+its extracted netlist at tt, ss and ff, except the two Verilog-A rows, whose
+model is not built yet. Every part not built yet is a row of
 signoff/pending.
 
 | part | state | design note |
@@ -27,8 +28,8 @@ signoff/pending.
 | res_array, 14 ratio cells and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
 | cap_array, 2x2 to 4x4 and the front end's hold capacitors, with and without the tap ring | built, SIGNOFF PASS | doc/cap_array.rst |
 | mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs and the front end's 10 single devices | built, SIGNOFF PASS | doc/mirror.rst |
-| tsense front end, schematic, benches, sizing and readout | SIGNOFF OPEN: every row met on the schematic, no layout yet | doc/tsense.rst |
-| tsense layout and hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
+| tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF OPEN: every row met after extraction but the two Verilog-A rows | doc/tsense.rst |
+| hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
 
 ## Commands
 
@@ -55,7 +56,8 @@ parameters, which stands in where LVS cannot see one square), `make
 hand-check` (one extracted resistor and one capacitor group against the
 kit's equations, and the extracted 1:4 mirror against the same mirror from
 separate devices), `make cap-weights` (the fit of the capacitor array's
-routing weights) and `make clean`.
+routing weights), `make picture` (rewrites doc/tsense_layout.png from the
+built layout with KLayout) and `make clean`.
 
 ## Tools
 
@@ -81,10 +83,10 @@ list is signed off.
 |---|---|
 | pastrel/ | the Tcl package: route primitives and generators (device.tcl holds the MOS rows that mirror and pair use) |
 | cells/ | the parameter lists of the cells that CI builds |
-| layout/ | the layout driver |
+| layout/ | the layout drivers: build.tcl for the library's cells, tsense.tcl for the front end, and picture.py for its picture |
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
-| check/ | the project's own checks: the PNP array geometry and the resistor lengths |
+| check/ | the project's own checks: the PNP array geometry, the resistor lengths and the front end's probe labels |
 | benches/ | testbench decks and xschem testbenches, their figures script, and the studies |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
