@@ -13,7 +13,7 @@ PNP_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/pnp_array.txt)
 ALL_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(CELL_LISTS))
 LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 
-TSENSE_BENCHES := op temp supply settle noise psrr adc
+TSENSE_BENCHES := op temp supply settle noise psrr adc va
 TSENSE_SYMBOL := schematic/tsense.sch schematic/tsense.sym
 
 CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
@@ -21,9 +21,9 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture views clean
 
-all: layout schematic
+all: layout schematic osdi
 
 # LAYOUT
 
@@ -36,7 +36,7 @@ build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 
 # The front end draws its own copies of the cells that it places, so it
 # waits for none of them.
-build/mag/tsense.mag build/gds/tsense.gds: layout/tsense.tcl $(LAYOUT_SOURCES)
+build/mag/tsense.mag build/gds/tsense.gds build/lef/tsense.lef: layout/tsense.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/log
 	$(MAGIC) layout/tsense.tcl < /dev/null > build/log/tsense.layout.log 2>&1 \
 	    || { grep '^tsense:' build/log/tsense.layout.log; tail -5 build/log/tsense.layout.log; exit 1; }
@@ -78,6 +78,20 @@ build/bench/tsense_%.spice: benches/tsense/%.sch $(TSENSE_SYMBOL)
 	$(XSCHEM) --tcl "$(XSCHEM_SETUP)" -o build/bench --netlist_filename tsense_$*.spice $<
 	@grep -q '^\.control' $@ && grep -q '^\.end$$' $@ || { echo "xschem wrote no deck for $<"; rm -f $@; exit 1; }
 
+# VERILOG-A MODEL
+
+.PHONY: osdi va-fit
+osdi: build/osdi/tsense.osdi
+
+build/osdi/tsense.osdi: views/tsense.va views/tsense_fit.vams
+	@mkdir -p build/osdi build/log
+	openvaf views/tsense.va -o $@ > build/log/tsense.osdi.log 2>&1 || { cat build/log/tsense.osdi.log; exit 1; }
+
+# The model's parameters come from the extracted netlist at tt, so the fit
+# reruns the settle bench through signoff.
+va-fit: all
+	cd model && python3 va_fit.py
+
 # OWN CHECKS
 
 # Passes only when every cell printed its own PASS line, so a Magic that never
@@ -95,20 +109,24 @@ geometry: $(PNP_CELLS:%=build/mag/%.mag)
 # holds every resistor's extracted length to its parameters.
 RES_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/res_array.txt)
 
+# signoff extract prints a "wrote" line for every cell it passes, so a
+# failed run prints the log's other lines, or its tail where it has none.
 resistor-lengths: $(RES_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/log
 	signoff extract signoff/res_array.toml $(RES_CELLS) > build/log/extract.log 2>&1 \
-	    || { tail -5 build/log/extract.log; exit 1; }
+	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	tclsh check/resistor_lengths.tcl cells/res_array.txt build/extracted
 
 # Kit equations against one extracted resistor and one capacitor group, and
 # the extracted 1:4 mirror against the same mirror from separate devices
 hand-check: build/gds/res_ptat.gds build/gds/cap_hold.gds build/gds/mirror_n_simple_1to4.gds
+	@mkdir -p build/log
 	signoff extract signoff/res_array.toml res_ptat > build/log/extract.log 2>&1 \
-	    || { tail -5 build/log/extract.log; exit 1; }
+	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	signoff extract signoff/cap_array.toml cap_hold >> build/log/extract.log 2>&1 \
-	    || { tail -5 build/log/extract.log; exit 1; }
+	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	signoff extract signoff/mirror.toml mirror_n_simple_1to4 >> build/log/extract.log 2>&1 \
-	    || { tail -5 build/log/extract.log; exit 1; }
+	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	python3 benches/hand_check.py build/extracted
 
 test: all
@@ -136,8 +154,18 @@ calibrate: all
 resistor-tc: all
 	python3 benches/tsense/resistor_tc.py
 
+# M12's current at ff, 55 °C and 2.0 V, from sizing and from the op bench
+.PHONY: pull-up
+pull-up: all
+	python3 benches/tsense/pull_up.py
+
 cap-weights:
 	python3 benches/cap_array/weights/fit.py
+
+# The committed abstract of the front end, which sign-off holds equal to the
+# one the layout script writes
+views: build/gds/tsense.gds
+	cp build/lef/tsense.lef views/tsense.lef
 
 # The front end's picture in its design note, drawn by KLayout
 picture: build/gds/tsense.gds
@@ -148,7 +176,9 @@ picture: build/gds/tsense.gds
 signoff: all
 	status=0; \
 	for name in $(CONFIGURATIONS); do \
+	    start=$$SECONDS; \
 	    signoff run signoff/$$name.toml || status=1; \
+	    echo "signoff/$$name.toml took $$((SECONDS - start)) s"; \
 	done; \
 	exit $$status
 

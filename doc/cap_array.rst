@@ -46,13 +46,14 @@ benches/cap_array/weights/fit.py, which also checks the balance on 85 fresh
 arrays). The committed block is one round of the fit, at commit c450f8b.
 Because the routing depends on the weights, a refit moves them. In the run of
 ``make cap-weights`` at commit afaf680 the block with dummies came back the
-same to two decimals, and the block without dummies moved by up to 0.08 (0.21
-on the first-column term). That run gives a bare finger 0.114 fF/µm with
+same to two decimals, and the block without dummies moved by up to 0.08 on its
+terms per µm of wire, by 0.21 on the first-column term and by 0.09 on the
+outer-row term. That run gives a bare finger 0.114 fF/µm with
 dummies and 0.126 fF/µm without. Arrays without dummies whose small group is
 sparse can run out of free track before they balance. In the same run 10 of
 30 such arrays stayed unbalanced, between −0.45 % and +0.17 %, while all 55
-arrays with dummies balanced to within ±0.05 %. No listed cell is of that
-kind, and the ratio bench holds every listed cell. The cell records each
+arrays with dummies balanced to within ±0.05 %. The generator now refuses a
+plan that it cannot balance (see Smallest unit and unbalanced plans). The cell records each
 group's weighted wiring per unit, in µm of bare finger, in its ``routing``
 property.
 
@@ -91,7 +92,8 @@ group's unit count and centroid in its ``centroids`` property.
      - integers from 2 to 4
      - required
    * - w, l
-     - the unit's MIM width and length, 2 to 30 µm, on a 10 nm grid
+     - the unit's MIM width and length, on a 10 nm grid, from 4.5 µm with
+       dummies or 11 µm without, to 30 µm
      - required
    * - pattern
      - one string of capital letters per row, bottom first, two letters in all
@@ -113,8 +115,101 @@ a cell is created, and tests/cap_array.test holds a case for each refusal.
 The schematic writer writes each group as one device with m equal to its
 unit count, and the dummies as one device with both plates on BOT, from the
 same cells/cap_array.txt and with no code shared with the generator. It
-leaves VSS out of the subcircuit of an array with ``ring 0`` and refuses the
-same ring values as the generator.
+leaves VSS out of the subcircuit of an array with ``ring 0``. It refuses the
+same rows, columns, sizes (the smallest unit included), patterns, dummies,
+ring values and cell names as the generator, and tests/cap_array.test runs
+both on each line of tests/cases/cells_cap_limits.txt, which holds every
+limit and the value just past it. The writer plans no routing, so an array
+that the generator refuses as unbalanced is refused by the layout build
+alone.
+
+Smallest unit and unbalanced plans
+----------------------------------
+
+The balance can only add wire to the group with less wiring per unit. Where
+the small group's units lie far apart, its spine and fingers carry more
+wiring per unit than the free tracks can add to the other group, and the
+plan stays unbalanced. The shortfall grows with the unit, so the error falls
+only as about one over the unit's side. Two examples at 30 µm, measured as
+below with ``--size 30 --unchecked`` and the pattern, at commit PENDING:
+
+- two units in opposite corners of a 4x4 with dummies (``BBBA BBBB BBBB
+  ABBB``) stay 73 µm of bare finger per unit apart and come to −0.443 %,
+  at the row's edge once the fast corner is added,
+- two units at opposite ends of a 4x4 without dummies (``BBAB BBBB BBBB
+  BABB``) stay 91 µm apart and come to −0.693 %, outside the row.
+
+The generator therefore refuses every plan whose groups still differ by
+0.1 µm of bare finger per unit or more, and names the wiring of both:
+
+.. code-block:: text
+
+   cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um
+
+Of the 1870 patterns of the search below, most of them sparse, it refuses
+308 with dummies at 4.5 µm and 1295 without dummies at 11 µm. Without
+dummies the outer channels hold the only free tracks, so a sparse small
+group seldom balances there. The weights fit draws such arrays past the
+refusal, and its validation counts them as unbalanced.
+
+A balanced plan still carries the error of the fitted weights, which shrinks
+more slowly than the unit's capacitance, so small units miss the row too.
+The generator refuses a w or l under 4.5 µm with dummies and under 11 µm
+without. We set these bounds with benches/cap_array/weights/bound.py, which
+builds and extracts each pattern at w = l as the weights fit does and gives
+the error of B per unit against A at the card's typical value. Its search
+holds every pattern of the arrays of up to nine units (one of each pair that
+swaps the letters) and every pattern of the 3x4, 4x3 and 4x4 arrays with up
+to three units in the small group, 1870 in all, which is where the single
+and sparse groups lie. Larger small groups of the big arrays are left out. A
+sample of 240 of them, measured once at 2 µm with a scratch script before the
+bound was set, came out within ±1.07 % where balanced, against +1.85 % for
+the worst pattern of the search at that size.
+
+.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 benches/cap_array/weights/bound.py`` at commit PENDING
+   :header-rows: 1
+
+   * - options
+     - patterns measured
+     - hardest pattern
+     - error (%)
+   * - ``--size 4 --dummies 1 --unchecked --pattern 'ABB BAB'``
+     - 1
+     - ABB BAB
+     - +0.515
+   * - ``--size 4.5 --dummies 1``
+     - 1562
+     - ABB BAB
+     - +0.393
+   * - ``--size 10 --dummies 0 --unchecked --pattern 'ABBB BBBB BBBB ABBB'``
+     - 1
+     - ABBB BBBB BBBB ABBB
+     - −0.486
+   * - ``--size 11 --dummies 0``
+     - 575
+     - ABBB BBBB BBBB ABBB
+     - −0.405
+
+The hardest pattern with dummies is a 2x3 with the two units of the small
+group on a diagonal at the left edge. Without dummies it puts both units of
+the small group in the first column, where the first-column term of the
+weights, fitted at 20 and 27 µm, carries most. The fast corner's smaller
+unit raises these figures by 13 to 15 % (the limiting cells in the sign-off
+run below), so 4 µm and 10 µm miss the row and 4.5 µm and 11 µm hold it. We
+tried no finer step than 0.5 µm with dummies and 1 µm without. bound.py
+cannot measure an array without its ring, because it counts VSS among the
+ports. The limiting cells stand in the cell list and are signed off with the
+others: cap_1to2_2x3_min (``ABB BAB`` at 4.5 µm), and cap_1to7_4x4_min and
+cap_1to7_4x4_min_ringless (the hardest pattern without dummies with its
+letters swapped, at 11 µm, with and without the ring).
+
+Sign-off runs of a scratch copy of the tree, which were not kept, covered
+the eight worst patterns at each bound with their letters swapped, both
+rings without dummies, units of the smallest side by 30 µm each way, and
+larger units. All held the row, the worst at +0.461 % at ff, on the pattern
+of cap_1to7_4x4_min. Scratch extractions of the 285 patterns that balance
+only at sizes above a bound (5 to 30 µm) stayed within ±0.2 % at the card's
+typical value.
 
 Array without its ring
 ----------------------
@@ -208,7 +303,7 @@ extracted array. In each copy one group's top plate is driven with 1 V at
 group's capacitance to everything, wiring included. It prints
 100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 08163a1
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit PENDING
    :header-rows: 1
 
    * - cell
@@ -256,9 +351,25 @@ group's capacitance to everything, wiring included. It prints
      - +0.0041
      - +0.0037
      - +0.0046
+   * - cap_1to2_2x3_min
+     - 1185.3
+     - +0.3935
+     - +0.3440
+     - +0.4524
+   * - cap_1to7_4x4_min
+     - 3608.5
+     - +0.4069
+     - +0.3612
+     - +0.4614
+   * - cap_1to7_4x4_min_ringless
+     - 3167.6
+     - +0.3746
+     - +0.3325
+     - +0.4247
 
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
-same run. The hold capacitors of the front end are drawn without dummies to
+same run. The last three rows are the limiting cells of the smallest unit,
+which come within 0.04 % of the row at ff. The hold capacitors of the front end are drawn without dummies to
 save area. The routing weights were not refitted for ``ring 0``. The outer
 term was fitted beside the ring, but in cap_hold's pattern the two groups
 run nearly the same length of wire in the outer channels, so the term

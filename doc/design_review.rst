@@ -10,7 +10,9 @@ ADC-load case (row 10), the work on the front end's schematic added rows 11
 and 12, the work on the capacitor arrays rows 13 and 14, and the work on
 the mirrors row 15. The front-end layout part of the plan had a review of
 its own before it was drawn, whose findings are rows L1 to L4, and the work
-on the front end's cells added rows 16 and 17. The front end's
+on the front end's cells added rows 16 and 17. A trial of the library with
+cells that the project does not build, and with bad parameters, added rows
+18 to 21. The front end's
 figures in rows 1 to 12 are from ``signoff run signoff/tsense.toml`` at
 commit 9f04f17, on the schematic. The same rows are met after extraction of
 the layout at commit a8fe38f (doc/tsense.rst, Results after extraction). No
@@ -319,4 +321,64 @@ limit of the specification was eased for any fix.
        cap_hold_ringless clean in DRC and LVS and within ±0.005 % at tt, ss
        and ff. tests/cap_array.test holds its layer set. The area row of the
        front-end layout, 26,504 µm² at commit a8fe38f.
+     - Yes.
+   * - 18
+     - Trial of the library: a res_array string at the generator's smallest
+       segment length, l 0.50 µm, failed P+poly.1a, because the kit draws a
+       0.34 µm body there. A length of an odd number of 5 nm steps came out
+       5 nm long (0.505 µm extracts as 0.51 µm), which LVS passes within its
+       1 %.
+     - medium
+     - Every width starts at 0.51 µm, found by DRC of 720 scratch arrays in
+       which only 0.50 µm failed, and lengths are held to 10 nm. A 1:1 cell
+       at 0.51 µm of every kit width is signed off.
+     - signoff run signoff/res_array.toml at commit PENDING: the five cells
+       clean in DRC and LVS and within ±0.5 % at tt, ss and ff.
+       tests/res_array.test refuses 0.50 µm and 0.505 µm.
+     - Yes.
+   * - 19
+     - Trial of the library: every MOS cell at the smallest size the
+       generators accept (w 0.42 µm, l 0.15 µm) failed met1.2. A dummy's two
+       BODY via pads stand l + 0.29 µm apart and are 0.32 µm wide, so below
+       l = 0.17 µm they came closer than 0.14 µm. No test ran DRC there.
+     - medium
+     - The metal1 between two pads of one net that stand too close is
+       filled. Cells of l ≥ 0.17 µm are unchanged. A device of each polarity,
+       a 1:3 mirror and a cross-quad pair at 0.42/0.15 µm are signed off.
+     - tests/mos.test runs Magic's DRC on cells at the smallest sizes. signoff
+       run signoff/mirror.toml at commit PENDING: the four cells clean in
+       DRC and LVS, the mirror within ±1 % at tt, ss and ff.
+     - Yes.
+   * - 20
+     - Trial of the library: cap_array at a 2 µm unit missed the ratio row
+       in a 4x4 at 1:15 (−0.70 % at tt with dummies, −3.24 % without). A
+       search of 1,870 patterns found two causes. Sparse small groups whose
+       balance runs out of track miss at every unit size (−0.443 % at 30 µm
+       with dummies, two units in opposite corners of a 4x4), and balanced
+       arrays miss at small units through the weights' fitting error.
+     - medium
+     - The generator refuses a plan whose groups stay 0.1 µm of bare finger
+       per unit or more apart, and a unit under 4.5 µm with dummies or 11 µm
+       without. The writer refuses the same sizes, but not the unbalanced
+       plans, which only the generator's planner sees, so such a pattern
+       fails at make layout.
+     - signoff run signoff/cap_array.toml at commit PENDING:
+       cap_1to2_2x3_min, cap_1to7_4x4_min and cap_1to7_4x4_min_ringless at
+       the bound, worst +0.461 % at ff. benches/cap_array/weights/bound.py
+       reruns the search.
+     - Yes.
+   * - 21
+     - Trial of the library: the schematic writer accepted values that the
+       generators refuse (res l 6.903, ring 2, cap w 20.005, unknown keys),
+       a missing key stopped it with Tcl's own error and no cell name, and a
+       line with an odd number of words gave only "missing value to go with
+       key".
+     - low
+     - The writer refuses what the generators refuse, with the cell's name
+       and the bad value, and the layout driver and the writer both name the
+       cell on a garbled line or a name key that differs from the cell.
+     - tests/res_array.test and tests/mos.test build every writer refusal
+       case through the generators and require a refusal (the same words for
+       the resistors), tests/primitives.test and tests/cap_array.test hold
+       the writer's cases, tests/pnp_array.test the driver's.
      - Yes.

@@ -35,6 +35,18 @@ cell. The ring carries the BODY pin, and each other port is a metal2 pin at
 the left end of its net's lowest track. Rows shorter than the widest are
 centred on it.
 
+A dummy's drain and source columns both land on the BODY track, one
+contact pitch (l + 0.29 µm) apart. Each via landing is 0.32 µm of metal1,
+so below l = 0.17 µm two landings would stand closer than the 0.14 µm of
+met1.2, and the metal1 between them is filled. Before this fill every cell
+at the smallest size the generators accept (w 0.42 µm, l 0.15 µm, one
+finger) failed met1.2 in Magic's DRC, and no test had run DRC there. Cells
+of l = 0.17 µm and over are drawn as before, so no cell of the earlier sweep
+and no cell of the front end changed. tests/mos.test now runs Magic's full
+rules on flattened cells at the smallest size (devices, simple and cascode
+mirrors, a block by unit counts and both pair patterns) and at two and three
+fingers of 0.42 µm at l = 0.26 µm, and expects no error.
+
 Between two rows a tap strip of tap and li1 runs across the cell under the
 metal2 tracks and joins the ring at both sides. The kit requires every
 diffusion to lie within 15 µm of a tap of the other type (LU.2 and LU.3 in
@@ -215,12 +227,13 @@ Parameters
      - required
    * - w
      - all
-     - a unit's total width in µm, up to 100, with each finger 0.42 to
-       20 µm wide and on the 0.01 µm grid
+     - a unit's total width in µm, up to 100, in digits with an optional
+       decimal point (2, 2. and 2.5, not .5 or +2), with each finger 0.42
+       to 20 µm wide and on the 0.01 µm grid
      - required
    * - l
      - all
-     - gate length in µm, 0.15 to 100, on the 0.01 µm grid
+     - gate length in µm, 0.15 to 100, written as w is, on the 0.01 µm grid
      - required
    * - fingers
      - all
@@ -257,23 +270,28 @@ Parameters
      - required
    * - name
      - all
-     - cell name
+     - cell name, a letter followed by letters, digits or underscores. In a
+       cell list the line's first word names the cell, and a name key on
+       the line gives way to it.
      - the generator's name
 
-Any other key, or a value out of these ranges, is refused with a message
-and no cell is written. Fingers are kept to 20 µm because the kit
-generator's estimate of its 15 µm diffusion-to-tap rule never ends for a
-finger over 28 µm wide and 28 µm long. Sizes are read as decimals, so a
+Any other key, a missing required key, or a value out of these ranges is
+refused with a message and no cell is written. Fingers are kept to 20 µm
+because the kit generator's estimate of its 15 µm diffusion-to-tap rule
+never ends for a finger over 28 µm wide and 28 µm long. Sizes are read as decimals, so a
 leading zero is not octal. The schematic writer (schematic/primitives.tcl)
 writes each cell from the same line of cells/mirror.txt and shares no code
-with the generators. It writes every finger as a device of the finger's
-width, with m counting fingers, and the dummies as devices with every
-terminal on BODY.
+with the generators. It refuses the same lines, with a message that names
+the cell and the bad value, and tests/mos.test draws the cell of every
+refusal case of the writer's tests (tests/cases/cells_mos_bad_*.txt) with
+the generators, which must refuse it too. The writer writes every finger as
+a device of the finger's width, with m counting fingers, and the dummies as
+devices with every terminal on BODY.
 
 Sweep
 -----
 
-cells/mirror.txt holds 31 cells, all built and signed off in CI:
+cells/mirror.txt holds 35 cells, all built and signed off in CI:
 
 - the 16 mirrors, simple and cascode, NMOS and PMOS, at ratios 1 to 4, with
   units of 20/1 µm in two fingers,
@@ -285,12 +303,27 @@ cells/mirror.txt holds 31 cells, all built and signed off in CI:
   20/1 µm in two fingers),
 - the ten single devices that the front end's schematic uses: NMOS 0.42/2,
   0.42/1, 0.5/0.5, 1/1 and 5/4 µm, and PMOS 0.42/1, 0.42/2, 0.42/20, 1/0.5
-  and 2/4 µm.
+  and 2/4 µm,
+- four cells at the smallest size that the generators accept, one finger of
+  0.42/0.15 µm a unit: device_n_w0p42_l0p15, device_p_w0p42_l0p15,
+  mirror_n_simple_1to3_w0p42_l0p15 and pair_p_cross_quad_w0p42_l0p15.
 
-The mirror unit is the front end's PMOS mirror unit. At 100 nA a unit the
-headroom bench (``signoff sim signoff/mirror.toml headroom``, commit
-03fbc8d, on the extracted simple 1:2 mirrors, whose input is one unit)
-gives these gate voltages and gm/Id:
+The smallest mirror is 1:3 rather than 1:1 because the match bench takes
+one 1:1 mirror of each kind. It is held by the ratio row like the other
+mirrors, and ``signoff run signoff/mirror.toml --out build/signoff/mirror.mos``
+at commit PENDING gave it an error under 1e-6 % at tt, ss and ff, with the
+four cells clean in both DRC decks and in LVS. In the same run the
+smallest pair's offset had a standard deviation of 24 mV at tt over the 39
+samples in which the offset bench found it, and in sample 37 it lay outside
+the bench's ±50 mV sweep. That sample then gives no value, and the offset
+rows, which read the same runs, print as not measured. The smallest
+mirror's output error reaches 160 % at 1.5 V from its rail (range bench,
+ff), so it sets the range_simple figure.
+
+The unit of the 16 ratio mirrors is the front end's PMOS mirror unit. At
+100 nA a unit the headroom bench (``signoff sim signoff/mirror.toml
+headroom``, commit 03fbc8d, on the extracted simple 1:2 mirrors, whose
+input is one unit) gives these gate voltages and gm/Id:
 
 .. list-table:: Unit at 100 nA, 37 °C
    :header-rows: 1
@@ -543,6 +576,84 @@ pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV. The same
 run at commit 08163a1 gave the same two figures, and 0.402 mV (1.21 mV at
 3σ) for pair_n_abba_split with its two sources joined at the tail.
 
+Rows of the project's own
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench that the configuration builds is read by a row, so ``signoff
+run`` measures and prints each of them. The rows beside the specification's
+ratio row are stretch rows, which gate nothing. The ratio row holds a simple
+mirror with OUT at IN's voltage, where its systematic error is zero by
+construction, so the range rows show the error over the stated output range,
+where the cascode's output resistance tells.
+
+.. list-table:: Stretch rows, from ``signoff run signoff/mirror.toml`` at commit PENDING
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+     - worst
+     - met
+   * - range_simple
+     - largest error of each simple mirror, OUT 0.3 to 1.5 V from its rail
+     - 1 %
+     - 160.5 % (ff, the 0.42/0.15 µm mirror), 20.05 % of the 20/1 µm ones
+     - no
+   * - range_cascode
+     - the same for each cascode mirror and block
+     - 1 %
+     - 0.185 % (ff)
+     - yes
+   * - headroom_mirror
+     - smallest drain-source voltage of the cascode mirrors' mirror devices
+     - ≥ 0.15 V
+     - 0.169 V (ss)
+     - yes
+   * - headroom_cascode
+     - the same of their cascode devices
+     - ≥ 0.15 V
+     - 0.165 V (ff)
+     - yes
+   * - unit_gm_over_id
+     - gm/Id of the 20/1 µm unit at 100 nA
+     - ≥ 15 /V
+     - 18.75 /V (ss)
+     - yes
+   * - offset_n_abba
+     - 3σ input offset of pair_n_abba, 40 samples at tt
+     - ±3 mV
+     - −1.29 mV
+     - yes
+   * - offset_n_abba_split
+     - the same of pair_n_abba_split, sources joined
+     - ±3 mV
+     - −1.32 mV
+     - yes
+   * - offset_p_cross_quad
+     - the same of pair_p_cross_quad
+     - ±3 mV
+     - −3.42 mV
+     - no
+   * - offset_p_smallest
+     - the same of pair_p_cross_quad_w0p42_l0p15
+     - ±3 mV
+     - +80.8 mV
+     - no
+   * - match_n_simple to match_p_cascode
+     - 3σ output error of the 1:1 mirrors, 40 samples at tt
+     - ±1 %
+     - as in Mismatch above
+     - no
+
+The 0.15 V of the headroom rows is the plan's rule for every device of the
+front end's core, and 15 /V keeps the unit in weak or moderate inversion.
+The offset rows' ±3 mV is our own bound for a pair of 40 µm² a side. The
+offset bench sweeps G2 0.2 V either side of G1 in 0.5 mV steps, which holds
+the smallest pair's samples (σ of about 25 mV), and the balance point is
+interpolated between steps. The
+statistic is the mean plus or minus three standard deviations, so these
+figures differ a little from the three standard deviations quoted above.
+
 Checks
 ------
 
@@ -566,15 +677,11 @@ Open points
   any figure here.
 - A PMOS cell has no substrate tap of its own. The level above must tie the
   substrate around its n-well.
-- The pair's offset and the simple mirrors' output range are bench figures
-  with no row, so ``signoff run`` does not run those benches. They are run
-  with ``signoff sim`` as stated above.
 - The ratio bench holds the front end's M7 (OUT2) at its input's drain
   voltage, about 0.17 V from VDD. In the front end its drain, nbias, sits at
   M8's gate-source voltage above VSS, near 1.2 V from VDD. The range table
   above puts the bare PMOS 1:1 mirror 4.4 points higher there than 0.3 V
   from the rail. nbias only biases the cascode, and the front end's rows are
   held with it on the schematic.
-- The pairs, the device cells and the blocks' inner nets have no row that
-  reads them, so they are signed off on DRC, LVS and extraction, plus the
-  bench figures above.
+- The device cells have no row that reads them, so they are signed off on
+  DRC, LVS and extraction alone.

@@ -93,7 +93,7 @@ level above.
      - a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 µm
      - required
    * - l
-     - the segment's length, at least 0.5 µm, on the 5 nm grid
+     - the segment's length, at least 0.51 µm, on the 10 nm grid
      - required
    * - pattern
      - interdigitated or centroid
@@ -118,6 +118,45 @@ resistor as its units in series through the nodes G_1 to G_(n−1), which are
 ports with ``taps 1``, and each dummy with both ends and its body on VSS,
 from the same cells/res_array.txt and with no code shared with the
 generator.
+
+The writer keeps its own table of widths and shortest lengths, and refuses
+the same values of every parameter as the generator, with the same message
+after the cell's name. A missing groups, w or l is refused by name. Each
+refusal has a case file of its own in tests/cases, which
+tests/primitives.test runs through the writer and tests/res_array.test
+through the generator, where the two messages must agree. Two refusals
+belong to the drawing and stay with the generator alone: more than 20
+jumper levels at one end, and a junction with no way out (see Junction
+taps).
+
+Shortest segment
+----------------
+
+The kit's generator accepts lengths from 0.50 µm, but at 0.50 µm it draws a
+body of 0.34 µm, which Magic's rules flag as ``uhrpoly resistor width <
+0.35um (P+ poly.1a)``. res_array therefore starts every width at 0.51 µm,
+where the body is 0.35 µm. The kit also draws the body about its centre and
+rounds each half onto the 5 nm grid, so a length of an odd number of 5 nm
+steps comes out 5 nm longer than asked (0.505 µm extracts as 0.51 µm, and
+LVS passes the 1 % difference). Lengths are therefore held to 10 nm, as the
+capacitor array's sizes are. tests/res_array.test shows both on single kit
+segments.
+
+We found the limit by building 720 arrays, three forms (1:2 centroid, a
+tapped 2 + 2 centroid, and 1:4 interdigitated with ``ring 0`` and two
+dummies) at each width and at every 5 nm from 0.50 to 0.70 µm and seven
+longer lengths up to 3 µm, and running signoff's DRC on them from a scratch
+configuration that is not kept. Only the 0.50 µm cells failed, all on
+P+poly.1a, so 0.51 µm is the shortest length at every width.
+
+Five cells at 0.51 µm, one for each width, are signed off with the sweep.
+Each is a 1:1 pair of single units with two dummies at each end, which has
+no jumper. At this length a segment is at most 1.5 squares, so a jumper's
+wiring weighs far more in a ratio than at the sweep's lengths. In the same
+scratch configuration 1:2 centroid arrays at 0.51 µm were clean in DRC and
+LVS but left the specification's ±0.5 % at w = 1.41 µm and wider. A ratio
+array drawn this short should therefore avoid jumpers, or be checked on
+its own.
 
 Junction taps
 -------------
@@ -185,7 +224,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 08163a1
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit PENDING
    :header-rows: 1
 
    * - cell
@@ -263,6 +302,31 @@ it, with the ratio 10. The specification's row is ±0.5 %.
      - +0.0757
      - +0.0652
      - +0.0900
+   * - res_1to1_w0p35_l0p51
+     - 73.4
+     - +0.0000
+     - +0.0000
+     - +0.0000
+   * - res_1to1_w0p69_l0p51
+     - 92.0
+     - +0.0000
+     - +0.0000
+     - +0.0000
+   * - res_1to1_w1p41_l0p51
+     - 131.4
+     - +0.0000
+     - +0.0000
+     - +0.0000
+   * - res_1to1_w2p85_l0p51
+     - 210.2
+     - +0.0000
+     - +0.0000
+     - +0.0000
+   * - res_1to1_w5p73_l0p51
+     - 367.8
+     - +0.0000
+     - +0.0000
+     - +0.0000
    * - res_ptat
      - 513.8
      - +0.0570
@@ -272,7 +336,9 @@ it, with the ratio 10. The specification's row is ±0.5 %.
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
 same run. The ratios are exact to within the wiring, because every segment is
 the same device. The largest error is res_1to4_w5p73, whose 5.73 µm segments
-are only 5 squares long, so the jumpers' few ohms weigh most there.
+are only 5 squares long, so the jumpers' few ohms weigh most there. The five
+cells at 0.51 µm read zero because their two resistors are wired alike. The
+other rows are the same as at commit 08163a1.
 
 res_ptat read +0.0443 % at tt at commit 86d1ed5, before its taps. The
 geometry is the same, but Magic's resistance extraction now gives each of

@@ -123,8 +123,8 @@ ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e).
 
 M12 conducts while the core runs, because M13 holds its source at VDD and its
 gate sits at the NMOS gate, about 1 V. Its current adds to the supply current
-but not to the branches. The figures at ff, 55 °C and 2.0 V are from runs at
-29046d1 on a working tree with uncommitted edits.
+but not to the branches. The figures at ff, 55 °C and 2.0 V are from ``make
+pull-up`` (benches/tsense/pull_up.py) at commit PENDING, which prints both rows.
 
 .. list-table:: Current of M12 at ff, 55 °C and 2.0 V
    :header-rows: 1
@@ -139,14 +139,17 @@ but not to the branches. The figures at ff, 55 °C and 2.0 V are from runs at
      - 1.056
      - 10.4
 
-The op bench prints no device current, so its deck from ``signoff sim
-signoff/tsense.toml op --corner ff --schematic --at temp=55 --at vdd=2.0`` was
-run again with M12's drain current printed. That run gives an idd_na of
-300.4 nA, of which M12 takes 3.5 %, and a branch current of 113.4 nA. The open-loop core of model/sizing.py
-carries the typical resistor's current, about 93 nA, so its NMOS gate sits 9 mV
-lower and M12 takes 11 % more. tests/test_sizing.py repeats the bench run, holds
-the small deck to within 1 % of the bench at the bench's NMOS gate, and holds
-the sized figure to within 20 % of the bench.
+The op bench prints no device current, so the study runs ``signoff sim
+signoff/tsense.toml op --corner ff --schematic --at temp=55 --at vdd=2.0`` and
+then the same deck again with the NMOS gate and M12's drain current printed.
+It refuses the second run if its idd_na or branch_na differ from signoff's by
+more than 0.01 %. That run gives an idd_na of 300.4 nA, of which M12 takes
+3.5 %, and a branch current of 113.4 nA. The open-loop core of model/sizing.py
+carries the typical resistor's current, 93.3 nA, so its NMOS gate sits 8.9 mV
+lower and M12 takes 11.3 % more. At the bench's NMOS gate the small deck of
+M12 to M14 gives 10.45 nA, 0.04 % from the bench. tests/test_sizing.py runs
+the study's bench, holds the small deck to within 1 % of it, and holds the
+sized figure to within 20 % of it.
 
 Sizing
 ------
@@ -465,6 +468,48 @@ string's taps, 19 inner nets besides the five ports. check/probe_labels.py
 reads the inner nets that the decks name and the labels of the built top
 cell, and tests/test_probe_labels.py fails on any net without a label.
 
+Abstract
+~~~~~~~~
+
+layout/tsense.tcl also writes the cell's LEF abstract with Magic's ``lef
+write -hide``, which covers everything but the pins with obstructions.
+views/tsense.lef is that file, committed, and a [[rebuilt]] entry of
+signoff/tsense.toml holds it equal to the one just built. ``make views``
+copies a rebuilt abstract over it. The pins lie on the outline, so a router
+reaches them from outside:
+
+.. list-table:: Pins of views/tsense.lef
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - place
+   * - VDD
+     - inout, power
+     - metal1
+     - the strap along the right edge
+   * - VSS
+     - inout, ground
+     - metal1
+     - the strap along the left edge
+   * - EN
+     - input
+     - metal4
+     - the right edge, at channel C
+   * - VBE
+     - output
+     - metal4
+     - the left edge, beside the hold capacitors
+   * - VBE8
+     - output
+     - metal4
+     - the right edge, beside the hold capacitors
+
+check/view_ports.py reads the ports of the symbol, the abstract and the
+schematic netlist, and tests/test_view_ports.py fails unless all three give
+the same names in the same order with the same directions.
+
 Sign-off after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -560,8 +605,9 @@ Results after extraction
 All figures are from ``signoff run signoff/tsense.toml`` at commit a8fe38f, on
 the extracted netlist of the layout, at tt, ss and ff with 40 fixed-seed
 mismatch samples at each corner for the trim and wide rows. The run ends
-SIGNOFF OPEN on the two Verilog-A rows alone, which wait for the model and
-its bench. The margin is the distance of the worst figure from its limit.
+SIGNOFF OPEN on the two Verilog-A rows alone, which then waited for the
+model and its bench (section Verilog-A model has their figures). The margin
+is the distance of the worst figure from its limit.
 
 .. list-table::
    :header-rows: 1
@@ -713,12 +759,206 @@ finding 7). With the committed coefficients the trim error grows to about
 +0.2 °C, and coefficients fitted on such a part bring it back to the simulated
 figures. The same study reruns the trim row's 40 samples at each corner on the
 same dies, and the worst of them, sample 2 at ss, reads +0.36 °C against the
-±1 °C limit (run at 29046d1 on a working tree with uncommitted edits).
+specification's ±1 °C. All these figures are from one run of ``make
+resistor-tc`` at commit PENDING.
+
+Verilog-A model
+---------------
+
+views/tsense.va is a behavioural model of the front end for system
+simulation, with the ports of the symbol in the same order. Its parameters
+are in views/tsense_fit.vams, which model/va_fit.py writes from the extracted
+netlist at tt, and ``make`` compiles both with OpenVAF into
+build/osdi/tsense.osdi. ``make va-fit`` reruns the fit. The model describes the
+typical part and carries no corner, mismatch or trim.
+
+In ngspice the compiled model is loaded once, either with an ``osdi
+build/osdi/tsense.osdi`` line in .spiceinit (as signoff does) or with
+``pre_osdi`` in the deck's control section, and placed as an N device:
+
+.. code-block:: text
+
+    Nfront vdd 0 en vbe vbe8 tsense_model
+    .model tsense_model tsense
+    .control
+    pre_osdi build/osdi/tsense.osdi
+    .endc
+
+The outputs follow T/T0 with T0 = 310.15 K, written x:
+
+    VBE = Vg (1 - x) + VBE0 x - c (kT/q) ln x
+    ΔVBE = ΔVBE0 x + d x ln x
+
+each with a linear and a quadratic term in VDD - 1.8 V and a linear term in
+(VDD - 1.8 V)(x - 1). The supply current is a core term quadratic in x and
+linear in VDD, plus a term that grows exponentially with temperature and
+supply. The supply enters these equations only between 1.6 and 2.0 V, and
+outside that range the model holds the values at the nearer end.
+
+Each output has its capacitance to VSS, and the two have their coupling
+capacitance. A 2 x 2 conductance matrix, taken from the netlist's output
+impedance at 1 Hz, pulls them to the equations' values, so a current drawn
+from one output also moves the other. Above the loop's corner the netlist's
+outputs see a larger conductance, because the loop no longer follows. The
+model gives this with two lag nodes and a second matrix, and the corner is
+chosen so that the slowest time constant of the whole network equals the
+settle bench's. EN switches at half the supply. While it is low the targets
+are zero, resistances equal to the on-resistance of M20 and M21 discharge
+both outputs, and the supply current drops to its EN-low value.
+
+The figures below are from ``make va-fit`` at commit PENDING, which runs
+``signoff sim signoff/tsense.toml settle --corner tt --at temp=37`` and then
+its own decks on that run's extracted netlist.
+
+.. list-table:: Fit at tt
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - from
+   * - largest residual of VBE and of ΔVBE
+     - 23.7 µV, 5.2 µV
+     - 117 operating points, 0 to 55 °C in 5 °C steps and 37 °C, VDD 1.6 to 2.0 V in 50 mV steps
+   * - largest residual of the supply current
+     - 0.32 %
+     - the same points
+   * - settle time constant, VBE and VBE8
+     - 4.568 µs, 4.561 µs
+     - the settle bench's outputs between 1 mV and 1 µV from their final values
+   * - output capacitance, VBE and VBE8 to VSS, and between them
+     - 6.500 pF, 6.337 pF, 0.027 pF
+     - impedance at 100 MHz
+   * - output resistance, VBE and VBE8
+     - 445.6 kΩ, 159.1 kΩ
+     - impedance at 1 Hz, at 37 °C and 1.8 V
+   * - loop corner, and the largest impedance error up to 10 MHz
+     - 2.315 µs, 2.4 %
+     - the impedance swept from 1 Hz, 10 points a decade
+   * - discharge resistance, M20 and M21
+     - 20.72 kΩ each
+     - 10 mV held on each output with EN low
+   * - supply current with EN low
+     - 53 pA
+     - the same run
+
+The fit refuses a grid point whose supply current exceeds 1 µA or whose
+outputs fail the readout's bounds, a residual of VBE or ΔVBE over 50 µV or of
+the current over 1 %, a settling tail of fewer than 20 points, one that
+departs from a single exponential by more than 0.05 in its logarithm, two
+outputs that settle more than 5 % apart, a conductance matrix that is not
+passive, an output that is not capacitive at 100 MHz (susceptance at least
+100 times the conductance), and an impedance fit off by more than 5 %.
+
+The va bench (benches/tsense/va.sch) solves the extracted netlist and the
+compiled model in one operating point, each on its own supply, and prints the
+differences of VBE and ΔVBE in mV and of the supply current in percent. A
+first solution straight at 40 °C and 1.6 V from the sized nodesets was a
+false one in a trial run, so the deck starts at 37 °C and 1.8 V and walks to
+the run's temperature in 5 °C steps and then to its supply in 50 mV steps,
+each step from the previous solution. The two rows of our own read the model
+halfway between the fit's points and at the ends of both ranges, against the
+0.5 mV that we aim for. The errors below are from ``signoff run
+signoff/tsense.toml`` at commit PENDING.
+
+.. list-table:: Model against the extracted netlist at tt
+   :header-rows: 1
+
+   * - row
+     - points
+     - limit
+     - worst
+     - where
+   * - VBE difference (mV)
+     - 25, 37 and 45 °C at 1.8 V
+     - ≤ 2
+     - 0.0033
+     - 45 °C
+   * - ΔVBE difference (mV)
+     - 25, 37 and 45 °C at 1.8 V
+     - ≤ 2
+     - 0.0037
+     - 25 °C
+   * - VBE difference (mV, own stretch row)
+     - 0, 2.5 to 52.5 in 5 °C steps, 55 °C, at 1.6, 1.725, 1.875 and 2.0 V
+     - ≤ 0.5
+     - 0.0237
+     - 0 °C, 1.6 V
+   * - ΔVBE difference (mV, own stretch row)
+     - the same 52 points
+     - ≤ 0.5
+     - 0.0052
+     - 0 °C, 1.725 V
+
+Over the same 55 runs the supply current differs by at most 0.32 %, at 0 °C
+and 1.6 V. tests/test_va_model.py compiles the model and holds an ngspice run
+of it to a hand calculation from views/tsense_fit.vams at four points, the
+outputs' response to 1 nA to the conductance matrix, and the outputs through
+a falling and a rising EN edge to a separate solution of the model's
+equations with scipy. tests/test_va_fit.py holds the fitted output
+resistances within 1 % of a DC run of the extracted netlist with 0.2 nA
+drawn from and fed into each output, the discharge resistance within 1 % of
+the kit's nfet of M20's size alone, and each output's capacitance between the
+four hold capacitors by hand (5.90 pF) and 15 % above them. The impedance
+sweep is a second measurement of the settling, since a network that settles
+with the bench's time constant matches it within 2.4 %.
+
+The model leaves out:
+
+- the large-signal recovery after a sampler. The fit switches a discharged
+  1 pF sampler onto VBE of the netlist and of the model at 37 °C, and the
+  table below shows how far each output has moved from its value before.
+  Both take the same charge at first and have settled within the
+  interface's 100 µs. In between the model recovers
+  faster, by four times at 10 µs and ten times at 30 µs, because the
+  netlist's loop current falls while VBE sits tens of millivolts low and a
+  linear network does not. For acquisitions shorter than about 50 µs the
+  model is optimistic.
+- the start-up itself. In the settle bench's waveform of the same fit run,
+  the netlist's VBE reaches 90 % of its final value 7 µs after EN rises and
+  overshoots it by 28 mV about 10 µs after, before the settling tail. The
+  model's outputs rise without overshoot and end on the same tail.
+- the switches' rise in resistance with the voltage across them. The
+  discharge resistance is taken at 10 mV, so the netlist discharges from
+  0.6 V somewhat more slowly.
+- the charge of the outputs in the supply current. The output network is
+  referred to VSS, so VDD carries only the fitted current.
+- noise, the EN inverter's threshold and input capacitance, and the
+  supply below 1.6 V or above 2.0 V. The output network is fitted at 37 °C
+  and 1.8 V alone, and temperatures outside 0 to 55 °C are extrapolation.
+
+.. list-table:: Change of the outputs after a discharged 1 pF sampler connects to VBE (mV)
+   :header-rows: 1
+
+   * - after
+     - VBE, netlist
+     - VBE, model
+     - VBE8, netlist
+     - VBE8, model
+   * - 10 ns
+     - -78.34
+     - -78.66
+     - -0.36
+     - -0.38
+   * - 10 µs
+     - -28.66
+     - -6.83
+     - -14.52
+     - -3.81
+   * - 30 µs
+     - -1.41
+     - -0.13
+     - -0.78
+     - -0.08
+   * - 100 µs
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
 
 Open points
 -----------
 
-- The Verilog-A model, the LEF, the datasheet and the 400-sample run.
+- The datasheet and the 400-sample run.
 - The layout has no wire resistance in its extraction ("c", above).
 - The 1 dB loss of PSRR after extraction is not traced.
 - The extraction and the models give no layout-dependent effects, and the

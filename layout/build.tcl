@@ -28,9 +28,18 @@ if {[catch {
     if {$found eq {}} {
         error "cell $cell is in no list under cells/"
     }
+    if {[catch {dict size $found}] || [llength $found] % 2} {
+        error "cell $cell: its line must hold key value pairs, got '$found'"
+    }
+    if {![dict exists $found generator]} {
+        error "cell $cell names no generator"
+    }
     set generator [dict get $found generator]
     if {$generator ni {pnp_array res_array cap_array device mirror pair}} {
         error "cell $cell names an unknown generator '$generator'"
+    }
+    if {[dict exists $found name] && [dict get $found name] ne $cell} {
+        error "cell $cell: a name key must repeat the cell's own name, got '[dict get $found name]'"
     }
     set parameters [dict remove $found generator]
     dict set parameters name $cell

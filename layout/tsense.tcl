@@ -544,7 +544,7 @@ proc tsense::finish {plan routes} {
     vertical VBE $vbe_x [dict get $b_y VBE] $vbe_y
     via3 $vbe_x [dict get $b_y VBE]
     via3 $vbe_x $vbe_y
-    pastrel::wire_horizontal metal4 $vbe_y [expr {$vbe_x - 0.2}] $a_x 0.6
+    pastrel::wire_horizontal metal4 $vbe_y [expr {$vss_x - 0.5}] $a_x 0.6
     track [dict get $b_y VBE] $vbe_x [lindex [lsort -real [dict get $channel_x VBE]] 0]
 
     set vbe8_y [expr {$cap_y1 + 45.0}]
@@ -552,7 +552,7 @@ proc tsense::finish {plan routes} {
     vertical VBE8 $vbe8_x [dict get $b_y VBE8] $vbe8_y
     via3 $vbe8_x [dict get $b_y VBE8]
     via3 $vbe8_x $vbe8_y
-    pastrel::wire_horizontal metal4 $vbe8_y $b_x [expr {$vbe8_x + 0.2}] 0.6
+    pastrel::wire_horizontal metal4 $vbe8_y $b_x [expr {$vdd_x + 0.5}] 0.6
     track [dict get $b_y VBE8] [lindex [lsort -real [dict get $channel_x VBE8]] end] $vbe8_x
 
     # LABELS
@@ -560,8 +560,7 @@ proc tsense::finish {plan routes} {
     # nets on their tracks, the rest on the ports of their cells.
     foreach {net levels columns} [list \
         rtop $b_y $channel_x ngate $b_y $channel_x pgate $b_y $channel_x en_b $b_y $channel_x \
-        nbias $b_y $channel_x cascode $b_y $channel_x kick $b_y $channel_x pullup $b_y $channel_x \
-        EN $c_y $c_x VBE $b_y $channel_x VBE8 $b_y $channel_x] {
+        nbias $b_y $channel_x cascode $b_y $channel_x kick $b_y $channel_x pullup $b_y $channel_x] {
         set x [lindex [lsort -real [dict get $columns $net]] 0]
         mark $net metal4 $x [dict get $levels $net]
     }
@@ -572,19 +571,28 @@ proc tsense::finish {plan routes} {
     } {
         mark $net metal2 {*}[pin $instance $port]
     }
-    mark VSS metal1 $vss_x 0.0
-    mark VDD metal1 $vdd_x 0.0
-
     # PORTS
-    set index 1
-    foreach net {VDD VSS EN VBE VBE8} {
+    # The supplies are labelled on their straps, EN and VBE8 at the right
+    # edge and VBE at the left, so the abstract's pins lie on its outline.
+    set en_x [lindex [lsort -real [dict get $c_x EN]] end]
+    track [dict get $c_y EN] $en_x [expr {$vdd_x + 0.3}]
+    set left [expr {$vss_x - 0.5}]
+    set right [expr {$vdd_x + 0.5}]
+    foreach {net layer x1 y x2 class use} [list \
+        VDD metal1 [expr {$vdd_x - 0.5}] 0.0 $right inout power \
+        VSS metal1 $left 0.0 [expr {$vss_x + 0.5}] inout ground \
+        EN metal4 [expr {$right - 0.6}] [dict get $c_y EN] $right input signal \
+        VBE metal4 $left $vbe_y [expr {$left + 0.6}] output signal \
+        VBE8 metal4 [expr {$right - 0.6}] $vbe8_y $right output signal] {
+        pastrel::rect $layer $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        pastrel::place_box $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        label $net FreeSans 0.3um 0 0 0 c $layer
+        select area label
+        port make
+        port $net class $class
+        port $net use $use
         select clear
-        findlabel $net
-        port make $index
-        port $net class inout
-        incr index
     }
-    select clear
 }
 
 # MAIN
@@ -603,6 +611,8 @@ if {[catch {
     gds write [file join $root build gds tsense.gds]
     cd [file join $root build mag]
     save tsense
+    file mkdir [file join $root build lef]
+    lef write [file join $root build lef tsense.lef] -hide
 } message]} {
     puts stderr "tsense: $message"
     puts stderr $errorInfo

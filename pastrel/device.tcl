@@ -12,6 +12,8 @@ namespace eval pastrel {
     variable mos_poly_end 0.13       ;# gate poly beyond the diffusion
     variable mos_gap 0.4             ;# diffusion to diffusion between cells
     variable mos_track 0.6
+    variable mos_via_landing 0.32    ;# metal1 of a via1, square
+    variable mos_metal1_spacing 0.14 ;# met1.2
     variable mos_clearance 0.5
     variable mos_minimum_width 0.42
     variable mos_minimum_length 0.15
@@ -115,6 +117,8 @@ proc pastrel::mos_block {checked rows ports} {
     variable mos_gap
     variable mos_track
     variable mos_clearance
+    variable mos_via_landing
+    variable mos_metal1_spacing
     dict with checked {}
     set kit [dict get $mos_kit $polarity]
     set device [dict get $kit device]
@@ -229,12 +233,19 @@ proc pastrel::mos_block {checked rows ports} {
                 w $finger_width l $l nf $count guard 0 topc 0 botc 1
             select clear
 
+            # A dummy's two columns land on one track. Under l of 0.17 um
+            # their landings are closer than met1.2 allows, so the metal1
+            # between them is filled.
             for {set column 0} {$column <= $count} {incr column} {
                 set net [expr {$column % 2 ? $drain : $source}]
                 set column_x [expr {$x + [dict get $kit column] - [dict get $kit edge] + $column * $pitch}]
                 set track_y [dict get $row drain_y $net]
                 wire_vertical metal1 $column_x [expr {$diffusion_top - 0.1}] [expr {$track_y + 0.16}] 0.23
                 via1 $column_x $track_y
+                if {$column > 0 && $drain eq $source
+                    && $pitch < $mos_via_landing + $mos_metal1_spacing - 1e-9} {
+                    wire_horizontal metal1 $track_y [expr {$column_x - $pitch}] $column_x $mos_via_landing
+                }
                 dict lappend tracks $net [list $track_y $column_x]
             }
 

@@ -1,11 +1,14 @@
 namespace eval pastrel {
     # Kit resistor widths, with the metal1 inset of the kit's contact heads
+    # and the shortest segment. The kit's own lmin of 0.50 draws a body of
+    # 0.34 um, which fails P+poly.1a (0.35 um) in Magic's rules, so every
+    # width starts at 0.51.
     variable res_widths {
-        0.35 {device sky130_fd_pr__res_xhigh_po_0p35 head_inset 0.05}
-        0.69 {device sky130_fd_pr__res_xhigh_po_0p69 head_inset 0.05}
-        1.41 {device sky130_fd_pr__res_xhigh_po_1p41 head_inset 0.05}
-        2.85 {device sky130_fd_pr__res_xhigh_po_2p85 head_inset 0.02}
-        5.73 {device sky130_fd_pr__res_xhigh_po_5p73 head_inset 0.02}
+        0.35 {device sky130_fd_pr__res_xhigh_po_0p35 head_inset 0.05 minimum_length 0.51}
+        0.69 {device sky130_fd_pr__res_xhigh_po_0p69 head_inset 0.05 minimum_length 0.51}
+        1.41 {device sky130_fd_pr__res_xhigh_po_1p41 head_inset 0.05 minimum_length 0.51}
+        2.85 {device sky130_fd_pr__res_xhigh_po_2p85 head_inset 0.02 minimum_length 0.51}
+        5.73 {device sky130_fd_pr__res_xhigh_po_5p73 head_inset 0.02 minimum_length 0.51}
     }
 
     # Drawn geometry of a segment: each contact head is 2.16 um long, the
@@ -13,13 +16,16 @@ namespace eval pastrel {
     variable res_extra 4.16
     variable res_gap 0.5
     variable res_level 0.6
-    variable res_minimum_length 0.5
+
+    # The kit draws the body about its centre on the 5 nm grid, so an odd
+    # number of 5 nm steps comes out 5 nm longer than asked (l = 0.505
+    # extracts as 0.51). Lengths are therefore held to 10 nm.
+    variable res_length_grid 0.01
 }
 
 proc pastrel::res_array_check {parameters} {
     variable res_widths
-    variable res_minimum_length
-    variable grid
+    variable res_length_grid
 
     check_keys res_array $parameters {groups w l pattern dummies ring taps name} {groups w l}
 
@@ -48,11 +54,12 @@ proc pastrel::res_array_check {parameters} {
     }
     set w [format %.2f $w]
     set l [dict get $parameters l]
-    if {![regexp {^[0-9]+(\.[0-9]*)?$} $l] || $l < $res_minimum_length} {
-        error "res_array: l must be a length of at least $res_minimum_length um, got '$l'"
+    set minimum_length [dict get $res_widths $w minimum_length]
+    if {![regexp {^[0-9]+(\.[0-9]*)?$} $l] || $l < $minimum_length - 1e-9} {
+        error "res_array: l must be a length of at least $minimum_length um at w $w, got '$l'"
     }
-    if {abs($l / $grid - round($l / $grid)) > 1e-6} {
-        error "res_array: l must lie on the $grid um grid, got '$l'"
+    if {abs($l / $res_length_grid - round($l / $res_length_grid)) > 1e-6} {
+        error "res_array: l must lie on the $res_length_grid um grid, got '$l'"
     }
     set l [snap $l]
 

@@ -9,7 +9,8 @@ proc read_cells {path} {
         }
         if {[catch {llength $line} count] || $count % 2 != 1} {
             close $handle
-            error "$path:$number: expected a cell name and key value pairs"
+            set cell [lindex [split [string trim $line]] 0]
+            error "$path:$number: cell $cell: expected key value pairs after the name, got '[string trim $line]'"
         }
         lappend cells [lindex $line 0] [lrange $line 1 end]
     }

@@ -29,37 +29,111 @@ proc pnp_array {cell parameters} {
 # X_1 to X_(n-1), which are ports with taps 1, and each dummy is shorted to
 # VSS. The body of every segment is the substrate, on VSS.
 proc res_array {cell parameters} {
-    set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
-    set w [format %.2f [dict get $parameters w]]
-    set l [dict get $parameters l]
-    if {![dict exists $widths $w]} {
-        error "$cell: unknown resistor width $w"
+    # Kit widths with the model suffix and the shortest segment that passes
+    # DRC. Lengths are held to 10 nm, because the kit draws an odd number of
+    # 5 nm steps 5 nm longer.
+    set widths {
+        0.35 {suffix 0p35 shortest 0.51}
+        0.69 {suffix 0p69 shortest 0.51}
+        1.41 {suffix 1p41 shortest 0.51}
+        2.85 {suffix 2p85 shortest 0.51}
+        5.73 {suffix 5p73 shortest 0.51}
     }
-    if {![string is double -strict $l] || $l < 0.5} {
-        error "$cell: resistor length must be at least 0.5 um"
+    set known {groups w l pattern dummies ring taps name}
+    foreach key [dict keys $parameters] {
+        if {$key ni $known} {
+            error "$cell: unknown parameter '$key' (known: $known)"
+        }
     }
-    set dummies 1
-    if {[dict exists $parameters dummies]} {
-        set dummies [dict get $parameters dummies]
+    foreach key {groups w l} {
+        if {![dict exists $parameters $key]} {
+            error "$cell: parameter $key is required"
+        }
     }
-    if {![string is integer -strict $dummies] || $dummies < 1} {
-        error "$cell: at least one dummy at each end"
+    set settings [dict merge [list pattern interdigitated dummies 1 ring 1 taps 0 name $cell] $parameters]
+
+    # GROUPS
+    set groups [dict get $settings groups]
+    if {[catch {dict size $groups} count] || $count < 1} {
+        error "$cell: groups must name each resistor with its unit count, got '$groups'"
     }
-    set taps 0
-    if {[dict exists $parameters taps]} {
-        set taps [dict get $parameters taps]
+    if {[llength $groups] != 2 * $count} {
+        error "$cell: each group may be named only once, got '$groups'"
     }
+    foreach {group units} $groups {
+        if {![regexp {^[A-CE-Z]$} $group]} {
+            error "$cell: group '$group' must be one capital letter other than D"
+        }
+        if {![regexp {^[1-9][0-9]*$} $units]} {
+            error "$cell: group $group needs a positive integer unit count, got '$units'"
+        }
+    }
+
+    # SEGMENT
+    set w [dict get $settings w]
+    set width {}
+    if {[regexp {^[0-9]+(\.[0-9]*)?$} $w]} {
+        foreach kit_width [dict keys $widths] {
+            if {abs($w - $kit_width) <= 1e-9} {
+                set width $kit_width
+            }
+        }
+    }
+    if {$width eq {}} {
+        error "$cell: w must be one of the kit widths [dict keys $widths], got '$w'"
+    }
+    set shortest [dict get $widths $width shortest]
+    set l [dict get $settings l]
+    if {![regexp {^[0-9]+(\.[0-9]*)?$} $l] || $l < $shortest - 1e-9} {
+        error "$cell: l must be a length of at least $shortest um at w $width, got '$l'"
+    }
+    if {abs($l * 100 - round($l * 100)) > 1e-6} {
+        error "$cell: l must lie on the 0.01 um grid, got '$l'"
+    }
+
+    # ROW
+    set pattern [dict get $settings pattern]
+    if {$pattern ni {interdigitated centroid}} {
+        error "$cell: pattern must be interdigitated or centroid, got '$pattern'"
+    }
+    set dummies [dict get $settings dummies]
+    if {![regexp {^[1-9][0-9]*$} $dummies]} {
+        error "$cell: dummies must be at least one at each end, got '$dummies'"
+    }
+    set ring [dict get $settings ring]
+    if {$ring ni {0 1}} {
+        error "$cell: ring must be 0 or 1, got '$ring'"
+    }
+    set taps [dict get $settings taps]
     if {$taps ni {0 1}} {
         error "$cell: taps must be 0 or 1, got '$taps'"
     }
-    set device sky130_fd_pr__res_xhigh_po_[dict get $widths $w]
+    if {$taps && !$ring} {
+        error "$cell: taps 1 needs ring 1, got ring $ring"
+    }
+    foreach name [list $cell [dict get $settings name]] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "$cell: bad cell name '$name'"
+        }
+    }
 
+    # A centroid row reads the same both ways, so only the group in its
+    # middle can have an odd count.
+    set odd {}
+    foreach {group units} $groups {
+        if {$units % 2} {
+            lappend odd $group
+        }
+    }
+    if {$pattern eq "centroid" && [llength $odd] > 1} {
+        error "$cell: a common centroid needs at most one group with an odd count, got [join $odd {, }]"
+    }
+
+    # NETLIST
+    set device sky130_fd_pr__res_xhigh_po_[dict get $widths $width suffix]
     set ports {}
     set lines {}
-    foreach {group units} [dict get $parameters groups] {
-        if {![string is integer -strict $units] || $units < 1} {
-            error "$cell: group $group needs a positive unit count"
-        }
+    foreach {group units} $groups {
         set nodes [list ${group}1]
         for {set unit 1} {$unit < $units} {incr unit} {
             lappend nodes ${group}_$unit
@@ -85,64 +159,101 @@ proc res_array {cell parameters} {
 # Each group is its units in parallel from its top plate to BOT, and each
 # dummy has both plates on BOT. Only an array with its tap ring has VSS.
 proc cap_array {cell parameters} {
-    set rows [dict get $parameters rows]
-    set columns [dict get $parameters columns]
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    foreach value [list $rows $columns] {
+    # Unit sides the kit draws, held to 10 nm, and the smallest side with
+    # dummies and without. A name key gives way to the cell's own name, as
+    # it does in the layout build.
+    set sides {2 30}
+    set smallest {1 4.5 0 11}
+    set known {rows columns w l pattern dummies ring name}
+    foreach key [dict keys $parameters] {
+        if {$key ni $known} {
+            error "$cell: unknown parameter '$key' (known: $known)"
+        }
+    }
+    foreach key {rows columns w l pattern} {
+        if {![dict exists $parameters $key]} {
+            error "$cell: parameter $key is required"
+        }
+    }
+    set settings [dict merge {dummies 1 ring 1} $parameters]
+
+    # GRID
+    foreach key {rows columns} {
+        set value [dict get $settings $key]
         if {![string is integer -strict $value] || $value < 2 || $value > 4} {
-            error "$cell: rows and columns must be from 2 to 4"
+            error "$cell: $key must be an integer from 2 to 4, got '$value'"
         }
+        set $key [expr {int($value)}]
     }
-    foreach value [list $w $l] {
-        if {![string is double -strict $value] || $value < 2 || $value > 30} {
-            error "$cell: unit sides must be from 2 to 30 um"
+
+    # UNIT
+    lassign $sides low high
+    set size {}
+    foreach key {w l} {
+        set value [dict get $settings $key]
+        if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || !($number >= $low - 1e-9 && $number <= $high + 1e-9)} {
+            error "$cell: $key must be a number from $low to $high um, got '$value'"
         }
+        if {abs($number / 0.01 - round($number / 0.01)) > 1e-6} {
+            error "$cell: $key must lie on the 0.01 um grid, got '$value'"
+        }
+        dict set size $key [string trimright [string trimright [format %.2f $number] 0] .]
     }
-    set pattern [dict get $parameters pattern]
-    if {[llength $pattern] != $rows} {
-        error "$cell: the pattern does not hold $rows rows"
+
+    # PATTERN
+    set pattern [dict get $settings pattern]
+    if {[catch {llength $pattern} count]} {
+        error "$cell: pattern must be a list of rows, got '$pattern'"
     }
+    if {$count != $rows} {
+        error "$cell: pattern must have $rows rows, got $count in '$pattern'"
+    }
+    set counts {}
     foreach row $pattern {
         if {![regexp {^[A-Z]+$} $row] || [string length $row] != $columns} {
-            error "$cell: pattern row '$row' is not $columns capital letters"
+            error "$cell: pattern row '$row' must be $columns capital letters"
         }
-    }
-    set letters [join $pattern ""]
-    set counts {}
-    foreach letter [split $letters ""] {
-        dict incr counts $letter
+        foreach letter [split $row ""] {
+            dict incr counts $letter
+        }
     }
     set groups [lsort [dict keys $counts]]
     if {[llength $groups] != 2} {
-        error "$cell: the pattern must hold exactly two groups"
+        error "$cell: pattern must use exactly two letters, got '[join $groups ""]'"
     }
-    set dummies 1
-    if {[dict exists $parameters dummies]} {
-        set dummies [dict get $parameters dummies]
-    }
+
+    # DUMMIES, RING, SMALLEST UNIT AND NAME
+    set dummies [dict get $settings dummies]
     if {$dummies ni {0 1}} {
-        error "$cell: dummies must be 0 or 1"
+        error "$cell: dummies must be 0 or 1, got '$dummies'"
     }
-    set ring 1
-    if {[dict exists $parameters ring]} {
-        set ring [dict get $parameters ring]
-    }
+    set ring [dict get $settings ring]
     if {$ring ni {0 1}} {
         error "$cell: ring must be 0 or 1, got '$ring'"
     }
     if {!$ring && $dummies} {
         error "$cell: an array without its tap ring has no dummies, got dummies $dummies"
     }
-    set device sky130_fd_pr__cap_mim_m3_1
+    foreach key {w l} {
+        if {[dict get $size $key] < [dict get $smallest $dummies] - 1e-9} {
+            error "$cell: $key must be at least [dict get $smallest $dummies] um with dummies $dummies, got '[dict get $settings $key]'"
+        }
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        error "$cell: bad cell name '$cell'"
+    }
 
+    # NETLIST
+    set device sky130_fd_pr__cap_mim_m3_1
+    set unit "w=[dict get $size w] l=[dict get $size l]"
     set lines {}
     foreach group $groups {
-        lappend lines "XC$group $group BOT $device w=$w l=$l m=[dict get $counts $group]"
+        lappend lines "XC$group $group BOT $device $unit m=[dict get $counts $group]"
     }
     if {$dummies} {
         set around [expr {2 * ($rows + $columns) + 4}]
-        lappend lines "XCD BOT BOT $device w=$w l=$l m=$around"
+        lappend lines "XCD BOT BOT $device $unit m=$around"
     }
     set ports [list {*}$groups BOT]
     if {$ring} {
@@ -153,10 +264,37 @@ proc cap_array {cell parameters} {
 
 # MOS CELLS
 
+# Keys of each MOS cell, and those it cannot go without. A name key gives
+# way to the cell's own name, as it does in the layout build.
+set mos_keys {
+    device {known {polarity w l fingers dummies name} required {polarity w l}}
+    mirror {known {type polarity ratio units cascode_units w l fingers dummies name} required {type polarity w l}}
+    pair {known {polarity pattern source w l fingers dummies name} required {polarity pattern w l}}
+}
+
+proc mos_check_keys {cell kind parameters} {
+    global mos_keys
+    set known [dict get $mos_keys $kind known]
+    foreach key [dict keys $parameters] {
+        if {$key ni $known} {
+            error "$cell: unknown parameter '$key' for a $kind (known: $known)"
+        }
+    }
+    foreach key [dict get $mos_keys $kind required] {
+        if {![dict exists $parameters $key]} {
+            error "$cell: parameter $key is required for a $kind"
+        }
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        error "$cell: a cell name must be a letter followed by letters, digits or underscores, got '$cell'"
+    }
+}
+
 # Every unit of one cell has the same fingers, and each finger is written as
 # a device of its own width, so m counts fingers. A dummy is one finger with
 # every terminal on BODY, one or more at each end of every row.
-proc mos_size {cell parameters} {
+proc mos_size {cell kind parameters} {
+    mos_check_keys $cell $kind $parameters
     set polarity [dict get $parameters polarity]
     if {$polarity ni {n p}} {
         error "$cell: polarity must be n or p, got '$polarity'"
@@ -168,15 +306,15 @@ proc mos_size {cell parameters} {
     if {![regexp {^[1-9][0-9]?$} $fingers] || $fingers > 16} {
         error "$cell: fingers must be from 1 to 16, got '$fingers'"
     }
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    foreach value [list $w $l] {
-        if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || [scan $value %f] > 100} {
-            error "$cell: w and l must be decimal lengths up to 100 um, got w '$w' and l '$l'"
+    foreach key {w l} {
+        set value [dict get $parameters $key]
+        if {![regexp {^[0-9]+(\.[0-9]*)?$} $value] || [scan $value %f] > 100} {
+            error "$cell: $key must be a decimal length up to 100 um, got '$value'"
         }
     }
+    set w [dict get $parameters w]
     set finger [expr {[scan $w %f] / $fingers}]
-    set l [scan $l %f]
+    set l [scan [dict get $parameters l] %f]
     if {$finger < 0.42 - 1e-9 || $finger > 20 + 1e-9} {
         error "$cell: a finger must be 0.42 to 20 um wide, got w $w over $fingers fingers"
     }
@@ -201,7 +339,7 @@ proc mos_size {cell parameters} {
 }
 
 proc device {cell parameters} {
-    lassign [mos_size $cell $parameters] card fingers dummies
+    lassign [mos_size $cell device $parameters] card fingers dummies
     return [join [list \
         ".subckt $cell DRAIN GATE SOURCE BODY" \
         "XM DRAIN GATE SOURCE BODY $card m=$fingers" \
@@ -212,24 +350,30 @@ proc device {cell parameters} {
 # The input side takes two units where an odd ratio keeps one unit off the
 # centroid. The cascode's mirror gates hang on IN.
 proc mirror {cell parameters} {
-    lassign [mos_size $cell $parameters] card fingers dummies
+    lassign [mos_size $cell mirror $parameters] card fingers dummies
     set type [dict get $parameters type]
     if {$type ni {simple cascode}} {
         error "$cell: type must be simple or cascode, got '$type'"
     }
-    if {[dict exists $parameters ratio] == [dict exists $parameters units]} {
-        error "$cell: a mirror takes either ratio or units"
+    set given {}
+    foreach key {ratio units} {
+        if {[dict exists $parameters $key]} {
+            lappend given $key
+        }
+    }
+    if {[llength $given] != 1} {
+        error "$cell: a mirror takes either ratio or units, got [expr {[llength $given] ? "both" : "neither"}]"
     }
 
     # UNIT COUNTS
     # Devices in port order, each with its units and its cascode's units
-    if {[dict exists $parameters ratio]} {
+    if {$given eq "ratio"} {
         set ratio [dict get $parameters ratio]
         if {![regexp {^[1-4]$} $ratio]} {
             error "$cell: ratio must be 1 to 4, got '$ratio'"
         }
         if {[dict exists $parameters cascode_units]} {
-            error "$cell: cascode_units needs units, not ratio"
+            error "$cell: cascode_units needs units, not ratio, got cascode_units '[dict get $parameters cascode_units]'"
         }
         set input [expr {$ratio % 2 == 1 ? 2 : 1}]
         set devices [list IN $input OUT [expr {$input * $ratio}]]
@@ -305,7 +449,7 @@ proc mirror {cell parameters} {
 # Two units a side, in one row (abba) or two (cross_quad), on one source
 # or on a source each.
 proc pair {cell parameters} {
-    lassign [mos_size $cell $parameters] card fingers dummies
+    lassign [mos_size $cell pair $parameters] card fingers dummies
     switch -- [dict get $parameters pattern] {
         abba {set rows 1}
         cross_quad {set rows 2}
@@ -339,6 +483,12 @@ if {$output eq ""} {
 if {[catch {
     file mkdir $output
     foreach {cell parameters} [read_cells $list_path] {
+        if {![dict exists $parameters generator]} {
+            error "$cell: names no generator"
+        }
+        if {[dict exists $parameters name] && [dict get $parameters name] ne $cell} {
+            error "$cell: a name key must repeat the cell's own name, got '[dict get $parameters name]'"
+        }
         set generator [dict get $parameters generator]
         if {$generator ni {pnp_array res_array cap_array device mirror pair}} {
             error "$cell: unknown generator '$generator'"

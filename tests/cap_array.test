@@ -119,11 +119,30 @@ foreach {key value} {w 20.005 l 2.015 w 20.001 l 29.995} {
     } [list 1 "cap_array: $key must lie on the 0.01 um grid, got '$value'" 0]
 }
 
-test accept-unit-limits {2 and 30 um units are accepted, written plainly} {
-    list [dict get [accepted {rows 2 columns 2 w 2.000 l 30 pattern {AB BA}}] w] \
-         [dict get [accepted {rows 2 columns 2 w 30.0 l 2 pattern {AB BA}}] w] \
-         [dict get [accepted {rows 2 columns 2 w 2.01 l 29.99 pattern {AB BA}}] l]
-} {2 30 29.99}
+test accept-unit-limits {the smallest and 30 um units are accepted, written plainly} {
+    list [dict get [accepted {rows 2 columns 2 w 4.50 l 30 pattern {AB BA}}] w] \
+         [dict get [accepted {rows 2 columns 2 w 30.0 l 4.5 pattern {AB BA}}] w] \
+         [dict get [accepted {rows 2 columns 2 w 4.51 l 29.99 pattern {AB BA}}] l] \
+         [dict get [accepted {rows 2 columns 2 w 11.00 l 11 pattern {AB BA} dummies 0}] w] \
+         [dict get [accepted {rows 2 columns 2 w 11 l 11 pattern {AB BA} dummies 0 ring 0}] l]
+} {4.5 30 29.99 11 11}
+
+# SMALLEST UNIT
+
+foreach {key value settings smallest} {
+    w 4.49 {dummies 1} 4.5
+    l 4.49 {} 4.5
+    w 2 {dummies 1} 4.5
+    w 10.99 {dummies 0} 11
+    l 10.99 {dummies 0 ring 0} 11
+    w 4.5 {dummies 0} 11
+} {
+    set dummies [expr {[dict exists $settings dummies] ? [dict get $settings dummies] : 1}]
+    test refuse-smallest-$key-$value-$dummies "$key '$value' with [list $settings] is refused" {
+        refused [dict merge {rows 2 columns 2 w 20 l 20 pattern {AB BA} name refused_small} \
+                     $settings [list $key $value]]
+    } [list 1 "cap_array: $key must be at least $smallest um with dummies $dummies, got '$value'" 0]
+}
 
 # PATTERN
 
@@ -199,6 +218,11 @@ proc balanced {pattern {w 20} {dummies 1}} {
     lassign [dict values $lengths] first second
     return [expr {abs($first - $second) < 0.01}]
 }
+
+test route-nearer {the place nearer the spine is the lesser on the left and the greater on the right, in either order} {
+    list [pastrel::cap_array_nearer 1 3.5 5.0] [pastrel::cap_array_nearer 1 5.0 3.5] \
+         [pastrel::cap_array_nearer -1 3.5 5.0] [pastrel::cap_array_nearer -1 5.0 3.5]
+} {3.5 3.5 5.0 5.0}
 
 test route-tracks {each row's units of a group sit on one finger on that group's track next to the row} {
     set pattern {ABBA BAAB ABBA}
@@ -291,8 +315,8 @@ foreach {label pattern} {
     1to3 {AB BB}
     3to1 {BA AA}
 } {
-    test balance-$label "pattern $pattern balances at 2, 20 and 30 um" {
-        list [balanced $pattern 2] [balanced $pattern 20] [balanced $pattern 30]
+    test balance-$label "pattern $pattern balances at 4.5, 20 and 30 um" {
+        list [balanced $pattern 4.5] [balanced $pattern 20] [balanced $pattern 30]
     } {1 1 1}
 }
 
@@ -308,6 +332,36 @@ test outer-channels {balance wires leave the ring of dummies only when the inner
     }
     set result
 } {0 2 -1 5}
+
+# UNBALANCED PLANS
+
+test refuse-unbalanced {a plan whose balance runs out of track is refused, naming the pattern and its routing} {
+    refused {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name refused_balance}
+} {1 {cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um} 0}
+
+test refuse-unbalanced-bare {the same holds without dummies} {
+    lrange [refused {rows 4 columns 4 w 20 l 20 pattern {BBAB BBBB BBBB BABB} dummies 0 name refused_balance}] 0 0
+} 1
+
+test unbalanced-plan {the refused plan is still routed, so the weights fit can draw it} {
+    expr {[dict get [plan {BBBA BBBB BBBB ABBB}] residual] > 1.0}
+} 1
+
+proc balance_decision {residual} {
+    set checked [dict create pattern {AB BA} w 20 l 20 dummies 1 \
+                     plan [dict create residual $residual lengths {A 10.0 B 10.1}]]
+    list [catch {pastrel::cap_array_balanced $checked} message] $message
+}
+
+test balance-tolerance {a residual just under 0.1 um per unit passes and one at it is refused} {
+    list [balance_decision 0.0999] [lindex [balance_decision 0.1] 0] [lindex [balance_decision 0.1001] 0]
+} {{0 {}} 1 1}
+
+test balance-garbled {a checked array without a plan or residual fails} {
+    list [catch {pastrel::cap_array_balanced {pattern {AB BA} w 20 l 20 dummies 1}}] \
+         [catch {pastrel::cap_array_balanced {plan {lengths {A 1 B 1}}}}] \
+         [catch {pastrel::cap_array_balanced {plan {residual wide lengths {A 1 B 1}}}}]
+} {1 1 1}
 
 test route-ring {the routing plan does not depend on the ring} {
     lmap pattern {{ABAB BABA} {AB BB} {BBBB BABB BBBB BBBB}} {
@@ -325,8 +379,8 @@ foreach {name parameters instances groups} {
     cap_test_3x3 {rows 3 columns 3 w 10 l 10 pattern {BBB BAB BBB}} 25 {A 1 B 8 dummy 16}
     cap_test_hold {rows 2 columns 4 w 27 l 27 pattern {ABAB BABA}} 24 {A 4 B 4 dummy 16}
     cap_test_bare {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 0} 4 {A 2 B 2}
-    cap_test_limits {rows 2 columns 3 w 30 l 2 pattern {XYX YYY}} 20 {X 2 Y 4 dummy 14}
-    cap_test_narrow {rows 4 columns 2 w 2 l 30 pattern {PQ QP QP PQ}} 24 {P 4 Q 4 dummy 16}
+    cap_test_limits {rows 2 columns 3 w 30 l 4.5 pattern {XYX YYY}} 20 {X 2 Y 4 dummy 14}
+    cap_test_narrow {rows 4 columns 2 w 4.5 l 30 pattern {PQ QP QP PQ}} 24 {P 4 Q 4 dummy 16}
     cap_test_1to15 {rows 4 columns 4 w 20 l 20 pattern {BBBB BABB BBBB BBBB}} 36 {A 1 B 15 dummy 20}
     cap_test_15to1 {rows 4 columns 4 w 20 l 20 pattern {AAAA ABAA AAAA AAAA}} 36 {A 15 B 1 dummy 20}
     cap_test_ringless {rows 2 columns 4 w 27 l 27 pattern {ABAB BABA} dummies 0 ring 0} 8 {A 4 B 4}
@@ -509,6 +563,38 @@ test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \
          $message
 } {1 {cap_array: cell cap_test_2x2 already exists in this session}}
+
+# WRITER
+
+# Each line of the case list goes on its own through the layout build's
+# steps up to drawing and through the schematic writer.
+test writer-agrees {the schematic writer refuses exactly the arrays of the case list that the generator refuses} {
+    set handle [open [file join $root tests cases cells_cap_limits.txt]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set counts {accepted 0 refused 0}
+    set disagreements {}
+    set list_path [file join $work cap_one.txt]
+    foreach line $lines {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set cell [lindex $line 0]
+        set parameters [dict replace [dict remove [lrange $line 1 end] generator] name $cell]
+        set layout [catch {pastrel::cap_array_balanced [pastrel::cap_array_check $parameters]}]
+        set handle [open $list_path w]
+        puts $handle $line
+        close $handle
+        set schematic [catch {
+            exec tclsh [file join $root schematic primitives.tcl] $list_path $work 2>@1
+        }]
+        if {$layout != $schematic} {
+            lappend disagreements $cell
+        }
+        dict incr counts [expr {$layout ? "refused" : "accepted"}]
+    }
+    list $counts $disagreements
+} {{accepted 8 refused 36} {}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -103,6 +103,12 @@ foreach {label about changes message} {
     name-digit {a cell name that starts with a digit}
         {name 1to4}
         {bad cell name '1to4'}
+    width-point-first {a width with no digit before its point}
+        {w .5}
+        {w must be a length in um up to 100, got '.5'}
+    length-signed {a length with a sign}
+        {l +1}
+        {l must be a length in um up to 100, got '+1'}
 } {
     foreach generator {device mirror pair} {
         test refuse-$generator-$label "$generator refuses $about and makes no cell" \
@@ -145,6 +151,8 @@ foreach {label about changes keys values} {
         {dummies 4} dummies 4
     polarity-p {polarity p}
         {polarity p} polarity p
+    width-trailing-point {a width and a length that end in a point}
+        {w 2. l 1.} {w l} {2.00 1.00}
 } {
     foreach generator {device mirror pair} {
         test accept-$generator-$label "$generator accepts $about" \
@@ -327,13 +335,18 @@ test refuse-pair-key {pair refuses an unknown key} {
     refusal pair {polarity n pattern abba w 2 l 0.5 ratio 2 name refused_pair_key} refused_pair_key
 } {1 {pair: unknown parameter 'ratio' (known: polarity pattern source w l fingers dummies name)} 0}
 
-test refuse-device-missing-width {device refuses a missing w} {
-    refusal device {polarity n l 0.5 name refused_device_missing} refused_device_missing
-} {1 {device: parameter w is required} 0}
-
-test refuse-device-missing-polarity {device refuses a missing polarity} {
-    refusal device {w 2 l 0.5 name refused_device_unpolar} refused_device_unpolar
-} {1 {device: parameter polarity is required} 0}
+foreach {generator required} {
+    device {polarity w l}
+    mirror {type polarity w l}
+    pair {polarity pattern w l}
+} {
+    foreach key $required {
+        set name refused_${generator}_missing_$key
+        test refuse-$generator-missing-$key "$generator refuses parameters without $key and makes no cell" \
+            [list refusal $generator [dict merge [dict remove [dict get $base $generator] $key] [list name $name]] $name] \
+            [list 1 "$generator: parameter $key is required" 0]
+    }
+}
 
 test refuse-mirror-missing-ratio {mirror refuses neither a ratio nor unit counts} {
     refusal mirror {type simple polarity n w 2 l 0.5 name refused_mirror_missing} refused_mirror_missing
@@ -343,18 +356,6 @@ test refuse-mirror-both {mirror refuses a ratio and unit counts together} {
     refusal mirror {type simple polarity n ratio 2 units {1 2} w 2 l 0.5 name refused_mirror_both} \
         refused_mirror_both
 } {1 {mirror: give either ratio or units, not both or neither} 0}
-
-test refuse-mirror-missing-type {mirror refuses a missing type} {
-    refusal mirror {polarity n ratio 2 w 2 l 0.5 name refused_mirror_untyped} refused_mirror_untyped
-} {1 {mirror: parameter type is required} 0}
-
-test refuse-pair-missing-pattern {pair refuses a missing pattern} {
-    refusal pair {polarity n w 2 l 0.5 name refused_pair_missing} refused_pair_missing
-} {1 {pair: parameter pattern is required} 0}
-
-test refuse-pair-missing-length {pair refuses a missing l} {
-    refusal pair {polarity n pattern abba w 2 name refused_pair_short} refused_pair_short
-} {1 {pair: parameter l is required} 0}
 
 # Without a usable name the cell would take the generator's own name.
 test refuse-device-list {device refuses parameters that are not a dict} {
@@ -524,6 +525,94 @@ test extract-pair-split-n {a split-source ABBA pair keeps S1 and S2 apart} {
     pastrel::pair {polarity n pattern abba source split w 2 l 0.5 fingers 2 name extract_pair_split}
     extracted extract_pair_split
 } {{G1 G2 D1 D2 S1 S2 BODY} {{sky130_fd_pr__nfet_01v8 w=1 l=0.5}} {{BODY/BODY BODY BODY} 2 {D1/S1 G1 BODY} 4 {D2/S2 G2 BODY} 4}}
+
+# DRC AT THE SMALLEST SIZES
+
+# Magic's full rules on a flattened copy, because the kit cells alone break
+# minimum-area and tap rules that their surroundings meet. Returns the
+# style in force and the number of errors.
+proc drc_errors {name} {
+    load $name
+    select top cell
+    flatten ${name}_flat
+    load ${name}_flat
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [list [drc list style] [drc list count total]]
+}
+
+test drc-sees-metal1-spacing {the DRC run counts two metal1 shapes 0.13 um apart} {
+    pastrel::new_cell test drc_control
+    pastrel::rect metal1 0 0 1 0.5
+    pastrel::rect metal1 1.13 0 2.13 0.5
+    lassign [drc_errors drc_control] style count
+    list $style [expr {$count > 0}]
+} {drc(full) 1}
+
+foreach {label generator parameters} {
+    device-n device {polarity n w 0.42 l 0.15}
+    device-p device {polarity p w 0.42 l 0.15}
+    device-n-dummies device {polarity n w 0.42 l 0.15 dummies 4}
+    mirror-n-simple mirror {type simple polarity n ratio 1 w 0.42 l 0.15}
+    mirror-p-simple mirror {type simple polarity p ratio 1 w 0.42 l 0.15}
+    mirror-n-cascode mirror {type cascode polarity n ratio 1 w 0.42 l 0.15}
+    mirror-p-cascode mirror {type cascode polarity p ratio 1 w 0.42 l 0.15}
+    mirror-p-block mirror {type cascode polarity p units {2 4 1} cascode_units {2 4 0} w 0.42 l 0.15}
+    pair-n-abba pair {polarity n pattern abba w 0.42 l 0.15}
+    pair-p-cross-quad pair {polarity p pattern cross_quad source split w 0.42 l 0.15}
+    device-n-two-fingers device {polarity n w 0.84 l 0.26 fingers 2}
+    device-p-three-fingers device {polarity p w 1.26 l 0.26 fingers 3}
+    mirror-n-two-fingers mirror {type cascode polarity n ratio 3 w 0.84 l 0.26 fingers 2}
+    pair-p-two-fingers pair {polarity p pattern abba w 0.84 l 0.26 fingers 2}
+} {
+    set name drc_[string map {- _} $label]
+    test drc-smallest-$label "$generator at [dict get $parameters w]/[dict get $parameters l] um is clean in Magic's full rules" \
+        -body [list apply {{generator parameters name} {
+            pastrel::$generator [dict merge $parameters [list name $name]]
+            drc_errors $name
+        }} $generator $parameters $name] -result {drc(full) 0}
+}
+
+# CELL LISTS
+
+# Each cell of a writer case file drawn as the layout build draws it, with
+# the cell's own name. Returns, for each cell, refused (no cell left), drawn,
+# or left where a refusal leaves a cell behind.
+source [file join $root schematic cell_list.tcl]
+
+proc built_from {path} {
+    set result {}
+    foreach {cell parameters} [read_cells $path] {
+        set generator [dict get $parameters generator]
+        if {![catch {pastrel::$generator [dict merge [dict remove $parameters generator] [list name $cell]]}]} {
+            lappend result drawn
+        } elseif {[cellname list exists $cell] eq "0"} {
+            lappend result refused
+        } else {
+            lappend result left
+        }
+    }
+    return $result
+}
+
+set refusal_lists [lsort [glob -directory [file join $root tests cases] cells_mos_bad_*.txt]]
+
+test lists-refusals-found {the writer's refusal cases are there to read} {
+    expr {[llength $refusal_lists] >= 40}
+} 1
+
+foreach path $refusal_lists {
+    set list_name [file rootname [file tail $path]]
+    test list-refused-$list_name "the generators refuse the cell that the writer refuses in $list_name" \
+        [list built_from $path] refused
+}
+
+foreach list_name {cells_mos_limits cells_mos_units cells_mos_schematic cells_mos_smallest cells_mos_forms} {
+    test list-drawn-$list_name "the generators draw every cell that the writer writes from $list_name" \
+        [list apply {{path} {lsort -unique [built_from $path]}} [file join $root tests cases $list_name.txt]] drawn
+}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

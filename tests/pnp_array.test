@@ -88,6 +88,20 @@ foreach {cell reason} {
     } {1 1 0 0}
 }
 
+foreach {cell reason} {
+    pnp_array_odd {cell pnp_array_odd: its line must hold key value pairs, got 'generator pnp_array n 8 unit'}
+    pnp_array_nameless {cell pnp_array_nameless names no generator}
+    pnp_array_renamed {cell pnp_array_renamed: a name key must repeat the cell's own name, got 'two words'}
+} {
+    test driver-$cell "the layout driver refuses $cell, naming the cell" {
+        set failed [catch {
+            exec env CELL=$cell CELL_LIST=[file join $root tests cases cells_build_garbled.txt] \
+                {*}$magic [file join $root layout build.tcl] 2>@1
+        } output]
+        list $failed [string match "*$reason*" $output] [file exists [file join $root build mag $cell.mag]]
+    } {1 1 0}
+}
+
 test driver-unknown {the layout driver refuses a cell in no list} {
     set failed [catch {
         exec env CELL=no_such_cell {*}$magic [file join $root layout build.tcl] 2>@1

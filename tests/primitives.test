@@ -66,6 +66,90 @@ foreach {list_name cell value} {
     } -result [list 1 "primitives: $cell: taps must be 0 or 1, got '$value'" 0]
 }
 
+# Returns the exit status, the first line printed and whether the cell's
+# netlist was written.
+proc refused_resistor {list_name cell} {
+    global root work
+    set failed [catch {
+        exec tclsh [file join $root schematic primitives.tcl] \
+            [file join $root tests cases $list_name.txt] $work 2>@1
+    } output]
+    return [list $failed [lindex [split $output \n] 0] [file exists [file join $work $cell.spice]]]
+}
+
+# The older cases name their cells case_res_n, _w, _l and _d.
+set older_cells {units case_res_n width case_res_w length case_res_l dummies case_res_d}
+foreach {label about message} {
+    key {an unknown parameter}
+        {unknown parameter 'ratio' (known: groups w l pattern dummies ring taps name)}
+    no_groups {no groups} {parameter groups is required}
+    no_w {no width} {parameter w is required}
+    no_l {no length} {parameter l is required}
+    groups_empty {an empty group list}
+        {groups must name each resistor with its unit count, got ''}
+    groups_odd {a group without a count}
+        {groups must name each resistor with its unit count, got 'A 1 B'}
+    groups_repeated {a group named twice} {each group may be named only once, got 'A 1 A 2'}
+    letter_lowercase {a lowercase group letter} {group 'a' must be one capital letter other than D}
+    letter_dummy {the dummy letter D as a group} {group 'D' must be one capital letter other than D}
+    letter_two {a two-letter group} {group 'AB' must be one capital letter other than D}
+    units {a resistor of no units} {group A needs a positive integer unit count, got '0'}
+    units_hex {a unit count in hexadecimal} {group A needs a positive integer unit count, got '0x2'}
+    units_fraction {a unit count of 1.5} {group A needs a positive integer unit count, got '1.5'}
+    width {a width 10 nm over a kit width}
+        {w must be one of the kit widths 0.35 0.69 1.41 2.85 5.73, got '0.70'}
+    width_near {a width 1 nm over a kit width}
+        {w must be one of the kit widths 0.35 0.69 1.41 2.85 5.73, got '0.351'}
+    width_word {a width given as a word}
+        {w must be one of the kit widths 0.35 0.69 1.41 2.85 5.73, got 'wide'}
+    short_w0p35 {a length 10 nm under the shortest at w 0.35}
+        {l must be a length of at least 0.51 um at w 0.35, got '0.50'}
+    short_w0p69 {a length 10 nm under the shortest at w 0.69}
+        {l must be a length of at least 0.51 um at w 0.69, got '0.50'}
+    short_w1p41 {a length 10 nm under the shortest at w 1.41}
+        {l must be a length of at least 0.51 um at w 1.41, got '0.50'}
+    short_w2p85 {a length 10 nm under the shortest at w 2.85}
+        {l must be a length of at least 0.51 um at w 2.85, got '0.50'}
+    short_w5p73 {a length 10 nm under the shortest at w 5.73}
+        {l must be a length of at least 0.51 um at w 5.73, got '0.50'}
+    length {a length 15 nm under the shortest}
+        {l must be a length of at least 0.51 um at w 0.69, got '0.495'}
+    grid {a length 3 nm off the grid} {l must lie on the 0.01 um grid, got '6.903'}
+    grid_odd {a length of an odd number of 5 nm steps} {l must lie on the 0.01 um grid, got '6.905'}
+    length_word {a length given as a word}
+        {l must be a length of at least 0.51 um at w 0.69, got 'long'}
+    length_exponent {a length in exponent form}
+        {l must be a length of at least 0.51 um at w 0.69, got '7e0'}
+    pattern {an unknown pattern} {pattern must be interdigitated or centroid, got 'mirrored'}
+    centroid_odd {a centroid with two odd groups}
+        {a common centroid needs at most one group with an odd count, got A, B}
+    dummies {no dummies} {dummies must be at least one at each end, got '0'}
+    dummies_hex {dummies in hexadecimal} {dummies must be at least one at each end, got '0x1'}
+    ring_two {a ring setting of 2} {ring must be 0 or 1, got '2'}
+    ring_word {a ring setting given as a word} {ring must be 0 or 1, got 'none'}
+    taps_ring0 {taps without a ring} {taps 1 needs ring 1, got ring 0}
+    name {a name key that differs from the cell, with a space} {a name key must repeat the cell's own name, got 'two words'}
+} {
+    set cell case_res_$label
+    if {[dict exists $older_cells $label]} {
+        set cell [dict get $older_cells $label]
+    }
+    test refuse-res-$label "$about fails, naming the cell and the value, and writes no netlist" \
+        [list refused_resistor cells_bad_res_$label $cell] [list 1 "primitives: $cell: $message" 0]
+}
+
+test refuse-res-cell-name {a cell name that starts with a digit fails} {
+    refused_resistor cells_bad_res_cell_name 1to2_res
+} {1 {primitives: 1to2_res: bad cell name '1to2_res'} 0}
+
+test written-resistors-shortest {the shortest length at every width, a length on the grid and a name key that repeats the cell's name are written} {
+    list [write_schematics cells_res_shortest.txt] \
+        [lmap width {0p35 0p69 1p41 2p85 5p73} {lindex [schematic_of case_short_w$width] 1}] \
+        [lindex [schematic_of case_res_on_grid] 1] [lindex [schematic_of case_res_named] 0]
+} [list 0 \
+    {{XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.51} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=0.51} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=0.51} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=0.51} {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=0.51}} \
+    {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.91} {.subckt case_res_named A1 A2 VSS}]
+
 test written-capacitors {each group is one device of its unit count, and the dummy ring has both plates on BOT} {
     write_schematics cells_passives.txt
     list [schematic_of case_cap] [schematic_of case_hold]
@@ -75,7 +159,7 @@ test written-capacitors {each group is one device of its unit count, and the dum
 
 foreach {list_name about} {
     cells_bad_res_width {a resistor width that is no kit width}
-    cells_bad_res_length {a resistor 5 nm under the minimum length}
+    cells_bad_res_length {a resistor 15 nm under the shortest length}
     cells_bad_res_dummies {no dummies}
     cells_bad_res_units {a resistor of no units}
     cells_bad_cap_rows {five rows of capacitors}
@@ -114,6 +198,82 @@ foreach {list_name message} {
         [list refusal $list_name.txt] [list 1 "primitives: $message"]
 }
 
+# Each line of the capacitor case list given to the writer on its own
+proc cap_limit {cell} {
+    global root work
+    set handle [open [file join $root tests cases cells_cap_limits.txt]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set found [lsearch -all -inline -regexp $lines "^$cell\\s"]
+    if {[llength $found] != 1} {
+        return "no single line for $cell"
+    }
+    set list_path [file join $work cap_limit.txt]
+    set handle [open $list_path w]
+    puts $handle [lindex $found 0]
+    close $handle
+    set failed [catch {
+        exec tclsh [file join $root schematic primitives.tcl] $list_path $work 2>@1
+    } output]
+    if {!$failed} {
+        return [list 0 [schematic_of $cell]]
+    }
+    return [list 1 [lindex [split $output \n] 0]]
+}
+
+foreach {cell message} {
+    past_rows_1 {rows must be an integer from 2 to 4, got '1'}
+    past_rows_5 {rows must be an integer from 2 to 4, got '5'}
+    past_columns_1 {columns must be an integer from 2 to 4, got '1'}
+    past_columns_5 {columns must be an integer from 2 to 4, got '5'}
+    past_rows_word {rows must be an integer from 2 to 4, got 'two'}
+    past_w_30 {w must be a number from 2 to 30 um, got '30.01'}
+    past_l_30 {l must be a number from 2 to 30 um, got '30.01'}
+    past_w_kit {w must be a number from 2 to 30 um, got '1.99'}
+    past_w_smallest {w must be at least 4.5 um with dummies 1, got '4.49'}
+    past_l_smallest {l must be at least 4.5 um with dummies 1, got '4.49'}
+    past_w_smallest_bare {w must be at least 11 um with dummies 0, got '10.99'}
+    past_l_smallest_ringless {l must be at least 11 um with dummies 0, got '10.99'}
+    past_w_between {w must be at least 11 um with dummies 0, got '4.5'}
+    past_w_grid {w must lie on the 0.01 um grid, got '20.005'}
+    past_l_grid {l must lie on the 0.01 um grid, got '19.995'}
+    past_w_word {w must be a number from 2 to 30 um, got 'wide'}
+    past_l_empty {l must be a number from 2 to 30 um, got ''}
+    past_pattern_rows_1 {pattern must have 2 rows, got 1 in 'AB'}
+    past_pattern_rows_3 {pattern must have 2 rows, got 3 in 'AB BA AB'}
+    past_pattern_row_1 {pattern row 'B' must be 2 capital letters}
+    past_pattern_row_3 {pattern row 'ABA' must be 2 capital letters}
+    past_pattern_one {pattern must use exactly two letters, got 'A'}
+    past_pattern_three {pattern must use exactly two letters, got 'ABC'}
+    past_pattern_lowercase {pattern row 'ab' must be 2 capital letters}
+    past_dummies_2 {dummies must be 0 or 1, got '2'}
+    past_dummies_below {dummies must be 0 or 1, got '-1'}
+    past_ring_2 {ring must be 0 or 1, got '2'}
+    past_ring_below {ring must be 0 or 1, got '-1'}
+    past_ring_dummies {an array without its tap ring has no dummies, got dummies 1}
+    9past_name {bad cell name '9past_name'}
+    past_key {unknown parameter 'ratio' (known: rows columns w l pattern dummies ring name)}
+    past_missing_rows {parameter rows is required}
+    past_missing_columns {parameter columns is required}
+    past_missing_w {parameter w is required}
+    past_missing_l {parameter l is required}
+    past_missing_pattern {parameter pattern is required}
+} {
+    test cap-$cell "the writer refuses $cell, naming the cell and the value" \
+        [list cap_limit $cell] [list 1 "primitives: $cell: $message"]
+}
+
+test cap-limits {arrays at each limit are written, sizes as the generator draws them} {
+    list [cap_limit limit_grid] [cap_limit limit_smallest] [cap_limit limit_smallest_ringless] \
+        [lindex [cap_limit limit_rows_4] 0] [lindex [cap_limit limit_side_30] 0] \
+        [lindex [cap_limit limit_rows_2] 0] [lindex [cap_limit limit_smallest_narrow] 0] \
+        [lindex [cap_limit limit_smallest_bare] 0]
+} [list \
+    {0 {{.subckt limit_grid A B BOT VSS} {XCA A BOT sky130_fd_pr__cap_mim_m3_1 w=20.01 l=19.99 m=2} {XCB B BOT sky130_fd_pr__cap_mim_m3_1 w=20.01 l=19.99 m=2} {XCD BOT BOT sky130_fd_pr__cap_mim_m3_1 w=20.01 l=19.99 m=12} {.ends limit_grid}}} \
+    {0 {{.subckt limit_smallest A B BOT VSS} {XCA A BOT sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=2} {XCB B BOT sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4} {XCD BOT BOT sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=14} {.ends limit_smallest}}} \
+    {0 {{.subckt limit_smallest_ringless A B BOT} {XCA A BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=2} {XCB B BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=2} {.ends limit_smallest_ringless}}} \
+    0 0 0 0 0]
+
 test bad-generator {an unknown generator fails and runs nothing} {
     list [write_schematics cells_bad_generator.txt] [file exists [file join $work case_exit.spice]]
 } {1 0}
@@ -121,6 +281,19 @@ test bad-generator {an unknown generator fails and runs nothing} {
 test garbled {a line with a key and no value fails} {
     write_schematics cells_garbled.txt
 } 1
+
+foreach {list_name cell message} {
+    cells_bad_no_generator.txt case_nameless {case_nameless: names no generator}
+    cells_bad_renamed.txt case_renamed {case_renamed: a name key must repeat the cell's own name, got 'other_name'}
+} {
+    test refuse-[file rootname $list_name] "$cell is refused, naming the cell" {
+        global root work
+        set failed [catch {
+            exec tclsh [file join $root schematic primitives.tcl] [file join $root tests cases $list_name] $work 2>@1
+        } output]
+        list $failed [string match "*$message*" $output] [file exists [file join $work $cell.spice]]
+    } {1 1 0}
+}
 
 test missing {a missing list fails} {
     write_schematics no_such_list.txt
@@ -199,6 +372,7 @@ proc refused_schematic {list_name cell} {
     return [list $failed [lindex [split $output \n] 0] [file exists [file join $work $cell.spice]]]
 }
 
+set mos_refusal_lists {}
 foreach {label about cell message} {
     polarity {polarity nmos} case_mos_polarity
         {polarity must be n or p, got 'nmos'}
@@ -219,7 +393,15 @@ foreach {label about cell message} {
     length-grid {a length 5 nm off the grid} case_mos_length_grid
         {finger width and length must be whole hundredths of a micron, got w 2 over 1 fingers and l 1.005}
     width-word {a width given as a word} case_mos_width_word
-        {w and l must be decimal lengths up to 100 um, got w 'Inf' and l '1'}
+        {w must be a decimal length up to 100 um, got 'Inf'}
+    width-point {a width with no digit before its point} case_mos_width_point
+        {w must be a decimal length up to 100 um, got '.5'}
+    width-large {a width 0.01 um over the largest} case_mos_width_large
+        {w must be a decimal length up to 100 um, got '100.01'}
+    length-large {a length 0.01 um over the largest} case_mos_length_large
+        {l must be a decimal length up to 100 um, got '100.01'}
+    length-signed {a length with a sign} case_mos_length_signed
+        {l must be a decimal length up to 100 um, got '+1'}
     fingers-many {seventeen fingers} case_mos_fingers_many
         {fingers must be from 1 to 16, got '17'}
     fingers-hex {fingers written in hexadecimal} case_mos_fingers_hex
@@ -228,6 +410,8 @@ foreach {label about cell message} {
         {ratio must be 1 to 4, got '0'}
     ratio-five {a mirror ratio of 5} case_mos_ratio_five
         {ratio must be 1 to 4, got '5'}
+    ratio-fraction {a mirror ratio of 2.5} case_mos_ratio_fraction
+        {ratio must be 1 to 4, got '2.5'}
     type {an unknown mirror type} case_mos_type
         {type must be simple or cascode, got 'wilson'}
     pattern {an unknown pair pattern} case_mos_pattern
@@ -238,6 +422,10 @@ foreach {label about cell message} {
         {dummies must be from 1 to 4 at each end, got '5'}
     units-count {one unit count} case_mos_units_count
         {units must hold 2 or 3 counts, got '4'}
+    units-many {four unit counts} case_mos_units_many
+        {units must hold 2 or 3 counts, got '2 2 2 2'}
+    units-word {a unit count given as a word} case_mos_units_word
+        {a unit count must be 1 to 48, got 'four'}
     units-zero {an output of no units} case_mos_units_zero
         {a unit count must be 1 to 48, got '0'}
     units-large {a device one unit over the largest} case_mos_units_large
@@ -245,7 +433,7 @@ foreach {label about cell message} {
     units-odd {two odd unit counts} case_mos_units_odd
         {at most one odd unit count a row, got IN, OUT}
     units-ratio {a ratio and unit counts together} case_mos_units_ratio
-        {a mirror takes either ratio or units}
+        {a mirror takes either ratio or units, got both}
     cascode-missing {a cascode mirror by units without cascode counts} case_mos_cascode_missing
         {cascode_units are missing}
     cascode-simple {cascode counts on a simple mirror} case_mos_cascode_simple
@@ -254,19 +442,82 @@ foreach {label about cell message} {
         {cascode_units must hold 3 counts, got '2 2'}
     cascode-large {a cascode one unit over the largest} case_mos_cascode_large
         {a cascode unit count must be 0 to 48, got '49'}
+    cascode-negative {a negative cascode count} case_mos_cascode_negative
+        {a cascode unit count must be 0 to 48, got '-1'}
     cascode-input {an input without a cascode} case_mos_cascode_input
         {IN needs a cascode, got cascode_units '0 2'}
     cascode-odd {two odd cascode counts} case_mos_cascode_odd
         {at most one odd unit count a row, got IN, OUT}
     cascode-ratio {cascode counts with a ratio} case_mos_cascode_ratio
-        {cascode_units needs units, not ratio}
+        {cascode_units needs units, not ratio, got cascode_units '2 2'}
     source {an unknown pair source} case_mos_source
         {source must be shared or split, got 'both'}
+    key-device {a mirror's ratio on a device} case_mos_key_device
+        {unknown parameter 'ratio' for a device (known: polarity w l fingers dummies name)}
+    key-mirror {a pair's pattern on a mirror} case_mos_key_mirror
+        {unknown parameter 'pattern' for a mirror (known: type polarity ratio units cascode_units w l fingers dummies name)}
+    key-pair {a mirror's ratio on a pair} case_mos_key_pair
+        {unknown parameter 'ratio' for a pair (known: polarity pattern source w l fingers dummies name)}
+    missing-device-polarity {a device without polarity} case_mos_missing_device_polarity
+        {parameter polarity is required for a device}
+    missing-device-w {a device without w} case_mos_missing_device_w
+        {parameter w is required for a device}
+    missing-device-l {a device without l} case_mos_missing_device_l
+        {parameter l is required for a device}
+    missing-mirror-type {a mirror without type} case_mos_missing_mirror_type
+        {parameter type is required for a mirror}
+    missing-mirror-polarity {a mirror without polarity} case_mos_missing_mirror_polarity
+        {parameter polarity is required for a mirror}
+    missing-mirror-w {a mirror without w} case_mos_missing_mirror_w
+        {parameter w is required for a mirror}
+    missing-mirror-l {a mirror without l} case_mos_missing_mirror_l
+        {parameter l is required for a mirror}
+    missing-mirror-ratio {a mirror with neither ratio nor units} case_mos_missing_mirror_ratio
+        {a mirror takes either ratio or units, got neither}
+    missing-pair-polarity {a pair without polarity} case_mos_missing_pair_polarity
+        {parameter polarity is required for a pair}
+    missing-pair-pattern {a pair without pattern} case_mos_missing_pair_pattern
+        {parameter pattern is required for a pair}
+    missing-pair-w {a pair without w} case_mos_missing_pair_w
+        {parameter w is required for a pair}
+    missing-pair-l {a pair without l} case_mos_missing_pair_l
+        {parameter l is required for a pair}
 } {
     test refuse-mos-$label "$about fails and writes no netlist" \
         [list refused_schematic [string map {case_mos_ cells_mos_bad_} $cell].txt $cell] \
         [list 1 "primitives: $cell: $message" 0]
+    lappend mos_refusal_lists [string map {case_mos_ cells_mos_bad_} $cell].txt
 }
+
+test refuse-mos-name {a cell name that starts with a digit fails and writes no netlist} {
+    refused_schematic cells_mos_bad_name.txt 1to4_mirror
+} {1 {primitives: 1to4_mirror: a cell name must be a letter followed by letters, digits or underscores, got '1to4_mirror'} 0}
+lappend mos_refusal_lists cells_mos_bad_name.txt
+
+# tests/mos.test draws every cell of these lists with the generators and
+# expects the same refusals.
+test refuse-mos-every-list {every MOS refusal list under tests/cases has its case here} {
+    set found [lmap path [glob -directory [file join $root tests cases] cells_mos_bad_*.txt] {file tail $path}]
+    list [llength $found] [expr {[lsort $found] eq [lsort -unique $mos_refusal_lists]}]
+} [list [llength [lsort -unique $mos_refusal_lists]] 1]
+
+test written-mos-smallest {cells at the smallest finger are written with their dummies} {
+    list [write_schematics cells_mos_smallest.txt] [schematic_of case_mos_smallest_n] \
+        [schematic_of case_mos_smallest_p] [schematic_of case_mos_smallest_mirror] \
+        [schematic_of case_mos_smallest_cascode] [schematic_of case_mos_smallest_pair]
+} [list 0 \
+    {{.subckt case_mos_smallest_n DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {.ends case_mos_smallest_n}} \
+    {{.subckt case_mos_smallest_p DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {.ends case_mos_smallest_p}} \
+    {{.subckt case_mos_smallest_mirror IN OUT SOURCE BODY} {XMIN IN IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {XMOUT OUT IN SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {.ends case_mos_smallest_mirror}} \
+    {{.subckt case_mos_smallest_cascode IN OUT VB SOURCE BODY} {XMIN INNER_IN IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {XMOUT INNER_OUT IN SOURCE BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {XMCIN IN VB INNER_IN BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {XMCOUT OUT VB INNER_OUT BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2} {XMD BODY BODY BODY BODY sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4} {.ends case_mos_smallest_cascode}} \
+    {{.subckt case_mos_smallest_pair G1 G2 D1 D2 SOURCE BODY} {XM1 D1 G1 SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {XM2 D2 G2 SOURCE BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2} {.ends case_mos_smallest_pair}}]
+
+test written-mos-forms {sizes that end in a point are read as decimals, and a name key that repeats the cell's own name is accepted} {
+    list [write_schematics cells_mos_forms.txt] [schematic_of case_mos_points] \
+        [lindex [schematic_of case_mos_named] 0] [file exists [file join $work other_name.spice]]
+} [list 0 \
+    {{.subckt case_mos_points DRAIN GATE SOURCE BODY} {XM DRAIN GATE SOURCE BODY sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 m=1} {XMD BODY BODY BODY BODY sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 m=2} {.ends case_mos_points}} \
+    {.subckt case_mos_named G1 G2 D1 D2 SOURCE BODY} 0]
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

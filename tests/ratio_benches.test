@@ -275,11 +275,11 @@ test mirror-missing {a missing list fails} {
 
 # PAIRS
 
-test offset-pair-n {an NMOS pair sinks 200 nA from its source and sweeps G2 about 0.9 V} {
+test offset-pair-n {an NMOS pair sinks 200 nA from its source and sweeps G2 0.2 V either side of 0.9 V} {
     lassign [write_mirror_deck offset.tcl offset "cell_x  generator pair  polarity n  pattern abba  w 20  l 4  fingers 2"] failed text
     list $failed [regexp {Icell_x_tail cell_x_source 0 200e-9} $text] \
         [regexp {Xcell_x cell_x_g1 cell_x_g2 cell_x_d1 cell_x_d2 cell_x_source 0 cell_x} $text] \
-        [regexp {dc Vcell_x_g2 0.8500 0.9500 0.0001} $text] \
+        [regexp {dc Vcell_x_g2 0.7000 1.1000 0.0005} $text] \
         [regexp {let cell_x_mv = 1000 \* \(balance - 0.9\)} $text]
 } {0 1 1 1 1}
 
@@ -287,7 +287,7 @@ test offset-pair-p {a PMOS pair takes 200 nA from VDD with its drains at 0.3 V} 
     lassign [write_mirror_deck offset.tcl offset "cell_y  generator pair  polarity p  pattern cross_quad  w 20  l 1"] failed text
     list $failed [regexp {Icell_y_tail vdd cell_y_source 200e-9} $text] \
         [regexp {Vcell_y_d1 cell_y_d1 0 0.3} $text] \
-        [regexp {dc Vcell_y_g2 0.5500 0.6500 0.0001} $text]
+        [regexp {dc Vcell_y_g2 0.4000 0.8000 0.0005} $text]
 } {0 1 1 1}
 
 test offset-pair-split {a split-source pair has both sources on the tail} {

@@ -65,29 +65,43 @@ test accept-width {every kit width is accepted} {
 
 # UNIT LENGTH
 
-test refuse-length-short {a length 5 nm under the minimum is refused} {
-    refused {groups {A 1 B 2} w 0.35 l 0.495 name refused_l0495}
-} {1 {res_array: l must be a length of at least 0.5 um, got '0.495'} 0}
+foreach w {0.35 0.69 1.41 2.85 5.73} {
+    set tag [string map {. p} $w]
+    test refuse-length-short-w$tag "a length 10 nm under the shortest at w $w is refused" \
+        [list refused [list groups {A 1 B 2} w $w l 0.50 name refused_l050_w$tag]] \
+        [list 1 "res_array: l must be a length of at least 0.51 um at w $w, got '0.50'" 0]
 
-test accept-length-minimum {the minimum length is accepted} {
-    accepted {groups {A 1 B 2} w 0.35 l 0.5} l
-} 0.500
+    test accept-length-shortest-w$tag "the shortest length at w $w is accepted" \
+        [list accepted [list groups {A 1 B 2} w $w l 0.51] l] 0.510
+}
+
+test refuse-length-kit-minimum {the kit's own minimum of 0.5 um is refused} {
+    refused {groups {A 1 B 2} w 0.35 l 0.5 name refused_l05}
+} {1 {res_array: l must be a length of at least 0.51 um at w 0.35, got '0.5'} 0}
+
+test refuse-length-short-odd {a length 5 nm under the shortest is refused as short} {
+    refused {groups {A 1 B 2} w 0.69 l 0.505 name refused_l0505}
+} {1 {res_array: l must be a length of at least 0.51 um at w 0.69, got '0.505'} 0}
 
 test refuse-length-grid {a length off the 5 nm grid is refused} {
-    refused {groups {A 1 B 2} w 0.69 l 6.901 name refused_l6901}
-} {1 {res_array: l must lie on the 0.005 um grid, got '6.901'} 0}
+    refused {groups {A 1 B 2} w 0.69 l 6.903 name refused_l6903}
+} {1 {res_array: l must lie on the 0.01 um grid, got '6.903'} 0}
 
-test accept-length-grid {a length on the grid is accepted} {
-    accepted {groups {A 1 B 2} w 0.69 l 6.905} l
-} 6.905
+test refuse-length-grid-odd {a length of an odd number of 5 nm steps is refused} {
+    refused {groups {A 1 B 2} w 0.69 l 6.905 name refused_l6905}
+} {1 {res_array: l must lie on the 0.01 um grid, got '6.905'} 0}
+
+test accept-length-grid {a length on the 10 nm grid is accepted} {
+    accepted {groups {A 1 B 2} w 0.69 l 6.91} l
+} 6.910
 
 test refuse-length-infinite {an infinite length is refused with the generator's message} {
     refused {groups {A 1 B 2} w 0.35 l Inf name refused_l_inf}
-} {1 {res_array: l must be a length of at least 0.5 um, got 'Inf'} 0}
+} {1 {res_array: l must be a length of at least 0.51 um at w 0.35, got 'Inf'} 0}
 
 test refuse-length-nan {a length that is not a number is refused with the generator's message} {
     refused {groups {A 1 B 2} w 0.35 l NaN name refused_l_nan}
-} {1 {res_array: l must be a length of at least 0.5 um, got 'NaN'} 0}
+} {1 {res_array: l must be a length of at least 0.51 um at w 0.35, got 'NaN'} 0}
 
 test refuse-count-hex {a unit count in hexadecimal is refused} {
     refused {groups {A 0x2 B 2} w 0.35 l 3.5 name refused_hex}
@@ -95,7 +109,7 @@ test refuse-count-hex {a unit count in hexadecimal is refused} {
 
 test refuse-length-word {a length given as a word is refused} {
     refused {groups {A 1 B 2} w 0.69 l long name refused_lword}
-} {1 {res_array: l must be a length of at least 0.5 um, got 'long'} 0}
+} {1 {res_array: l must be a length of at least 0.51 um at w 0.69, got 'long'} 0}
 
 # UNIT COUNTS
 
@@ -561,6 +575,113 @@ test taps-reach {a parent's metal2 reaches every junction from outside the cell,
 test taps-reach-string {a parent's metal2 reaches every junction of a string} {
     reach_junctions tapped_string
 } {0 {A_1 P_A_1 A_2 P_A_2 A_3 P_A_3}}
+
+# SHORTEST SEGMENT
+
+# Magic's full rules on a flattened copy. Returns the style in force and
+# the number of errors.
+proc drc_errors {name} {
+    load $name
+    select top cell
+    flatten ${name}_flat
+    load ${name}_flat
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [list [drc list style] [drc list count total]]
+}
+
+# One kit segment, drawn straight from the kit's generator
+proc kit_segment {name w l} {
+    pastrel::new_cell test $name
+    pastrel::place_box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_[string map {. p} $w] r w $w l $l guard 0
+    select clear
+    select top cell
+    return $name
+}
+
+test kit-minimum-fails {the kit's own minimum of 0.5 um breaks Magic's rules, and 0.51 um does not} {
+    list [lindex [drc_errors [kit_segment kit_l050 0.35 0.50]] 1] \
+        [lindex [drc_errors [kit_segment kit_l051 0.35 0.51]] 1]
+} {1 0}
+
+test kit-odd-length {the kit draws a length of an odd number of 5 nm steps 5 nm longer} {
+    extracted_lines [kit_segment kit_l0505 0.35 0.505]
+    set handle [open [file join $work kit_l0505.spice]]
+    set text [read $handle]
+    close $handle
+    regexp -all -inline {l=[0-9.]+} $text
+} {l=0.51}
+
+foreach w {0.35 0.69 1.41 2.85 5.73} {
+    set name shortest_w[string map {. p} $w]
+    test drc-shortest-w[string map {. p} $w] "an array at the shortest length at w $w is clean in Magic's full rules" \
+        -body [list apply {{w name} {
+            pastrel::res_array [list groups {A 1 B 2} w $w l 0.51 pattern centroid name $name]
+            drc_errors $name
+        }} $w $name] -result {drc(full) 0}
+}
+
+# CELL LISTS
+
+# Each cell of a writer case file drawn by the generator, under the line's
+# name key where it has one and the cell's name otherwise. Returns 1 where
+# it is refused and no cell is left, and the message without the
+# generator's name.
+source [file join $root schematic cell_list.tcl]
+
+# A name key that differs from the cell is refused by the layout driver
+# before any generator runs, so such a line goes through the driver itself.
+proc built_from {path} {
+    global root
+    set result {}
+    foreach {cell parameters} [read_cells $path] {
+        if {[dict exists $parameters name] && [dict get $parameters name] ne $cell} {
+            set failed [catch {
+                exec env CELL=$cell CELL_LIST=$path magic -dnull -noconsole -rcfile \
+                    [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc] \
+                    [file join $root layout build.tcl] < /dev/null 2>@1
+            } output]
+            set line [lsearch -inline -glob [split $output \n] "build: *"]
+            lappend result [expr {$failed && ![file exists [file join $root build mag $cell.mag]]}] \
+                [regsub {^build: cell [^:]+: } $line {}]
+            continue
+        }
+        set parameters [dict merge [list name $cell] [dict remove $parameters generator]]
+        set failed [catch {pastrel::res_array $parameters} message]
+        lappend result [expr {$failed && [cellname list exists $cell] eq "0"}] \
+            [regsub {^res_array: } $message {}]
+    }
+    return $result
+}
+
+# The writer's message without its own prefix and the cell's name
+proc written_refusal {path} {
+    global root work
+    catch {exec tclsh [file join $root schematic primitives.tcl] $path $work 2>@1} output
+    return [regsub {^primitives: [^:]+: } [lindex [split $output \n] 0] {}]
+}
+
+set refusal_lists [lsort [glob -directory [file join $root tests cases] cells_bad_res_*.txt]]
+
+test lists-refusals-found {the writer's refusal cases are there to read} {
+    expr {[llength $refusal_lists] >= 39}
+} 1
+
+foreach path $refusal_lists {
+    set list_name [file rootname [file tail $path]]
+    test list-refused-$list_name "the generator refuses the cell that the writer refuses in $list_name, with the same message" \
+        [list built_from $path] [list 1 [written_refusal $path]]
+}
+
+foreach list_name {cells_res_shortest cells_res_taps} {
+    test list-drawn-$list_name "the generator draws every cell that the writer writes from $list_name" \
+        [list apply {{path} {
+            lsort -unique [lmap {refused message} [built_from $path] {set refused}]
+        }} [file join $root tests cases $list_name.txt]] 0
+}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -192,6 +192,50 @@ test command-no-arrays {the command exits 1 on a list without arrays} {
         [string match "*FAIL: no resistor array*" $output]
 } {1 1}
 
+# MAKE
+
+# make resistor-lengths in an empty folder, with cell lists of its own and
+# a stand-in signoff first on the path, so no cell is built and the
+# project's log is left alone. Returns the exit status and the lines printed.
+proc make_lengths {name lines} {
+    global root
+    set folder [file join $root build tests resistor_lengths $name]
+    file delete -force $folder
+    file mkdir [file join $folder bin] [file join $folder cells]
+    foreach list_name {pnp_array res_array} {
+        close [open [file join $folder cells $list_name.txt] w]
+    }
+    set stand_in [file join $folder bin signoff]
+    set handle [open $stand_in w]
+    puts $handle "#!/bin/sh"
+    foreach line $lines {
+        puts $handle "echo '$line'"
+    }
+    puts $handle "exit 1"
+    close $handle
+    file attributes $stand_in -permissions 0755
+    set status [catch {
+        exec env PATH=[file join $folder bin]:$::env(PATH) \
+            make -s -C $folder -f [file join $root Makefile] resistor-lengths 2>@1
+    } output]
+    return [list $status [lsearch -all -inline -not -regexp [split $output \n] {^make|^child process exited}]]
+}
+
+test make-mismatch {a failed extraction prints its failing line and none of the cells it wrote} {
+    make_lengths mismatch {
+        {wrote build/extracted/res_a.spice}
+        {FAIL  res_b: the layout does not match the schematic: XRA1 is res_xhigh_po W=0.69 L=0.71 in the schematic and W=0.69 L=0.51 in the layout}
+        {wrote build/extracted/res_c.spice}
+    }
+} {1 {{FAIL  res_b: the layout does not match the schematic: XRA1 is res_xhigh_po W=0.69 L=0.71 in the schematic and W=0.69 L=0.51 in the layout}}}
+
+test make-silent {a failed extraction that printed only wrote lines prints the log's tail} {
+    make_lengths silent {
+        {wrote build/extracted/res_a.spice}
+        {wrote build/extracted/res_b.spice}
+    }
+} {1 {{wrote build/extracted/res_a.spice} {wrote build/extracted/res_b.spice}}}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 quit [expr {$failed > 0}] -noprompt

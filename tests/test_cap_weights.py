@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "cap_array" / "weights"))
 
+import bound  # noqa: E402
 import fit as weights  # noqa: E402
 
 ARRAY = weights.Array("r1_00", 20.0, 20.0, ("ABA", "BBB"), 1)
@@ -179,7 +180,7 @@ def test_library_list():
     arrays, ringless = weights.read_library((ROOT / "cells" / "cap_array.txt").read_text())
     hold = [array for array in arrays if array.name == "cap_hold"]
     assert len(hold) == 1 and hold[0].dummies == 0 and hold[0].pattern == ("ABAB", "BABA")
-    assert ringless == ["cap_hold_ringless"]
+    assert ringless == ["cap_hold_ringless", "cap_1to7_4x4_min_ringless"]
     with pytest.raises(weights.WeightsError):
         weights.read_library("cap_x generator cap_array rows 2 columns 2 w 20 l 20 pattern {AB BB\n")
 
@@ -215,3 +216,53 @@ def test_balanced_just_either_side_of_the_bound(gap, expected):
 def test_balanced_without_a_group_fails():
     with pytest.raises(KeyError):
         weights.balanced({"A": 40.0}, ["A", "B"])
+
+
+# BOUND SEARCH
+
+
+def test_bound_patterns():
+    found = bound.patterns()
+    assert len(found) == len(set(found)) == 1870
+    assert all(set("".join(pattern)) == {"A", "B"} for pattern in found)
+    swapped = {tuple(row.translate(str.maketrans("AB", "BA")) for row in pattern) for pattern in found
+               if len(pattern) * len(pattern[0]) <= bound.WHOLE}
+    assert not swapped & set(found)
+    assert all("".join(pattern).count("A") <= bound.MINORITY for pattern in found
+               if len(pattern) * len(pattern[0]) > bound.WHOLE)
+    assert ("ABB", "BAB") in found and ("BAAA", "AAAA", "AAAA", "BAAA") not in found
+
+
+DECISIONS = "decision b0000 accepted\ndecision b0001 refused cap_array: w must be at least 4.5 um\ndecision done\n"
+
+
+def test_bound_decisions():
+    accepted, refused = bound.read_decisions(DECISIONS, ["b0000", "b0001"])
+    assert accepted == {"b0000"} and refused == {"b0001": "cap_array: w must be at least 4.5 um"}
+
+
+@pytest.mark.parametrize("text", (
+    DECISIONS.replace("decision done\n", ""),
+    DECISIONS.replace("accepted", "taken"),
+    DECISIONS + "decision b0000 accepted\n",
+    DECISIONS.replace("decision b0000 accepted\n", ""),
+    DECISIONS + "decision done\n",
+    "",
+))
+def test_bound_garbled_decisions_fail(text):
+    with pytest.raises(bound.BoundError):
+        bound.read_decisions(text, ["b0000", "b0001"])
+
+
+@pytest.mark.parametrize("order", ((0, 1), (1, 0)))
+def test_bound_report_names_the_worse_array(order):
+    results = [(weights.Array("b0000", 4.5, 4.5, ("AB", "BA"), 1), -0.21, 0.0),
+               (weights.Array("b0001", 4.5, 4.5, ("ABB", "BAB"), 1), 0.39, 0.0)]
+    lines = bound.report([results[index] for index in order], 2, 4.5, 1, 1)
+    assert lines[0] == "w = l = 4.5 um, dummies 1: 2 patterns, 2 measured, worst +0.390 % (ABB BAB)"
+    assert lines[1].startswith("    +0.390 %  ABB BAB") and len(lines) == 2
+
+
+def test_bound_report_of_nothing_fails():
+    with pytest.raises(weights.WeightsError):
+        bound.report([], 0, 4.5, 1, 10)

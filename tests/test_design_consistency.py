@@ -115,10 +115,14 @@ def test_front_end_pair_cell_is_the_sized_pair():
 
 
 def test_mirror_unit_is_the_front_end_mirror_unit():
+    """The ratio sweep and the blocks use the front end's unit; the smallest-size cells do not"""
     size = DESIGN["devices"]["M3"]
+    checked = 0
     for name, cell in mos_cells().items():
-        if cell["generator"] == "mirror":
+        if cell["generator"] == "mirror" and re.fullmatch(r"mirror_[np]_(simple|cascode)_(1to[1-4]|\d+_\d+_\d+)", name):
             assert (float(cell["w"]), float(cell["l"])) == (size["w"], size["l"]), name
+            checked += 1
+    assert checked == 18
 
 
 def test_front_end_split_pair_cell_is_the_sized_pair():

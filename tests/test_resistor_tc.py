@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -12,12 +13,44 @@ sys.path.insert(0, str(ROOT / "benches" / "tsense"))
 import resistor_tc  # noqa: E402
 import sizing  # noqa: E402
 
-LENGTH = 20.01
+LENGTH = json.loads((ROOT / "model" / "design.json").read_text())["ptat_length_um"]
 
 
-def segment_lines(count):
-    return "".join(f"XR{k} ptat{k} ptat{k - 1} VSS sky130_fd_pr__res_xhigh_po_0p69 L={LENGTH} mult=1 m=1\n"
+def segment_lines(count, length=LENGTH):
+    return "".join(f"XR{k} ptat{k} ptat{k - 1} VSS sky130_fd_pr__res_xhigh_po_0p69 L={length} mult=1 m=1\n"
                    for k in range(1, count + 1))
+
+
+# SEGMENT LENGTH
+
+def test_study_length_is_design_json():
+    assert resistor_tc.LENGTH_UM == LENGTH
+
+
+def test_design_length_is_read():
+    assert resistor_tc.design_length('{"ptat_length_um": 20.01, "ptat_squares": 29}') == 20.01
+
+
+@pytest.mark.parametrize("text", ('{"ptat_squares": 29}', '{"ptat_length_um": "20.01"}', '{"ptat_length_um": 0}',
+                                  '{"ptat_length_um": -20.01}', '{"ptat_length_um": NaN}', '{"ptat_length_um": true}',
+                                  '{"ptat_length_um": 20.01', '[20.01]'))
+def test_missing_or_garbled_design_length_fails(text):
+    with pytest.raises(SystemExit, match="ptat_length_um"):
+        resistor_tc.design_length(text)
+
+
+@pytest.mark.parametrize("replace", (resistor_tc.with_card_coefficient,
+                                     lambda cells, corner: resistor_tc.with_card_segment(cells, "")))
+@pytest.mark.parametrize("length", (19.32, round(LENGTH + 0.01, 2), round(LENGTH - 0.01, 2)))
+def test_segments_of_another_length_fail(replace, length):
+    cells = segment_lines(10).replace(f"L={LENGTH} ", f"L={length} ", 1)
+    with pytest.raises(SystemExit, match=f"has l={length} against {LENGTH:g} um in design.json"):
+        replace(cells, "tt")
+
+
+def test_segment_length_not_a_number_fails():
+    with pytest.raises(SystemExit, match="has l=20.0l, not a number"):
+        resistor_tc.with_card_coefficient(segment_lines(10, "20.0l"), "tt")
 
 
 def test_segment_at_tt_is_the_sizing_resistance():
@@ -190,6 +223,21 @@ def test_worst_sample(errors, expected):
 def test_worst_of_no_samples_fails():
     with pytest.raises(SystemExit, match="no sample errors"):
         resistor_tc.worst_sample({})
+
+
+@pytest.mark.parametrize("samples, expected", (
+    ([("tt", {1: 0.2, 2: 0.3}), ("ss", {1: -0.1, 2: 0.36})], ("ss", 2, 0.36)),
+    ([("ss", {1: -0.1, 2: 0.36}), ("tt", {1: 0.2, 2: 0.3})], ("ss", 2, 0.36)),
+    ([("tt", {1: -0.4, 2: 0.3}), ("ss", {1: 0.1, 2: 0.36})], ("tt", 1, -0.4)),
+    ([("ss", {1: 0.1, 2: 0.36}), ("tt", {1: -0.4, 2: 0.3})], ("tt", 1, -0.4)),
+    ([("tt", {3: 0.3}), ("ss", {1: -0.3})], ("tt", 3, 0.3))))
+def test_worst_die_over_the_corners(samples, expected):
+    assert resistor_tc.worst_die(samples) == expected
+
+
+def test_worst_die_of_no_corners_fails():
+    with pytest.raises(SystemExit, match="no corners"):
+        resistor_tc.worst_die([])
 
 
 @pytest.mark.parametrize("errors", ({1: 0.1, 2: -0.2}, {1: -0.2, 2: 0.1}))

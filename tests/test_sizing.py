@@ -1,9 +1,7 @@
 import itertools
 import json
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "tsense"))
 
+import pull_up  # noqa: E402
 import sizing  # noqa: E402
 
 DESIGN = json.loads((ROOT / "model" / "design.json").read_text())
@@ -118,37 +118,17 @@ PULL_UP_TOLERANCE = 0.2
 
 @pytest.fixture(scope="module")
 def bench_pull_up(tmp_path_factory):
-    """M12's current and the NMOS gate in the op bench at ff, 55 °C and 2.0 V."""
-    out = tmp_path_factory.mktemp("op_ff")
-    done = subprocess.run(["signoff", "sim", "signoff/tsense.toml", "op", "--schematic", "--corner", "ff",
-                           "--at", "temp=55", "--at", "vdd=2.0", "-j", "1", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    source = out / "spec" / "op" / "ff_temp_55.0_vdd_2.0"
-    assert (source / "run.sp").is_file(), f"signoff sim left no op run:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
-
-    # the bench prints no device current, so its deck is run again with one
-    folder = out / "probe"
-    folder.mkdir()
-    shutil.copy(source / "cells.spice", folder)
-    probe = "@m.xdut.xm12.msky130_fd_pr__pfet_01v8[id]"
-    deck = (source / "run.sp").read_text().replace(".endc", f"print v(xdut.ngate) {probe}\n.endc", 1)
-    (folder / "run.sp").write_text(deck)
-    rerun = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                           env={**os.environ, "SPICE_USERINIT_DIR": str(out / "spice")})
-    values = dict(re.findall(r"^(v\(xdut\.ngate\)|@m\.xdut\.xm12\S*) = (\S+)$", rerun.stdout, re.M))
-    assert len(values) == 2, rerun.stdout[-1500:] + rerun.stderr[-1500:]
-    return float(values["v(xdut.ngate)"]), abs(float(values[probe]))
+    """M12's current and the NMOS gate in the op bench at ff, 55 °C and 2.0 V, by the study of make pull-up."""
+    return pull_up.bench(tmp_path_factory.mktemp("op_ff"))
 
 
 def test_pull_up_deck_matches_the_schematic(simulator, bench_pull_up):
-    ngate, current = bench_pull_up
-    assert sizing.pull_up_current(simulator, "ff", 55.0, 2.0, ngate) == pytest.approx(current, rel=0.01)
+    assert sizing.pull_up_current(simulator, "ff", 55.0, 2.0, bench_pull_up["ngate"]) == pytest.approx(
+        bench_pull_up["pull_up_a"], rel=0.01)
 
 
 def test_sized_pull_up_is_near_the_bench(simulator, bench_pull_up):
-    ngate = sizing.open_loop(simulator, sizing.branch_at(DESIGN["branch_current_a"], 55.0), "ff", 55.0, 2.0)["ngate"]
-    sized = sizing.pull_up_current(simulator, "ff", 55.0, 2.0, ngate)
-    assert sized == pytest.approx(bench_pull_up[1], rel=PULL_UP_TOLERANCE)
+    assert pull_up.sized(simulator)["pull_up_a"] == pytest.approx(bench_pull_up["pull_up_a"], rel=PULL_UP_TOLERANCE)
 
 
 def test_pull_up_falls_as_the_gate_rises(simulator):

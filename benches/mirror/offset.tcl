@@ -1,5 +1,6 @@
 set tail_current 200e-9
-set sweep_half 0.05
+set sweep_half 0.2   ;# wide enough for the smallest pair, whose sigma is about 24 mV
+set sweep_step 0.0005
 
 # Common-mode gate and held drain voltages, from the source rail's side
 set levels {
@@ -57,7 +58,7 @@ if {[catch {
             "V${cell}_d2 ${cell}_d2 0 $drain" \
             "X$cell ${cell}_g1 ${cell}_g2 ${cell}_d1 ${cell}_d2 [join $sources] $body $cell"
         lappend analysis \
-            "dc V${cell}_g2 [format %.4f [expr {$common - $sweep_half}]] [format %.4f [expr {$common + $sweep_half}]] 0.0001" \
+            "dc V${cell}_g2 [format %.4f [expr {$common - $sweep_half}]] [format %.4f [expr {$common + $sweep_half}]] $sweep_step" \
             "let difference = i(V${cell}_d1) - i(V${cell}_d2)" \
             "meas dc balance find v(${cell}_g2) when difference=0" \
             "echo $cell" \

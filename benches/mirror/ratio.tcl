@@ -128,7 +128,7 @@ if {[catch {
             set current "${sign}i(V${cell}_sense$suffix)"
             set error "100 * ($current / [format %g [expr {$ratio * $input_current}]] - 1)"
             if {$mode eq "range" && $port eq "OUT"} {
-                lappend sweeps [list $cell $polarity $error]
+                lappend sweeps [list $cell $polarity $error $type]
             } elseif {$mode eq "match"} {
                 set name ${polarity}_${type}_pct
                 if {[lsearch -exact $measures "print $name"] >= 0} {
@@ -186,13 +186,22 @@ if {[catch {
     if {$mode eq "range"} {
         set analysis {}
         foreach sweep $sweeps {
-            lassign $sweep cell polarity error
+            lassign $sweep cell polarity error type
             lappend analysis "dc V${cell}_out 0 1.8 0.01" "let error = $error" "echo $cell"
+            set names {}
             foreach point $range_points {
                 set at [expr {$polarity eq "n" ? $point : "[expr {1.8 - $point}]"}]
                 set name error_at_[string map {. p} $point]_pct
                 lappend analysis "meas dc $name find error at=$at"
+                lappend names $name
             }
+
+            # Largest error over the range, one figure of each type a mirror
+            lappend analysis "let worst = abs([lindex $names 0])"
+            foreach name [lrange $names 1 end] {
+                lappend analysis "if abs($name) > worst" "let worst = abs($name)" "end"
+            }
+            lappend analysis "let ${type}_worst_pct = worst" "print ${type}_worst_pct"
         }
         set analysis [join $analysis \n]
     } else {

@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import re
 import shutil
@@ -20,6 +22,7 @@ CORNERS = {"tt": (2000.0, 1.0), "ss": (2300.0, 1.125), "ff": (1700.0, 0.875)}  #
 WORK = ROOT / "build" / "resistor_tc"
 REPORT = ROOT / "doc" / "tsense_resistor_tc.rst"
 LIMITS = ROOT / "signoff" / "tsense.limits.toml"
+DESIGN = ROOT / "model" / "design.json"
 SEGMENT = re.compile(r"^X(R\d+) (\S+) (\S+) (\S+) sky130_fd_pr__res_xhigh_po_0p69 l=(\S+).*$", re.M | re.I)
 
 # THE KIT'S SEGMENT
@@ -32,6 +35,36 @@ CARD_TNOM_C = 25
 SAME_DIE_V = 1e-6
 
 
+def design_length(text):
+    """The PTAT segment's length in um, as model/design.json gives it."""
+    try:
+        length = json.loads(text)["ptat_length_um"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise SystemExit(f"resistor_tc: {DESIGN.name} gives no ptat_length_um ({error!r})")
+    if not isinstance(length, (int, float)) or isinstance(length, bool) or not math.isfinite(length) \
+            or length <= 0:
+        raise SystemExit(f"resistor_tc: {DESIGN.name} gives ptat_length_um {length!r}, not a length in um")
+    return float(length)
+
+
+LENGTH_UM = design_length(DESIGN.read_text())
+
+
+def check_segments(cells):
+    """Refuses a netlist without exactly ten PTAT segments, each of the design's length."""
+    found = SEGMENT.findall(cells)
+    if len(found) != 10:
+        raise SystemExit(f"resistor_tc: found {len(found)} PTAT segments in the netlist, expected 10")
+    for match in found:
+        try:
+            length = float(match[4])
+        except ValueError:
+            raise SystemExit(f"resistor_tc: segment {match[0]} has l={match[4]}, not a number") from None
+        if length != LENGTH_UM:
+            raise SystemExit(f"resistor_tc: segment {match[0]} has l={match[4]} against {LENGTH_UM:g} um "
+                             f"in {DESIGN.name}")
+
+
 def segment_ohm(length_um, corner):
     """One segment at 25 °C by the kit's equations, at a passive corner."""
     sheet, head_factor = CORNERS[corner]
@@ -40,12 +73,9 @@ def segment_ohm(length_um, corner):
 
 def with_card_coefficient(cells, corner):
     """The netlist with each kit segment replaced by a plain resistor that carries the card's body coefficient."""
-    def plain(match):
-        ohms = segment_ohm(float(match[5]), corner)
-        return f"{match[1]} {match[2]} {match[3]} {ohms:.6g} card_resistor"
-    text, count = SEGMENT.subn(plain, cells)
-    if count != 10:
-        raise SystemExit(f"resistor_tc: found {count} PTAT segments in the netlist, expected 10")
+    check_segments(cells)
+    ohms = segment_ohm(LENGTH_UM, corner)
+    text = SEGMENT.sub(lambda match: f"{match[1]} {match[2]} {match[3]} {ohms:.6g} card_resistor", cells)
     return text + f"\n.model card_resistor r tnom=25 tc1={sizing.BODY_TC1:.6g} tc2={sizing.BODY_TC2:.6g}\n"
 
 
@@ -74,10 +104,9 @@ def card_segment(models):
 
 def with_card_segment(cells, segment):
     """The netlist with each kit segment replaced by the copy that carries the card's coefficient."""
-    text, count = SEGMENT.subn(lambda match: re.sub("sky130_fd_pr__res_xhigh_po_0p69", f"{COPY}_0p69", match[0],
-                                                    flags=re.I), cells)
-    if count != 10:
-        raise SystemExit(f"resistor_tc: found {count} PTAT segments in the netlist, expected 10")
+    check_segments(cells)
+    text = SEGMENT.sub(lambda match: re.sub("sky130_fd_pr__res_xhigh_po_0p69", f"{COPY}_0p69", match[0], flags=re.I),
+                       cells)
     return f"{text}\n{segment}"
 
 
@@ -133,11 +162,12 @@ def worst_sample(errors):
 
 
 def signoff_sim(bench, samples=0):
+    out = ROOT / "build" / "signoff" / f"resistor_tc.{bench}"
     done = subprocess.run(["signoff", "sim", "signoff/tsense.toml", bench, "--schematic", "--samples", str(samples),
-                           "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+                           "-j", "1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"resistor_tc: signoff sim {bench} failed:\n{done.stdout[-800:]}{done.stderr[-800:]}")
-    return ROOT / "build" / "signoff" / f"tsense.sim.{bench}"
+    return out
 
 
 def rerun(source, name, replace):
@@ -213,6 +243,18 @@ def sample_rows(temp_runs, committed, corners, count):
     return rows
 
 
+def worst_die(samples):
+    """The corner, sample and error of largest magnitude over every corner; the first corner among equals."""
+    worst = None
+    for corner, errors in samples:
+        number, error = worst_sample(errors)
+        if worst is None or abs(error) > abs(worst[2]):
+            worst = (corner, number, error)
+    if worst is None:
+        raise SystemExit("resistor_tc: no corners to take the worst sample of")
+    return worst
+
+
 def spread(errors):
     return f"{min(errors.values()):+.3f} to {max(errors.values()):+.3f}"
 
@@ -236,8 +278,9 @@ def main():
         "ngspice drops the body coefficient of res_xhigh_po, whose resistance is an",
         "expression of the voltage across it, and keeps only the heads' small one. The",
         "simulated PTAT string therefore changes by "
-        f"{100 * (sizing.resistance(19.32, celsius=45) / sizing.resistance(19.32, celsius=25) - 1):+.3f} % from 25 to 45 °C, while the model card gives",
-        f"{100 * (sizing.resistance(19.32, celsius=45, card=True) / sizing.resistance(19.32, celsius=25, card=True) - 1):+.2f} %"
+        f"{100 * (sizing.resistance(LENGTH_UM, celsius=45) / sizing.resistance(LENGTH_UM, celsius=25) - 1):+.3f} % "
+        "from 25 to 45 °C, while the model card gives",
+        f"{100 * (sizing.resistance(LENGTH_UM, celsius=45, card=True) / sizing.resistance(LENGTH_UM, celsius=25, card=True) - 1):+.2f} %"
         f" (tc1 {sizing.BODY_TC1:.3g}/K, tc2 {sizing.BODY_TC2:.2g}/K²). The nominal temp and supply",
         "benches were rerun with each segment replaced by a plain resistor of the same value",
         "at 25 °C that carries the card's coefficient, to see what silicon with that",
@@ -262,8 +305,8 @@ def main():
     for corner, trim, card, refit_trim, slope, card_slope, shift, card_shift in rows:
         lines += [f"   * - {corner}", f"     - {trim:+.3f}", f"     - {card:+.3f}", f"     - {refit_trim:+.3f}",
                   f"     - {slope:+.3f} / {card_slope:+.3f}", f"     - {shift:.3f} / {card_shift:.3f}"]
-    lines += ["", "The limits are ±1 °C for the trim error, ±3 % for the slope and 0.5 °C for the",
-              "supply shift.", "",
+    lines += ["", "The specification's limits are ±1 °C for the trim error, ±3 % for the slope",
+              "and 0.5 °C for the supply shift.", "",
               "Mismatch samples",
               "----------------",
               "",
@@ -289,10 +332,15 @@ def main():
         number, worst = worst_sample(card)
         lines += [f"   * - {corner}", f"     - {nominal:+.3f}", f"     - {spread(simulated)}", f"     - {spread(card)}",
                   f"     - {worst:+.3f} (sample {number})", f"     - {spread(card_refit)}"]
+    corner, number, worst = worst_die([(corner, card) for corner, _, _, card, _ in samples])
     lines += ["",
+              f"The worst of the {count * len(samples)} samples with the card's coefficient is sample {number} at",
+              f"{corner}, {worst:+.3f} °C.",
+              "",
               f"Generated by benches/tsense/resistor_tc.py (make resistor-tc) at commit {commit.removesuffix('-dirty')},",
               "on a working tree with uncommitted edits," if commit.endswith("-dirty") else "on a clean working tree,",
-              "from the schematic's runs that ``signoff sim`` left at tt, ss and ff."]
+              "from the schematic's runs that ``signoff sim --schematic`` left at tt, ss and ff,",
+              f"with segments of {LENGTH_UM:g} µm from {DESIGN.relative_to(ROOT)}."]
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"resistor_tc: wrote {REPORT.relative_to(ROOT)}")
 

@@ -6,6 +6,11 @@ set status 0
 if {[catch {
     set name $env(ARRAY_NAME)
     set parameters [dict replace $env(ARRAY_PARAMETERS) name $name]
+
+    # A study below the smallest unit lowers it for its own arrays
+    if {[info exists env(ARRAY_SMALLEST)]} {
+        set pastrel::cap_smallest [dict create 1 $env(ARRAY_SMALLEST) 0 $env(ARRAY_SMALLEST)]
+    }
     set checked [pastrel::cap_array_check $parameters]
     set plan [dict get $checked plan]
     set dummies [dict get $checked dummies]
@@ -46,7 +51,9 @@ if {[catch {
         set pastrel::cap_weights $saved
     }
 
-    pastrel::cap_array $parameters
+    # Drawn past the generator's refusal of unbalanced plans, which the
+    # validation counts apart.
+    pastrel::cap_array_draw $checked
     gds write $name
     puts "weights: built $name"
 } message]} {

@@ -434,7 +434,7 @@ def format_weight(value, absent):
 
 
 def weights_block(fits):
-    """fits by dummies, in the layout of cap_weights in pastrel/cap_array.tcl"""
+    """fits by dummies, in the layout of cap_weights in pastrel/cap_balance.tcl"""
     lines = ["    variable cap_weights {"]
     for dummies in (1, 0):
         result = fits[dummies]

@@ -18,18 +18,23 @@ counts per device, differential pairs on one source or a source a side, and
 single devices. The front end is an xschem schematic with its testbenches,
 sizing script and readout model, and a layout drawn only from these cells by
 layout/tsense.tcl. It is clean in DRC and LVS and meets every binding row on
-its extracted netlist at tt, ss and ff, except the two Verilog-A rows, whose
-model is not built yet. Every part not built yet is a row of
-signoff/pending.
+its extracted netlist at tt, ss and ff, and its Verilog-A model and LEF
+abstract are held to the extraction and the layout. Every part not built yet
+is a row of signoff/pending.
 
 | part | state | design note |
 |---|---|---|
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
-| res_array, 14 ratio cells and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
-| cap_array, 2x2 to 4x4 and the front end's hold capacitors, with and without the tap ring | built, SIGNOFF PASS | doc/cap_array.rst |
-| mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs and the front end's 10 single devices | built, SIGNOFF PASS | doc/mirror.rst |
-| tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF OPEN: every row met after extraction but the two Verilog-A rows | doc/tsense.rst |
-| hand-over views (LEF, Verilog-A, datasheet) | not built; the xschem symbol is schematic/tsense.sym | |
+| res_array, 19 ratio cells (five at the shortest length, 0.51 µm) and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
+| cap_array, 2x2 to 4x4, the front end's hold capacitors with and without the tap ring, and three cells at the smallest unit (4.5 µm with dummies, 11 µm without) | built, SIGNOFF PASS | doc/cap_array.rst |
+| mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
+| tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
+| hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
+| CACE datasheet and the 400-sample Monte Carlo | not built | |
+
+A row of each configuration reads every cell through a bench, except the
+device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
+signed off on DRC, LVS and extraction alone.
 
 ## Commands
 
@@ -57,7 +62,10 @@ hand-check` (one extracted resistor and one capacitor group against the
 kit's equations, and the extracted 1:4 mirror against the same mirror from
 separate devices), `make cap-weights` (the fit of the capacitor array's
 routing weights), `make picture` (rewrites doc/tsense_layout.png from the
-built layout with KLayout) and `make clean`.
+built layout with KLayout), `make views` (copies the rebuilt LEF abstract to
+views/tsense.lef), `make va-fit` (refits the Verilog-A model's parameters on
+the extracted netlist, views/tsense_fit.vams), `make pull-up` (M12's current
+at ff, 55 °C and 2.0 V, for doc/tsense.rst) and `make clean`.
 
 ## Tools
 
@@ -67,6 +75,7 @@ built layout with KLayout) and `make clean`.
 | Magic | layout generation, the geometry check, and the Tcl tests |
 | Netgen, KLayout | called by `signoff` |
 | ngspice | the benches, the sizing script and the studies |
+| OpenVAF | compiles the front end's Verilog-A model for ngspice |
 | xschem | netlists the front end's schematic and testbenches with the kit's xschemrc |
 | Python 3 with numpy, scipy and pytest | the sizing script, the readout model and its calibration, the benches' figures, the tests |
 | tclsh 8.6 with tcltest | the schematic writer and the tests |
@@ -99,13 +108,11 @@ Measured on this machine with `time`. The rows marked 2 cores ran under
 
 | run | commit | wall time |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | bf1c434 | 9 min 49 s |
 | `signoff run signoff/pnp_array.toml`, after `make` | 30e4486 | 32 s |
-| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
-| `signoff run signoff/tsense.toml`, its spec check, inside `.ci/run` on 2 cores (`taskset -c 0,1`) | f203d17 | 152 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | f203d17 | 3 min 18 s |
 | `signoff run signoff/res_array.toml`, after `make`, on 2 cores | 4743156 | 84 s |
 | `signoff run signoff/cap_array.toml`, after `make`, on 2 cores | 4743156 | 73 s |
-| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
 | `signoff run signoff/mirror.toml`, after `make`, on 2 cores | b0173f1 | 77 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | bf1c434 | 9 min 49 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | 4743156 | 7 min 21 s |
+| `signoff run signoff/tsense.toml`, its spec check, inside `.ci/run` on 2 cores (`taskset -c 0,1`) | f203d17 | 152 s |
+| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
+| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
