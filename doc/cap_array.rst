@@ -131,7 +131,7 @@ the small group's units lie far apart, its spine and fingers carry more
 wiring per unit than the free tracks can add to the other group, and the
 plan stays unbalanced. The shortfall grows with the unit, so the error falls
 only as about one over the unit's side. Two examples at 30 µm, measured as
-below with ``--size 30 --unchecked`` and the pattern, at commit PENDING:
+below with ``--size 30 --unchecked`` and the pattern, on the working tree that became commit 51a52e5:
 
 - two units in opposite corners of a 4x4 with dummies (``BBBA BBBB BBBB
   ABBB``) stay 73 µm of bare finger per unit apart and come to −0.443 %,
@@ -166,7 +166,7 @@ sample of 240 of them, measured once at 2 µm with a scratch script before the
 bound was set, came out within ±1.07 % where balanced, against +1.85 % for
 the worst pattern of the search at that size.
 
-.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 benches/cap_array/weights/bound.py`` at commit PENDING
+.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 benches/cap_array/weights/bound.py`` on the working tree that became commit 51a52e5
    :header-rows: 1
 
    * - options
@@ -303,7 +303,7 @@ extracted array. In each copy one group's top plate is driven with 1 V at
 group's capacitance to everything, wiring included. It prints
 100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit PENDING
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 51a52e5
    :header-rows: 1
 
    * - cell

@@ -122,7 +122,8 @@ limit of the specification was eased for any fix.
        at 25 and 45 °C within 1 % (it agrees within 0.003 %), and the study in
        doc/tsense_resistor_tc.rst, where the card's coefficient moves the trim
        error to about +0.2 °C with the committed coefficients, and to at most
-       +0.36 °C over the trim row's 40 samples at each corner.
+       +0.36 °C over the trim row's 40 samples at each corner (make
+       resistor-tc at commit 51a52e5).
      - Yes, on the schematic.
    * - 8
      - A 3σ ΔVBE offset target of 0.18 mV lies below the PNPs' own floor of
@@ -332,7 +333,7 @@ limit of the specification was eased for any fix.
      - Every width starts at 0.51 µm, found by DRC of 720 scratch arrays in
        which only 0.50 µm failed, and lengths are held to 10 nm. A 1:1 cell
        at 0.51 µm of every kit width is signed off.
-     - signoff run signoff/res_array.toml at commit PENDING: the five cells
+     - signoff run signoff/res_array.toml at commit 51a52e5: the five cells
        clean in DRC and LVS and within ±0.5 % at tt, ss and ff.
        tests/res_array.test refuses 0.50 µm and 0.505 µm.
      - Yes.
@@ -346,7 +347,7 @@ limit of the specification was eased for any fix.
        filled. Cells of l ≥ 0.17 µm are unchanged. A device of each polarity,
        a 1:3 mirror and a cross-quad pair at 0.42/0.15 µm are signed off.
      - tests/mos.test runs Magic's DRC on cells at the smallest sizes. signoff
-       run signoff/mirror.toml at commit PENDING: the four cells clean in
+       run signoff/mirror.toml at commit 51a52e5: the four cells clean in
        DRC and LVS, the mirror within ±1 % at tt, ss and ff.
      - Yes.
    * - 20
@@ -362,7 +363,7 @@ limit of the specification was eased for any fix.
        without. The writer refuses the same sizes, but not the unbalanced
        plans, which only the generator's planner sees, so such a pattern
        fails at make layout.
-     - signoff run signoff/cap_array.toml at commit PENDING:
+     - signoff run signoff/cap_array.toml at commit 51a52e5:
        cap_1to2_2x3_min, cap_1to7_4x4_min and cap_1to7_4x4_min_ringless at
        the bound, worst +0.461 % at ff. benches/cap_array/weights/bound.py
        reruns the search.

@@ -311,7 +311,7 @@ cells/mirror.txt holds 35 cells, all built and signed off in CI:
 The smallest mirror is 1:3 rather than 1:1 because the match bench takes
 one 1:1 mirror of each kind. It is held by the ratio row like the other
 mirrors, and ``signoff run signoff/mirror.toml --out build/signoff/mirror.mos``
-at commit PENDING gave it an error under 1e-6 % at tt, ss and ff, with the
+at commit 51a52e5 gave it an error under 1e-6 % at tt, ss and ff, with the
 four cells clean in both DRC decks and in LVS. In the same run the
 smallest pair's offset had a standard deviation of 24 mV at tt over the 39
 samples in which the offset bench found it, and in sample 37 it lay outside
@@ -586,7 +586,7 @@ mirror with OUT at IN's voltage, where its systematic error is zero by
 construction, so the range rows show the error over the stated output range,
 where the cascode's output resistance tells.
 
-.. list-table:: Stretch rows, from ``signoff run signoff/mirror.toml`` at commit PENDING
+.. list-table:: Stretch rows, from ``signoff run signoff/mirror.toml`` at commit 51a52e5
    :header-rows: 1
 
    * - row

@@ -224,7 +224,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit PENDING
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 51a52e5
    :header-rows: 1
 
    * - cell

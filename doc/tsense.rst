@@ -124,7 +124,7 @@ ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e).
 M12 conducts while the core runs, because M13 holds its source at VDD and its
 gate sits at the NMOS gate, about 1 V. Its current adds to the supply current
 but not to the branches. The figures at ff, 55 °C and 2.0 V are from ``make
-pull-up`` (benches/tsense/pull_up.py) at commit PENDING, which prints both rows.
+pull-up`` (benches/tsense/pull_up.py) at commit 51a52e5, which prints both rows.
 
 .. list-table:: Current of M12 at ff, 55 °C and 2.0 V
    :header-rows: 1
@@ -760,7 +760,7 @@ finding 7). With the committed coefficients the trim error grows to about
 figures. The same study reruns the trim row's 40 samples at each corner on the
 same dies, and the worst of them, sample 2 at ss, reads +0.36 °C against the
 specification's ±1 °C. All these figures are from one run of ``make
-resistor-tc`` at commit PENDING.
+resistor-tc`` at commit 51a52e5.
 
 Verilog-A model
 ---------------
@@ -806,7 +806,7 @@ settle bench's. EN switches at half the supply. While it is low the targets
 are zero, resistances equal to the on-resistance of M20 and M21 discharge
 both outputs, and the supply current drops to its EN-low value.
 
-The figures below are from ``make va-fit`` at commit PENDING, which runs
+The figures below are from ``make va-fit`` at commit 51a52e5, which runs
 ``signoff sim signoff/tsense.toml settle --corner tt --at temp=37`` and then
 its own decks on that run's extracted netlist.
 
@@ -858,7 +858,7 @@ the run's temperature in 5 °C steps and then to its supply in 50 mV steps,
 each step from the previous solution. The two rows of our own read the model
 halfway between the fit's points and at the ends of both ranges, against the
 0.5 mV that we aim for. The errors below are from ``signoff run
-signoff/tsense.toml`` at commit PENDING.
+signoff/tsense.toml`` at commit 51a52e5.
 
 .. list-table:: Model against the extracted netlist at tt
    :header-rows: 1
