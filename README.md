@@ -103,16 +103,19 @@ list is signed off.
 
 ## Run times
 
-Measured on this machine with `time`. The rows marked 2 cores ran under
+Measured on this machine with `time`, or with the per-configuration times
+that `make signoff` prints. The rows marked 2 cores ran under
 `taskset -c 0,1`.
 
 | run | commit | wall time |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) | bf1c434 | 9 min 49 s |
-| `signoff run signoff/pnp_array.toml`, after `make` | 30e4486 | 32 s |
-| `signoff run signoff/res_array.toml`, after `make`, on 2 cores | 4743156 | 84 s |
-| `signoff run signoff/cap_array.toml`, after `make`, on 2 cores | 4743156 | 73 s |
-| `signoff run signoff/mirror.toml`, after `make`, on 2 cores | b0173f1 | 77 s |
-| `signoff run signoff/tsense.toml`, its spec check, inside `.ci/run` on 2 cores (`taskset -c 0,1`) | f203d17 | 152 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 76c22f3 | 22 min 5 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 76c22f3 | 149 s |
+| `signoff run signoff/res_array.toml`, inside that run | 76c22f3 | 85 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 76c22f3 | 115 s |
+| `signoff run signoff/mirror.toml`, inside that run | 76c22f3 | 378 s |
+| `signoff run signoff/tsense.toml`, inside that run | 76c22f3 | 451 s |
+| `signoff run signoff/tsense.toml` alone, after `make`, on 2 cores | a8fe38f | 4 min 29 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores, before the library repairs and the views | de6a8ae | 11 min 28 s |
 | `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
 | `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
