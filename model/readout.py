@@ -16,6 +16,22 @@ class ReadoutError(Exception):
     pass
 
 
+def printed_values(text, names):
+    """Each named value of an ngspice log's "name = value" lines, exactly once and as a number"""
+    values = {}
+    for line in text.splitlines():
+        name, separator, value = line.strip().partition(" = ")
+        if not separator or name not in names:
+            continue
+        if name in values or not _NUMBER.match(value.strip()):
+            raise ReadoutError(f"ngspice printed '{line.strip()}' twice or not as a number")
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ReadoutError(f"ngspice printed no {', '.join(missing)}")
+    return values
+
+
 def read_values(path):
     """The (name, value) pairs of a bench's data file, in file order."""
     path = Path(path)

@@ -12,6 +12,7 @@ import numpy
 from scipy.optimize import brentq, least_squares
 
 from provenance import source_commit
+import readout
 from readout import ReadoutError, check_outputs, read_records
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -221,19 +222,10 @@ wrdata sampling.txt v(vbe) v(vbe8) v(model_vbe) v(model_vbe8)
 # READING
 
 def printed_values(text, names):
-    """Each named value that ngspice printed, exactly once and as a number."""
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.strip().partition(" = ")
-        if not separator or name not in names:
-            continue
-        if name in values or not NUMBER.match(value.strip()):
-            raise FitError(f"ngspice printed '{line.strip()}' twice or not as a number")
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise FitError(f"ngspice printed no {', '.join(missing)}")
-    return values
+    try:
+        return readout.printed_values(text, names)
+    except ReadoutError as error:
+        raise FitError(str(error)) from None
 
 
 def read_grid(path):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from readout import COEFFICIENTS, Readout, ReadoutError, check_outputs, read_records, read_values
-from readout import signed_worst, trimmed_errors
+from readout import printed_values, signed_worst, trimmed_errors
 
 
 # reading
@@ -186,3 +186,15 @@ def test_trim_point_matches_within_a_nanokelvin(outputs):
     readout = Readout.load()
     points = [(celsius, *outputs(readout, celsius + 0.2, celsius)) for celsius in (25, 37.0000000005, 45)]
     assert all(math.isclose(error, 0.0, abs_tol=1e-8) for _, error in trimmed_errors(readout, points))
+
+
+def test_printed_values_read_only_the_named_lines():
+    text = "Circuit: op\nidd_na = 2.28e2\nother = 1\n  branch_na = 89.4\n"
+    assert printed_values(text, ["idd_na", "branch_na"]) == {"idd_na": 228.0, "branch_na": 89.4}
+
+
+@pytest.mark.parametrize("text", ("idd_na = 1\n", "idd_na = 1\nbranch_na = 2\nidd_na = 3\n",
+                                  "idd_na = 1\nbranch_na = nan\n", "idd_na = 1\nbranch_na = 2x\n"))
+def test_printed_values_refuse_missing_repeated_or_garbled(text):
+    with pytest.raises(ReadoutError):
+        printed_values(text, ["idd_na", "branch_na"])

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
 from provenance import source_commit  # noqa: E402
+import readout  # noqa: E402
 import sizing  # noqa: E402
 
 CORNER = "ff"
@@ -54,19 +55,10 @@ def probed_deck(deck):
 
 def probed_values(text):
     """The bench's figures, the NMOS gate and M12's drain current as the rerun printed them."""
-    wanted = ("idd_na", "branch_na", GATE, PROBE)
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator or name not in wanted:
-            continue
-        if name in values or not NUMBER.fullmatch(value.strip()):
-            raise SystemExit(f"pull_up: the probed run printed {line!r} twice or not as a number")
-        values[name] = float(value)
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise SystemExit(f"pull_up: the probed run printed no {', '.join(missing)}")
-    return values
+    try:
+        return readout.printed_values(text, ("idd_na", "branch_na", GATE, PROBE))
+    except readout.ReadoutError as error:
+        raise SystemExit(f"pull_up: the probed run: {error}") from None
 
 
 def check_same_run(figures, values):
