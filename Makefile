@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture views clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op mc400 clean
 
 all: layout schematic osdi
 
@@ -171,6 +171,41 @@ views: build/gds/tsense.gds
 picture: build/gds/tsense.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/tsense_layout.png
 
+# CACE DATASHEET AND MONTE CARLO
+
+CACE := cace cace/tsense.yaml -s pex --run-path build/cace/runs --no-progress-bar -j $(shell nproc)
+
+# The kit's model files for each corner of the limits file
+build/cace/corners.lib: cace/generate.py signoff/tsense.limits.toml signoff/tsense.toml
+	python3 cace/generate.py --corners $@
+
+# The front end's own sign-off, whose report the datasheet is compared with
+build/signoff/tsense/report.json: build/gds/tsense.gds build/spice/tsense.spice build/osdi/tsense.osdi \
+    $(TSENSE_BENCHES:%=build/bench/tsense_%.spice) signoff/tsense.toml signoff/tsense.limits.toml \
+    benches/tsense/figures.py model/readout.py model/coefficients.json
+	signoff run signoff/tsense.toml || test -f $@
+
+# CACE runs every parameter of cace/tsense.yaml on its own extraction of the
+# layout; doc/datasheet.md and its plots are written from that run.
+datasheet: all build/cace/corners.lib build/signoff/tsense/report.json
+	@mkdir -p build/log
+	rm -rf build/cace/runs
+	$(CACE) > build/log/cace.log 2>&1 || { tail -40 build/log/cace.log; exit 1; }
+	python3 cace/datasheet.py build/cace/runs --report build/signoff/tsense/report.json --out doc/datasheet.md
+
+# CI's CACE run: the operating point parameter alone, held to sign-off's
+# supply current
+cace-op: all build/cace/corners.lib build/signoff/tsense/report.json
+	@mkdir -p build/log
+	rm -rf build/cace/runs
+	$(CACE) -p op > build/log/cace.op.log 2>&1 || { tail -40 build/log/cace.op.log; exit 1; }
+	python3 cace/datasheet.py build/cace/runs --report build/signoff/tsense/report.json
+
+# 400 mismatch samples of the temperature bench at each corner, on the
+# extracted netlist; about half an hour on 8 cores, and not part of CI
+mc400: all
+	python3 benches/tsense/mc400.py
+
 # SIGN-OFF
 
 signoff: all
@@ -188,6 +223,7 @@ check:
 	status=0; \
 	$(MAKE) test || status=1; \
 	$(MAKE) signoff || status=1; \
+	$(MAKE) cace-op || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
