@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import generate  # noqa: E402
 from generate import DatasheetError  # noqa: E402
+from provenance import source_commit  # noqa: E402
 from readout import Readout, ReadoutError, read_temperature_points, trimmed_errors  # noqa: E402
 
 # figure held to sign-off's report, and how close
@@ -299,16 +300,8 @@ def conditions_text(row, corners):
     return "; ".join(words)
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, out):
-    commit = git("rev-parse", "--short=7", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no")
+    commit = source_commit(out)
     version = subprocess.run([sys.executable, "-m", "pip", "show", "cace"], capture_output=True, text=True).stdout
     cace_version = re.search(r"^Version: (\S+)", version, re.M)
     lines = [
@@ -323,7 +316,7 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
         "| run | |",
         "|---|---|",
         f"| CACE run | {folder.name} |",
-        f"| commit | {commit}{' with uncommitted changes' if dirty else ''} |",
+        f"| commit | {commit} |",
         f"| CACE | {cace_version.group(1) if cace_version else 'version unknown'} |",
         "| netlist | pex: Magic's extraction of build/gds/tsense.gds with capacitance (CACE's own) |",
         "| models | sky130A, the corners of the limits file (build/cace/corners.lib) |",

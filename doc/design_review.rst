@@ -12,7 +12,7 @@ the mirrors row 15. The front-end layout part of the plan had a review of
 its own before it was drawn, whose findings are rows L1 to L4, and the work
 on the front end's cells added rows 16 and 17. A trial of the library with
 cells that the project does not build, and with bad parameters, added rows
-18 to 21. The front end's
+18 to 21, and the CACE datasheet rows 22 and 23. The front end's
 figures in rows 1 to 12 are from ``signoff run signoff/tsense.toml`` at
 commit 9f04f17, on the schematic. The same rows are met after extraction of
 the layout at commit a8fe38f (doc/tsense.rst, Results after extraction). No
@@ -382,4 +382,30 @@ limit of the specification was eased for any fix.
        case through the generators and require a refusal (the same words for
        the resistors), tests/primitives.test and tests/cap_array.test hold
        the writer's cases, tests/pnp_array.test the driver's.
+     - Yes.
+   * - 22
+     - The first CACE run of the front end stopped at ss: with CACE's own
+       start-up file replaced by one without the kit's settings, ngspice's
+       model parameter check stops on the L = 20 µm PMOS bin of M12
+       (Pclm = -0.001). Sign-off's own deck stops the same way when it is run
+       without sign-off's start-up file.
+     - low
+     - cace/spiceinit sets the kit's two settings (HSPICE compatibility, no
+       model parameter checks) and one thread a run, as sign-off's start-up
+       file does. The check concerns the channel-length modulation
+       coefficient of the kit's ss model for that bin, not the design.
+     - make datasheet runs every parameter at ss (doc/datasheet.md).
+     - Yes.
+   * - 23
+     - The same seed draws another die in CACE than in sign-off, because
+       ngspice draws each device's mismatch in netlist order and CACE's
+       netlist is hierarchical where sign-off's is flat. The 40-sample rows
+       of the datasheet and of sign-off therefore differ (offset sigma 0.237
+       against 0.286 mV).
+     - low
+     - None to the design. doc/tsense.rst (Datasheet) says so, and the
+       400-sample run gives the spread with ten times the samples.
+     - The CACE temp deck on sign-off's netlist gives sign-off's sample 1 to
+       the last digit (doc/tsense.rst, Datasheet); make mc400
+       (doc/tsense_mc400.rst).
      - Yes.

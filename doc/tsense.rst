@@ -955,10 +955,134 @@ The model leaves out:
      - 0.00
      - 0.00
 
+Datasheet
+---------
+
+cace/tsense.yaml is the front end's CACE datasheet, and doc/datasheet.md the
+page that ``make datasheet`` writes from one CACE run of it on the extracted
+netlist, with its plots in doc/datasheet/. Neither is written by hand.
+
+cace/generate.py writes the datasheet from the locked limits file and the
+sign-off configuration, so that each limit is written once. Every row of the
+limits file becomes a result of a CACE parameter, with its limit, and a
+stretch row's limits do not fail CACE (``fail: false``). Rows on one bench
+that share their conditions share a parameter, whose runs are the union of
+their corners and samples:
+
+.. list-table:: CACE parameters
+   :header-rows: 1
+
+   * - parameter
+     - bench
+     - rows
+     - conditions
+     - runs
+   * - op
+     - op
+     - idd
+     - tt, ss, ff
+     - 3
+   * - temp
+     - temp
+     - slope, trim, wide, offset
+     - tt, ss, ff; samples 0 to 40, collated
+     - 123
+   * - supply
+     - supply
+     - supply_shift
+     - tt, ss, ff; 25, 37 and 45 °C
+     - 9
+   * - settle
+     - settle
+     - settle_vbe, settle_dvbe
+     - ss; 25 °C
+     - 1
+   * - layout
+     - Magic's bounding box
+     - area
+     - none
+     - 1
+   * - noise
+     - noise
+     - resolution
+     - tt, ss, ff
+     - 3
+   * - va
+     - va
+     - va_vbe, va_dvbe
+     - tt; 25, 37 and 45 °C
+     - 3
+   * - psrr
+     - psrr
+     - psrr
+     - tt, ss, ff
+     - 3
+
+The same script writes the templates cace/templates/BENCH.sch from the
+front end's xschem testbenches benches/tsense/BENCH.sch, so that CACE and
+sign-off run the same circuit and the same control script. A template adds
+three things to its bench: a code block with the run's corner library,
+mismatch switch, seed, temperature, supply and the netlist under test; the
+symbol as CACE places it (``tsense.sym``, which CACE turns into a primitive);
+and, at the end of the control script, a call of cace/row.py that writes the
+run's figures in SI units to CACE's data file. The figures are those that
+benches/tsense/figures.py makes from the bench's data file, or that the bench
+prints, so neither CACE nor the template computes a figure of its own. A
+figure that is missing or not a number writes no data file, and CACE fails
+the run. ``python3 cace/generate.py --check``, in the tests, fails when the
+committed datasheet or a template differs from what the script writes.
+
+- Corners: build/cace/corners.lib has a section for each corner of the limits
+  file, which includes the kit's files as sign-off's runs do (ss with the high
+  resistor and capacitor corner, ff with the low).
+- Start-up file: cace/spiceinit sets the kit's two ngspice settings (HSPICE
+  compatibility and no model parameter checks) and one thread a run. Without
+  the parameter checks being off, ngspice stops at ss on the L = 20 µm PMOS
+  bin of M12 (Pclm below zero), as it does for sign-off's own deck when that
+  is run without sign-off's start-up file.
+- Samples: sample 0 is the run without mismatch on seed 1, and sample k runs
+  with mismatch on seed k, as sign-off's runs do. The offset row's spread is
+  taken by cace/sigma.py over the collated samples 1 to 40 (n - 1, as
+  sign-off takes it).
+- Netlist: CACE extracts the layout itself (``-s pex``: Magic with
+  capacitance down to 0.01 fF, hierarchical). Sign-off's extraction is flat.
+
+CACE judges a parameter over all its runs, so the slope row is held over the
+mismatch samples too, which the specification does not ask. doc/datasheet.md
+takes each row over its own corners, conditions and samples, and gives
+minimum, typical (tt, no mismatch, 37 °C, 1.8 V), maximum, limit, margin,
+sign-off's worst from report.json and CACE's verdict.
+
+The same seed draws another die in CACE than in sign-off. ngspice draws each
+device's mismatch in netlist order, and the two netlists order the devices
+differently. The CACE temp deck of sample 1 at tt gives a trim error of
+-0.0423 °C on CACE's netlist and -0.12745 °C on sign-off's netlist, which is
+sign-off's own figure for that sample to the last printed digit (one run of
+each, outside make, at commit 73ab602). The 40-sample rows of the two runs are
+therefore two draws of the same population: the offset row's sigma is 0.237
+mV in CACE and 0.286 mV in sign-off. The nominal figures agree: the supply
+current at each corner to six digits, settle_vbe to 2 % of its tiny value,
+and PSRR within 0.16 dB.
+
+``make datasheet`` holds the supply current, greatest over the corners, to
+sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and
+fails otherwise. CI runs ``make cace-op``: the op parameter alone (its three
+corners, tt among them) with the same comparison, so that the CACE path
+cannot rot unseen.
+
+400 mismatch samples
+--------------------
+
+``make mc400`` runs the temperature bench through ``signoff sim`` with 400
+fixed-seed samples (seeds 1 to 400) at tt, ss and ff on sign-off's extracted
+netlist, and benches/tsense/mc400.py writes doc/tsense_mc400.rst from each
+sample's own figures. It checks each sample's seed in its deck, and its trim
+and wide figures against the values that ``signoff sim`` wrote. It is not
+part of CI.
+
 Open points
 -----------
 
-- The datasheet and the 400-sample run.
 - The layout has no wire resistance in its extraction ("c", above).
 - The 1 dB loss of PSRR after extraction is not traced.
 - The extraction and the models give no layout-dependent effects, and the

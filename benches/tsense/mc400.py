@@ -13,7 +13,6 @@ cores. It is not part of CI.
 
 import argparse
 import csv
-import math
 import os
 import re
 import statistics
@@ -27,6 +26,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
+from provenance import source_commit  # noqa: E402
 from readout import ReadoutError, printed_values, signed_worst  # noqa: E402
 
 CONFIGURATION = "signoff/tsense.toml"
@@ -131,13 +131,6 @@ def corner_summary(corner, figures, rows, table):
     return summary
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ReadoutError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -233,10 +226,7 @@ def main(arguments):
         corners, rows = limits_rows()
         WORK.mkdir(parents=True, exist_ok=True)
         if not options.report_only:
-            commit = git("rev-parse", "--short=7", "HEAD")
-            dirty = git("status", "--porcelain", "--untracked-files=no")
-            (WORK / "run.txt").write_text(f"commit {commit}{' with uncommitted changes' if dirty else ''}, "
-                                          f"{date.today().isoformat()}\n")
+            (WORK / "run.txt").write_text(f"commit {source_commit(REPORT)}, {date.today().isoformat()}\n")
             for corner in corners:
                 seconds = simulate(corner, options.cores)
                 print(f"mc400: {corner}: {SAMPLES} samples in {seconds / 60:.1f} min on {options.cores} cores")
@@ -250,7 +240,8 @@ def main(arguments):
                 raise ReadoutError(f"{WORK / corner}.seconds: missing or garbled")
             times[corner] = (float(words[0]), int(words[1]))
         summaries = [corner_summary(corner, samples_of(corner), rows, values_csv(corner)) for corner in corners]
-        run = f"make mc400 at {run_file.read_text().strip()}"
+        run = (f"samples run by make mc400 at {run_file.read_text().strip()}; "
+               f"this page written at commit {source_commit(REPORT)}")
         REPORT.write_text(report(summaries, rows, times, run))
     except (ReadoutError, OSError, KeyError, ValueError) as error:
         print(f"mc400: {error}", file=sys.stderr)

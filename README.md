@@ -30,7 +30,7 @@ is a row of signoff/pending.
 | mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
 | hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
-| CACE datasheet and the 400-sample Monte Carlo | not built | |
+| CACE datasheet (cace/tsense.yaml, generated from the limits file) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
 
 A row of each configuration reads every cell through a bench, except the
 device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
@@ -43,11 +43,15 @@ Both commands start from a fresh clone and build what they need.
 | command | does |
 |---|---|
 | `make signoff` | the main job: builds every layout (build/mag, build/gds) and schematic netlist (build/spice) from source, and runs `signoff run` on every configuration |
-| `make check` | the tests: the Tcl unit tests and the pytest cases, then `make signoff`, then prints signoff/pending |
+| `make check` | the tests: the Tcl unit tests and the pytest cases, then `make signoff`, then `make cace-op`, then prints signoff/pending |
 
 .ci/run installs the Debian packages it uses where they are missing and the
-Python packages numpy, scipy and pytest with pip, checks that the tools below
-are present, and runs `make check`.
+Python packages numpy, scipy, pytest, PyYAML, matplotlib and CACE 2.13.0 with
+pip, checks that the tools below are present, and runs `make check`. CACE
+installs and runs here, so the datasheet needs no runner of its own: CI runs
+one CACE parameter, `make cace-op` (the operating point at tt, ss and ff, on
+CACE's own extraction of the layout), and holds its supply current to the
+front end's sign-off report within 0.5 %.
 
 Other targets are `make` (build only), `make geometry` (the PNP array
 geometry check), `make tolerance` (the solver tolerance studies of design
@@ -65,7 +69,15 @@ routing weights), `make picture` (rewrites doc/tsense_layout.png from the
 built layout with KLayout), `make views` (copies the rebuilt LEF abstract to
 views/tsense.lef), `make va-fit` (refits the Verilog-A model's parameters on
 the extracted netlist, views/tsense_fit.vams), `make pull-up` (M12's current
-at ff, 55 °C and 2.0 V, for doc/tsense.rst) and `make clean`.
+at ff, 55 °C and 2.0 V, for doc/tsense.rst), `make datasheet` (every
+parameter of cace/tsense.yaml through CACE on the extracted netlist, which
+rewrites doc/datasheet.md and its plots; it runs the front end's sign-off
+first where build/signoff/tsense/report.json is missing or older than the
+design), `make cace-op` (CI's CACE run), `make mc400` (the temperature bench
+with 400 mismatch samples at each corner, which rewrites
+doc/tsense_mc400.rst; not part of CI) and `make clean`. `python3
+cace/generate.py` rewrites cace/tsense.yaml and cace/templates after a change
+to the limits file, the configuration or a bench.
 
 ## Tools
 
@@ -77,7 +89,8 @@ at ff, 55 °C and 2.0 V, for doc/tsense.rst) and `make clean`.
 | ngspice | the benches, the sizing script and the studies |
 | OpenVAF | compiles the front end's Verilog-A model for ngspice |
 | xschem | netlists the front end's schematic and testbenches with the kit's xschemrc |
-| Python 3 with numpy, scipy and pytest | the sizing script, the readout model and its calibration, the benches' figures, the tests |
+| CACE 2.13.0 (pip) | the datasheet: runs the front end's testbenches over the limits file's corners and conditions |
+| Python 3 with numpy, scipy, pytest, PyYAML and matplotlib | the sizing script, the readout model and its calibration, the benches' figures, the datasheet and its plots, the tests |
 | tclsh 8.6 with tcltest | the schematic writer and the tests |
 | sky130A under `$PDK_ROOT` | devices, models and rule decks |
 
@@ -98,6 +111,7 @@ list is signed off.
 | check/ | the project's own checks: the PNP array geometry, the resistor lengths and the front end's probe labels |
 | benches/ | testbench decks and xschem testbenches, their figures script, and the studies |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
+| cace/ | the CACE datasheet and its templates, both written by generate.py, and the scripts that CACE runs and that write doc/datasheet.md |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
 | doc/ | design notes and the design review table |
 
