@@ -173,7 +173,7 @@ picture: build/gds/tsense.gds
 
 # CACE DATASHEET AND MONTE CARLO
 
-CACE := cace cace/tsense.yaml -s pex --run-path build/cace/runs --no-progress-bar -j $(shell nproc)
+CACE := python3 -m cace cace/tsense.yaml -s pex --run-path build/cace/runs --no-progress-bar -j $(shell nproc)
 
 # The kit's model files for each corner of the limits file
 build/cace/corners.lib: cace/generate.py signoff/tsense.limits.toml signoff/tsense.toml

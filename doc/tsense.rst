@@ -1060,9 +1060,12 @@ differently. The CACE temp deck of sample 1 at tt gives a trim error of
 sign-off's own figure for that sample to the last printed digit (one run of
 each, outside make, at commit 73ab602). The 40-sample rows of the two runs are
 therefore two draws of the same population: the offset row's sigma is 0.237
-mV in CACE and 0.286 mV in sign-off. The nominal figures agree: the supply
-current at each corner to six digits, settle_vbe to 2 % of its tiny value,
-and PSRR within 0.16 dB.
+mV in CACE and 0.286 mV in sign-off, and 0.265 mV over 400 samples
+(doc/tsense_mc400.rst). The nominal figures agree: the supply current at each
+corner to six digits, settle_vbe to 2 % of its tiny value, and PSRR within
+0.16 dB. These figures are from ``make datasheet`` on a fresh clone at commit
+4c23847 (CACE run RUN_2026-12-20_11-05-29, and the sign-off run that it
+made before it), and doc/datasheet.md is that run's page.
 
 ``make datasheet`` holds the supply current, greatest over the corners, to
 sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and
