@@ -1083,6 +1083,19 @@ sample's own figures. It checks each sample's seed in its deck, and its trim
 and wide figures against the values that ``signoff sim`` wrote. It is not
 part of CI.
 
+On a fresh clone at commit 1c5b6b0 (doc/tsense_mc400.rst) no sample at any
+corner falls outside the slope, trim or wide rows. The worst trim error is
+-0.148 °C at ff and the worst wide error -0.440 °C, both on seed 1, which is
+also one of sign-off's 40 samples, so the tenfold draw found no die worse
+than sign-off's worst. At ss it found a worse one than sign-off's ss samples:
++0.126 °C trim and +0.374 °C wide on seed 127, against +0.109 and +0.332 °C
+on sample 4 (sign-off at commit 4c23847).
+The 3 sigma offset at tt is 0.794 mV against the 1.0 mV of the offset row.
+The slope row is judged without mismatch, at +0.75 % at tt; with mismatch
+the slope error spans -0.77 to +2.74 % over the three corners, within the
+±3 % but with 0.26 % left at ff. The run took 33 min on 8 cores, the build
+of the cells included.
+
 Open points
 -----------
 

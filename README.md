@@ -131,5 +131,7 @@ that `make signoff` prints. The rows marked 2 cores ran under
 | `signoff run signoff/tsense.toml`, inside that run | 76c22f3 | 451 s |
 | `signoff run signoff/tsense.toml` alone, after `make`, on 2 cores | a8fe38f | 4 min 29 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores, before the library repairs and the views | de6a8ae | 11 min 28 s |
+| `make mc400` on a fresh clone (the build, then 1,200 temp runs on 8 cores) | 1c5b6b0 | 33 min 13 s |
+| `make datasheet` on a fresh clone (the build, the front end's sign-off and 145 ngspice runs in CACE on 8 cores, beside the mc400 run) | 4c23847 | 17 min 4 s |
 | `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
 | `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
