@@ -47,6 +47,8 @@ UNITS = {
     "um2": ("µm²", 1e-12),
 }
 
+MAX_SAMPLES = 999
+
 # the limits file's run conditions, by CACE's name for them
 CONDITION_NAMES = {"temp": "temperature", "vdd": "vdd"}
 
@@ -116,6 +118,9 @@ def rows_of(limits, path="limits"):
         samples = row.get("samples", 0)
         if type(samples) is not int or samples < 0:
             raise DatasheetError(f"{path}: row {name}: samples is not a count")
+        # the templates' seed expression gives sample k the seed k up to this count
+        if samples > MAX_SAMPLES:
+            raise DatasheetError(f"{path}: row {name}: more than {MAX_SAMPLES} samples")
         if statistic and not samples:
             raise DatasheetError(f"{path}: row {name}: a sigma needs samples")
         bench, figure_name = figure.split(".")

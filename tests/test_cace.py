@@ -1,4 +1,5 @@
 import copy
+import math
 import sys
 from pathlib import Path
 
@@ -71,6 +72,7 @@ def test_templates_keep_the_bench_and_add_the_run():
     ({"statistic": "mean", "samples": 4}, "no CACE form"),
     ({"statistic": "sigma"}, "needs samples"),
     ({"samples": -1}, "not a count"),
+    ({"samples": 1000}, "more than 999 samples"),
     ({"name": ""}, "without a name"),
 ])
 def test_garbled_rows_fail(change, message):
@@ -79,6 +81,14 @@ def test_garbled_rows_fail(change, message):
     bad = {key: value for key, value in bad.items() if value is not None}
     with pytest.raises(DatasheetError, match=message):
         generate.rows_of(limits(bad))
+
+
+def test_the_seed_expression_gives_each_sample_its_own_seed_up_to_the_bound():
+    def seed(sample):
+        return sample + 1 - math.ceil(sample / 1000)
+    assert [seed(k) for k in (0, 1, 2, 40, 999)] == [1, 1, 2, 40, 999]
+    assert "+ 1 - ceil(CACE\\{sample\\} / 1000)" in generate.SETUP
+    generate.rows_of(limits(dict(IDD, samples=generate.MAX_SAMPLES)))
 
 
 def test_no_rows_or_no_corners_fail():

@@ -123,6 +123,8 @@ that `make signoff` prints. The rows marked 2 cores ran under
 
 | run | commit | wall time |
 |---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
+| `make cace-op`, inside that run (CACE's extraction of the layout and three op runs) | 07898eb | about 1 min |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores | 76c22f3 | 22 min 5 s |
 | `signoff run signoff/pnp_array.toml`, inside that run | 76c22f3 | 149 s |
 | `signoff run signoff/res_array.toml`, inside that run | 76c22f3 | 85 s |
