@@ -378,10 +378,9 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
 
 
 def build(runs, report, out=None, plot_folder=None):
-    root = ROOT
-    sheet = yaml.safe_load((root / generate.DATASHEET).read_text())
-    configuration = generate.load_toml(root / generate.CONFIGURATION)
-    limits = generate.load_toml(root / configuration["include"])
+    sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())
+    configuration = generate.load_toml(ROOT / generate.CONFIGURATION)
+    limits = generate.load_toml(ROOT / configuration["include"])
     rows = generate.rows_of(limits)
     corners = generate.corner_table(limits)
     nominal = next(iter(corners.values()))

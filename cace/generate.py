@@ -121,8 +121,8 @@ def rows_of(limits, path="limits"):
         # the templates' seed expression gives sample k the seed k up to this count
         if samples > MAX_SAMPLES:
             raise DatasheetError(f"{path}: row {name}: more than {MAX_SAMPLES} samples")
-        if statistic and not samples:
-            raise DatasheetError(f"{path}: row {name}: a sigma needs samples")
+        if statistic and samples < 2:
+            raise DatasheetError(f"{path}: row {name}: a sigma needs two samples or more")
         bench, figure_name = figure.split(".")
         rows.append({
             "name": name, "bench": bench, "figure": figure_name, "unit": row["unit"],

@@ -70,7 +70,8 @@ def test_templates_keep_the_bench_and_add_the_run():
     ({"at": {"pressure": [1]}}, "unknown condition"),
     ({"at": {"temp": ["hot"]}}, "not a list of numbers"),
     ({"statistic": "mean", "samples": 4}, "no CACE form"),
-    ({"statistic": "sigma"}, "needs samples"),
+    ({"statistic": "sigma"}, "two samples or more"),
+    ({"statistic": "sigma", "samples": 1}, "two samples or more"),
     ({"samples": -1}, "not a count"),
     ({"samples": 1000}, "more than 999 samples"),
     ({"name": ""}, "without a name"),
@@ -81,6 +82,10 @@ def test_garbled_rows_fail(change, message):
     bad = {key: value for key, value in bad.items() if value is not None}
     with pytest.raises(DatasheetError, match=message):
         generate.rows_of(limits(bad))
+
+
+def test_a_sigma_over_two_samples_is_taken():
+    generate.rows_of(limits(dict(IDD, statistic="sigma", samples=2)))
 
 
 def test_the_seed_expression_gives_each_sample_its_own_seed_up_to_the_bound():
