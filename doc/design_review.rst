@@ -387,8 +387,10 @@ limit of the specification was eased for any fix.
      - The first CACE run of the front end stopped at ss: with CACE's own
        start-up file replaced by one without the kit's settings, ngspice's
        model parameter check stops on the L = 20 µm PMOS bin of M12
-       (Pclm = -0.001). Sign-off's own deck stops the same way when it is run
-       without sign-off's start-up file.
+       (Pclm = -0.001, in the first CACE run of the op, va and psrr
+       parameters, on the tree of commit 73ab602 with the CACE files not yet
+       committed). Sign-off's own ss op deck of that commit stops the same
+       way when it is run without sign-off's start-up file.
      - low
      - cace/spiceinit sets the kit's two settings (HSPICE compatibility, no
        model parameter checks) and one thread a run, as sign-off's start-up
