@@ -80,7 +80,8 @@ def records(folder, parameter, sheet):
             "vdd": number(conditions["vdd"], conditions_file),
             "folder": run,
         }
-        out.append((condition, {name: number(value, data) for name, value in zip(variables, rows[0])}))
+        out.append((condition, {name: number(value, data) for name, value in zip(variables, rows[0])
+                                if name is not None}))
     if not out:
         raise DatasheetError(f"{folder / 'parameters' / parameter}: no runs")
     return out
@@ -300,7 +301,7 @@ def conditions_text(row, corners):
     return "; ".join(words)
 
 
-def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, out):
+def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, plot_corners, out):
     commit = source_commit(out)
     version = subprocess.run([sys.executable, "-m", "pip", "show", "cace"], capture_output=True, text=True).stdout
     cace_version = re.search(r"^Version: (\S+)", version, re.M)
@@ -337,8 +338,9 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
         "file gives them. Typical is the run at tt without mismatch, at 37 °C and",
         "1.8 V where the row has it. Margin is the worst value's distance to the",
         "nearer limit. Sign-off's worst is the row's figure in report.json, from its",
-        "own extraction. CACE's verdict takes each parameter's runs together, so it",
-        "judges a row over a wider set of runs where a parameter holds several rows.",
+        "own extraction. A CACE parameter holds only rows of the same corners,",
+        "conditions and samples, so CACE judges each row over its own runs, and over",
+        "the run without mismatch too where the row takes samples.",
         "",
         "| row | conditions | minimum | typical | maximum | unit | limit | worst | margin | sign-off's worst | CACE | status |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
@@ -363,7 +365,7 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
         "",
         "## Plots",
         "",
-        "Reading error after the one-point trim at 37 °C, at tt, ss and ff: the run",
+        f"Reading error after the one-point trim at 37 °C, at {', '.join(plot_corners)}: the run",
         "without mismatch in black and the mismatch samples in blue. The band is the",
         "±1 °C of the trim row, and the grey span the 25 to 45 °C that it covers.",
         "",
@@ -419,8 +421,9 @@ def build(runs, report, out=None, plot_folder=None):
     if temp_parameter is None:
         raise DatasheetError("no trim row, so no temperature plots")
     readout = Readout.load()
-    written = plots(cache[temp_parameter], list(corners), plot_folder, readout)
-    text = document(sheet, rows, corners, folder, comparison, figures, verdict, report, written, out)
+    plot_corners = parameters[temp_parameter]["corners"]
+    written = plots(cache[temp_parameter], plot_corners, plot_folder, readout)
+    text = document(sheet, rows, corners, folder, comparison, figures, verdict, report, written, plot_corners, out)
     return comparison, text
 
 

@@ -156,31 +156,33 @@ def corner_table(limits):
 # PARAMETERS
 
 def parameters_of(rows, corners):
-    """Rows grouped into CACE parameters: one for each bench and run conditions."""
+    """Rows grouped into CACE parameters: one for each bench, run conditions,
+    corners and samples, so that no row is simulated at another's conditions."""
     nominal = next(iter(corners.values()))
     groups = {}
     for row in rows:
         if row["bench"] == "tsense":
-            key = ("tsense", ())
+            key = ("tsense", (), (), 0)
         else:
             at = dict(row["at"])
             at.setdefault("temp", [nominal["temp"]])
             at.setdefault("vdd", [nominal["vdd"]])
-            key = (row["bench"], tuple(sorted((name, tuple(values)) for name, values in at.items())))
+            key = (row["bench"], tuple(sorted((name, tuple(values)) for name, values in at.items())),
+                   tuple(row["corners"]), row["samples"])
         groups.setdefault(key, []).append(row)
     parameters = {}
-    for (bench, at), members in groups.items():
+    for (bench, at, row_corners, samples), members in groups.items():
         if bench == "tsense":
             name = "layout"
         elif bench not in [p["bench"] for p in parameters.values()]:
             name = bench
         else:
             name = members[0]["name"]
-        parameters[name] = {
-            "bench": bench, "at": dict(at), "rows": members,
-            "corners": [corner for corner in corners if any(corner in row["corners"] for row in members)],
-            "samples": max(row["samples"] for row in members),
-        }
+        if name in parameters:
+            raise DatasheetError(f"rows {parameters[name]['rows'][0]['name']} and {members[0]['name']} "
+                                 f"both name the parameter {name}")
+        parameters[name] = {"bench": bench, "at": dict(at), "rows": members,
+                            "corners": list(row_corners), "samples": samples}
     return parameters
 
 
@@ -193,8 +195,24 @@ def variables_of(parameter):
     return names
 
 
-def unit_of(parameter, figure):
-    units = {row["unit"] for row in parameter["rows"] if row["figure"] == figure}
+def bench_variables(parameters, bench):
+    """The figures that the bench's template writes: those of all its parameters."""
+    names = []
+    for parameter in parameters.values():
+        if parameter["bench"] == bench:
+            names += [name for name in variables_of(parameter) if name not in names]
+    return names
+
+
+def columns_of(parameter, parameters):
+    """The template's columns as the parameter reads them, None where it holds no row."""
+    own = variables_of(parameter)
+    return [name if name in own else None for name in bench_variables(parameters, parameter["bench"])]
+
+
+def unit_of(parameters, bench, figure):
+    units = {row["unit"] for parameter in parameters.values() if parameter["bench"] == bench
+             for row in parameter["rows"] if row["figure"] == figure}
     if len(units) != 1:
         raise DatasheetError(f"figure {figure} has the units {', '.join(sorted(units))}")
     return units.pop()
@@ -277,14 +295,17 @@ def datasheet(limits, configuration):
         if parameter["bench"] not in BENCH_TITLES:
             raise DatasheetError(f"parameter {name}: bench {parameter['bench']} has no title here")
         tool = {"template": f"{parameter['bench']}.sch", "format": "ascii", "suffix": ".data",
-                "variables": variables_of(parameter), "spiceinit_path": "cace/spiceinit"}
+                "variables": columns_of(parameter, parameters), "spiceinit_path": "cace/spiceinit"}
         if any(row["statistic"] == "sigma" for row in parameter["rows"]):
             tool["collate"] = "sample"
             tool["script"] = "sigma.py"
             tool["script_variables"] = [row["figure"] + "_sigma" for row in parameter["rows"]
                                         if row["statistic"] == "sigma"]
+        display = BENCH_TITLES[parameter["bench"]]
+        if name != parameter["bench"]:
+            display += ", " + ", ".join(row["name"] for row in parameter["rows"])
         sheet["parameters"][name] = {
-            "display": BENCH_TITLES[parameter["bench"]],
+            "display": display,
             "spec": spec_of(parameter),
             "tool": {"ngspice": tool},
             "conditions": conditions_of(parameter),
@@ -342,21 +363,18 @@ def templates(parameters, configuration):
     out = {}
     for parameter in parameters.values():
         bench = parameter["bench"]
-        if bench == "tsense":
+        if bench == "tsense" or bench in out:
             continue
         source = ROOT / "benches" / "tsense" / f"{bench}.sch"
         try:
             text = source.read_text()
         except OSError as error:
             raise DatasheetError(f"bench {bench}: {error}") from None
-        variables = variables_of(parameter)
-        scales = [UNITS[unit_of(parameter, name)][1] for name in variables]
+        variables = bench_variables(parameters, bench)
+        scales = [UNITS[unit_of(parameters, bench, name)][1] for name in variables]
         # only the model bench loads the compiled model
         needs = osdi if "tsense_model" in text else []
-        written = template(text, bench, variables, scales, options, needs)
-        if bench in out and out[bench] != written:
-            raise DatasheetError(f"bench {bench}: two parameters write different figures")
-        out[bench] = written
+        out[bench] = template(text, bench, variables, scales, options, needs)
     return out
 
 

@@ -103,18 +103,48 @@ def test_no_rows_or_no_corners_fail():
         generate.rows_of({"spec": [IDD]})
 
 
-def test_rows_on_one_bench_share_a_parameter_unless_their_conditions_differ():
+def test_rows_share_a_parameter_only_with_the_same_conditions_corners_and_samples():
     rows = generate.rows_of(limits(
         IDD,
-        {"name": "trim", "figure": "temp.trim_error_c", "min": -1, "max": 1, "unit": "°C", "samples": 4},
+        {"name": "trim", "figure": "temp.trim_error_c", "min": -1, "max": 1, "unit": "°C", "samples": 4,
+         "corners": ["tt"]},
         {"name": "slope", "figure": "temp.slope_err_pct", "min": -3, "max": 3, "unit": "%"},
+        {"name": "trim_skew", "figure": "temp.trim_error_c", "min": -1, "max": 1, "unit": "°C", "corners": ["ss"]},
+        {"name": "wide", "figure": "temp.wide_error_c", "min": -1, "max": 1, "unit": "°C", "samples": 4,
+         "corners": ["tt"]},
         {"name": "hot", "figure": "op.idd_na", "max": 900, "unit": "nA", "at": {"temp": [45]}},
     ))
     parameters = generate.parameters_of(rows, generate.corner_table(limits(IDD)))
-    assert list(parameters) == ["op", "temp", "hot"]
-    assert parameters["temp"]["samples"] == 4
-    assert [r["name"] for r in parameters["temp"]["rows"]] == ["trim", "slope"]
+    assert list(parameters) == ["op", "temp", "slope", "trim_skew", "hot"]
+    assert [r["name"] for r in parameters["temp"]["rows"]] == ["trim", "wide"]
+    assert (parameters["temp"]["corners"], parameters["temp"]["samples"]) == (["tt"], 4)
+    assert (parameters["slope"]["corners"], parameters["slope"]["samples"]) == (["tt", "ss"], 0)
+    assert (parameters["trim_skew"]["corners"], parameters["trim_skew"]["samples"]) == (["ss"], 0)
     assert parameters["hot"]["at"] == {"temp": (45,), "vdd": (1.8,)}
+
+    # one template a bench writes every figure, and each parameter reads its own
+    assert generate.bench_variables(parameters, "temp") == ["trim_error_c", "wide_error_c", "slope_err_pct"]
+    assert generate.columns_of(parameters["trim_skew"], parameters) == ["trim_error_c", None, None]
+    assert generate.columns_of(parameters["slope"], parameters) == [None, None, "slope_err_pct"]
+
+
+def test_a_row_named_as_another_parameter_fails():
+    rows = generate.rows_of(limits(
+        {"name": "slope", "figure": "temp.slope_err_pct", "min": -3, "max": 3, "unit": "%"},
+        {"name": "temp", "figure": "temp.slope_err_pct", "min": -3, "max": 3, "unit": "%", "samples": 2},
+    ))
+    with pytest.raises(DatasheetError, match="both name the parameter temp"):
+        generate.parameters_of(rows, generate.corner_table(limits(IDD)))
+
+
+def test_the_locked_trim_rows_are_two_parameters():
+    sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())["parameters"]
+    trim, skew = sheet["trim"], sheet["trim_skew"]
+    assert trim["conditions"]["corner"]["enumerate"] == ["tt", "ss", "ff"]
+    assert trim["conditions"]["sample"]["enumerate"] == list(range(41))
+    assert skew["conditions"]["corner"]["enumerate"] == ["sf", "fs"]
+    assert skew["conditions"]["sample"]["enumerate"] == [0]
+    assert trim["tool"]["ngspice"]["template"] == skew["tool"]["ngspice"]["template"] == "temp.sch"
 
 
 def test_corners_must_share_supply_and_temperature():
@@ -320,6 +350,16 @@ def test_records_read_conditions_and_values(tmp_path):
     write_run(tmp_path, 0, {"corner": "tt", "sample": 0, "temperature": "37", "vdd": "1.8"}, "2.28e-07\n")
     (conditions, values), = datasheet.records(tmp_path, "op", SHEET)
     assert (conditions["corner"], conditions["sample"], conditions["temp"], values["idd_na"]) == ("tt", 0, 37.0, 2.28e-7)
+
+
+def test_records_leave_out_the_columns_of_other_parameters(tmp_path):
+    sheet = {"parameters": {"op": {"tool": {"ngspice": {"template": "op.sch", "variables": [None, "idd_na"]}}}}}
+    write_run(tmp_path, 0, {"corner": "tt", "sample": 0, "temperature": "37", "vdd": "1.8"}, "8.9e-08 2.28e-07\n")
+    (_, values), = datasheet.records(tmp_path, "op", sheet)
+    assert values == {"idd_na": 2.28e-7}
+    write_run(tmp_path, 1, {"corner": "ss", "sample": 0, "temperature": "37", "vdd": "1.8"}, "2.28e-07\n")
+    with pytest.raises(DatasheetError, match="not one row of 2 figures"):
+        datasheet.records(tmp_path, "op", sheet)
 
 
 @pytest.mark.parametrize("data, message", [(None, "no data file"), ("1 2\n", "not one row"), ("", "not one row"),
