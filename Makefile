@@ -29,6 +29,12 @@ all: layout schematic osdi
 
 layout: $(ALL_CELLS:%=build/mag/%.mag) build/mag/tsense.mag
 
+# The cells of one list, which a configuration's faults rebuild on their copy
+LIST_NAMES := $(basename $(notdir $(CELL_LISTS)))
+cells_of = $(shell awk '!/^\#/ && NF {print $$1}' cells/$(1).txt)
+$(foreach list,$(LIST_NAMES),$(eval layout-$(list): $(patsubst %,build/mag/%.mag,$(call cells_of,$(list)))))
+.PHONY: $(LIST_NAMES:%=layout-%)
+
 build/mag/%.mag build/gds/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/log
 	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/log/$*.layout.log 2>&1 \

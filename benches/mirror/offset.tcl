@@ -53,12 +53,11 @@ if {[catch {
         }
         lappend instances \
             "V${cell}_g1 ${cell}_g1 0 $common" \
-            "V${cell}_g2 ${cell}_g2 0 $common" \
+            "V${cell}_g2 ${cell}_g2 step $common" \
             "V${cell}_d1 ${cell}_d1 0 $drain" \
             "V${cell}_d2 ${cell}_d2 0 $drain" \
             "X$cell ${cell}_g1 ${cell}_g2 ${cell}_d1 ${cell}_d2 [join $sources] $body $cell"
         lappend analysis \
-            "dc V${cell}_g2 [format %.4f [expr {$common - $sweep_half}]] [format %.4f [expr {$common + $sweep_half}]] $sweep_step" \
             "let difference = i(V${cell}_d1) - i(V${cell}_d2)" \
             "meas dc balance find v(${cell}_g2) when difference=0" \
             "echo $cell" \
@@ -68,6 +67,12 @@ if {[catch {
     if {$analysis eq {}} {
         error "no pair in $list_path"
     }
+
+    # Every G2 sits on one swept step above its own G1, so one sweep serves
+    # all pairs
+    lappend instances "Vstep step 0 0"
+    set analysis [linsert $analysis 0 \
+        "dc Vstep [format %.4f [expr {-$sweep_half}]] [format %.4f $sweep_half] $sweep_step"]
     write_deck $output "mirror: input offset of each differential pair at 100 nA a side" \
         benches/mirror/offset.tcl $list_path $instances [join $analysis \n] {}
 } message]} {

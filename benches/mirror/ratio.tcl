@@ -101,7 +101,7 @@ if {[catch {
             set out ${cell}_[string tolower $port]
             set force ${cell}${suffix}_force
             if {$mode eq "range" && $port eq "OUT"} {
-                lappend instances "V${cell}_out $force 0 0"
+                set force range
             } elseif {$type eq "simple"} {
                 lappend instances "E$cell$suffix $force 0 $in 0 1"
             } elseif {$cascoded} {
@@ -182,12 +182,15 @@ if {[catch {
         error "no mirror in $list_path"
     }
 
-    # One sweep a mirror, each read at fixed distances of OUT from its rail
+    # Every OUT hangs on one swept source, so one sweep serves all mirrors,
+    # each read at fixed distances of OUT from its rail. A sweep a mirror
+    # solved every other mirror at each of its points too.
     if {$mode eq "range"} {
-        set analysis {}
+        lappend instances "Vrange range 0 0"
+        set analysis [list "dc Vrange 0 1.8 0.01"]
         foreach sweep $sweeps {
             lassign $sweep cell polarity error type
-            lappend analysis "dc V${cell}_out 0 1.8 0.01" "let error = $error" "echo $cell"
+            lappend analysis "let error = $error" "echo $cell"
             set names {}
             foreach point $range_points {
                 set at [expr {$polarity eq "n" ? $point : "[expr {1.8 - $point}]"}]
