@@ -165,6 +165,11 @@ resistor-tc: all
 pull-up: all
 	python3 benches/tsense/pull_up.py
 
+# The reading's noise by device at sf, ff, tt and fs, on the extracted netlist
+.PHONY: noise-share
+noise-share: all
+	python3 benches/tsense/noise_share.py
+
 cap-weights:
 	python3 benches/cap_array/weights/fit.py
 
