@@ -207,13 +207,14 @@ cell_s  generator mirror  type simple  polarity n  ratio 2  w 20  l 1"] failed t
         [regexp {dc Icell_s 90e-9 110e-9 20e-9} $text] [regexp {print error_pct} $text]
 } {0 1 1 0}
 
-test mirror-range {the range deck sweeps OUT and reads a PMOS mirror from VDD} {
+test mirror-range {the range deck sweeps every OUT in one sweep and reads a PMOS mirror from VDD} {
     lassign [write_mirror_deck ratio.tcl range "$simple_n
 $cascode_p"] failed text
-    list $failed [regexp {dc Vcell_k_out 0 1.8 0.01} $text] \
+    list $failed [regexp -all {\ndc } $text] [regexp {\ndc Vrange 0 1.8 0.01\n} $text] \
+        [regexp {Vrange range 0 0\n} $text] [regexp -all {Vcell_[a-z]+_sense range cell_[a-z]+_out 0\n} $text] \
         [regexp {meas dc error_at_0p3_pct find error at=0.3\n} $text] \
         [regexp {meas dc error_at_0p3_pct find error at=1.5\n} $text]
-} {0 1 1 1}
+} {0 1 1 1 2 1 1}
 
 set block_p "cell_ba  generator mirror  type cascode  polarity p  units {24 24 6}  cascode_units {10 10 0}  w 20  l 1"
 
@@ -279,15 +280,22 @@ test offset-pair-n {an NMOS pair sinks 200 nA from its source and sweeps G2 0.2 
     lassign [write_mirror_deck offset.tcl offset "cell_x  generator pair  polarity n  pattern abba  w 20  l 4  fingers 2"] failed text
     list $failed [regexp {Icell_x_tail cell_x_source 0 200e-9} $text] \
         [regexp {Xcell_x cell_x_g1 cell_x_g2 cell_x_d1 cell_x_d2 cell_x_source 0 cell_x} $text] \
-        [regexp {dc Vcell_x_g2 0.7000 1.1000 0.0005} $text] \
+        [regexp {Vcell_x_g2 cell_x_g2 step 0.9\n} $text] [regexp {\ndc Vstep -0.2000 0.2000 0.0005\n} $text] \
         [regexp {let cell_x_mv = 1000 \* \(balance - 0.9\)} $text]
-} {0 1 1 1 1}
+} {0 1 1 1 1 1}
 
 test offset-pair-p {a PMOS pair takes 200 nA from VDD with its drains at 0.3 V} {
     lassign [write_mirror_deck offset.tcl offset "cell_y  generator pair  polarity p  pattern cross_quad  w 20  l 1"] failed text
     list $failed [regexp {Icell_y_tail vdd cell_y_source 200e-9} $text] \
         [regexp {Vcell_y_d1 cell_y_d1 0 0.3} $text] \
-        [regexp {dc Vcell_y_g2 0.4000 0.8000 0.0005} $text]
+        [regexp {Vcell_y_g2 cell_y_g2 step 0.6\n} $text]
+} {0 1 1 1}
+
+test offset-pairs-one-sweep {two pairs share one sweep of G2 about their own G1} {
+    lassign [write_mirror_deck offset.tcl offset "cell_x  generator pair  polarity n  pattern abba  w 20  l 4  fingers 2
+cell_y  generator pair  polarity p  pattern cross_quad  w 20  l 1"] failed text
+    list $failed [regexp -all {\ndc } $text] [regexp -all {\nVstep step 0 0\n} $text] \
+        [regexp {meas dc balance find v\(cell_y_g2\) when difference=0} $text]
 } {0 1 1 1}
 
 test offset-pair-split {a split-source pair has both sources on the tail} {

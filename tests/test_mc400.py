@@ -44,6 +44,7 @@ def test_limits_rows_of_the_project_cover_the_temperature_figures():
     corners, rows = mc400.limits_rows()
     assert corners == ["tt", "ss", "ff"]
     assert rows["trim_error_c"]["max"] == 1 and rows["dvbe_mv"]["statistic"] == "sigma"
+    assert rows["trim_error_c"]["name"] == "trim"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -123,3 +124,36 @@ def test_report_lists_each_miss_with_its_limit():
     text = mc400.report([summary], ROWS, {"ss": (600.0, 8)}, "test run")
     assert "   * - ss\n     - 2\n     - trim\n     - -1.5 °C\n     - at least -1 and at most 1" in text
     assert "     - 10.0" in text
+
+
+LIMITS_CORNERS = "".join(f'[[corner]]\nname = "{name}"\nprocess = "{name}"\n' for name in ("tt", "ss", "ff", "sf"))
+TEMP_ROWS = {
+    "slope": 'name = "slope"\nfigure = "temp.slope_err_pct"\nmax = 3\n',
+    "trim": 'name = "trim"\nfigure = "temp.trim_error_c"\nmax = 1\ncorners = ["tt", "ss"]\nsamples = 3\n',
+    "trim_skew": 'name = "trim_skew"\nfigure = "temp.trim_error_c"\nmax = 1\ncorners = ["sf"]\n',
+    "wide": 'name = "wide"\nfigure = "temp.wide_error_c"\nmax = 1\ncorners = ["tt", "ss"]\nsamples = 3\n',
+    "offset": 'name = "offset"\nfigure = "temp.dvbe_mv"\nmax = 1\ncorners = ["tt"]\nsamples = 3\n',
+}
+
+
+@pytest.mark.parametrize("order", [["trim", "trim_skew"], ["trim_skew", "trim"]])
+def test_the_sampled_row_of_a_figure_is_read_in_either_order(monkeypatch, tmp_path, order):
+    names = ["slope", *order, "wide", "offset"]
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / mc400.CONFIGURATION).write_text('include = "signoff/limits.toml"\n')
+    (tmp_path / "signoff" / "limits.toml").write_text(
+        LIMITS_CORNERS + "".join(f"[[spec]]\n{TEMP_ROWS[name]}" for name in names))
+    monkeypatch.setattr(mc400, "ROOT", tmp_path)
+    corners, rows = mc400.limits_rows()
+    assert corners == ["tt", "ss"]
+    assert rows["trim_error_c"]["name"] == "trim"
+
+
+def test_limits_without_a_sampled_row_fail(monkeypatch, tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / mc400.CONFIGURATION).write_text('include = "signoff/limits.toml"\n')
+    (tmp_path / "signoff" / "limits.toml").write_text(LIMITS_CORNERS + "".join(
+        f"[[spec]]\n{TEMP_ROWS[name]}".replace("samples = 3\n", "") for name in ("slope", "trim", "wide", "offset")))
+    monkeypatch.setattr(mc400, "ROOT", tmp_path)
+    with pytest.raises(mc400.ReadoutError, match="no temperature row with mismatch samples"):
+        mc400.limits_rows()

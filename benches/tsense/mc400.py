@@ -37,20 +37,30 @@ REPORT = ROOT / "doc" / "tsense_mc400.rst"
 
 
 def limits_rows():
-    """The limits file's rows on the temperature bench, by figure name."""
+    """The limits file's rows on the temperature bench, by figure name, and the corners of its sampled rows.
+
+    Where two rows hold one figure (trim, and trim_skew at the skewed corners
+    without mismatch), the row with samples is the one that a mismatch run
+    reads.
+    """
     with open(ROOT / CONFIGURATION, "rb") as handle:
         configuration = tomllib.load(handle)
     with open(ROOT / configuration["include"], "rb") as handle:
         limits = tomllib.load(handle)
+    names = [corner["name"] for corner in limits["corner"]]
     rows = {}
     for row in limits.get("spec", []):
         bench, _, figure = row["figure"].partition(".")
-        if bench == "temp":
+        if bench == "temp" and (figure not in rows or row.get("samples", 0) > rows[figure].get("samples", 0)):
             rows[figure] = row
     missing = [figure for figure in FIGURES if figure not in rows]
     if missing:
         raise ReadoutError(f"the limits file has no row on temp.{', temp.'.join(missing)}")
-    return [corner["name"] for corner in limits["corner"]], rows
+    sampled = [row for row in rows.values() if row.get("samples", 0)]
+    if not sampled:
+        raise ReadoutError("the limits file has no temperature row with mismatch samples")
+    corners = [name for name in names if any(name in row.get("corners", names) for row in sampled)]
+    return corners, rows
 
 
 def simulate(corner, cores):
