@@ -12,7 +12,10 @@ the mirrors row 15. The front-end layout part of the plan had a review of
 its own before it was drawn, whose findings are rows L1 to L4, and the work
 on the front end's cells added rows 16 and 17. A trial of the library with
 cells that the project does not build, and with bad parameters, added rows
-18 to 21, and the CACE datasheet rows 22 and 23. The front end's
+18 to 21, and the CACE datasheet rows 22 and 23. A review of the parts
+added after the front end was signed off (the skewed corners, the duty
+cycle, the datasheet's Tcl runner and the release) gave rows C1 to C5, each
+listed here once its issue closes it. The front end's
 figures in rows 1 to 12 are from ``signoff run signoff/tsense.toml`` at
 commit 9f04f17, on the schematic. The same rows are met after extraction of
 the layout at commit a8fe38f (doc/tsense.rst, Results after extraction). No
@@ -410,4 +413,22 @@ limit of the specification was eased for any fix.
      - The CACE temp deck on sign-off's netlist gives sign-off's sample 1 to
        the last digit (doc/tsense.rst, Datasheet); make mc400
        (doc/tsense_mc400.rst).
+     - Yes.
+   * - C1
+     - The locked limits gained the row trim_skew, which holds the trim
+       figure at sf and fs without mismatch, while trim holds it at tt, ss
+       and ff with 40 samples. With the locked file, ``cace/generate.py
+       --check`` stopped with "rows trim and trim_skew hold the same
+       figure", so the datasheet test failed and ``make datasheet`` got no
+       yaml. Merging the two into one CACE parameter would have run 40
+       samples at sf and fs too (82 extra temp runs).
+     - high
+     - cace/generate.py writes one CACE parameter for each bench and each
+       set of corners, conditions and samples. trim and trim_skew are two
+       parameters on one template, which writes every figure of its bench,
+       and each parameter reads its own columns.
+     - tests/test_cace.py (the locked trim rows are two parameters, and
+       rows share a parameter only with the same conditions, corners and
+       samples); doc/datasheet.md from ``make datasheet`` at commit fc554f4
+       shows both rows.
      - Yes.

@@ -352,8 +352,9 @@ input is one unit) gives these gate voltages and gm/Id:
 Sign-off
 --------
 
-signoff/mirror.toml includes the locked mirror.limits.toml (tt, ss and ff at
-1.8 V and 37 °C, with high resistors and capacitors at ss and low at ff) and
+signoff/mirror.toml includes the locked mirror.limits.toml (tt, ss, ff, sf and
+fs at 1.8 V and 37 °C, with high resistors and capacitors at ss, low at ff and
+typical at the skewed corners sf and fs) and
 sets reltol = 1e-5 and vntol = 1e-8 (design review finding 1). The ratio
 bench (benches/mirror/ratio.tcl writes build/bench/mirror_ratio.sp from the
 cell list) drives 100 nA into IN of every mirror on its extracted netlist.
@@ -369,12 +370,13 @@ analogue of a simple mirror's OUT at IN, and prints a second error_pct.
 Results
 -------
 
-``signoff run signoff/mirror.toml`` at commit 08163a1 ended with SIGNOFF
-PASS: the 31 cells are clean in the kit's KLayout deck and Magic's full
-rules, all 31 match their schematics in LVS, and the ratio row holds at
-every corner. The 28 cells of the earlier sweep gave the same ratio errors
-to three decimals as at commits 016b65d and b0173f1, before the tap strip
-between rows. The ratio errors, from the run's logs:
+``signoff run signoff/mirror.toml`` in the clean-clone CI run at commit
+fc554f4 (.ci/run on 2 cores, README) ended with SIGNOFF PASS: the 35 cells
+are clean in the kit's KLayout deck and Magic's full rules, all 35 match
+their schematics in LVS, and the ratio row holds at all five corners. The
+tt, ss and ff errors are those of commit 08163a1 to three decimals. The
+ratio errors, from the run's logs, with each row's margin to the ±1 % of
+the specification:
 
 .. list-table:: ratio.error_pct, 100 nA in (%)
    :header-rows: 1
@@ -383,47 +385,82 @@ between rows. The ratio errors, from the run's logs:
      - tt
      - ss
      - ff
-   * - NMOS simple, 1:1 to 1:4
+     - sf
+     - fs
+     - margin
+   * - NMOS simple, 1:1 to 1:4, and 1:3 at 0.42/0.15 µm
      - 0.000
      - 0.000
      - 0.000
+     - 0.000
+     - 0.000
+     - 1.000
    * - NMOS cascode 1:1 and 1:3
      - +0.137
      - +0.131
      - +0.144
+     - +0.145
+     - +0.129
+     - 0.855
    * - NMOS cascode 1:2 and 1:4
      - +0.129
      - +0.124
      - +0.135
+     - +0.136
+     - +0.122
+     - 0.864
    * - PMOS simple, 1:1 to 1:4
      - 0.000
      - 0.000
      - 0.000
+     - 0.000
+     - 0.000
+     - 1.000
    * - PMOS cascode 1:1 and 1:3
      - +0.013
      - +0.012
      - +0.013
+     - +0.011
+     - +0.014
+     - 0.986
    * - PMOS cascode 1:2 and 1:4
      - +0.011
      - +0.010
      - +0.012
+     - +0.010
+     - +0.013
+     - 0.987
    * - mirror_p_cascode_24_24_6, OUT (M3)
      - +0.020
      - +0.019
      - +0.022
+     - +0.019
+     - +0.022
+     - 0.978
    * - mirror_p_cascode_24_24_6, OUT2 (M7)
      - −0.009
      - −0.009
      - −0.009
+     - −0.010
+     - −0.009
+     - 0.990
    * - mirror_p_cascode_8_8_2, OUT
      - +0.016
      - +0.015
      - +0.017
+     - +0.014
+     - +0.018
+     - 0.982
    * - mirror_p_cascode_8_8_2, OUT2
      - −0.004
      - −0.004
      - −0.004
+     - −0.004
+     - −0.004
+     - 0.996
 
+The skewed corners move the NMOS cascodes' error by at most 0.008 points
+from tt, up at sf and down at fs, and the PMOS cascodes' the other way.
 The simple mirrors print zero to within 1e-7 % because both sides are the
 same devices at the same bias, so at this point the row tests the wiring and
 the unit count more than the accuracy. The cascodes' error is the output
@@ -432,13 +469,13 @@ away from IN. What sets a real mirror's accuracy is mismatch, below.
 
 In the cascodes of the ratio sweep at this bias, every mirror device keeps
 0.198 to 0.201 V of drain-source voltage and every cascode device at least
-0.165 V (NMOS input cascode at ff), which is more than six times kT/q, so
-every device is in saturation (headroom bench, commit 03fbc8d). The blocks'
-cascodes carry 2.4 (24_24_6) and 2 (8_8_2) times the mirror units' current
-density, so their larger gate-source voltage leaves the mirror devices
-0.169 V and 0.173 V at every corner, still over six times kT/q
-(``signoff sim signoff/mirror.toml headroom --corner CORNER``, commit
-08163a1):
+0.153 V (NMOS input cascode at sf, 0.165 V at ff), which is more than five
+times kT/q, so every device is in saturation. The blocks' cascodes carry 2.4
+(24_24_6) and 2 (8_8_2) times the mirror units' current density, so their
+larger gate-source voltage leaves the mirror devices 0.169 V and 0.173 V at
+every corner, still over six times kT/q. The figures are from the headroom
+bench in the CI run at commit fc554f4, and at tt, ss and ff they are those
+of commits 03fbc8d and 08163a1:
 
 .. list-table:: Smallest drain-source voltage in the cascode mirrors (V)
    :header-rows: 1
@@ -459,6 +496,14 @@ density, so their larger gate-source voltage leaves the mirror devices
      - 0.198
      - 0.165
      - 0.570
+   * - sf
+     - 0.198
+     - 0.153
+     - 0.625
+   * - fs
+     - 0.198
+     - 0.209
+     - 0.539
 
 .. list-table:: Drain-source voltages in the PMOS blocks (V)
    :header-rows: 1
@@ -483,15 +528,31 @@ density, so their larger gate-source voltage leaves the mirror devices
      - 0.492
      - 0.173
      - 0.533
+   * - sf
+     - 0.169
+     - 0.547
+     - 0.173
+     - 0.588
+   * - fs
+     - 0.169
+     - 0.462
+     - 0.173
+     - 0.503
 
 Output range
 ~~~~~~~~~~~~
 
 The range bench sweeps OUT from 0 to 1.8 V with VB still held 0.25 V beyond
 IN, and reads the error at fixed distances of OUT from the source rail
-(``signoff sim signoff/mirror.toml range``, commit 54045e7). The table gives
-the 1:1 mirrors at tt. The other ratios are within 0.8 points of these, and
-ss and ff within 0.7 points of tt.
+(``signoff sim signoff/mirror.toml range``, commit 54045e7). Every mirror's
+OUT hangs on one swept source through its own sense source, so one sweep of
+181 points serves all 19 mirrors. The deck swept each mirror on its own
+before, and every point of every sweep then solved the other 18 mirrors as
+well. At commit fc554f4 a run takes about 12 s of one core where it took
+about 157 s, and every error of the 19 mirrors at the five corners agrees
+with the earlier deck within 1e-5 points. The table gives the 1:1 mirrors at
+tt. The other ratios are within 0.8 points of these, and ss, ff, sf and fs
+within 0.7 points of tt (CI run at commit fc554f4).
 
 .. list-table:: Output error against OUT's distance from the source rail, tt (%)
    :header-rows: 1
@@ -569,7 +630,11 @@ is met over its own 40 samples on the schematic (doc/tsense.rst).
 
 The offset bench (benches/mirror/offset.tcl) holds both drains of each
 pair at one voltage, with 200 nA in the tail, and finds the gate difference
-at which the drain currents are equal. Over 40 fixed-seed samples at tt
+at which the drain currents are equal. Every G2 sits on one swept step above
+its own G1, so one sweep serves all four pairs. The deck of commit fc554f4
+gave the 3σ offsets of the earlier deck, which swept each pair on its own,
+to the seven digits printed over the 40 samples, and samples 1, 2, 17 and 40
+compared one by one agree to every digit. Over 40 fixed-seed samples at tt
 (``signoff sim signoff/mirror.toml offset --samples 40``, commit 54045e7)
 the standard deviation is 0.418 mV for pair_n_abba and 1.10 mV for
 pair_p_cross_quad, so the 3σ input offset is 1.25 mV and 3.3 mV. The same
@@ -586,7 +651,7 @@ mirror with OUT at IN's voltage, where its systematic error is zero by
 construction, so the range rows show the error over the stated output range,
 where the cascode's output resistance tells.
 
-.. list-table:: Stretch rows, from ``signoff run signoff/mirror.toml`` at commit 51a52e5
+.. list-table:: Stretch rows, from ``signoff run signoff/mirror.toml`` in the CI run at commit fc554f4
    :header-rows: 1
 
    * - row
@@ -602,17 +667,17 @@ where the cascode's output resistance tells.
    * - range_cascode
      - the same for each cascode mirror and block
      - 1 %
-     - 0.185 % (ff)
+     - 0.185 % (sf)
      - yes
    * - headroom_mirror
      - smallest drain-source voltage of the cascode mirrors' mirror devices
      - ≥ 0.15 V
-     - 0.169 V (ss)
+     - 0.169 V (every corner)
      - yes
    * - headroom_cascode
      - the same of their cascode devices
      - ≥ 0.15 V
-     - 0.165 V (ff)
+     - 0.153 V (sf)
      - yes
    * - unit_gm_over_id
      - gm/Id of the 20/1 µm unit at 100 nA

@@ -232,9 +232,9 @@ gives -0.236 °C for that term, and the supply bench gives at most 0.102 °C fro
 the 1.8 V reading, against the specification's 0.5 °C.
 
 Noise. The kT/C figure for 5.90 pF on each output is 0.30 °C at 3σ, by hand
-with the sensitivities above. The noise
-bench gives 0.36 to 0.39 °C, because the channel noise of the mirror and the
-pair and the PNPs' shot noise add to the capacitors' share. tests/test_figures.py
+with the sensitivities above. The noise bench gives 0.32 to 0.49 °C over the
+five corners, and most of it is the PNPs' own noise, flicker noise of their
+base current above all (section Noise by device). tests/test_figures.py
 runs the same deck on a stand-in of two RC outputs and matches kT/C within
 0.04 %, which checks the integration and the mapping through the sensitivities.
 
@@ -602,12 +602,13 @@ deck are in the table of the Benches section.
 Results after extraction
 ------------------------
 
-All figures are from ``signoff run signoff/tsense.toml`` at commit a8fe38f, on
-the extracted netlist of the layout, at tt, ss and ff with 40 fixed-seed
-mismatch samples at each corner for the trim and wide rows. The run ends
-SIGNOFF OPEN on the two Verilog-A rows alone, which then waited for the
-model and its bench (section Verilog-A model has their figures). The margin
-is the distance of the worst figure from its limit.
+All figures are from ``signoff run signoff/tsense.toml`` in the clean-clone
+CI run at commit fc554f4 (.ci/run on 2 cores, README), on the extracted
+netlist of the layout at the five corners of the limits file. The trim and
+wide rows take 40 fixed-seed mismatch samples at tt, ss and ff, and the
+trim_skew row holds the same figure at sf and fs without mismatch. The run
+ended SIGNOFF PASS. The margin is the distance of the worst figure from its
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -617,40 +618,62 @@ is the distance of the worst figure from its limit.
      - tt
      - ss
      - ff
+     - sf
+     - fs
      - margin
    * - supply current (nA)
      - ≤ 800
      - 228.0
      - 198.2
      - 268.2
+     - 227.6
+     - 228.3
      - 531.8
    * - ΔVBE slope error (%)
      - ±3
      - +0.754
      - +0.599
      - +0.906
+     - +0.825
+     - +0.724
      - 2.094
    * - error after trim, 25 to 45 °C, 40 samples (°C)
      - ±1
-     - -0.128 to +0.090
+     - -0.127 to +0.090
      - -0.107 to +0.109
      - -0.148 to +0.069
+     -
+     -
      - 0.852
+   * - error after trim, 25 to 45 °C, without mismatch (°C, trim_skew)
+     - ±1
+     -
+     -
+     -
+     - -0.014
+     - +0.005
+     - 0.986
    * - reading shift, 1.6 to 2.0 V, worst of 25, 37, 45 °C (°C)
      - ≤ 0.5
      - 0.100
      - 0.102
      - 0.099
-     - 0.398
+     - 0.103
+     - 0.096
+     - 0.397
    * - settling at 500 µs, VBE / ΔVBE (%)
      - ≤ 1
      -
      - 3e-5 / 0.0013
      -
+     -
+     -
      - 0.999
    * - layout area (µm²)
      - ≤ 30000
      - 26504
+     -
+     -
      -
      -
      - 3496
@@ -659,16 +682,22 @@ is the distance of the worst figure from its limit.
      - 0.369
      - 0.353
      - 0.383
-     - 0.617
+     - 0.490
+     - 0.318
+     - 0.510
    * - error over 0 to 55 °C, 40 samples (°C, stretch)
      - ±1
      - -0.371 to +0.267
      - -0.303 to +0.332
      - -0.440 to +0.198
+     -
+     -
      - 0.560
    * - 3σ ΔVBE offset, 40 samples (mV, stretch)
      - ≤ 1.0
      - 0.86
+     -
+     -
      -
      -
      - 0.14
@@ -677,25 +706,42 @@ is the distance of the worst figure from its limit.
      - 53.1
      - 52.6
      - 53.5
+     - 52.9
+     - 53.2
      - 12.6
    * - branch current (nA, own row)
      - ≥ 44.03
      - 89.4
      - 77.8
      - 105.2
+     - 89.3
+     - 89.6
      - 33.8
    * - supply current (nA, own row)
      - ≤ 330
      - 228.0
      - 198.2
      - 268.2
+     - 227.6
+     - 228.3
      - 61.8
    * - reading error under the ADC load (°C, own row)
      - ≤ 0.1
      - 0.015
      - 0.018
      - 0.013
+     - 0.015
+     - 0.015
      - 0.082
+
+The skewed corners move the NMOS pair against the PMOS mirror, which the
+symmetric corners never do, and they change no row by much. The supply and
+branch currents sit within 0.4 % of tt, because the PTAT resistor sets them
+and both skewed corners take the typical resistor. The slope error moves by
+less than 0.1 point either way, the error after trim stays within 0.014 °C
+without mismatch, and the supply shift is 0.103 °C at sf against 0.102 °C at
+ss. The resolution is the exception: 0.49 °C at sf, a third above the 0.38 °C
+at ff, and 0.32 °C at fs. The section Noise by device gives the reason.
 
 Between the schematic and the extracted netlist:
 
@@ -715,6 +761,87 @@ Between the schematic and the extracted netlist:
   kT/C noise falls with it.
 - The PSRR fell by about 1 dB at every corner. We have not traced which
   extracted capacitance couples VDD into VBE.
+
+Noise by device
+~~~~~~~~~~~~~~~
+
+``make noise-share`` (benches/tsense/noise_share.py) runs the noise bench
+through ``signoff sim`` at sf, ff, tt and fs on the extracted netlist, and
+then the same deck once more with the reading itself as the noise output: two
+controlled sources weigh VBE by ∂T/∂VBE + ∂T/∂ΔVBE and VBE8 by -∂T/∂ΔVBE at
+the bench's operating point. ngspice then gives each device's integrated
+contribution, which the script adds up finger by finger for each device of
+the schematic, flicker noise apart from white. The same run prints the
+reading's response to a current into each emitter at 1 Hz, and the current
+gain of Q1. The script refuses a total that differs from the bench's figure by
+more than 1 % or contributions that do not add up to the total within 1 %.
+All figures below are from one run at commit fc554f4.
+
+.. list-table:: 3σ reading noise by device (°C), and its share of the variance
+   :header-rows: 1
+
+   * - device
+     - sf
+     - ff
+     - tt
+     - fs
+   * - Q1
+     - 0.350 (51 %)
+     - 0.257 (45 %)
+     - 0.245 (44 %)
+     - 0.199 (39 %)
+   * - Q2
+     - 0.315 (41 %)
+     - 0.246 (41 %)
+     - 0.240 (42 %)
+     - 0.208 (43 %)
+   * - M1
+     - 0.079 (3 %)
+     - 0.085 (5 %)
+     - 0.078 (5 %)
+     - 0.078 (6 %)
+   * - M3, M4 and M2 together
+     - 0.108 (5 %)
+     - 0.110 (8 %)
+     - 0.108 (9 %)
+     - 0.108 (12 %)
+   * - all devices
+     - 0.490
+     - 0.383
+     - 0.369
+     - 0.318
+   * - flicker share of Q1's noise
+     - 89 %
+     - 78 %
+     - 78 %
+     - 67 %
+   * - current gain of Q1
+     - 6.7
+     - 11.8
+     - 13.7
+     - 21.9
+   * - reading per nA into VBE, into VBE8 (°C)
+     - 0.693, 0.774
+     - 0.589, 0.657
+     - 0.693, 0.773
+     - 0.692, 0.772
+
+The two PNPs carry 82 to 92 % of the reading's noise at every corner, and
+most of it is the flicker noise of their base current, which the kit's model
+gives as KF·IB^AF with AF = 1.3. The resistor string, the cascodes, the bias
+and the switches add less than 0.02 °C each.
+
+The resolution is worst at sf because of the PNPs' current gain, not the MOS
+devices. The kit ties the pnp_05v5 forward gain to the n-well sheet
+resistance of the process corner (sw_nw_rs_mult, 0.42 at sf, 1.0 at tt and
+1.9 at fs), so at the same 89 nA Q1 has a current gain of 6.7 at sf, 13.7 at
+tt and 21.9 at fs. The base current at sf is twice that at tt, and its
+flicker noise power about 2.5 times. The circuit around the PNPs is the same
+at sf, tt and fs: the reading moves by 0.693 °C per nA into VBE at all
+three, and the MOS devices' own contributions agree within 0.002 °C. At ff
+the branch current is 18 % higher, so the emitters' impedance and the
+reading's response fall by 15 %, and the gain of 11.8 lies between those of
+sf and tt.
 
 Faults
 ------
@@ -965,9 +1092,16 @@ netlist, with its plots in doc/datasheet/. Neither is written by hand.
 cace/generate.py writes the datasheet from the locked limits file and the
 sign-off configuration, so that each limit is written once. Every row of the
 limits file becomes a result of a CACE parameter, with its limit, and a
-stretch row's limits do not fail CACE (``fail: false``). Rows on one bench
-that share their conditions share a parameter, whose runs are the union of
-their corners and samples:
+stretch row's limits do not fail CACE (``fail: false``). Rows share a
+parameter only where they read one bench over the same corners, conditions
+and samples, so that no row is simulated at another's conditions. The trim
+row (tt, ss and ff with 40 samples) and the trim_skew row (sf and fs without
+mismatch) hold the same figure and are two parameters, and the slope and
+offset rows have parameters of their own. A parameter after the first on a
+bench takes the name of its first row. One template a bench serves all of
+its parameters: it writes every figure of the bench, and each parameter
+reads its own columns of the data file (CACE's variables list holds null
+for the others).
 
 .. list-table:: CACE parameters
    :header-rows: 1
@@ -980,18 +1114,28 @@ their corners and samples:
    * - op
      - op
      - idd
-     - tt, ss, ff
-     - 3
+     - all five corners
+     - 5
    * - temp
      - temp
-     - slope, trim, wide, offset
-     - tt, ss, ff; samples 0 to 40, collated
+     - slope
+     - all five corners
+     - 5
+   * - trim
+     - temp
+     - trim, wide
+     - tt, ss, ff; samples 0 to 40
      - 123
+   * - trim_skew
+     - temp
+     - trim_skew
+     - sf, fs
+     - 2
    * - supply
      - supply
      - supply_shift
-     - tt, ss, ff; 25, 37 and 45 °C
-     - 9
+     - all five corners; 25, 37 and 45 °C
+     - 15
    * - settle
      - settle
      - settle_vbe, settle_dvbe
@@ -1005,18 +1149,23 @@ their corners and samples:
    * - noise
      - noise
      - resolution
-     - tt, ss, ff
-     - 3
+     - all five corners
+     - 5
    * - va
      - va
      - va_vbe, va_dvbe
      - tt; 25, 37 and 45 °C
      - 3
+   * - offset
+     - temp
+     - offset
+     - tt; samples 0 to 40, collated
+     - 41
    * - psrr
      - psrr
      - psrr
-     - tt, ss, ff
-     - 3
+     - all five corners
+     - 5
 
 The same script writes the templates cace/templates/BENCH.sch from the
 front end's xschem testbenches benches/tsense/BENCH.sch, so that CACE and
@@ -1047,8 +1196,8 @@ committed datasheet or a template differs from what the script writes.
 - Netlist: CACE extracts the layout itself (``-s pex``: Magic with
   capacitance down to 0.01 fF, hierarchical). Sign-off's extraction is flat.
 
-CACE judges a parameter over all its runs, so the slope row is held over the
-mismatch samples too, which the specification does not ask. doc/datasheet.md
+CACE judges a parameter over all its runs. These are its rows' own runs, and
+where the rows take samples, the run without mismatch as well. doc/datasheet.md
 takes each row over its own corners, conditions and samples, and gives
 minimum, typical (tt, no mismatch, 37 °C, 1.8 V), maximum, limit, margin,
 sign-off's worst from report.json and CACE's verdict.
@@ -1062,15 +1211,17 @@ each, outside make, at commit 73ab602). The 40-sample rows of the two runs are
 therefore two draws of the same population: the offset row's sigma is 0.237
 mV in CACE and 0.286 mV in sign-off, and 0.265 mV over 400 samples
 (doc/tsense_mc400.rst). The nominal figures agree: the supply current at each
-corner to six digits, settle_vbe to 2 % of its tiny value, and PSRR within
-0.16 dB. These figures are from ``make datasheet`` on a fresh clone at commit
-4c23847 (CACE run RUN_2026-12-20_11-05-29, and the sign-off run that it
-made before it), and doc/datasheet.md is that run's page.
+of the five corners to six digits, settle_vbe to 2 % of its tiny value, the
+resolution within 0.2 % and PSRR within 0.16 dB. These figures are from
+``make datasheet`` on a fresh clone at commit fc554f4 (CACE run
+RUN_2026-12-20_15-55-09, and the sign-off run that it made before it), and
+doc/datasheet.md is that run's page. The same page at commit 4c23847, before
+the skewed corners, gave the same figures at tt, ss and ff.
 
 ``make datasheet`` holds the supply current, greatest over the corners, to
 sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and
-fails otherwise. CI runs ``make cace-op``: the op parameter alone (its three
-corners, tt among them) with the same comparison, so that the CACE path
+fails otherwise. CI runs ``make cace-op``: the op parameter alone (its five
+corners) with the same comparison, so that the CACE path
 cannot rot unseen.
 
 400 mismatch samples

@@ -18,9 +18,9 @@ counts per device, differential pairs on one source or a source a side, and
 single devices. The front end is an xschem schematic with its testbenches,
 sizing script and readout model, and a layout drawn only from these cells by
 layout/tsense.tcl. It is clean in DRC and LVS and meets every binding row on
-its extracted netlist at tt, ss and ff, and its Verilog-A model and LEF
-abstract are held to the extraction and the layout. Every part not built yet
-is a row of signoff/pending.
+its extracted netlist at all five corners (tt, ss, ff, sf and fs), and its
+Verilog-A model and LEF abstract are held to the extraction and the layout.
+Every part not built yet is a row of signoff/pending.
 
 | part | state | design note |
 |---|---|---|
@@ -49,7 +49,7 @@ Both commands start from a fresh clone and build what they need.
 Python packages numpy, scipy, pytest, PyYAML, matplotlib and CACE 2.13.0 with
 pip, checks that the tools below are present, and runs `make check`. CACE
 installs and runs here, so the datasheet needs no runner of its own: CI runs
-one CACE parameter, `make cace-op` (the operating point at tt, ss and ff, on
+one CACE parameter, `make cace-op` (the operating point at the five corners, on
 CACE's own extraction of the layout), and holds its supply current to the
 front end's sign-off report within 0.5 %.
 
@@ -69,7 +69,8 @@ routing weights), `make picture` (rewrites doc/tsense_layout.png from the
 built layout with KLayout), `make views` (copies the rebuilt LEF abstract to
 views/tsense.lef), `make va-fit` (refits the Verilog-A model's parameters on
 the extracted netlist, views/tsense_fit.vams), `make pull-up` (M12's current
-at ff, 55 °C and 2.0 V, for doc/tsense.rst), `make datasheet` (every
+at ff, 55 °C and 2.0 V, for doc/tsense.rst), `make noise-share` (the
+reading's noise by device at sf, ff, tt and fs, for doc/tsense.rst), `make datasheet` (every
 parameter of cace/tsense.yaml through CACE on the extracted netlist, which
 rewrites doc/datasheet.md and its plots; it runs the front end's sign-off
 first where build/signoff/tsense/report.json is missing or older than the
@@ -118,22 +119,31 @@ list is signed off.
 ## Run times
 
 Measured on this machine with `time`, or with the per-configuration times
-that `make signoff` prints. The rows marked 2 cores ran under
-`taskset -c 0,1`.
+that `make signoff` prints, in commit order. The rows marked 2 cores ran
+under `taskset -c 0,1`. The 2-core run at 925d874 took 568 s for mirror,
+635 s for tsense, 204 s for pnp_array, 189 s for cap_array and 129 s for
+res_array. Two changes brought it under 30 minutes with every row, corner,
+sample and fault kept: the mirror's range and offset benches solve all their
+cells in one sweep, where a sweep a cell solved every other cell at each of
+its points too, and each configuration's faults rebuild only the cells of
+their own list (`make layout-pnp_array` and the like) on their copy, where
+`make layout` rebuilt every cell of every list and the front end.
 
 | run | commit | wall time |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
-| `make cace-op`, inside that run (CACE's extraction of the layout and three op runs) | 07898eb | about 1 min |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 76c22f3 | 22 min 5 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | 76c22f3 | 149 s |
-| `signoff run signoff/res_array.toml`, inside that run | 76c22f3 | 85 s |
-| `signoff run signoff/cap_array.toml`, inside that run | 76c22f3 | 115 s |
-| `signoff run signoff/mirror.toml`, inside that run | 76c22f3 | 378 s |
-| `signoff run signoff/tsense.toml`, inside that run | 76c22f3 | 451 s |
+| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
+| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
 | `signoff run signoff/tsense.toml` alone, after `make`, on 2 cores | a8fe38f | 4 min 29 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores, before the library repairs and the views | de6a8ae | 11 min 28 s |
 | `make mc400` on a fresh clone (the build, then 1,200 temp runs on 8 cores) | 1c5b6b0 | 33 min 13 s |
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 145 ngspice runs in CACE on 8 cores, beside the mc400 run) | 4c23847 | 17 min 4 s |
-| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
-| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
+| `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
+| `make cace-op`, inside that run (CACE's extraction of the layout and three op runs) | 07898eb | about 1 min |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores, at three corners | 925d874 | 33 min 48 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores, at five corners for mirror and tsense | fc554f4 | 17 min 30 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | fc554f4 | 34 s |
+| `signoff run signoff/res_array.toml`, inside that run | fc554f4 | 49 s |
+| `signoff run signoff/cap_array.toml`, inside that run | fc554f4 | 74 s |
+| `signoff run signoff/mirror.toml`, inside that run | fc554f4 | 149 s |
+| `signoff run signoff/tsense.toml`, inside that run | fc554f4 | 541 s |
+| `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside the 2-core CI run) | fc554f4 | 8 min 37 s |

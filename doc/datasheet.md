@@ -8,8 +8,8 @@ CACE run on the layout's extracted netlist.
 
 | run | |
 |---|---|
-| CACE run | RUN_2026-12-20_11-05-29 |
-| commit | 4c23847 |
+| CACE run | RUN_2026-12-20_15-55-09 |
+| commit | fc554f4 |
 | CACE | 2.13.0 |
 | netlist | pex: Magic's extraction of build/gds/tsense.gds with capacitance (CACE's own) |
 | models | sky130A, the corners of the limits file (build/cace/corners.lib) |
@@ -31,22 +31,24 @@ Each row holds over its own corners, conditions and samples, as the limits
 file gives them. Typical is the run at tt without mismatch, at 37 °C and
 1.8 V where the row has it. Margin is the worst value's distance to the
 nearer limit. Sign-off's worst is the row's figure in report.json, from its
-own extraction. CACE's verdict takes each parameter's runs together, so it
-judges a row over a wider set of runs where a parameter holds several rows.
+own extraction. A CACE parameter holds only rows of the same corners,
+conditions and samples, so CACE judges each row over its own runs, and over
+the run without mismatch too where the row takes samples.
 
 | row | conditions | minimum | typical | maximum | unit | limit | worst | margin | sign-off's worst | CACE | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | idd: supply current with EN high, at 37 °C | all corners | 198.19 | 227.97 | 268.21 | nA | ≤ 800 | 268.21 (ff) | 531.79 | 268.21 | Pass | met |
 | slope: least-squares slope of VBE - VBE8 over 25 to 45 °C against (k/q) ln 8 | all corners | 0.5992 | 0.75383 | 0.9058 | % | ≥ -3, ≤ 3 | 0.9058 (ff) | 2.0942 | 0.9058 | Pass | met |
-| trim: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C | all corners; 40 samples | -0.10878 | -0.00038464 | 0.074091 | °C | ≥ -1, ≤ 1 | -0.10878 (ff sample 5) | 0.89122 | -0.14834 | Pass | met |
-| supply_shift: largest reading change over VDD 1.6 to 2.0 V from the 1.8 V reading | all corners; 25, 37, 45 °C | 0.09772 | 0.098478 | 0.10188 | °C | ≤ 0.5 | 0.10188 (ss 25 °C) | 0.39812 | 0.10187 | Pass | met |
+| trim: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C | tt, ss, ff; 40 samples | -0.10878 | -0.00038464 | 0.074091 | °C | ≥ -1, ≤ 1 | -0.10878 (ff sample 5) | 0.89122 | -0.14834 | Pass | met |
+| trim_skew: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C, at the skewed corners without mismatch | sf, fs | -0.013615 | – | 0.0045139 | °C | ≥ -1, ≤ 1 | -0.013615 (sf) | 0.98638 | -0.013613 | Pass | met |
+| supply_shift: largest reading change over VDD 1.6 to 2.0 V from the 1.8 V reading | all corners; 25, 37, 45 °C | 0.095371 | 0.098478 | 0.10323 | °C | ≤ 0.5 | 0.10323 (sf 25 °C) | 0.39677 | 0.10323 | Pass | met |
 | settle_vbe: VBE error 500 µs after EN rises from zero state, against the live operating point | ss; 25 °C | 2.9831e-05 | 2.9831e-05 | 2.9831e-05 | % | ≤ 1 | 2.9831e-05 (ss 25 °C) | 0.99997 | 2.9292e-05 | Pass | met |
 | settle_dvbe: VBE - VBE8 error 500 µs after EN rises from zero state, against the live operating point | ss; 25 °C | 0.0012867 | 0.0012867 | 0.0012867 | % | ≤ 1 | 0.0012867 (ss 25 °C) | 0.99871 | 0.0012837 | Pass | met |
 | area: layout area of the front end | layout | 26504 | 26504 | 26504 | um2 | ≤ 30000 | 26504 (the bounding box of tsense) | 3496.1 | 26504 | Pass | met |
-| resolution: 3 sigma reading noise of the front end, from its output noise through the readout sensitivities | all corners | 0.35322 | 0.36913 | 0.38338 | °C | ≤ 1 | 0.38338 (ff) | 0.61662 | 0.38296 | Pass | met |
+| resolution: 3 sigma reading noise of the front end, from its output noise through the readout sensitivities | all corners | 0.31842 | 0.36913 | 0.49018 | °C | ≤ 1 | 0.49018 (sf) | 0.50982 | 0.48985 | Pass | met |
 | va_vbe: largest VBE difference between the Verilog-A model and the extracted netlist | tt; 25, 37, 45 °C | 0.00063341 | 0.0026509 | 0.0032783 | mV | ≤ 2 | 0.0032783 (tt 45 °C) | 1.9967 | 0.0032772 | Pass | met |
 | va_dvbe: largest VBE - VBE8 difference between the Verilog-A model and the extracted netlist | tt; 25, 37, 45 °C | 0.00039039 | 0.0018743 | 0.0036614 | mV | ≤ 2 | 0.0036614 (tt 25 °C) | 1.9963 | 0.0036624 | Pass | met |
-| wide: signed worst reading error over 0 to 55 °C after the 37 °C trim, for body-worn use | all corners; 40 samples | -0.36608 | -0.008075 | 0.23088 | °C | ≥ -1, ≤ 1 | -0.36608 (ff sample 5) | 0.63392 | -0.4404 | Pass | met (stretch) |
+| wide: signed worst reading error over 0 to 55 °C after the 37 °C trim, for body-worn use | tt, ss, ff; 40 samples | -0.36608 | -0.008075 | 0.23088 | °C | ≥ -1, ≤ 1 | -0.36608 (ff sample 5) | 0.63392 | -0.4404 | Pass | met (stretch) |
 | offset: spread of VBE - VBE8 at 37 °C over mismatch (3 sigma at most 1.0 mV) | tt; 40 samples (sigma) | 0.23664 | 0.23664 | 0.23664 | mV | ≤ 0.333 | 0.23664 (tt, sigma of 40 samples) | 0.096361 | 0.28611 | Pass | met (stretch) |
 | psrr: supply rejection of VBE at 1 kHz | all corners | 52.76 | 53.182 | 53.559 | dB | ≥ 40 | 52.76 (ss) | 12.76 | 52.6 | Pass | met (stretch) |
 
@@ -56,7 +58,7 @@ The supply current, greatest over the corners, against sign-off's worst: idd: 26
 
 ## Plots
 
-Reading error after the one-point trim at 37 °C, at tt, ss and ff: the run
+Reading error after the one-point trim at 37 °C, at tt, ss, ff: the run
 without mismatch in black and the mismatch samples in blue. The band is the
 ±1 °C of the trim row, and the grey span the 25 to 45 °C that it covers.
 
