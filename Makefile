@@ -133,7 +133,7 @@ hand-check: build/gds/res_ptat.gds build/gds/cap_hold.gds build/gds/mirror_n_sim
 	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	signoff extract signoff/mirror.toml mirror_n_simple_1to4 >> build/log/extract.log 2>&1 \
 	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
-	python3 benches/hand_check.py build/extracted
+	python3 studies/hand_check.py build/extracted
 
 test: all
 	status=0; \
@@ -142,8 +142,8 @@ test: all
 	exit $$status
 
 tolerance: all
-	tclsh benches/pnp_array/tolerance.tcl
-	tclsh benches/tsense/tolerance.tcl
+	tclsh studies/pnp_array/tolerance.tcl
+	tclsh studies/tsense/tolerance.tcl
 
 # FRONT-END DESIGN
 
@@ -158,20 +158,20 @@ calibrate: all
 	    --run "signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0"
 
 resistor-tc: all
-	python3 benches/tsense/resistor_tc.py
+	python3 studies/tsense/resistor_tc.py
 
 # M12's current at ff, 55 °C and 2.0 V, from sizing and from the op bench
 .PHONY: pull-up
 pull-up: all
-	python3 benches/tsense/pull_up.py
+	python3 studies/tsense/pull_up.py
 
 # The reading's noise by device at sf, ff, tt and fs, on the extracted netlist
 .PHONY: noise-share
 noise-share: all
-	python3 benches/tsense/noise_share.py
+	python3 studies/tsense/noise_share.py
 
 cap-weights:
-	python3 benches/cap_array/weights/fit.py
+	python3 studies/cap_array/weights/fit.py
 
 # The committed abstract of the front end, which sign-off holds equal to the
 # one the layout script writes
@@ -215,7 +215,7 @@ cace-op: all build/cace/corners.lib build/signoff/tsense/report.json
 # 400 mismatch samples of the temperature bench at each corner, on the
 # extracted netlist; about half an hour on 8 cores, and not part of CI
 mc400: all
-	python3 benches/tsense/mc400.py
+	python3 studies/tsense/mc400.py
 
 # SIGN-OFF
 

@@ -42,7 +42,7 @@ ends along their own tracks, and where they run out of track, adds dead-end
 balance wires on free tracks beside the dummy rows or in an extra channel
 outside them. The weights are a least-squares fit to Magic extractions of
 170 random arrays and the seven listed cells (``make cap-weights``,
-benches/cap_array/weights/fit.py, which also checks the balance on 85 fresh
+studies/cap_array/weights/fit.py, which also checks the balance on 85 fresh
 arrays). The committed block is one round of the fit, at commit c450f8b.
 Because the routing depends on the weights, a refit moves them. In the run of
 ``make cap-weights`` at commit afaf680 the block with dummies came back the
@@ -155,7 +155,7 @@ refusal, and its validation counts them as unbalanced.
 A balanced plan still carries the error of the fitted weights, which shrinks
 more slowly than the unit's capacitance, so small units miss the row too.
 The generator refuses a w or l under 4.5 µm with dummies and under 11 µm
-without. We set these bounds with benches/cap_array/weights/bound.py, which
+without. We set these bounds with studies/cap_array/weights/bound.py, which
 builds and extracts each pattern at w = l as the weights fit does and gives
 the error of B per unit against A at the card's typical value. Its search
 holds every pattern of the arrays of up to nine units (one of each pair that
@@ -166,7 +166,7 @@ sample of 240 of them, measured once at 2 µm with a scratch script before the
 bound was set, came out within ±1.07 % where balanced, against +1.85 % for
 the worst pattern of the search at that size.
 
-.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 benches/cap_array/weights/bound.py`` on the working tree that became commit 51a52e5
+.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 studies/cap_array/weights/bound.py`` on the working tree that became commit 51a52e5
    :header-rows: 1
 
    * - options
@@ -409,7 +409,7 @@ card's 0.15 µm growth of each side is its perimeter term.
 The devices match the card. The extracted wiring adds 5.1 %, and nearly all
 of it is not ours. Magic extracts 64.3 fF of metal4-to-metal3 capacitance
 beside the device on a lone kit unit of 27 x 27 µm, with no wiring of ours at
-all (4.4 % of its 1.474 pF, from benches/cap_array/lone_unit.tcl). The
+all (4.4 % of its 1.474 pF, from studies/cap_array/lone_unit.tcl). The
 array's own wiring, balance wires included, is the remaining 0.7 %.
 Every unit carries the same term, so ratios do not see it, but an absolute
 capacitance read from signoff's netlists is about 5 % above the card. The

@@ -211,7 +211,7 @@ limit of the specification was eased for any fix.
        will include it, which lowers the kT/C noise a little and lengthens
        the hold capacitors' time constants by 5 %.
      - make hand-check prints the devices alone and the whole group;
-       benches/cap_array/lone_unit.tcl extracts the lone unit.
+       studies/cap_array/lone_unit.tcl extracts the lone unit.
      - Yes, recorded.
    * - 15
      - Work on the mirrors: the sweep's 1:1 mirrors, two units of 20/1 µm a
@@ -368,7 +368,7 @@ limit of the specification was eased for any fix.
        fails at make layout.
      - signoff run signoff/cap_array.toml at commit 51a52e5:
        cap_1to2_2x3_min, cap_1to7_4x4_min and cap_1to7_4x4_min_ringless at
-       the bound, worst +0.461 % at ff. benches/cap_array/weights/bound.py
+       the bound, worst +0.461 % at ff. studies/cap_array/weights/bound.py
        reruns the search.
      - Yes.
    * - 21

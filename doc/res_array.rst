@@ -408,7 +408,7 @@ temperature coefficient, ten times.
      - yes
 
 The 0.04 % is the extracted wiring of the jumpers and ports. These figures
-predate the taps. benches/hand_check.py now reads the ports of the extracted
+predate the taps. studies/hand_check.py now reads the ports of the extracted
 subcircuit, puts A1 and A2 on the bench and leaves each junction tap on a
 node of its own. At commit 08163a1 it gave 631.6 kΩ for the tapped res_ptat
 against 631.2 kΩ from the kit's equations, +0.06 %.

@@ -124,7 +124,7 @@ ff, 55 °C and 2.0 V, 21 ppm of the branch current (model/sizing.py, 377ba4e).
 M12 conducts while the core runs, because M13 holds its source at VDD and its
 gate sits at the NMOS gate, about 1 V. Its current adds to the supply current
 but not to the branches. The figures at ff, 55 °C and 2.0 V are from ``make
-pull-up`` (benches/tsense/pull_up.py) at commit 51a52e5, which prints both rows.
+pull-up`` (studies/tsense/pull_up.py) at commit 51a52e5, which prints both rows.
 
 .. list-table:: Current of M12 at ff, 55 °C and 2.0 V
    :header-rows: 1
@@ -765,7 +765,7 @@ Between the schematic and the extracted netlist:
 Noise by device
 ~~~~~~~~~~~~~~~
 
-``make noise-share`` (benches/tsense/noise_share.py) runs the noise bench
+``make noise-share`` (studies/tsense/noise_share.py) runs the noise bench
 through ``signoff sim`` at sf, ff, tt and fs on the extracted netlist, and
 then the same deck once more with the reading itself as the noise output: two
 controlled sources weigh VBE by ∂T/∂VBE + ∂T/∂ΔVBE and VBE8 by -∂T/∂ΔVBE at
@@ -1229,7 +1229,7 @@ cannot rot unseen.
 
 ``make mc400`` runs the temperature bench through ``signoff sim`` with 400
 fixed-seed samples (seeds 1 to 400) at tt, ss and ff on sign-off's extracted
-netlist, and benches/tsense/mc400.py writes doc/tsense_mc400.rst from each
+netlist, and studies/tsense/mc400.py writes doc/tsense_mc400.rst from each
 sample's own figures. It checks each sample's seed in its deck, and its trim
 and wide figures against the values that ``signoff sim`` wrote. It is not
 part of CI.

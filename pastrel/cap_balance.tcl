@@ -6,7 +6,7 @@ namespace eval pastrel {
     # plates, beside the other group's wire or its own on the other track,
     # and beside the guard ring; then per um of each spine, and per unit in
     # the first column and in the outer rows. The block is the output of
-    # make cap-weights (benches/cap_array/weights/fit.py) at commit c450f8b.
+    # make cap-weights (studies/cap_array/weights/fit.py) at commit c450f8b.
     # The routing it is fitted on depends on it, so a refit moves it. In the
     # run of make cap-weights at commit afaf680 the block with dummies came
     # back the same to two decimals, and the block without dummies moved by

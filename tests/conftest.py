@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches" / "tsense")]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches" / "tsense"), str(ROOT / "studies" / "tsense")]
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "cap_array" / "weights"))
+sys.path.insert(0, str(ROOT / "studies" / "cap_array" / "weights"))
 
 import bound  # noqa: E402
 import fit as weights  # noqa: E402

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "tsense"))
+sys.path.insert(0, str(ROOT / "studies" / "tsense"))
 
 import noise_share  # noqa: E402
 from noise_share import StudyError  # noqa: E402

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "tsense"))
+sys.path.insert(0, str(ROOT / "studies" / "tsense"))
 
 import pull_up  # noqa: E402
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "tsense"))
+sys.path.insert(0, str(ROOT / "studies" / "tsense"))
 
 import resistor_tc  # noqa: E402
 import sizing  # noqa: E402

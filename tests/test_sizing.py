@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches" / "tsense"))
+sys.path.insert(0, str(ROOT / "studies" / "tsense"))
 
 import pull_up  # noqa: E402
 import sizing  # noqa: E402

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches pnp_array tolerance.tcl]
+source [file join $root studies pnp_array tolerance.tcl]
 
 set cells {pnp_array_n2 pnp_array_n3}
 

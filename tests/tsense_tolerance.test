@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches tsense tolerance.tcl]
+source [file join $root studies tsense tolerance.tcl]
 
 set work [file join $root build tests tsense_tolerance]
 file delete -force $work

@@ -110,7 +110,8 @@ list is signed off.
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
 | check/ | the project's own checks: the PNP array geometry, the resistor lengths and the front end's probe labels |
-| benches/ | testbench decks and xschem testbenches, their figures script, and the studies |
+| benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
+| studies/ | the studies behind the design notes' figures: solver tolerances, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
 | cace/ | the CACE datasheet and its templates, both written by generate.py, and the scripts that CACE runs and that write doc/datasheet.md |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
