@@ -150,12 +150,12 @@ tolerance: all
 sizing:
 	cd model && python3 sizing.py --write
 
-# The readout's batch coefficients come from the typical corner, on the
-# schematic until the layout exists.
+# The readout's batch coefficients come from the typical corner's extracted
+# netlist.
 calibrate: all
-	signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0
+	signoff sim signoff/tsense.toml temp --corner tt --samples 0
 	cd model && python3 calibrate.py ../build/signoff/tsense.sim.temp/spec/temp/tt \
-	    --run "signoff sim signoff/tsense.toml temp --corner tt --schematic --samples 0"
+	    --run "signoff sim signoff/tsense.toml temp --corner tt --samples 0"
 
 resistor-tc: all
 	python3 studies/tsense/resistor_tc.py
