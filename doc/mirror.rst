@@ -458,6 +458,19 @@ the specification:
      - −0.004
      - −0.004
      - 0.996
+   * - mirror_n_cascode_1to4_w1_l0p5 (added at commit a383cd4)
+     - +0.197
+     - +0.186
+     - +0.210
+     - +0.213
+     - +0.182
+     - 0.787
+
+The last row is from ``signoff run signoff/mirror.toml`` at commit 6d2981d,
+which ended SIGNOFF PASS with 36 cells and gave every other row above to
+three decimals. That mirror's units have a tenth of the W/L of the 20/1 µm
+units, so they carry 100 nA at a far higher current density, the cascode's
+output resistance is lower and the error larger.
 
 The skewed corners move the NMOS cascodes' error by at most 0.008 points
 from tt, up at sf and down at fs, and the PMOS cascodes' the other way.
@@ -550,8 +563,13 @@ OUT hangs on one swept source through its own sense source, so one sweep of
 before, and every point of every sweep then solved the other 18 mirrors as
 well. At commit fc554f4 a run takes about 12 s of one core where it took
 about 157 s, and every error of the 19 mirrors at the five corners agrees
-with the earlier deck within 1e-5 points. The table gives the 1:1 mirrors at
-tt. The other ratios are within 0.8 points of these, and ss, ff, sf and fs
+with the earlier deck within 1e-5 points. A trial of the earlier deck with
+the cascode NMOS 1:4 of 1/0.5 µm units added needed gmin stepping at every
+point of that mirror's sweep at ss and took 29 min 34 s, against the 30
+minutes that sign-off allows a run. The one-sweep deck with that mirror in
+the list (commit 6d2981d) solved every point at ss without gmin stepping, and
+the ngspice run took 7.1 s of wall time on this machine. The table gives the
+1:1 mirrors at tt. The other ratios are within 0.8 points of these, and ss, ff, sf and fs
 within 0.7 points of tt (CI run at commit fc554f4).
 
 .. list-table:: Output error against OUT's distance from the source rail, tt (%)
@@ -667,7 +685,7 @@ where the cascode's output resistance tells.
    * - range_cascode
      - the same for each cascode mirror and block
      - 1 %
-     - 0.185 % (sf)
+     - 0.290 % (sf, the cascode 1:4 of 1/0.5 µm units, commit 6d2981d), 0.185 % of the 20/1 µm ones
      - yes
    * - headroom_mirror
      - smallest drain-source voltage of the cascode mirrors' mirror devices

@@ -251,11 +251,59 @@ The readout is the usual ratiometric form
 
     μ = α ΔVBE / (VBE + α ΔVBE),   T = A μ + B
 
-model/calibrate.py fits α, A and B once, on the typical corner over 25 to 45 °C,
-and writes model/coefficients.json (α = 12.658, A = 607.31 °C, B = -294.33 °C,
-largest fit residual 0.0003 °C). Each part then gets a one-point trim at 37 °C,
-which removes its offset. The same coefficients serve every corner and every
-mismatch sample, as they would in production.
+model/calibrate.py fits α, A and B once, on the typical corner's extracted
+netlist over 25 to 45 °C, and writes model/coefficients.json. ``make
+calibrate`` at commit a383cd4 gave α = 12.65821, A = 607.3143 °C and
+B = -294.3279 °C, with a largest fit residual of 0.0003 °C. Each part then
+gets a one-point trim at 37 °C, which removes its offset. The same
+coefficients serve every corner and every mismatch sample, as they would in
+production.
+
+Until that commit the coefficients came from the schematic (``signoff sim
+--schematic`` at commit 9f04f17: α = 12.65815, A = 607.3140 °C,
+B = -294.3270 °C), because the layout did not exist when they were first
+fitted. The extraction adds capacitance only, so the temperature deck's
+outputs at tt hardly differ, and the refit moved no row by more than
+0.00002 °C:
+
+.. list-table:: Trim and wide rows with each set of coefficients (°C)
+   :header-rows: 1
+
+   * - row
+     - corner
+     - schematic coefficients (CI run at fc554f4)
+     - extracted coefficients (signoff run at 6d2981d)
+   * - error after trim, 40 samples
+     - tt
+     - -0.12745 to +0.08985
+     - -0.12745 to +0.08985
+   * - error after trim, 40 samples
+     - ss
+     - -0.10690 to +0.10935
+     - -0.10690 to +0.10935
+   * - error after trim, 40 samples
+     - ff
+     - -0.14834 to +0.06929
+     - -0.14834 to +0.06929
+   * - error after trim, without mismatch
+     - sf, fs
+     - -0.01361, +0.00451
+     - -0.01361, +0.00451
+   * - error over 0 to 55 °C, 40 samples
+     - tt
+     - -0.37122 to +0.26684
+     - -0.37123 to +0.26683
+   * - error over 0 to 55 °C, 40 samples
+     - ss
+     - -0.30302 to +0.33226
+     - -0.30303 to +0.33225
+   * - error over 0 to 55 °C, 40 samples
+     - ff
+     - -0.44040 to +0.19833
+     - -0.44042 to +0.19832
+
+The other rows that read the model (supply shift, resolution, ADC load) agree
+to the five digits shown in both runs.
 
 benches/tsense/figures.py reads what each bench wrote and prints the figures.
 It refuses a missing file, a temperature point missing, repeated or not of
