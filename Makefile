@@ -50,7 +50,7 @@ build/mag/tsense.mag build/gds/tsense.gds build/lef/tsense.lef: layout/tsense.tc
 # SCHEMATIC
 
 schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/bench/tsense_%.spice) \
-    build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp \
+    build/bench/pnp_array_dvbe.sp build/bench/res_array_ratio.sp build/bench/cap_array_ratio.sp \
     build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_headroom.sp \
     build/bench/mirror_range.sp build/bench/mirror_offset.sp
 
@@ -58,6 +58,10 @@ build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LIST
 	@mkdir -p build/spice
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@
+
+build/bench/pnp_array_dvbe.sp: benches/pnp_array/dvbe.tcl benches/deck.tcl cells/pnp_array.txt schematic/cell_list.tcl
+	@mkdir -p build/bench
+	tclsh $< cells/pnp_array.txt $@
 
 build/bench/%_ratio.sp: benches/%/ratio.tcl benches/deck.tcl cells/%.txt schematic/cell_list.tcl
 	@mkdir -p build/bench

@@ -128,8 +128,8 @@ test ring-outside-order {the cell left outside may come first} {
 
 # BUILT ARRAYS
 
-foreach cell {pnp_array_n1 pnp_array_n2 pnp_array_n3 pnp_array_n4
-              pnp_array_n5 pnp_array_n6 pnp_array_n7 pnp_array_n8 pnp_array_n8_small} {
+source [file join $root schematic cell_list.tcl]
+foreach {cell parameters} [read_cells [file join $root cells pnp_array.txt]] {
     test clean-$cell "built $cell passes" {
         findings_of [file join $root build mag $cell.mag]
     } {}

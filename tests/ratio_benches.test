@@ -6,7 +6,7 @@ set work [file join $root build tests ratio_benches]
 file delete -force $work
 file mkdir $work
 
-proc write_deck {kind list_text} {
+proc write_deck {kind list_text {script ratio.tcl}} {
     global root work
     set list_path [file join $work $kind.txt]
     set handle [open $list_path w]
@@ -14,7 +14,7 @@ proc write_deck {kind list_text} {
     close $handle
     set deck [file join $work $kind.sp]
     file delete -force $deck
-    set failed [catch {exec tclsh [file join $root benches $kind ratio.tcl] $list_path $deck 2>@1}]
+    set failed [catch {exec tclsh [file join $root benches $kind $script] $list_path $deck 2>@1}]
     set text ""
     if {[file exists $deck]} {
         set handle [open $deck]
@@ -23,6 +23,81 @@ proc write_deck {kind list_text} {
     }
     return [list $failed $text]
 }
+
+# PNP ARRAYS
+
+proc write_dvbe_deck {list_text} {
+    write_deck pnp_array $list_text dvbe.tcl
+}
+
+set pnp_arrays "cell_pa  generator pnp_array  n 2  unit W3p40L3p40
+cell_pb  generator pnp_array  n 8  unit W0p68L0p68
+cell_pc  generator pnp_array  n 3"
+
+test pnp-every-cell {each array is placed, driven on both sides and printed under its name} {
+    lassign [write_dvbe_deck $pnp_arrays] failed text
+    set found {}
+    foreach cell {cell_pa cell_pb cell_pc} {
+        lappend found [regexp "\nX$cell ${cell}_ea ${cell}_eb 0 $cell\n" $text] \
+            [regexp "\nI${cell}_a 0 ${cell}_ea \\S+\nI${cell}_b 0 ${cell}_eb \\S+\n" $text] \
+            [regexp "\necho $cell\nlet difference = v\\(${cell}_ea\\) - v\\(${cell}_eb\\)\n" $text]
+    }
+    list $failed $found [regexp -all {\nprint slope_err_pct\n} $text]
+} {0 {1 1 1 1 1 1 1 1 1} 3}
+
+test pnp-slope {the slope is fitted over 25 to 45 C and held against (k/q) ln N of its own array} {
+    lassign [write_dvbe_deck $pnp_arrays] failed text
+    list $failed [regexp {\ndc temp 25 45 1\nlet t = "temp-sweep"\n} $text] \
+        [regexp -all {8\.617333262e-5 \* ln\(2\)} $text] [regexp -all {8\.617333262e-5 \* ln\(8\)} $text] \
+        [regexp -all {8\.617333262e-5 \* ln\(3\)} $text]
+} {0 1 1 1 1}
+
+test pnp-density {the small unit runs at the large unit's current density, and a unit left out is the large one} {
+    lassign [write_dvbe_deck $pnp_arrays] failed text
+    list $failed [regexp {Icell_pa_a 0 cell_pa_ea 1\.5e-07\n} $text] [regexp {Icell_pb_b 0 cell_pb_eb 6e-09\n} $text] \
+        [regexp {Icell_pc_a 0 cell_pc_ea 1\.5e-07\n} $text]
+} {0 1 1 1}
+
+test pnp-one-to-one {a 1:1 array is left out, as it has no VBE difference} {
+    lassign [write_dvbe_deck "cell_pd  generator pnp_array  n 1  unit W3p40L3p40
+$pnp_arrays"] failed text
+    list $failed [regexp {cell_pd} $text] [regexp -all {\nX} $text]
+} {0 0 3}
+
+test pnp-no-array {a list of 1:1 arrays alone fails and writes no deck} {
+    write_dvbe_deck "cell_pd  generator pnp_array  n 1  unit W3p40L3p40"
+} {1 {}}
+
+test pnp-empty {a list of no cells fails} {
+    write_dvbe_deck "# cell  parameters"
+} {1 {}}
+
+foreach {label value} {zero 0 nine 9 word eight fraction 2.5} {
+    test pnp-n-$label "n $value fails" {
+        write_dvbe_deck "cell_pe  generator pnp_array  n $value  unit W3p40L3p40"
+    } {1 {}}
+}
+
+test pnp-n-eight {n 8 is written} {
+    lindex [write_dvbe_deck "cell_pf  generator pnp_array  n 8  unit W3p40L3p40"] 0
+} 0
+
+test pnp-unit {a unit that is not a W and L size fails} {
+    write_dvbe_deck "cell_pg  generator pnp_array  n 2  unit large"
+} {1 {}}
+
+test pnp-wrong-generator {a cell of another generator fails} {
+    lindex [write_dvbe_deck "cell_ph  generator res_array  groups {A 1 B 1}  w 0.69  l 6.9"] 0
+} 1
+
+test pnp-garbled {a line with a key and no value fails} {
+    write_dvbe_deck "cell_pi  generator pnp_array  n 2  unit"
+} {1 {}}
+
+test pnp-missing {a missing list fails} {
+    global root work
+    catch {exec tclsh [file join $root benches pnp_array dvbe.tcl] [file join $work none.txt] [file join $work none.sp] 2>@1}
+} 1
 
 # RESISTORS
 

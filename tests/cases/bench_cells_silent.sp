@@ -1,0 +1,12 @@
+* both arrays placed, a figure for the first alone
+
+Xcell_a cell_a_A1 cell_a_A2 cell_a_B1 cell_a_B2 0 cell_a
+Xcell_ab cell_ab_ea cell_ab_eb 0 cell_ab
+
+.control
+op
+echo cell_a
+print v(cell_a_A1)
+.endc
+
+.end
