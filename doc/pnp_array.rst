@@ -134,12 +134,17 @@ signoff/pnp_array.toml plant the same errors in the generator and expect
 Results
 -------
 
-The dvbe bench (benches/pnp_array/dvbe.sp) drives equal emitter currents into
-both sides, 150 nA for the W3p40L3p40 arrays and 6 nA for pnp_array_n8_small,
-which is the same current density. It sweeps 25 to 45 °C and fits the slope of
-VBE(A) − VBE(B) against (k/q)·ln N. The specification's row is ±3 %.
+The dvbe bench drives equal emitter currents into both sides of every array
+with N of 2 or more, 150 nA for the W3p40L3p40 arrays and 6 nA for the
+W0p68L0p68 arrays, which is the same current density. It sweeps 25 to 45 °C
+and fits the slope of VBE(A) − VBE(B) against (k/q)·ln N. The specification's
+row is ±3 %. The deck is written from cells/pnp_array.txt by
+benches/pnp_array/dvbe.tcl (``make`` puts it in build/bench/pnp_array_dvbe.sp),
+so an array added to the list is measured without an edit to the bench. The
+1:1 array has no VBE difference and is left out, so it is signed off on DRC,
+LVS and extraction alone.
 
-.. list-table:: Slope error after extraction, from ``signoff run signoff/pnp_array.toml`` at commit 30e4486 (SIGNOFF PASS)
+.. list-table:: Slope error after extraction, from ``signoff run signoff/pnp_array.toml -j 2`` at commit 3b18896 (SIGNOFF PASS)
    :header-rows: 1
 
    * - cell
@@ -187,8 +192,23 @@ VBE(A) − VBE(B) against (k/q)·ln N. The specification's row is ±3 %.
      - 1.146
      - 1.094
      - 1.198
+   * - pnp_array_n2_small
+     - 334.5
+     - 2.513
+     - 2.350
+     - 2.680
+   * - pnp_array_n4_small
+     - 491.5
+     - 2.281
+     - 2.095
+     - 2.472
+   * - pnp_array_n6_small
+     - 491.5
+     - 2.127
+     - 1.925
+     - 2.334
    * - pnp_array_n8_small
-     - 491.6
+     - 491.5
      - 2.008
      - 1.795
      - 2.228
@@ -197,11 +217,16 @@ Every array is clean in the kit's DRC (KLayout and Magic's full rules) and
 matches its schematic in LVS in the same run. The slope errors sit about 1 %
 above (k/q)·ln N for the large unit, close to the +1.1 % that the design
 review found for the kit's model alone with ideal equal currents at 100 nA.
-The small unit uses
-about 2 % of the 3 % budget. With 150 nA on the small unit too,
-``signoff sim signoff/pnp_array.toml dvbe --corner tt`` gave 3.89 % for it,
-because its current density was 25 times higher. The small unit is therefore
-benched at the large unit's density and must be biased that way in use.
+
+The small unit reads 0.9 to 1.2 points higher than the large unit at the
+same N at tt, and among the arrays of even N the error of both units grows as
+N falls. The small-unit arrays range from 1.795 % (N = 8 at ss) to
+2.680 % (N = 2 at ff), so the 1:2 array keeps 0.32 points of the ±3 % limit
+at its worst corner. With 150 nA on the small unit,
+``signoff sim signoff/pnp_array.toml dvbe --corner tt`` gave 3.89 % for
+pnp_array_n8_small, because its current density was 25 times higher. The
+small unit is therefore benched at the large unit's density and must be
+biased that way in use.
 
 The solver tolerance study of design review finding 1 is in
 doc/pnp_array_tolerance.rst.

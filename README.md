@@ -24,7 +24,7 @@ Every part not built yet is a row of signoff/pending.
 
 | part | state | design note |
 |---|---|---|
-| pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
+| pnp_array, N = 1 to 8 and small-unit arrays at N = 2, 4, 6 and 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
 | res_array, 19 ratio cells (five at the shortest length, 0.51 µm) and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
 | cap_array, 2x2 to 4x4, the front end's hold capacitors with and without the tap ring, and three cells at the smallest unit (4.5 µm with dummies, 11 µm without) | built, SIGNOFF PASS | doc/cap_array.rst |
 | mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
@@ -34,7 +34,9 @@ Every part not built yet is a row of signoff/pending.
 
 A row of each configuration reads every cell through a bench, except the
 device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
-signed off on DRC, LVS and extraction alone.
+signed off on DRC, LVS and extraction alone. tests/bench_cells.test fails on
+any other listed cell that no deck of its configuration places and prints a
+figure for.
 
 ## Commands
 
@@ -109,7 +111,7 @@ list is signed off.
 | layout/ | the layout drivers: build.tcl for the library's cells, tsense.tcl for the front end, and picture.py for its picture |
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
-| check/ | the project's own checks: the PNP array geometry, the resistor lengths and the front end's probe labels |
+| check/ | the project's own checks: the PNP array geometry, the resistor lengths, the front end's probe labels and the cells that each configuration's benches read |
 | benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
 | studies/ | the studies behind the design notes' figures: solver tolerances, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
@@ -148,3 +150,5 @@ their own list (`make layout-pnp_array` and the like) on their copy, where
 | `signoff run signoff/mirror.toml`, inside that run | fc554f4 | 149 s |
 | `signoff run signoff/tsense.toml`, inside that run | fc554f4 | 541 s |
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside the 2-core CI run) | fc554f4 | 8 min 37 s |
+| `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 9 arrays and the hand-written dvbe deck | 5cc20a0 | 33 s |
+| `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 12 arrays and the dvbe deck written from the list | 3b18896 | 42 s |
