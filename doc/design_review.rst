@@ -15,7 +15,9 @@ cells that the project does not build, and with bad parameters, added rows
 18 to 21, and the CACE datasheet rows 22 and 23. A review of the parts
 added after the front end was signed off (the skewed corners, the duty
 cycle, the datasheet's Tcl runner and the release) gave rows C1 to C5, each
-listed here once its issue closes it. The front end's
+listed here once its issue closes it. A review of the extracted front end
+and a second trial of the library's cells at the edges of their parameters
+gave rows 24 to 29. The front end's
 figures in rows 1 to 12 are from ``signoff run signoff/tsense.toml`` at
 commit 9f04f17, on the schematic. The same rows are met after extraction of
 the layout at commit a8fe38f (doc/tsense.rst, Results after extraction). No
@@ -413,6 +415,48 @@ limit of the specification was eased for any fix.
      - The CACE temp deck on sign-off's netlist gives sign-off's sample 1 to
        the last digit (doc/tsense.rst, Datasheet); make mc400
        (doc/tsense_mc400.rst).
+     - Yes.
+   * - 26
+     - benches/pnp_array/dvbe.sp listed its arrays by hand, so an array added
+       to cells/pnp_array.txt signed off unmeasured, with sign-off's note of
+       cells that no bench measured as the only sign. Small-unit arrays at
+       N = 2, 4 and 6 (not built then) gave slope errors of +2.68, +2.47 and
+       +2.33 % at ff against ±3 % in a trial.
+     - medium
+     - benches/pnp_array/dvbe.tcl writes the deck from the cell list, and
+       the small-unit arrays at N = 2, 4 and 6 are built and read by it.
+       check/bench_cells.tcl fails on a listed cell that no deck of its
+       configuration places and prints a figure for, except the cells that
+       the README names.
+     - tests/bench_cells.test on every cell list; tests/ratio_benches.test
+       for the writer; ``signoff run signoff/pnp_array.toml`` at commit
+       3b18896 (doc/pnp_array.rst).
+     - Yes.
+   * - 27
+     - With one legal cell added to the mirror list (a cascode NMOS 1:4 of
+       1/0.5 µm units), every point of that mirror's sweep in the range
+       bench needed gmin stepping at ss, and the run took 29 min 34 s
+       against sign-off's 30 minutes for one run. The deck swept each mirror
+       on its own, and each sweep solved every other mirror too.
+     - medium
+     - Every mirror's OUT hangs on one swept source, so one sweep serves
+       every mirror. The offset bench's pairs share one sweep the same way.
+       The cell is in the list.
+     - ``signoff run signoff/mirror.toml`` at commit 6d2981d: the range run
+       at ss took 7.1 s with no gmin stepping, and every figure of the
+       earlier cells agrees with the earlier deck within 1e-5 points
+       (doc/mirror.rst, Output range).
+     - Yes.
+   * - 28
+     - model/coefficients.json came from ``signoff sim --schematic`` at
+       commit 9f04f17, while the specification's readout model turns
+       extracted-netlist VBE and ΔVBE into °C.
+     - low
+     - ``make calibrate`` fits the coefficients on the extracted netlist at
+       tt. The refit moved no row by more than 0.00002 °C, because the
+       extraction adds capacitance only.
+     - model/coefficients.json names its run at commit a383cd4;
+       doc/tsense.rst (Readout) gives the trim and wide rows with both.
      - Yes.
    * - C1
      - The locked limits gained the row trim_skew, which holds the trim
