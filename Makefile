@@ -54,7 +54,7 @@ schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/
     build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_headroom.sp \
     build/bench/mirror_range.sp build/bench/mirror_offset.sp
 
-build/spice/.stamp: schematic/primitives.tcl schematic/cell_list.tcl $(CELL_LISTS)
+build/spice/.stamp: schematic/primitives.tcl schematic/balance.tcl schematic/cell_list.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@

@@ -95,11 +95,8 @@ proc pastrel::cap_array_check {parameters} {
         error "cap_array: pattern must have $rows rows, got $count in '$pattern'"
     }
     foreach row $pattern {
-        if {![regexp {^[A-Z]+$} $row]} {
-            error "cap_array: pattern row '$row' must be uppercase letters only"
-        }
-        if {[string length $row] != $columns} {
-            error "cap_array: pattern row '$row' must have $columns letters"
+        if {![regexp {^[A-Z]+$} $row] || [string length $row] != $columns} {
+            error "cap_array: pattern row '$row' must be $columns capital letters"
         }
     }
     set groups [lsort -unique [split [join $pattern ""] ""]]
@@ -127,7 +124,7 @@ proc pastrel::cap_array_check {parameters} {
     # A ringless array is drawn to save area over other circuits, and none
     # with dummies has been built or signed off, so that case is refused.
     if {$ring == 0 && $dummies == 1} {
-        error "cap_array: ring 0 needs dummies 0, got dummies '$dummies'"
+        error "cap_array: an array without its tap ring has no dummies, got dummies $dummies"
     }
 
     # Below this side the wiring's share of a unit is too large for the
@@ -199,6 +196,15 @@ proc pastrel::cap_array_track_y {frame dummies k track} {
 # DRAWING
 
 proc pastrel::cap_array {parameters} {
+    set default cap_array
+    if {![catch {dict get $parameters rows} rows] && ![catch {dict get $parameters columns} columns]
+        && [string is integer -strict $rows] && [string is integer -strict $columns]} {
+        set default cap_array_${rows}x$columns
+    }
+    return [naming cap_array [cell_name $parameters $default] [list cap_array_cell $parameters]]
+}
+
+proc pastrel::cap_array_cell {parameters} {
     set checked [cap_array_check $parameters]
     cap_array_balanced $checked
     return [cap_array_draw $checked]

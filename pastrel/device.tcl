@@ -357,6 +357,10 @@ proc pastrel::mos_block {checked rows ports} {
 # SINGLE DEVICE
 
 proc pastrel::device {parameters} {
+    return [naming device [cell_name $parameters device] [list device_cell $parameters]]
+}
+
+proc pastrel::device_cell {parameters} {
     check_keys device $parameters {polarity w l fingers dummies name} {polarity w l}
     set checked [mos_check device $parameters device]
     set name [mos_block $checked [list [list {DRAIN GATE SOURCE}]] {DRAIN GATE SOURCE BODY}]

@@ -73,6 +73,10 @@ proc pastrel::mirror_units {type parameters} {
 # The mirror's gates hang on IN, so in a cascode VB alone sets the
 # headroom. The cascode row stands over the mirror row in the same order.
 proc pastrel::mirror {parameters} {
+    return [naming mirror [cell_name $parameters mirror] [list mirror_cell $parameters]]
+}
+
+proc pastrel::mirror_cell {parameters} {
     variable mirror_outputs
     check_keys mirror $parameters {type polarity ratio units cascode_units w l fingers dummies name} \
         {type polarity w l}

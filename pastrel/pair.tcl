@@ -2,6 +2,10 @@
 # takes two rows, the upper mirrored, so each side also balances gradients
 # across the rows. A split source gives each side its own source net.
 proc pastrel::pair {parameters} {
+    return [naming pair [cell_name $parameters pair] [list pair_cell $parameters]]
+}
+
+proc pastrel::pair_cell {parameters} {
     check_keys pair $parameters {polarity pattern source w l fingers dummies name} {polarity pattern w l}
     set checked [mos_check pair $parameters pair]
 

@@ -68,6 +68,14 @@ proc pastrel::pnp_array_check {parameters} {
 }
 
 proc pastrel::pnp_array {parameters} {
+    set default pnp_array
+    if {![catch {dict get $parameters n} n] && [string is integer -strict $n]} {
+        set default pnp_array_n$n
+    }
+    return [naming pnp_array [cell_name $parameters $default] [list pnp_array_cell $parameters]]
+}
+
+proc pastrel::pnp_array_cell {parameters} {
     variable pnp_units
     set checked [pnp_array_check $parameters]
     dict with checked {}

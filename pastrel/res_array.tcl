@@ -202,6 +202,10 @@ proc pastrel::res_way_out {left right blocks} {
 }
 
 proc pastrel::res_array {parameters} {
+    return [naming res_array [cell_name $parameters res_array] [list res_array_cell $parameters]]
+}
+
+proc pastrel::res_array_cell {parameters} {
     variable res_widths
     variable res_extra
     variable res_gap

@@ -20,11 +20,34 @@ proc pastrel::check_keys {generator parameters known required} {
     }
 }
 
+# The cell that a refusal names: the name key where the parameters hold one,
+# or else the generator's default.
+proc pastrel::cell_name {parameters default} {
+    if {![catch {dict exists $parameters name} named] && $named} {
+        return [dict get $parameters name]
+    }
+    return $default
+}
+
+# Runs a generator's command in the caller and names the cell in any
+# refusal, after the generator's own name.
+proc pastrel::naming {generator name command} {
+    try {
+        return [uplevel 1 $command]
+    } on error message {
+        set prefix "$generator: "
+        if {[string first $prefix $message] == 0} {
+            set message [string range $message [string length $prefix] end]
+        }
+        error "$generator: cell $name: $message"
+    }
+}
+
 # A fresh cell in memory, so that a file of the same name on the search
 # path is never read back in.
 proc pastrel::new_cell {generator name} {
     if {[cellname list exists $name] ne "0"} {
-        error "$generator: cell $name already exists in this session"
+        error "$generator: the cell already exists in this session"
     }
     cellname create $name
     load $name

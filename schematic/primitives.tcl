@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] cell_list.tcl]
+source [file join [file dirname [info script]] balance.tcl]
 
 # PNP ARRAY
 
@@ -157,7 +158,8 @@ proc res_array {cell parameters} {
 # CAPACITOR ARRAY
 
 # Each group is its units in parallel from its top plate to BOT, and each
-# dummy has both plates on BOT. Only an array with its tap ring has VSS.
+# dummy has both plates on BOT. Only an array with its tap ring has VSS. A
+# pattern whose routing the layout cannot balance is refused here too.
 proc cap_array {cell parameters} {
     # Unit sides the kit draws, held to 10 nm, and the smallest side with
     # dummies and without. A name key gives way to the cell's own name, as
@@ -243,6 +245,7 @@ proc cap_array {cell parameters} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
         error "$cell: bad cell name '$cell'"
     }
+    balance::check $cell [lrange $pattern 0 end] $groups [dict get $size w] [dict get $size l] $dummies
 
     # NETLIST
     set device sky130_fd_pr__cap_mim_m3_1

@@ -9,12 +9,22 @@ set work [file join $root build tests cap_array]
 file delete -force $work
 file mkdir $work
 
+# Every refusal names the cell after the generator, here the name key or the
+# default of the array's size. The name is checked here and cut, so that the
+# cases below read the rest of the message.
 proc refused {parameters} {
-    set name refused_cell
+    set name cap_array
     if {![catch {dict exists $parameters name} named] && $named} {
         set name [dict get $parameters name]
+    } elseif {![catch {list [dict get $parameters rows] [dict get $parameters columns]} size]
+              && [string is integer -strict [lindex $size 0]] && [string is integer -strict [lindex $size 1]]} {
+        set name cap_array_[join $size x]
     }
     set failed [catch {pastrel::cap_array $parameters} message]
+    set prefix "cap_array: cell $name: "
+    if {[string first $prefix $message] == 0} {
+        set message "cap_array: [string range $message [string length $prefix] end]"
+    }
     return [list $failed $message [cellname list exists $name]]
 }
 
@@ -149,12 +159,12 @@ foreach {key value settings smallest} {
 foreach {label pattern message} {
     rows-short {AB} {pattern must have 2 rows, got 1 in 'AB'}
     rows-long {AB BA AB} {pattern must have 2 rows, got 3 in 'AB BA AB'}
-    row-short {AB B} {pattern row 'B' must have 2 letters}
-    row-long {ABA BA} {pattern row 'ABA' must have 2 letters}
+    row-short {AB B} {pattern row 'B' must be 2 capital letters}
+    row-long {ABA BA} {pattern row 'ABA' must be 2 capital letters}
     one-letter {AA AA} {pattern must use exactly two letters, got 'A'}
     three-letters {AB BC} {pattern must use exactly two letters, got 'ABC'}
-    lowercase {ab ba} {pattern row 'ab' must be uppercase letters only}
-    digits {A1 1A} {pattern row 'A1' must be uppercase letters only}
+    lowercase {ab ba} {pattern row 'ab' must be 2 capital letters}
+    digits {A1 1A} {pattern row 'A1' must be 2 capital letters}
 } {
     test refuse-pattern-$label "pattern $label is refused" {
         refused [list rows 2 columns 2 w 20 l 20 pattern $pattern name refused_pattern]
@@ -183,7 +193,7 @@ test refuse-ring-dummies {an array without its ring and with dummies is refused,
     list [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ring 0 name refused_ring}] \
          [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} ring 0 dummies 1 name refused_ring}] \
          [refused {rows 2 columns 2 w 20 l 20 pattern {AB BA} dummies 1 ring 0 name refused_ring}]
-} [lrepeat 3 {1 {cap_array: ring 0 needs dummies 0, got dummies '1'} 0}]
+} [lrepeat 3 {1 {cap_array: an array without its tap ring has no dummies, got dummies 1} 0}]
 
 test accept-ring {ring 0 without dummies and ring 1 with or without them are accepted, 1 by default} {
     lmap parameters {
@@ -559,16 +569,29 @@ test layers-built-missing {a layout that was never built gives no layer list} {
     string match "no layer list: layers failed: no built layout *" [built_layers cap_never_built]
 } 1
 
+test refusal-names-cell {a refusal names the generator, the cell and the value} {
+    list [catch {pastrel::cap_array {rows 2 columns 2 w 30.01 l 20 pattern {AB BA} name cap_named}} message] $message
+} {1 {cap_array: cell cap_named: w must be a number from 2 to 30 um, got '30.01'}}
+
+test refusal-names-default {without a name key a refusal names the default cell of the array's size} {
+    list [catch {pastrel::cap_array {rows 2 columns 3 w 4.49 l 20 pattern {ABB BAB}}} message] $message
+} {1 {cap_array: cell cap_array_2x3: w must be at least 4.5 um with dummies 1, got '4.49'}}
+
+test refusal-names-unbalanced {the balance refusal names its cell} {
+    list [catch {pastrel::cap_array {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name cap_unbalanced}} message] $message
+} {1 {cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}}
+
 test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \
          $message
-} {1 {cap_array: cell cap_test_2x2 already exists in this session}}
+} {1 {cap_array: cell cap_test_2x2: the cell already exists in this session}}
 
 # WRITER
 
 # Each line of the case list goes on its own through the layout build's
-# steps up to drawing and through the schematic writer.
-test writer-agrees {the schematic writer refuses exactly the arrays of the case list that the generator refuses} {
+# steps up to drawing and through the schematic writer, whose messages must
+# agree after each one's own prefix.
+test writer-agrees {the schematic writer refuses exactly the arrays of the case list that the generator refuses, in the same words} {
     set handle [open [file join $root tests cases cells_cap_limits.txt]]
     set lines [split [read $handle] \n]
     close $handle
@@ -581,20 +604,50 @@ test writer-agrees {the schematic writer refuses exactly the arrays of the case 
         }
         set cell [lindex $line 0]
         set parameters [dict replace [dict remove [lrange $line 1 end] generator] name $cell]
-        set layout [catch {pastrel::cap_array_balanced [pastrel::cap_array_check $parameters]}]
+        set layout [catch {pastrel::cap_array_balanced [pastrel::cap_array_check $parameters]} message]
         set handle [open $list_path w]
         puts $handle $line
         close $handle
         set schematic [catch {
             exec tclsh [file join $root schematic primitives.tcl] $list_path $work 2>@1
-        }]
-        if {$layout != $schematic} {
+        } output]
+        set written [regsub {^primitives: [^:]+: } [lindex [split $output \n] 0] {}]
+        if {$layout != $schematic || ($layout && [regsub {^cap_array: } $message {}] ne $written)} {
             lappend disagreements $cell
         }
         dict incr counts [expr {$layout ? "refused" : "accepted"}]
     }
     list $counts $disagreements
-} {{accepted 8 refused 36} {}}
+} {{accepted 8 refused 38} {}}
+
+# The writer plans the routing from its own copy of the geometry and the
+# weights, which must stay the generator's.
+namespace eval writer {
+    source [file join $::root schematic balance.tcl]
+}
+
+test writer-weights {the writer's weights, tolerance and top-plate inset are the generator's} {
+    list [expr {$writer::balance::weights eq $pastrel::cap_weights}] \
+        [expr {$writer::balance::tolerance == $pastrel::cap_balance_tolerance}] \
+        [expr {[dict get $writer::balance::top inset] == $pastrel::cap_top_inset}]
+} {1 1 1}
+
+test writer-geometry {the writer's frame of an array is the generator's} {
+    set differences {}
+    foreach {rows columns w l dummies} {2 2 20 20 1  4 3 4.5 30 1  3 4 11 17.31 0} {
+        set frame [pastrel::cap_array_frame $rows $columns $w $l $dummies]
+        set geometry [writer::balance::geometry $rows $columns $w $l $dummies]
+        foreach {key name} {pitch_x across plate_y height pitch_y up channel channel grid_rows total_rows
+                            grid_columns total_columns array_x width stub_x1 stub_left stub_x2 stub_right
+                            top_x2 top_right left_x1 outer_left left_x2 inner_left right_x1 inner_right
+                            right_x2 outer_right upper_track upper_offset lower_track lower_offset} {
+            if {[dict get $frame $key] != [dict get $geometry $name]} {
+                lappend differences "$rows x $columns: $key [dict get $frame $key], $name [dict get $geometry $name]"
+            }
+        }
+    }
+    set differences
+} {}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

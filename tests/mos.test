@@ -16,8 +16,14 @@ set base {
     pair {polarity n pattern abba w 2 l 0.5}
 }
 
+# Every refusal names the cell after the generator. The name is checked here
+# and cut, so that the cases below read the rest of the message.
 proc refusal {generator parameters name} {
     set failed [catch {pastrel::$generator $parameters} message]
+    set prefix "$generator: cell $name: "
+    if {[string first $prefix $message] == 0} {
+        set message "$generator: [string range $message [string length $prefix] end]"
+    }
     return [list $failed $message [cellname list exists $name]]
 }
 
@@ -35,6 +41,25 @@ proc accepted {generator label changes args} {
     pastrel::$generator [dict merge [dict get $base $generator] [list name $name] $changes]
     set recorded [cellname property $name parameters]
     return [lmap key $args {dict get $recorded $key}]
+}
+
+# CELL NAMES
+
+foreach {generator parameters message} {
+    device {polarity n w 0.41 l 0.5 name device_named}
+        {device: cell device_named: each finger must be at least 0.42 um wide, got w 0.41 over 1 fingers}
+    mirror {type simple polarity n ratio 5 w 2 l 0.5 name mirror_named}
+        {mirror: cell mirror_named: ratio must be an integer from 1 to 4, got '5'}
+    pair {polarity n pattern abab w 2 l 0.5 name pair_named}
+        {pair: cell pair_named: pattern must be abba or cross_quad, got 'abab'}
+    pair {polarity n pattern abba w 2 l 0.14}
+        {pair: cell pair: l must be at least 0.15 um, got '0.14'}
+} {
+    test refusal-names-[dict get [dict merge {name default} $parameters] name] \
+        "a $generator refusal names the generator, the cell and the value" \
+        [list apply {{generator parameters} {
+            list [catch {pastrel::$generator $parameters} message] $message
+        }} $generator $parameters] [list 1 $message]
 }
 
 # SHARED LIMITS
@@ -372,7 +397,7 @@ test refuse-pair-list {pair refuses parameters that are not a dict} {
 
 test refuse-device-taken {device refuses a name already in use} {
     list [catch {pastrel::device {polarity n w 2 l 0.5 name accepted_device_fingers_one}} message] $message
-} {1 {device: cell accepted_device_fingers_one already exists in this session}}
+} {1 {device: cell accepted_device_fingers_one: the cell already exists in this session}}
 
 # MIRROR ORDER
 

@@ -5,13 +5,33 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
 package require pastrel
 
+# Every refusal names the cell after the generator, here the name key or
+# the default for N. The name is checked here and cut, so that the cases
+# below read the rest of the message.
 proc refused {parameters} {
-    set name [expr {[dict exists $parameters name] ? [dict get $parameters name] : "refused_cell"}]
+    set name pnp_array
+    if {[dict exists $parameters name]} {
+        set name [dict get $parameters name]
+    } elseif {[dict exists $parameters n] && [string is integer -strict [dict get $parameters n]]} {
+        set name pnp_array_n[dict get $parameters n]
+    }
     set failed [catch {pastrel::pnp_array $parameters} message]
+    set prefix "pnp_array: cell $name: "
+    if {[string first $prefix $message] == 0} {
+        set message "pnp_array: [string range $message [string length $prefix] end]"
+    }
     return [list $failed $message [cellname list exists $name]]
 }
 
 # PARAMETERS
+
+test refusal-names-cell {a refusal names the generator, the cell and the value} {
+    list [catch {pastrel::pnp_array {n 9 name pnp_named}} message] $message
+} {1 {pnp_array: cell pnp_named: n must be an integer from 1 to 8, got '9'}}
+
+test refusal-names-default {without a name key a refusal names the default cell for N} {
+    list [catch {pastrel::pnp_array {n 8 unit W1p00L1p00}} message] $message
+} {1 {pnp_array: cell pnp_array_n8: unknown unit 'W1p00L1p00' (known: W3p40L3p40 W0p68L0p68)}}
 
 test refuse-n0 {N = 0 is refused and no cell is made} {
     refused {n 0 name refused_n0}

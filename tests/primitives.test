@@ -198,6 +198,63 @@ foreach {list_name message} {
         [list refusal $list_name.txt] [list 1 "primitives: $message"]
 }
 
+# BALANCE
+
+foreach {list_name cell message} {
+    cells_bad_cap_unbalanced case_cap_unbalanced
+        {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}
+    cells_bad_cap_unbalanced_bare case_cap_unbalanced_bare
+        {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 118.1 um against B 26.9 um}
+} {
+    test $list_name "the writer refuses a pattern that the layout cannot balance, naming the cell, and writes no netlist" \
+        -body [list apply {{list_name cell} {
+            global work
+            list {*}[refusal $list_name.txt] [file exists [file join $work $cell.spice]]
+        }} $list_name $cell] -result [list 1 "primitives: $cell: $message" 0]
+}
+
+namespace eval writer {
+    source [file join $::root schematic balance.tcl]
+}
+
+test balance-grid {positions go to the nearest 5 nm} {
+    list [writer::balance::grid 1.0024] [writer::balance::grid 1.0026] [writer::balance::grid -0.0026]
+} {1.000 1.005 -0.005}
+
+test balance-closer {the place nearer the spine is the lesser on the left and the greater on the right, in either order} {
+    list [writer::balance::closer 1 2.0 3.0] [writer::balance::closer 1 3.0 2.0] \
+        [writer::balance::closer -1 2.0 3.0] [writer::balance::closer -1 3.0 2.0]
+} {2.0 2.0 3.0 3.0}
+
+test balance-shared {the length two spans share, none where they are apart} {
+    list [writer::balance::shared 0 5 3 9] [writer::balance::shared 3 9 0 5] [writer::balance::shared 0 1 2 3]
+} {2 2 0.0}
+
+test balance-better {the second way round is kept only where it is better by more than 0.05, in either order} {
+    list [dict get [writer::balance::better {residual 0.3} {residual 0.2}] residual] \
+        [dict get [writer::balance::better {residual 0.2} {residual 0.3}] residual] \
+        [dict get [writer::balance::better {residual 0.3} {residual 0.25}] residual]
+} {0.2 0.2 0.3}
+
+test balance-tolerance {a residual just under 0.1 um per unit passes and one at it is refused} {
+    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.0999 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.1 per_unit {A 1.0 B 1.1}}} message] \
+        $message
+} {0 1 {cell: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.0 um against B 1.1 um}}
+
+test balance-garbled {a plan without a number for its residual fails} {
+    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual many per_unit {A 1.0 B 1.0}}} message] $message \
+        [catch {writer::balance::judge cell {AB BA} 20 20 1 {per_unit {A 1.0 B 1.0}}}]
+} {1 {cell: routing plan residual must be a number, got 'many'} 1}
+
+test balance-empty {a pattern without rows cannot be planned} {
+    catch {writer::balance::check cell {} {A B} 20 20 1}
+} 1
+
+test balance-balanced {the front end's hold pattern balances} {
+    writer::balance::check cell {ABAB BABA} {A B} 27 27 0
+} {}
+
 # Each line of the capacitor case list given to the writer on its own
 proc cap_limit {cell} {
     global root work
@@ -258,6 +315,8 @@ foreach {cell message} {
     past_missing_w {parameter w is required}
     past_missing_l {parameter l is required}
     past_missing_pattern {parameter pattern is required}
+    past_balance {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}
+    past_balance_bare {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 118.1 um against B 26.9 um}
 } {
     test cap-$cell "the writer refuses $cell, naming the cell and the value" \
         [list cap_limit $cell] [list 1 "primitives: $cell: $message"]

@@ -9,12 +9,18 @@ set work [file join $root build tests res_array]
 file delete -force $work
 file mkdir $work
 
+# Every refusal names the cell after the generator. The name is checked here
+# and cut, so that the cases below read the rest of the message.
 proc refused {parameters} {
-    set name refused_cell
+    set name res_array
     if {![catch {dict exists $parameters name} named] && $named} {
         set name [dict get $parameters name]
     }
     set failed [catch {pastrel::res_array $parameters} message]
+    set prefix "res_array: cell $name: "
+    if {[string first $prefix $message] == 0} {
+        set message "res_array: [string range $message [string length $prefix] end]"
+    }
     return [list $failed $message [cellname list exists $name]]
 }
 
@@ -40,6 +46,28 @@ proc centres {order} {
     }
     return [list [expr {([string length $order] - 1) / 2.0}] $means]
 }
+
+# CELL NAMES
+
+test refusal-names-cell {a refusal names the generator, the cell and the value} {
+    list [catch {pastrel::res_array {groups {A 1 B 2} w 0.70 l 3.5 name res_named}} message] $message
+} {1 {res_array: cell res_named: w must be one of the kit widths 0.35 0.69 1.41 2.85 5.73, got '0.70'}}
+
+test refusal-names-default {without a name key a refusal names the default cell} {
+    list [catch {pastrel::res_array {groups {A 1 B 2} w 0.35 l 0.50}} message] $message
+} {1 {res_array: cell res_array: l must be a length of at least 0.51 um at w 0.35, got '0.50'}}
+
+test refusal-names-drawing {a refusal of the drawing names its cell too} {
+    list [catch {pastrel::res_array {groups {A 2 B 5} w 0.35 l 3.5 pattern centroid taps 1 name res_enclosed}} message] $message
+} {1 {res_array: cell res_enclosed: junction B_3 has no way out past the jumpers at the top end}}
+
+test naming-other {a message that does not start with the generator's name gets both in front} {
+    list [catch {pastrel::naming res_array some_cell {error "no such layer"}} message] $message
+} {1 {res_array: cell some_cell: no such layer}}
+
+test naming-result {a command that succeeds returns its result} {
+    pastrel::naming res_array some_cell {expr {6 * 7}}
+} 42
 
 # UNIT WIDTH
 
@@ -366,7 +394,7 @@ test draw-ports-ring0 {without a ring VSS is still a port} {
 
 test draw-again {a second array under a name in use is refused} {
     list [catch {pastrel::res_array {groups {A 1} w 0.35 l 3.5 name drawn_1to2}} message] $message
-} {1 {res_array: cell drawn_1to2 already exists in this session}}
+} {1 {res_array: cell drawn_1to2: the cell already exists in this session}}
 
 # Nets inside the cell are named by position, so they are all read as
 # "inner" and counted apart.
@@ -629,7 +657,7 @@ foreach w {0.35 0.69 1.41 2.85 5.73} {
 # Each cell of a writer case file drawn by the generator, under the line's
 # name key where it has one and the cell's name otherwise. Returns 1 where
 # it is refused and no cell is left, and the message without the
-# generator's name.
+# generator's name and the cell's.
 source [file join $root schematic cell_list.tcl]
 
 # A name key that differs from the cell is refused by the layout driver
@@ -651,8 +679,11 @@ proc built_from {path} {
         }
         set parameters [dict merge [list name $cell] [dict remove $parameters generator]]
         set failed [catch {pastrel::res_array $parameters} message]
-        lappend result [expr {$failed && [cellname list exists $cell] eq "0"}] \
-            [regsub {^res_array: } $message {}]
+        set prefix "res_array: cell $cell: "
+        if {[string first $prefix $message] == 0} {
+            set message [string range $message [string length $prefix] end]
+        }
+        lappend result [expr {$failed && [cellname list exists $cell] eq "0"}] $message
     }
     return $result
 }
