@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op mc400 clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op mc400 clean
 
 all: layout schematic osdi
 
@@ -54,7 +54,7 @@ schematic: build/spice/.stamp build/spice/tsense.spice $(TSENSE_BENCHES:%=build/
     build/bench/mirror_ratio.sp build/bench/mirror_match.sp build/bench/mirror_headroom.sp \
     build/bench/mirror_range.sp build/bench/mirror_offset.sp
 
-build/spice/.stamp: schematic/primitives.tcl schematic/balance.tcl schematic/cell_list.tcl $(CELL_LISTS)
+build/spice/.stamp: schematic/primitives.tcl schematic/balance.tcl schematic/wiring.tcl schematic/cell_list.tcl $(CELL_LISTS)
 	@mkdir -p build/spice
 	for list in $(CELL_LISTS); do tclsh schematic/primitives.tcl $$list build/spice || exit 1; done
 	@touch $@
@@ -122,6 +122,11 @@ resistor-lengths: $(RES_CELLS:%=build/gds/%.gds)
 	signoff extract signoff/res_array.toml $(RES_CELLS) > build/log/extract.log 2>&1 \
 	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
 	tclsh check/resistor_lengths.tcl cells/res_array.txt build/extracted
+
+# The resistor array's wiring estimate against the extraction and the ratio
+# bench at ff, on 100 arrays at the shortest length drawn past its bound
+resistor-wiring:
+	python3 studies/res_array/wiring.py
 
 # Kit equations against one extracted resistor and one capacitor group, and
 # the extracted 1:4 mirror against the same mirror from separate devices

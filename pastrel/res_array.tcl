@@ -1,14 +1,22 @@
 namespace eval pastrel {
-    # Kit resistor widths, with the metal1 inset of the kit's contact heads
-    # and the shortest segment. The kit's own lmin of 0.50 draws a body of
-    # 0.34 um, which fails P+poly.1a (0.35 um) in Magic's rules, so every
-    # width starts at 0.51.
+    # Kit resistor widths, with the metal1 inset of the kit's contact heads,
+    # the shortest segment, the least resistance of a segment at the fast
+    # corner and 37 C (slope * l + offset, in ohm), and the wiring that Magic
+    # extracts at the first track level (in ohm): a port at either end, and a
+    # jumper at either end without taps or at the bottom with taps. The kit's
+    # own lmin of 0.50 draws a body of 0.34 um, which fails P+poly.1a
+    # (0.35 um) in Magic's rules, so every width starts at 0.51.
     variable res_widths {
-        0.35 {device sky130_fd_pr__res_xhigh_po_0p35 head_inset 0.05 minimum_length 0.51}
-        0.69 {device sky130_fd_pr__res_xhigh_po_0p69 head_inset 0.05 minimum_length 0.51}
-        1.41 {device sky130_fd_pr__res_xhigh_po_1p41 head_inset 0.05 minimum_length 0.51}
-        2.85 {device sky130_fd_pr__res_xhigh_po_2p85 head_inset 0.02 minimum_length 0.51}
-        5.73 {device sky130_fd_pr__res_xhigh_po_5p73 head_inset 0.02 minimum_length 0.51}
+        0.35 {device sky130_fd_pr__res_xhigh_po_0p35 head_inset 0.05 minimum_length 0.51
+              slope 6269 offset -178 port {bottom 17.39 top 17.21} jumper {bottom 43.78 top 43.42 tapped 43.78}}
+        0.69 {device sky130_fd_pr__res_xhigh_po_0p69 head_inset 0.05 minimum_length 0.51
+              slope 2681 offset -1 port {bottom 22.05 top 21.96} jumper {bottom 33.07 top 52.93 tapped 53.11}}
+        1.41 {device sky130_fd_pr__res_xhigh_po_1p41 head_inset 0.05 minimum_length 0.51
+              slope 1255 offset 42 port {bottom 10.93 top 10.89} jumper {bottom 21.06 top 30.78 tapped 30.87}}
+        2.85 {device sky130_fd_pr__res_xhigh_po_2p85 head_inset 0.02 minimum_length 0.51
+              slope 608 offset 40 port {bottom 5.55 top 5.53} jumper {bottom 15.25 top 20.06 tapped 20.10}}
+        5.73 {device sky130_fd_pr__res_xhigh_po_5p73 head_inset 0.02 minimum_length 0.51
+              slope 299 offset 28 port {bottom 2.90 top 2.89} jumper {bottom 12.38 top 14.78 tapped 14.80}}
     }
 
     # Drawn geometry of a segment: each contact head is 2.16 um long, the
@@ -21,6 +29,15 @@ namespace eval pastrel {
     # number of 5 nm steps comes out 5 nm longer than asked (l = 0.505
     # extracts as 0.51). Lengths are therefore held to 10 nm.
     variable res_length_grid 0.01
+
+    # Wiring in series with the segments, at Magic's extraction values
+    variable res_sheet 0.125         ;# metal1 and metal2, ohm per square
+    variable res_track 0.32          ;# metal2 jumper width
+
+    # Largest difference in wiring per unit between two resistors, as a
+    # share of a segment. Half the ratio row, because the extraction gives
+    # the wiring one value at every corner and temperature.
+    variable res_wiring_share 0.0025
 }
 
 proc pastrel::res_array_check {parameters} {
@@ -108,8 +125,113 @@ proc pastrel::res_array_check {parameters} {
     }
 
     set order [res_order $groups $pattern]
-    return [dict create groups $groups w $w l $l pattern $pattern \
-                dummies $dummies ring $ring taps $taps name $name order $order]
+    set row "[string repeat D $dummies]$order[string repeat D $dummies]"
+    set plan [res_plan $groups $row $taps]
+
+    # Magic extracts a bottom jumper without a junction port lower than the
+    # same wire with one (by 20 ohm at w 0.69), so the bound takes the worse
+    # of the two.
+    set extracted [res_wiring $groups $w $plan [expr {$taps ? "tapped" : "bottom"}]]
+    set tapped [res_wiring $groups $w $plan tapped]
+    res_wiring_bound $groups $pattern $w $l [list $extracted $tapped] [dict get $parameters l]
+    return [dict merge [dict create groups $groups w $w l $l pattern $pattern \
+                            dummies $dummies ring $ring taps $taps name $name order $order row $row] $plan]
+}
+
+# WIRING
+
+# Wiring of each port and jumper, by name, with the key of the table's value
+# that it starts from and each bottom jumper taken as the given key of the
+# width's jumpers. A port or a jumper at the first track level has the wiring
+# of its width and end, each level further out adds a longer stub at each
+# head, and a jumper adds its metal2 track.
+proc pastrel::res_wiring_items {w plan bottom} {
+    variable res_widths
+    variable res_gap
+    variable res_level
+    variable res_sheet
+    variable res_track
+
+    set widths [dict get $res_widths $w]
+    set stub [expr {min(0.3, $w - 2 * [dict get $widths head_inset])}]
+    set pitch [expr {$w + $res_gap}]
+    set per_level [expr {$res_sheet * $res_level / $stub}]
+    set items {}
+    foreach port [dict get $plan ports] {
+        lassign $port port_name end
+        set level [dict get $plan level_count $end]
+        lappend items $port_name [list port $end [expr {[dict get $widths port $end] + $per_level * $level}]]
+    }
+    foreach end {bottom top} {
+        set key [expr {$end eq "top" ? "top" : $bottom}]
+        foreach jumper [dict get $plan levels $end] {
+            lassign $jumper left right level junction
+            set track [expr {$res_sheet * ($right - $left) * $pitch / $res_track}]
+            lappend items $junction [list jumper $key [expr {[dict get $widths jumper $key]
+                                                              + 2 * $per_level * $level + $track}]]
+        }
+    }
+    return $items
+}
+
+# Wiring in series with each group, per unit
+proc pastrel::res_wiring {groups w plan bottom} {
+    set totals [dict map {group units} $groups {set units 0.0}]
+    foreach {name item} [res_wiring_items $w $plan $bottom] {
+        set group [string index $name 0]
+        dict set totals $group [expr {[dict get $totals $group] + [lindex $item 2]}]
+    }
+    return [dict map {group total} $totals {expr {$total / [dict get $groups $group]}}]
+}
+
+# Holds the difference in wiring per unit between the most and the least
+# wired group to a share of the least resistance of one segment, for each
+# estimate of the wiring given. A single group is held against a bare kit
+# segment, which the ratio bench puts beside it.
+proc pastrel::res_wiring_bound {groups pattern w l estimates given} {
+    variable res_widths
+    variable res_wiring_share
+    variable res_length_grid
+
+    set spread -1
+    foreach wiring $estimates {
+        if {[catch {dict size $wiring} count] || $count == 0} {
+            error "res_array: the wiring of each group must be a resistance, got '$wiring'"
+        }
+        dict for {group ohms} $wiring {
+            if {![string is double -strict $ohms] || !($ohms >= 0)} {
+                error "res_array: the wiring of group $group must be a resistance, got '$ohms'"
+            }
+        }
+        set sorted [lsort -real -stride 2 -index 1 $wiring]
+        lassign [lrange $sorted end-1 end] high high_ohms
+        if {$count == 1} {
+            lassign [list "a kit segment" 0.0] low low_ohms
+        } else {
+            lassign $sorted low low_ohms
+        }
+        if {$high_ohms - $low_ohms > $spread} {
+            set spread [expr {$high_ohms - $low_ohms}]
+            set most $high
+            set least $low
+        }
+    }
+    if {$spread < 0} {
+        error "res_array: no estimate of the wiring to hold, got '$estimates'"
+    }
+
+    set slope [dict get $res_widths $w slope]
+    set offset [dict get $res_widths $w offset]
+    set segment [expr {$slope * $l + $offset}]
+    if {$spread <= $res_wiring_share * $segment + 1e-9} {
+        return
+    }
+    set steps [expr {($spread / $res_wiring_share - $offset) / $slope / $res_length_grid}]
+    set shortest [format %.2f [expr {ceil($steps - 1e-6) * $res_length_grid}]]
+    error [format "res_array: l must be at least %s um at w %s for groups {%s} %s, got '%s':\
+        the wiring per unit of %s exceeds that of %s by %.2f ohm, over %s %% of a %.1f ohm\
+        segment at the fast corner" $shortest $w $groups $pattern $given $most $least $spread \
+        [expr {100 * $res_wiring_share}] $segment]
 }
 
 # Spreads each group's units evenly along the row by always taking the group
@@ -158,6 +280,56 @@ proc pastrel::res_order {groups pattern} {
     set halves [dict filter $halves value {[1-9]*}]
     set half [expr {[dict size $halves] ? [res_spread $halves] : ""}]
     return "$half[join $odd {}][string reverse $half]"
+}
+
+# Series chains and their jumpers along the row. Each group runs up its
+# first segment, then alternates ends. A jumper is a metal2 track on its own
+# level beyond the heads, and carries the junction G_k between unit k and
+# unit k + 1. Jumpers that do not overlap share a level.
+proc pastrel::res_plan {groups row taps} {
+    set jumpers {bottom {} top {}}
+    set ports {}
+    set port_order {}
+    foreach {group units} $groups {
+        set columns {}
+        for {set column 0} {$column < [string length $row]} {incr column} {
+            if {[string index $row $column] eq $group} {
+                lappend columns $column
+            }
+        }
+        lappend ports [list ${group}1 bottom [lindex $columns 0]]
+        lappend port_order ${group}1
+        for {set index 0} {$index < [llength $columns] - 1} {incr index} {
+            set end [expr {$index % 2 ? "bottom" : "top"}]
+            set junction ${group}_[expr {$index + 1}]
+            dict lappend jumpers $end [list {*}[lrange $columns $index $index+1] $junction]
+            if {$taps} {
+                lappend port_order $junction
+            }
+        }
+        set last_end [expr {[llength $columns] % 2 ? "top" : "bottom"}]
+        lappend ports [list ${group}2 $last_end [lindex $columns end]]
+        lappend port_order ${group}2
+    }
+    lappend port_order VSS
+
+    # TRACK LEVELS
+    set levels {bottom {} top {}}
+    set level_count {bottom 0 top 0}
+    foreach end {bottom top} {
+        set ends {}
+        foreach jumper [lsort -integer -index 0 [dict get $jumpers $end]] {
+            lassign $jumper left right junction
+            set level 0
+            while {$level < [llength $ends] && [lindex $ends $level] >= $left} {
+                incr level
+            }
+            lset ends $level $right
+            dict lappend levels $end [list $left $right $level $junction]
+        }
+        dict set level_count $end [llength $ends]
+    }
+    return [dict create ports $ports port_order $port_order levels $levels level_count $level_count]
 }
 
 # Track levels count outward from the heads, and the ports end one level
@@ -215,58 +387,9 @@ proc pastrel::res_array_cell {parameters} {
     set device [dict get $res_widths $w device]
     set head_inset [dict get $res_widths $w head_inset]
 
-    set row "[string repeat D $dummies]$order[string repeat D $dummies]"
     set pitch [expr {$w + $res_gap}]
     set height [expr {$l + $res_extra}]
     set stub [expr {min(0.3, $w - 2 * $head_inset)}]
-
-    # SERIES CHAINS
-    # Each group runs up its first segment, then alternates ends. A jumper
-    # is a metal2 track on its own level beyond the heads, and carries the
-    # junction G_k between unit k and unit k + 1.
-    set jumpers {bottom {} top {}}
-    set ports {}
-    set port_order {}
-    foreach {group units} $groups {
-        set columns {}
-        for {set column 0} {$column < [string length $row]} {incr column} {
-            if {[string index $row $column] eq $group} {
-                lappend columns $column
-            }
-        }
-        lappend ports [list ${group}1 bottom [lindex $columns 0]]
-        lappend port_order ${group}1
-        for {set index 0} {$index < [llength $columns] - 1} {incr index} {
-            set end [expr {$index % 2 ? "bottom" : "top"}]
-            set junction ${group}_[expr {$index + 1}]
-            dict lappend jumpers $end [list {*}[lrange $columns $index $index+1] $junction]
-            if {$taps} {
-                lappend port_order $junction
-            }
-        }
-        set last_end [expr {[llength $columns] % 2 ? "top" : "bottom"}]
-        lappend ports [list ${group}2 $last_end [lindex $columns end]]
-        lappend port_order ${group}2
-    }
-    lappend port_order VSS
-
-    # TRACK LEVELS
-    # Jumpers that do not overlap share a level.
-    set levels {bottom {} top {}}
-    set level_count {bottom 0 top 0}
-    foreach end {bottom top} {
-        set ends {}
-        foreach jumper [lsort -integer -index 0 [dict get $jumpers $end]] {
-            lassign $jumper left right junction
-            set level 0
-            while {$level < [llength $ends] && [lindex $ends $level] >= $left} {
-                incr level
-            }
-            lset ends $level $right
-            dict lappend levels $end [list $left $right $level $junction]
-        }
-        dict set level_count $end [llength $ends]
-    }
 
     foreach end {bottom top} {
         if {[dict get $level_count $end] > 20} {

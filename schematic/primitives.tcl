@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] cell_list.tcl]
 source [file join [file dirname [info script]] balance.tcl]
+source [file join [file dirname [info script]] wiring.tcl]
 
 # PNP ARRAY
 
@@ -129,6 +130,7 @@ proc res_array {cell parameters} {
     if {$pattern eq "centroid" && [llength $odd] > 1} {
         error "$cell: a common centroid needs at most one group with an odd count, got [join $odd {, }]"
     }
+    wiring::check $cell $groups $pattern $width $l $l $dummies $taps
 
     # NETLIST
     set device sky130_fd_pr__res_xhigh_po_[dict get $widths $width suffix]

@@ -129,6 +129,14 @@ foreach {label about message} {
     ring_word {a ring setting given as a word} {ring must be 0 or 1, got 'none'}
     taps_ring0 {taps without a ring} {taps 1 needs ring 1, got ring 0}
     name {a name key that differs from the cell, with a space} {a name key must repeat the cell's own name, got 'two words'}
+    wiring {a 1:2 centroid at w 5.73 10 nm short of its wiring bound}
+        {l must be at least 8.85 um at w 5.73 for groups {A 1 B 2} centroid, got '8.84': the wiring per unit of B exceeds that of A by 6.68 ohm, over 0.25 % of a 2671.2 ohm segment at the fast corner}
+    wiring_swapped {the same array with its counts swapped}
+        {l must be at least 8.85 um at w 5.73 for groups {A 2 B 1} centroid, got '8.84': the wiring per unit of A exceeds that of B by 6.68 ohm, over 0.25 % of a 2671.2 ohm segment at the fast corner}
+    wiring_ringless {a 2:3 row without its ring at w 5.73 10 nm short of its wiring bound}
+        {l must be at least 2.67 um at w 5.73 for groups {A 2 B 3} interdigitated, got '2.66': the wiring per unit of B exceeds that of A by 2.06 ohm, over 0.25 % of a 823.3 ohm segment at the fast corner}
+    wiring_single {a tapped string of four at w 0.69 10 nm short of its wiring bound}
+        {l must be at least 7.65 um at w 0.69 for groups {A 4} interdigitated, got '7.64': the wiring per unit of A exceeds that of a kit segment by 51.24 ohm, over 0.25 % of a 20481.8 ohm segment at the fast corner}
 } {
     set cell case_res_$label
     if {[dict exists $older_cells $label]} {
@@ -137,6 +145,44 @@ foreach {label about message} {
     test refuse-res-$label "$about fails, naming the cell and the value, and writes no netlist" \
         [list refused_resistor cells_bad_res_$label $cell] [list 1 "primitives: $cell: $message" 0]
 }
+
+test written-resistors-bound {arrays at their wiring bound are written} {
+    list [write_schematics cells_res_bound.txt] [lindex [schematic_of case_bound_w5p73] 1] \
+        [lindex [schematic_of case_bound_single] 0]
+} {0 {XRA1 A1 A2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=8.85} {.subckt case_bound_single A1 A_1 A_2 A_3 A2 VSS}}
+
+namespace eval writer {
+    source [file join $::root schematic wiring.tcl]
+}
+
+test wiring-order {the writer's rows spread each group and mirror a centroid, in either order of counts} {
+    lmap {groups pattern} {{A 1 B 2} centroid {A 2 B 1} centroid {A 2 B 2} centroid {A 2 B 2} interdigitated
+                           {A 2 B 3} centroid {A 3 B 2} centroid {A 2 B 5} centroid {A 10} interdigitated} {
+        writer::wiring::order $groups $pattern
+    }
+} {BAB ABA ABBA ABAB BABAB ABABA BABBBAB AAAAAAAAAA}
+
+test wiring-links {the writer's ports and jumpers, with each jumper's level and span} {
+    writer::wiring::links {A 1 B 2} DBABD
+} {{A1 bottom 0 0} {A2 top 1 0} {B1 bottom 0 0} {B2 bottom 0 0} {B_1 top 0 2}}
+
+# In D BABBBAB D the top jumper of A, columns 2 to 6, overlaps B_1 (1 to 3)
+# and goes a level out, and B_3 (4 to 5) shares the first level with B_1.
+test wiring-levels {overlapping jumpers at one end take levels outward, others share} {
+    lmap link [writer::wiring::links {A 2 B 5} DBABBBABD] {
+        if {[string index [lindex $link 0] 1] ne "_"} continue
+        set link
+    }
+} {{B_2 bottom 0 1} {B_4 bottom 0 2} {B_1 top 0 2} {A_1 top 1 4} {B_3 top 0 1}}
+
+test wiring-unknown-width {a width without a row in the writer's table fails} {
+    catch {writer::wiring::check cell {A 1 B 2} centroid 0.70 3.5 3.5 1 0}
+} 1
+
+test wiring-share-limit {the writer passes a segment holding exactly the spread and refuses 10 nm less} {
+    list [catch {writer::wiring::check cell {A 1 B 2} centroid 5.73 8.85 8.85 1 0}] \
+        [catch {writer::wiring::check cell {A 1 B 2} centroid 5.73 8.84 8.84 1 0}]
+} {0 1}
 
 test refuse-res-cell-name {a cell name that starts with a digit fails} {
     refused_resistor cells_bad_res_cell_name 1to2_res

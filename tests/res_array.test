@@ -86,7 +86,7 @@ test refuse-width-word {a width given as a word is refused} {
 test accept-width {every kit width is accepted} {
     set result {}
     foreach w {0.35 0.69 1.41 2.85 5.73} {
-        lappend result {*}[accepted [list groups {A 1 B 2} w $w l 3.5] w]
+        lappend result {*}[accepted [list groups {A 2 B 2} w $w l 3.5] w]
     }
     set result
 } {0.35 0.69 1.41 2.85 5.73}
@@ -100,7 +100,7 @@ foreach w {0.35 0.69 1.41 2.85 5.73} {
         [list 1 "res_array: l must be a length of at least 0.51 um at w $w, got '0.50'" 0]
 
     test accept-length-shortest-w$tag "the shortest length at w $w is accepted" \
-        [list accepted [list groups {A 1 B 2} w $w l 0.51] l] 0.510
+        [list accepted [list groups {A 2 B 2} w $w l 0.51] l] 0.510
 }
 
 test refuse-length-kit-minimum {the kit's own minimum of 0.5 um is refused} {
@@ -358,6 +358,138 @@ test order-counts {every order holds each group's unit count} {
     set result
 } {}
 
+# WIRING BOUND
+
+# B's jumper spans the middle unit at the top, level 0, and A's top port
+# stands one level further out.
+test wiring-hand {the wiring of a 1:2 centroid at w 5.73 is its ports, jumper and track} {
+    set checked [accepted {groups {A 1 B 2} w 5.73 l 8.85 pattern centroid} groups w levels level_count ports]
+    lassign $checked groups w levels level_count ports
+    set plan [dict create levels $levels level_count $level_count ports $ports]
+    set wiring [pastrel::res_wiring $groups $w $plan bottom]
+    dict map {group ohms} $wiring {format %.4f $ohms}
+} [list A [format %.4f [expr {2.90 + 2.89 + 0.125 * 0.6 / 0.3}]] \
+       B [format %.4f [expr {(2.90 + 2.90 + 14.78 + 0.125 * 2 * 6.23 / 0.32) / 2}]]]
+
+proc list_cells {pattern} {
+    global root
+    set found {}
+    foreach {cell parameters} [read_cells [file join $root cells res_array.txt]] {
+        if {[string match $pattern $cell]} {
+            lappend found $cell [dict remove $parameters generator]
+        }
+    }
+    return $found
+}
+
+source [file join $root schematic cell_list.tcl]
+
+# The schematic writer refuses the same arrays from its own copy of the
+# wiring table, which must stay the generator's.
+namespace eval writer {
+    source [file join $::root schematic wiring.tcl]
+}
+
+test wiring-writer-table {the writer's wiring table is the generator's} {
+    set differences {}
+    dict for {w values} $pastrel::res_widths {
+        set copy [dict get $writer::wiring::widths $w]
+        foreach key {slope offset port jumper} {
+            if {[dict get $values $key] ne [dict get $copy $key]} {
+                lappend differences "$w $key"
+            }
+        }
+        if {[dict get $values head_inset] != [dict get $copy inset]} {
+            lappend differences "$w inset"
+        }
+    }
+    list $differences [expr {$writer::wiring::share == $pastrel::res_wiring_share}] \
+        [expr {$writer::wiring::level == $pastrel::res_level && $writer::wiring::gap == $pastrel::res_gap}] \
+        [expr {$writer::wiring::sheet == $pastrel::res_sheet && $writer::wiring::track == $pastrel::res_track}]
+} {{} 1 1 1}
+
+test wiring-listed {every listed cell is within the wiring bound} {
+    set refused {}
+    foreach {cell parameters} [list_cells *] {
+        if {[catch {pastrel::res_array_check $parameters} message]} {
+            lappend refused $cell $message
+        }
+    }
+    set refused
+} {}
+
+test wiring-bound-cells {five listed cells stand at the wiring bound} {
+    llength [list_cells *_min*]
+} 10
+
+foreach {cell parameters} [list_cells *_min*] {
+    set shorter [format %.2f [expr {[dict get $parameters l] - 0.01}]]
+    test wiring-past-$cell "$cell 10 nm shorter is refused with the bound" \
+        -body [list apply {{parameters shorter} {
+            lindex [refused [dict merge $parameters [list l $shorter name refused_short]]] 1
+        }} $parameters $shorter] \
+        -match glob -result [format "res_array: l must be at least %.2f um at w %s for groups {%s} %s, got '%s':\
+            the wiring per unit of B exceeds that of A by * ohm, over 0.25 %% of a * ohm segment at the fast corner" \
+            [dict get $parameters l] [dict get $parameters w] [dict get $parameters groups] \
+            [dict get $parameters pattern] $shorter]
+}
+
+test wiring-past-5p73 {the 1:2 centroid at w 5.73 10 nm short of its bound is refused, naming the groups and figures} {
+    refused {groups {A 1 B 2} w 5.73 l 8.84 pattern centroid name refused_wiring}
+} {1 {res_array: l must be at least 8.85 um at w 5.73 for groups {A 1 B 2} centroid, got '8.84': the wiring per unit of B exceeds that of A by 6.68 ohm, over 0.25 % of a 2671.2 ohm segment at the fast corner} 0}
+
+test wiring-past-5p73-swapped {with the counts swapped the bound names A over B} {
+    refused {groups {A 2 B 1} w 5.73 l 8.84 pattern centroid name refused_wiring_swapped}
+} {1 {res_array: l must be at least 8.85 um at w 5.73 for groups {A 2 B 1} centroid, got '8.84': the wiring per unit of A exceeds that of B by 6.68 ohm, over 0.25 % of a 2671.2 ohm segment at the fast corner} 0}
+
+test wiring-single-at-bound {a tapped string of four at w 0.69 is accepted at 7.65 um} {
+    accepted {groups {A 4} w 0.69 l 7.65 taps 1} l
+} 7.650
+
+test wiring-single-past {the same string 10 nm shorter is refused against a kit segment} {
+    refused {groups {A 4} w 0.69 l 7.64 taps 1 name refused_single}
+} {1 {res_array: l must be at least 7.65 um at w 0.69 for groups {A 4} interdigitated, got '7.64': the wiring per unit of A exceeds that of a kit segment by 51.24 ohm, over 0.25 % of a 20481.8 ohm segment at the fast corner} 0}
+
+test wiring-equal {two single units without jumpers are accepted at the shortest length at every width} {
+    lmap w {0.35 0.69 1.41 2.85 5.73} {
+        accepted [list groups {A 1 B 1} w $w l 0.51 dummies 2] l
+    }
+} {0.510 0.510 0.510 0.510 0.510}
+
+# A segment of 10 um at w 5.73 is held to 299 * 10 + 28 = 3018 ohm, of which
+# the share is 7.545 ohm.
+test wiring-share-limit {a spread of exactly the share passes and 1 mohm more is refused} {
+    list [catch {pastrel::res_wiring_bound {A 1 B 1} centroid 5.73 10.0 {{A 0.0 B 7.545}} 10}] \
+        [catch {pastrel::res_wiring_bound {A 1 B 1} centroid 5.73 10.0 {{A 0.0 B 7.546}} 10}]
+} {0 1}
+
+proc wiring_refusal {estimates} {
+    catch {pastrel::res_wiring_bound {A 1 B 1} centroid 5.73 0.51 $estimates 0.51} message
+    regexp {per unit of ([^ ]+ exceeds that of [^ ]+ by [0-9.]+)} $message -> words
+    return $words
+}
+
+test wiring-worse-estimate {the worse of two estimates is held, given in either order} {
+    list [wiring_refusal {{A 1.0 B 2.0} {A 1.0 B 3.0}}] [wiring_refusal {{A 1.0 B 3.0} {A 1.0 B 2.0}}]
+} {{B exceeds that of A by 2.00} {B exceeds that of A by 2.00}}
+
+test wiring-most-and-least {the most and the least wired groups are named, in either order} {
+    list [wiring_refusal {{A 3.0 B 1.0 C 2.0}}] [wiring_refusal {{C 2.0 B 1.0 A 3.0}}]
+} {{A exceeds that of B by 2.00} {A exceeds that of B by 2.00}}
+
+test wiring-garbled {a wiring that is not a resistance fails} {
+    list [catch {pastrel::res_wiring_bound {A 1 B 1} centroid 5.73 10.0 {{A 1.0 B two}} 10} message] $message
+} {1 {res_array: the wiring of group B must be a resistance, got 'two'}}
+
+test wiring-negative {a negative wiring fails} {
+    catch {pastrel::res_wiring_bound {A 1 B 1} centroid 5.73 10.0 {{A -1.0 B 1.0}} 10}
+} 1
+
+test wiring-missing {no estimate, or an empty one, fails} {
+    list [catch {pastrel::res_wiring_bound {A 1} interdigitated 5.73 10.0 {} 10}] \
+        [catch {pastrel::res_wiring_bound {A 1} interdigitated 5.73 10.0 {{}} 10}]
+} {1 1}
+
 # DRAWING
 
 # Port commands act on the box, which a bare load leaves elsewhere.
@@ -524,8 +656,9 @@ test taps-ports {a tapped array has each group's start, junctions and end in ord
     port_list tapped_2to4
 } {1 A1 2 A_1 3 A2 4 B1 5 B_1 6 B_2 7 B_3 8 B2 9 VSS}
 
+# At the shortest length that the wiring bound takes for this string
 test taps-ports-string {a tapped string of four units has three junction ports} {
-    pastrel::res_array {groups {A 4} w 0.69 l 3.5 taps 1 name tapped_string}
+    pastrel::res_array {groups {A 4} w 0.69 l 7.65 taps 1 name tapped_string}
     port_list tapped_string
 } {1 A1 2 A_1 3 A_2 4 A_3 5 A2 6 VSS}
 
@@ -645,9 +778,9 @@ test kit-odd-length {the kit draws a length of an odd number of 5 nm steps 5 nm 
 
 foreach w {0.35 0.69 1.41 2.85 5.73} {
     set name shortest_w[string map {. p} $w]
-    test drc-shortest-w[string map {. p} $w] "an array at the shortest length at w $w is clean in Magic's full rules" \
+    test drc-shortest-w[string map {. p} $w] "an array with jumpers at the shortest length at w $w is clean in Magic's full rules" \
         -body [list apply {{w name} {
-            pastrel::res_array [list groups {A 1 B 2} w $w l 0.51 pattern centroid name $name]
+            pastrel::res_array [list groups {A 2 B 2} w $w l 0.51 name $name]
             drc_errors $name
         }} $w $name] -result {drc(full) 0}
 }
@@ -658,7 +791,6 @@ foreach w {0.35 0.69 1.41 2.85 5.73} {
 # name key where it has one and the cell's name otherwise. Returns 1 where
 # it is refused and no cell is left, and the message without the
 # generator's name and the cell's.
-source [file join $root schematic cell_list.tcl]
 
 # A name key that differs from the cell is refused by the layout driver
 # before any generator runs, so such a line goes through the driver itself.
@@ -707,7 +839,7 @@ foreach path $refusal_lists {
         [list built_from $path] [list 1 [written_refusal $path]]
 }
 
-foreach list_name {cells_res_shortest cells_res_taps} {
+foreach list_name {cells_res_shortest cells_res_taps cells_res_bound} {
     test list-drawn-$list_name "the generator draws every cell that the writer writes from $list_name" \
         [list apply {{path} {
             lsort -unique [lmap {refused message} [built_from $path] {set refused}]
