@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -208,3 +209,22 @@ def test_segment_deck_names_every_segment():
     assert "Xarray 0 0 0 wiring_1_w0p35" in deck
     assert deck.count("print r_w") == len(wiring.WIDTHS) * len(wiring.SEGMENT_LENGTHS)
     assert "print r_w5p73_l10p51" in deck
+
+
+def test_schematics_past_the_bound(tmp_path):
+    listed = tmp_path / "cells.txt"
+    listed.write_text("wiring_short  generator res_array  groups {A 1 B 2}  w 5.73  l 0.51  pattern centroid\n")
+    done = subprocess.run(["tclsh", str(ROOT / "studies" / "res_array" / "schematics.tcl"), str(listed),
+                           str(tmp_path / "spice")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "spice" / "wiring_short.spice").read_text().splitlines()[1] == \
+        ".subckt wiring_short A1 A2 B1 B2 VSS"
+
+
+def test_writer_refuses_past_the_bound(tmp_path):
+    listed = tmp_path / "cells.txt"
+    listed.write_text("wiring_short  generator res_array  groups {A 1 B 2}  w 5.73  l 0.51  pattern centroid\n")
+    done = subprocess.run(["tclsh", str(ROOT / "schematic" / "primitives.tcl"), str(listed),
+                           str(tmp_path / "spice")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "l must be at least 8.85 um" in done.stderr

@@ -355,7 +355,7 @@ def sweep():
     environment = {**os.environ, "WIRING_LIST": str(WORK / "cells.txt"), "WIRING_FOLDER": str(WORK / "gds")}
     text = run(magic_command() + [str(HERE / "wiring.tcl")], WORK / "build.log", environment)
     groups, items, widths, share = read_build_log(text, cells)
-    run(["tclsh", "schematic/primitives.tcl", str(WORK / "cells.txt"), str(WORK / "spice")], WORK / "spice.log")
+    run(["tclsh", str(HERE / "schematics.tcl"), str(WORK / "cells.txt"), str(WORK / "spice")], WORK / "spice.log")
     run(["tclsh", "benches/res_array/ratio.tcl", str(WORK / "cells.txt"), str(WORK / "ratio.sp")],
         WORK / "ratio.log")
     (WORK / "segment.sp").write_text(segment_deck(cell_name("1", WIDTHS[0])))
