@@ -365,7 +365,9 @@ limit of the specification was eased for any fix.
        per unit or more apart, and a unit under 4.5 µm with dummies or 11 µm
        without. The writer refuses the same sizes, but not the unbalanced
        plans, which only the generator's planner sees, so such a pattern
-       fails at make layout.
+       fails at make layout. The writer has since gained its own planner
+       and refuses those patterns in the generator's words (Capacitor
+       array, Design).
      - signoff run signoff/cap_array.toml at commit 51a52e5:
        cap_1to2_2x3_min, cap_1to7_4x4_min and cap_1to7_4x4_min_ringless at
        the bound, worst +0.461 % at ff. studies/cap_array/weights/bound.py

@@ -93,7 +93,8 @@ level above.
      - a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 µm
      - required
    * - l
-     - the segment's length, at least 0.51 µm, on the 10 nm grid
+     - the segment's length, on the 10 nm grid, at least 0.51 µm and at
+       least the wiring bound of the row (see Wiring bound)
      - required
    * - pattern
      - interdigitated or centroid
@@ -113,21 +114,30 @@ level above.
 
 Any other parameter or value is refused before a cell is created, and
 tests/res_array.test holds a case for each refusal next to the accepted value
-at the limit. The schematic writer (schematic/primitives.tcl) writes each
-resistor as its units in series through the nodes G_1 to G_(n−1), which are
-ports with ``taps 1``, and each dummy with both ends and its body on VSS,
-from the same cells/res_array.txt and with no code shared with the
-generator.
+at the limit. Every refusal names the generator and the cell, which is the
+name key or else res_array, and then the value (``res_array: cell
+res_named: w must be one of the kit widths 0.35 0.69 1.41 2.85 5.73, got
+'0.70'``).
 
-The writer keeps its own table of widths and shortest lengths, and refuses
-the same values of every parameter as the generator, with the same message
-after the cell's name. A missing groups, w or l is refused by name. Each
-refusal has a case file of its own in tests/cases, which
-tests/primitives.test runs through the writer and tests/res_array.test
-through the generator, where the two messages must agree. Two refusals
-belong to the drawing and stay with the generator alone: more than 20
-jumper levels at one end, and a junction with no way out (see Junction
-taps).
+The schematic writer (schematic/primitives.tcl) writes each resistor as its
+units in series through the nodes G_1 to G_(n−1), which are ports with
+``taps 1``, and each dummy with both ends and its body on VSS, from the same
+cells/res_array.txt and with no code shared with the generator.
+
+The writer keeps its own table of widths, shortest lengths and wiring
+(schematic/wiring.tcl), and refuses the same values of every parameter as
+the generator, the wiring bound included, with the same message after the
+cell's name. A missing groups, w or l is refused by name. Each refusal has
+a case file of its own in tests/cases, which tests/primitives.test runs
+through the writer and tests/res_array.test through the generator, where
+the two messages must agree. tests/res_array.test also holds the writer's
+wiring table equal to the generator's. A scratch comparison of 17,494
+random arrays of one to three groups at every width and at lengths from
+0.51 to 41 µm, on the working tree that became commit 6a424d3, found the
+writer's bound and the generator's refusing the same 5,558 arrays in the
+same words. The script was not kept. Two refusals belong to the drawing
+and stay with the generator alone: more than 20 jumper levels at one end,
+and a junction with no way out (see Junction taps).
 
 Shortest segment
 ----------------
@@ -150,13 +160,202 @@ configuration that is not kept. Only the 0.50 µm cells failed, all on
 P+poly.1a, so 0.51 µm is the shortest length at every width.
 
 Five cells at 0.51 µm, one for each width, are signed off with the sweep.
-Each is a 1:1 pair of single units with two dummies at each end, which has
-no jumper. At this length a segment is at most 1.5 squares, so a jumper's
-wiring weighs far more in a ratio than at the sweep's lengths. In the same
-scratch configuration 1:2 centroid arrays at 0.51 µm were clean in DRC and
-LVS but left the specification's ±0.5 % at w = 1.41 µm and wider. A ratio
-array drawn this short should therefore avoid jumpers, or be checked on
-its own.
+Each is a 1:1 pair of single units with two dummies at each end. Both
+resistors carry the same wiring, so the wiring bound below leaves them at
+the shortest length.
+
+Wiring bound
+------------
+
+Each resistor carries wiring in series with its segments, a port at each
+end and a jumper at each junction. Where two resistors carry different
+wiring per unit, the difference goes straight into their ratio. At the
+sweep's lengths that is a few hundredths of a percent, but at 0.51 µm a
+segment is only a few hundred ohms. A 1:2 centroid at 0.51 µm and
+w = 5.73 µm reads +3.59 % at ff (the run of ``make resistor-wiring`` below),
+because B's jumper adds 19.6 Ω over two units and A has none.
+
+The generator therefore estimates the wiring of each resistor per unit from
+its row, and refuses an array whose resistors differ by more than 0.25 % of
+the least resistance of one segment. The refusal names the shortest length
+that holds for the same groups, pattern and width:
+
+.. code-block:: text
+
+   res_array: cell case_res_wiring: l must be at least 8.85 um at w 5.73 for groups {A 1 B 2} centroid, got '8.84': the wiring per unit of B exceeds that of A by 6.68 ohm, over 0.25 % of a 2671.2 ohm segment at the fast corner
+
+For each resistor the estimate adds up:
+
+- each port and each jumper at the first track level, with the wiring that
+  Magic extracts for its width and end (table below),
+- 0.6 µm more metal1 stub at each head for each track level further out,
+  which is 0.25 Ω on a 0.3 µm stub and 0.30 Ω on the 0.25 µm stub of
+  w = 0.35 µm,
+- the metal2 track of each jumper over its span, at 0.125 Ω per square and
+  0.32 µm wide.
+
+The least resistance of a segment is a straight line in l for each width,
+fitted to the kit's card at ff and 37 °C and rounded down. The wiring takes
+one value at every corner, so ff, where the segment is least, sets the
+bound.
+
+.. list-table:: Wiring at the first track level and least segment, in Ω, by width
+   :header-rows: 1
+
+   * - w (µm)
+     - port, bottom
+     - port, top
+     - jumper, top
+     - jumper, bottom, without taps
+     - jumper, bottom, with taps
+     - least segment
+   * - 0.35
+     - 17.39
+     - 17.21
+     - 43.42
+     - 43.78
+     - 43.78
+     - 6269·l − 178
+   * - 0.69
+     - 22.05
+     - 21.96
+     - 52.93
+     - 33.07
+     - 53.11
+     - 2681·l − 1
+   * - 1.41
+     - 10.93
+     - 10.89
+     - 30.78
+     - 21.06
+     - 30.87
+     - 1255·l + 42
+   * - 2.85
+     - 5.55
+     - 5.53
+     - 20.06
+     - 15.25
+     - 20.10
+     - 608·l + 40
+   * - 5.73
+     - 2.90
+     - 2.89
+     - 14.78
+     - 12.38
+     - 14.80
+     - 299·l + 28
+
+Three choices keep the bound on the safe side:
+
+- The share is half the specification's ±0.5 %, so the wiring can come out
+  at twice its extracted value before the row is missed. The extraction
+  gives the wiring one value at every corner and temperature.
+- Magic extracts a bottom jumper of an array without taps lower than the
+  same wire where its junction is a port (33.07 against 53.11 Ω at
+  w = 0.69 µm, and no difference at w = 0.35 µm). The wire is the same, so
+  the bound takes the worse of two estimates, one as extracted and one with
+  every bottom jumper at its value with taps.
+- A single resistor is held against a bare kit segment, as the ratio bench
+  reads it, so all of its wiring counts. A tapped string of four units at
+  w = 0.69 µm needs 7.65 µm, and res_ptat at 20.01 µm reads +0.0717 % at ff
+  (Results).
+
+``make resistor-wiring`` (studies/res_array/wiring.py) checks the estimate.
+It draws 100 arrays at 0.51 µm past the bound, 20 plans at every width
+(1:1 to 2:10, centroid and interdigitated, with and without the ring, with
+two dummies, with taps, and single strings of 1, 3 and 10 units). The
+generator's and the writer's bounds are lifted for these arrays alone. It
+runs ``signoff sim`` on them at ff with the ratio bench and a deck of bare
+kit segments, follows each resistor's chain through the extracted netlist,
+and fails on any comparison past its limit.
+
+.. list-table:: Estimate against the extraction, from ``make resistor-wiring`` at commit 5015cb7
+   :header-rows: 1
+
+   * - comparison
+     - items
+     - largest difference
+     - limit
+   * - table against each extracted port and jumper, less its levels and track
+     - 775
+     - 0.005 Ω
+     - 0.05 Ω
+   * - estimate against the extracted wiring of each resistor, per unit
+     - 185
+     - 0.007 Ω
+     - 0.05 Ω
+   * - ratio bench at ff beyond the estimate's figure
+     - 100
+     - +0.0065 points (a string of 3 units at w = 5.73 µm)
+     - 0.01 points
+   * - least segment against the card at ff
+     - 25
+     - −0.009 % to −0.193 %, never above
+     - 0
+
+The same run gives the 1:2 centroid at 0.51 µm +0.711 %, +1.538 % and
++3.589 % at w = 1.41, 2.85 and 5.73 µm, and the 2:3 row at w = 5.73 µm
++0.647 % with its ring (centroid) and without (interdigitated). 39 of the
+100 arrays would be accepted at 0.51 µm.
+
+Five cells stand at the bound and are signed off with the sweep. They are
+the arrays that left the row at 0.51 µm, each at the shortest length the
+generator takes for it. 10 nm shorter each is refused, which
+tests/res_array.test checks for every listed cell whose name ends in
+``_min``. The refused cases in tests/cases (1:2 and 2:1 at w = 5.73 µm,
+the 2:3 row without its ring and the tapped string of four) go through the
+writer and the generator, which must refuse them in the same words.
+
+.. list-table:: Cells at the wiring bound, ratio error after extraction, from ``signoff run signoff/res_array.toml -j 2`` at commit 6a424d3
+   :header-rows: 1
+
+   * - cell
+     - groups and pattern
+     - w (µm)
+     - l (µm)
+     - tt (%)
+     - ss (%)
+     - ff (%)
+   * - res_1to2_w1p41_min
+     - A 1 B 2, centroid
+     - 1.41
+     - 1.56
+     - +0.2106
+     - +0.1836
+     - +0.2469
+   * - res_1to2_w2p85_min
+     - A 1 B 2, centroid
+     - 2.85
+     - 3.6
+     - +0.2110
+     - +0.1837
+     - +0.2478
+   * - res_1to2_w5p73_min
+     - A 1 B 2, centroid
+     - 5.73
+     - 8.85
+     - +0.2117
+     - +0.1842
+     - +0.2489
+   * - res_2to3_w5p73_min
+     - A 2 B 3, centroid
+     - 5.73
+     - 2.67
+     - +0.1242
+     - +0.1079
+     - +0.1461
+   * - res_2to3_w5p73_min_ringless
+     - A 2 B 3, interdigitated, ring 0
+     - 5.73
+     - 2.67
+     - +0.1242
+     - +0.1079
+     - +0.1461
+
+The 1:2 cells read 0.25 % at ff, where the estimate puts them. The 2:3 row
+(D BABAB D in both cells) reads less, because its bound comes from the
+estimate with every bottom jumper at its value with taps, which the
+extraction of an array without taps does not give.
 
 Junction taps
 -------------
@@ -224,7 +423,7 @@ model's voltage coefficient cancels. It prints
 resistor, is held against one kit segment of the same size simulated beside
 it, with the ratio 10. The specification's row is ±0.5 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 51a52e5
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/res_array.toml`` at commit 51a52e5, and for the cells at the wiring bound at commit 6a424d3
    :header-rows: 1
 
    * - cell
@@ -327,18 +526,47 @@ it, with the ratio 10. The specification's row is ±0.5 %.
      - +0.0000
      - +0.0000
      - +0.0000
+   * - res_1to2_w1p41_min
+     - 134.6
+     - +0.2106
+     - +0.1836
+     - +0.2469
+   * - res_1to2_w2p85_min
+     - 252.4
+     - +0.2110
+     - +0.1837
+     - +0.2478
+   * - res_1to2_w5p73_min
+     - 615.8
+     - +0.2117
+     - +0.1842
+     - +0.2489
+   * - res_2to3_w5p73_min
+     - 609.0
+     - +0.1242
+     - +0.1079
+     - +0.1461
+   * - res_2to3_w5p73_min_ringless
+     - 467.7
+     - +0.1242
+     - +0.1079
+     - +0.1461
    * - res_ptat
      - 513.8
      - +0.0570
      - +0.0461
      - +0.0717
 
-Every cell is clean in the kit's DRC and matches its schematic in LVS in the
-same run. The ratios are exact to within the wiring, because every segment is
-the same device. The largest error is res_1to4_w5p73, whose 5.73 µm segments
-are only 5 squares long, so the jumpers' few ohms weigh most there. The five
-cells at 0.51 µm read zero because their two resistors are wired alike. The
-other rows are the same as at commit 08163a1.
+Every cell is clean in the kit's DRC and matches its schematic in LVS in
+both runs. The ratios are exact to within the wiring, because every segment
+is the same device. Of the sweep's cells the largest error is
+res_1to4_w5p73, whose 5.73 µm segments are only 5 squares long, so the
+jumpers' few ohms weigh most there. The five cells at 0.51 µm read zero
+because their two resistors are wired alike, and the five at the wiring
+bound read up to +0.2489 % at ff, as the bound puts them. The run at commit
+6a424d3 gave every other cell the same figures as the run at commit
+51a52e5. The rows other than those at 0.51 µm and at the bound are the same
+as at commit 08163a1.
 
 res_ptat read +0.0443 % at tt at commit 86d1ed5, before its taps. The
 geometry is the same, but Magic's resistance extraction now gives each of

@@ -25,7 +25,7 @@ Every part not built yet is a row of signoff/pending.
 | part | state | design note |
 |---|---|---|
 | pnp_array, N = 1 to 8 and one small-unit N = 8 | built, SIGNOFF PASS | doc/pnp_array.rst |
-| res_array, 19 ratio cells (five at the shortest length, 0.51 µm) and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
+| res_array, 24 ratio cells (five at the shortest length, 0.51 µm, and five at the wiring bound) and the front end's tapped PTAT string | built, SIGNOFF PASS | doc/res_array.rst |
 | cap_array, 2x2 to 4x4, the front end's hold capacitors with and without the tap ring, and three cells at the smallest unit (4.5 µm with dummies, 11 µm without) | built, SIGNOFF PASS | doc/cap_array.rst |
 | mirror, pair, device: 16 mirrors, the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
@@ -62,6 +62,9 @@ doc/tsense_tolerance.rst), `make sizing` (rewrites model/design.json),
 samples, doc/tsense_resistor_tc.rst),
 `make resistor-lengths` (the extracted length of every resistor against its
 parameters, which stands in where LVS cannot see one square), `make
+resistor-wiring` (the resistor array's wiring estimate against the
+extraction and the ratio bench at ff, on 100 arrays drawn past its bound),
+`make
 hand-check` (one extracted resistor and one capacitor group against the
 kit's equations, and the extracted 1:4 mirror against the same mirror from
 separate devices), `make cap-weights` (the fit of the capacitor array's
@@ -111,7 +114,7 @@ list is signed off.
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
 | check/ | the project's own checks: the PNP array geometry, the resistor lengths and the front end's probe labels |
 | benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
-| studies/ | the studies behind the design notes' figures: solver tolerances, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
+| studies/ | the studies behind the design notes' figures: solver tolerances, the resistor array's wiring, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
 | cace/ | the CACE datasheet and its templates, both written by generate.py, and the scripts that CACE runs and that write doc/datasheet.md |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
