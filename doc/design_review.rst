@@ -418,6 +418,37 @@ limit of the specification was eased for any fix.
        the last digit (doc/tsense.rst, Datasheet); make mc400
        (doc/tsense_mc400.rst).
      - Yes.
+   * - 24
+     - Centroid resistor arrays at l 0.51 µm, which the generator accepted,
+       missed the ratio row from w 1.41 µm upward at ff: 1:2 at +0.71 %
+       (w 1.41), +1.54 % (w 2.85) and +3.59 % (w 5.73), and 2:3 at +0.65 %
+       (w 5.73), the interdigitated 2:3 without its ring too. B's extracted
+       metal2 jumpers of 20 to 32 Ω between its segments have no twin in A's
+       single segment, and such a segment is only a few hundred ohms.
+     - medium
+     - res_array estimates each resistor's wiring per unit and refuses an
+       array whose resistors differ by more than 0.25 % of one segment's
+       least resistance at ff, naming the shortest length that holds. Equal
+       jumpers cannot be made exact, because jumpers differ by span, level
+       and end. The schematic writer refuses the same arrays in the same
+       words from its own table.
+     - Five cells at the bound in cells/res_array.txt and ``signoff run
+       signoff/res_array.toml`` at commit 6a424d3 (doc/res_array.rst); each
+       cell 10 nm shorter refused in tests/res_array.test; ``make
+       resistor-wiring`` holds the estimate to 100 extracted arrays.
+     - Yes.
+   * - 25
+     - The generators' refusals named the bad value but not the cell, and
+       the schematic writer wrote a netlist for a capacitor pattern that
+       cap_array refuses ("cannot be balanced").
+     - low
+     - Every generator refusal names its cell. The writer plans the
+       capacitor routing from its own copy of the geometry and weights and
+       refuses unbalanced patterns in cap_array's words.
+     - tests/cap_array.test requires the same message from both on every
+       line of the capacitor case list, unbalanced patterns among them;
+       tests/mos.test and tests/res_array.test check the cell's name.
+     - Yes.
    * - 26
      - benches/pnp_array/dvbe.sp listed its arrays by hand, so an array added
        to cells/pnp_array.txt signed off unmeasured, with sign-off's note of
