@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
 from provenance import source_commit
@@ -33,9 +34,18 @@ NOMINAL_V = 1.8
 TEMPERATURES_C = [*range(0, 56, 5), 37]
 SUPPLIES_V = [1.6, 1.65, 1.7, 1.75, 1.8, 1.85, 1.9, 1.95, 2.0]
 PROBE_V = 0.01  # on both outputs with EN low, deep in the switches' linear region
+
+# ADC SAMPLE
 SAMPLER_F = 1e-12  # the ADC interface's largest sampling capacitance, discharged
+LEAK_A = 20e-12  # on the output not sampled
 SAMPLE_START_S, ACQUIRE_S = 10e-6, 100e-6
 SAMPLE_AFTER_S = [0.01e-6, 10e-6, 30e-6, 100e-6]
+RECOVERY_C = [25, 37, 45]
+OUTPUTS = ("vbe", "vbe8")
+ROW_AFTER_S = 10e-6  # where the recovery row reads
+RECOVERY_TIMES_S = [*numpy.arange(0.5e-6, 20e-6, 0.5e-6), *numpy.arange(20e-6, 60.1e-6, 2e-6)]
+RECOVERY_KNEE_V = 1e-3  # the settle tail's upper end, below which the netlist settles as one exponential
+RECOVERY_BELOW_V, RECOVERY_ABOVE_V = 0.15, 0.05  # beyond the sampler's pull of about 90 mV at 0 °C
 LOW_HZ, HIGH_HZ = 1.0, 1e8
 PER_DECADE = 10
 LOOP_HZ = 1e7  # the loop fit stops below HIGH_HZ, where the wiring's capacitance alone remains
@@ -50,6 +60,9 @@ TAIL_LOG = 0.05  # largest departure of ln|error| from its line
 TAIL_SPREAD = 0.05  # the two outputs settle with one loop, so their time constants agree
 CAPACITIVE = 100  # at HIGH_HZ the outputs' susceptance exceeds their conductance this many times
 LOOP_RESIDUAL = 0.05  # of the larger output impedance at each frequency
+START_V = 1e-3  # the netlist's outputs before a sample against the fitted equations
+RECOVERY_V = 1e-3  # the recovery row's bound, 10 µs after the sample
+AGREEMENT_V = 50e-6  # the compiled model's recovery against the fit's own solution
 
 
 class FitError(Exception):
@@ -191,29 +204,42 @@ def settle_deck(run):
     return "\n".join(lines) + "\n"
 
 
-def sampling_deck(header, nodesets, osdi):
-    """A discharged sampler switched onto VBE of the netlist and of the compiled model together."""
-    sets = " ".join(f"v({node})={value:g}" for node, value in nodesets.items())
+def recovery_deck(header, nodesets, osdi=None):
+    """The adc bench's sample on each output in turn at each of RECOVERY_C, on the netlist or, given osdi, the model."""
     start, stop = SAMPLE_START_S, SAMPLE_START_S + ACQUIRE_S
+    if osdi is None:
+        device = "xdut vdd 0 vdd vbe vbe8 tsense\n.nodeset " + " ".join(f"v({node})={value:g}"
+                                                                        for node, value in nodesets.items())
+        load = ""
+    else:
+        device = "Ndut vdd 0 vdd vbe vbe8 tsense_model\n.model tsense_model tsense"
+        load = f"pre_osdi {osdi}\n"
+
+    # reset restores the deck's own temperature, so each run sets its own after it
+    name = "netlist" if osdi is None else "model"
+    runs = []
+    for celsius in RECOVERY_C:
+        for output in OUTPUTS:
+            runs.append(f"alterparam on_vbe = {int(output == 'vbe')}\nalterparam on_vbe8 = {int(output == 'vbe8')}\n"
+                        f"reset\nset temp = {celsius:g}\ntran 10n {stop + 1e-6:g}\n"
+                        f"wrdata {name}_{celsius:g}_{output}.txt v(vbe) v(vbe8)\ndestroy all")
     return f"""{header}
-xdut vdd 0 vdd vbe vbe8 tsense
+{device}
 Vdd vdd 0 {{vdd}}
-Nmodel vdd 0 vdd model_vbe model_vbe8 tsense_model
-.model tsense_model tsense
+.param on_vbe=1 on_vbe8=0
 Csample sample 0 {SAMPLER_F:g}
-Csample_model sample_model 0 {SAMPLER_F:g}
-Ssample vbe sample pick 0 sampler
-Ssample_model model_vbe sample_model pick 0 sampler
-Vpick pick 0 PWL(0 0 {start:g} 0 {start + 1e-9:g} 1 {stop:g} 1 {stop + 1e-9:g} 0)
+Ssample_vbe vbe sample pick_vbe 0 sampler
+Ssample_vbe8 vbe8 sample pick_vbe8 0 sampler
+Vpick_vbe pick_vbe 0 PWL(0 0 {start:g} 0 {start + 1e-9:g} {{on_vbe}} {stop:g} {{on_vbe}} {stop + 1e-9:g} 0)
+Vpick_vbe8 pick_vbe8 0 PWL(0 0 {start:g} 0 {start + 1e-9:g} {{on_vbe8}} {stop:g} {{on_vbe8}} {stop + 1e-9:g} 0)
+Ileak_vbe vbe 0 {{on_vbe8 * {LEAK_A:g}}}
+Ileak_vbe8 vbe8 0 {{on_vbe * {LEAK_A:g}}}
 .model sampler sw vt=0.5 vh=0.1 ron=1k roff=1e15
-.nodeset {sets}
-.ic v(sample)=0 v(sample_model)=0
+.ic v(sample)=0
 .control
-pre_osdi {osdi}
-set numdgt=10
+{load}set numdgt=10
 set wr_singlescale
-tran 10n {stop + 1e-6:g}
-wrdata sampling.txt v(vbe) v(vbe8) v(model_vbe) v(model_vbe8)
+{chr(10).join(runs)}
 .endc
 .end
 """
@@ -289,21 +315,33 @@ def read_wave(path):
     return table[:, 0], table[:, 1], table[:, 3]
 
 
-def sampling_report(path):
-    """Each output's change from just before the sampler connects, in V, netlist and model, at SAMPLE_AFTER_S."""
+def read_recovery(path):
+    """Time after the sample, each output's change since just before it, and the outputs before it."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise FitError(f"{path}: unreadable waveform ({error})") from None
-    if table.shape[1] != 5 or not numpy.all(numpy.isfinite(table)):
-        raise FitError(f"{path}: expected five finite columns of time and four outputs")
-    times = table[:, 0]
+    if table.shape[1] != 3 or table.shape[0] < 2 or not numpy.all(numpy.isfinite(table)):
+        raise FitError(f"{path}: expected three finite columns of time, VBE and VBE8")
+    times, outputs = table[:, 0], table[:, 1:]
     if not (times[0] < SAMPLE_START_S - 1e-7 and times[-1] >= SAMPLE_START_S + max(SAMPLE_AFTER_S)):
         raise FitError(f"{path}: the transient does not span the sample")
-    before = [numpy.interp(SAMPLE_START_S - 1e-7, times, table[:, column]) for column in range(1, 5)]
-    names = ("vbe_netlist", "vbe8_netlist", "vbe_model", "vbe8_model")
-    return {name: [float(numpy.interp(SAMPLE_START_S + after, times, table[:, column]) - before[column - 1])
-                   for after in SAMPLE_AFTER_S] for column, name in enumerate(names, 1)}
+    if not numpy.all(numpy.diff(times) > 0):
+        raise FitError(f"{path}: the time column does not rise")
+    before = numpy.array([numpy.interp(SAMPLE_START_S - 1e-7, times, column) for column in outputs.T])
+    return times - SAMPLE_START_S, outputs - before, before
+
+
+def read_runs(folder, device):
+    """Every run of the recovery deck on the netlist or the model, by temperature and sampled output."""
+    return {(celsius, output): read_recovery(Path(folder) / f"{device}_{celsius:g}_{output}.txt")
+            for celsius in RECOVERY_C for output in OUTPUTS}
+
+
+def changes_at(run, times):
+    """Both outputs' changes at the given times after the sample, by interpolation."""
+    after, changes, _ = run
+    return numpy.array([numpy.interp(times, after, column) for column in changes.T]).T
 
 
 # FITS
@@ -484,6 +522,103 @@ def loop_fit(frequencies, impedance, conductance, capacitance, tau_settle):
     return extra, tau, worst
 
 
+def excursion(deviation):
+    """The outputs' distance from their targets beyond the knee, limited smoothly as the model limits it."""
+    deviation = numpy.asarray(deviation, float)
+    beyond = numpy.maximum(deviation - RECOVERY_KNEE_V, 0) + numpy.minimum(deviation + RECOVERY_KNEE_V, 0)
+    share = numpy.where(beyond < 0, beyond / RECOVERY_BELOW_V, beyond / RECOVERY_ABOVE_V)
+    return beyond / (1 + share ** 4) ** 0.25
+
+
+def recovery_current(values, errors, celsius):
+    """The current that the model's recovery term draws from VBE and VBE8 at the given errors."""
+    ratio = temperature_ratio(celsius)
+    voltage = values["recovery_scale"] * BOLTZMANN_OVER_Q * (celsius + ZERO_C)
+    currents = numpy.array([values["recovery_current_vbe"], values["recovery_current_vbe8"]])
+    excess = excursion(errors) / voltage
+    return currents * ratio ** values["recovery_temperature"] * (numpy.exp(excess) - 1 - excess)
+
+
+def recovery_solution(values, celsius, sampled, before, times):
+    """The model's output changes after a discharged sampler meets one output, solved apart from ngspice."""
+    conductance = numpy.array([[values["g11"], values["g12"]], [values["g21"], values["g22"]]])
+    extra = numpy.array([[values["h11"], values["h12"]], [values["h21"], values["h22"]]])
+    capacitance = capacitance_matrix(numpy.diag([values["c_vbe"], values["c_vbe8"]]), values["c_between"])
+    index = OUTPUTS.index(sampled)
+
+    # The sampler's switch settles in nanoseconds, so its charge is shared at once.
+    loaded = capacitance.copy()
+    loaded[index, index] += SAMPLER_F
+    start = numpy.linalg.solve(loaded, capacitance @ numpy.asarray(before)) - before
+
+    def rates(_, state):
+        errors, lags = state[:2], state[2:]
+        leaving = (conductance + extra) @ errors - extra @ lags + recovery_current(values, errors, celsius)
+        return numpy.concatenate([-numpy.linalg.solve(loaded, leaving), (errors - lags) / values["tau_loop"]])
+
+    solution = solve_ivp(rates, (0, max(times)), numpy.concatenate([start, [0, 0]]), method="LSODA",
+                         rtol=1e-8, atol=1e-11, t_eval=sorted(times))
+    if not solution.success:
+        raise FitError(f"the model's recovery at {celsius:g} °C did not solve: {solution.message}")
+    return solution.y[:2].T
+
+
+def check_start(runs, vbe, dvbe):
+    """Each run's outputs before the sample, against a live core's and the fitted equations' at 1.8 V."""
+    for (celsius, sampled), (_, _, before) in runs.items():
+        where = f"the run at {celsius:g} °C with the sampler on {sampled.upper()}"
+        try:
+            check_outputs(before[0], before[1], where)
+        except ReadoutError as error:
+            raise FitError(str(error)) from None
+        expected = float(vbe_equation(vbe, celsius, NOMINAL_V))
+        expected = numpy.array([expected, expected - float(dvbe_equation(dvbe, celsius, NOMINAL_V))])
+        miss = float(numpy.max(numpy.abs(before - expected)))
+        if not miss <= START_V:
+            raise FitError(f"{where} starts {1e3 * miss:.3g} mV from the fitted outputs, more than "
+                           f"{1e3 * START_V:g} mV")
+
+
+RECOVERY_NAMES = ("recovery_current_vbe", "recovery_current_vbe8", "recovery_scale", "recovery_temperature")
+
+
+def recovery_fit(values, runs):
+    """The recovery term's parameters that follow the netlist's runs, with the largest miss at ROW_AFTER_S."""
+    def trial(guess):
+        return {**values, **dict(zip(RECOVERY_NAMES, guess * [1e-9, 1e-9, 1, 1]))}
+
+    def residual(guess):
+        misses = []
+        for (celsius, sampled), run in runs.items():
+            model = recovery_solution(trial(guess), celsius, sampled, run[2], RECOVERY_TIMES_S)
+            misses.append(1e3 * (model - changes_at(run, RECOVERY_TIMES_S)).ravel())
+        return numpy.concatenate(misses)
+
+    fit = least_squares(residual, [20.0, 20.0, 0.5, 0.5], x_scale=[2.0, 2.0, 0.05, 0.05], diff_step=1e-4)
+    if not fit.success:
+        raise FitError(f"the recovery fit did not converge: {fit.message}")
+    fitted = trial(fit.x)
+    if not min(fitted[name] for name in RECOVERY_NAMES[:3]) > 0:
+        raise FitError(f"the recovery fits with a current or scale that is not positive: {fit.x.tolist()}")
+    misses = [model_miss(fitted, celsius, sampled, run) for (celsius, sampled), run in runs.items()]
+    worst = largest(misses, RECOVERY_V, f"the recovery {1e6 * ROW_AFTER_S:g} µs after the sample")
+    return {name: float(fitted[name]) for name in RECOVERY_NAMES}, worst
+
+
+def model_miss(values, celsius, sampled, run):
+    """The largest difference of either output between the model and a netlist run at ROW_AFTER_S."""
+    model = recovery_solution(values, celsius, sampled, run[2], [ROW_AFTER_S])[0]
+    return float(numpy.max(numpy.abs(model - changes_at(run, [ROW_AFTER_S])[0])))
+
+
+def check_agreement(values, netlist, compiled):
+    """The compiled model's runs against the fit's own solution of the same runs."""
+    for key, run in compiled.items():
+        solved = recovery_solution(values, *key, netlist[key][2], RECOVERY_TIMES_S)
+        largest(solved - changes_at(run, RECOVERY_TIMES_S), AGREEMENT_V,
+                f"the compiled model at {key[0]:g} °C with the sampler on {key[1].upper()}, against its solution,")
+
+
 # MODEL INCLUDE
 
 def parameters(vbe, dvbe, idd, switch, network, loop):
@@ -506,6 +641,7 @@ def parameters(vbe, dvbe, idd, switch, network, loop):
         "tau_loop": tau_loop,
         "c_vbe": grounded[0, 0], "c_vbe8": grounded[1, 1], "c_between": between,
         "r_discharge_vbe": switch["r_discharge_vbe"], "r_discharge_vbe8": switch["r_discharge_vbe8"],
+        "recovery_knee": RECOVERY_KNEE_V, "recovery_below": RECOVERY_BELOW_V, "recovery_above": RECOVERY_ABOVE_V,
     }
 
 
@@ -518,6 +654,8 @@ UNITS = {
     "leakage_ideality": "", "idd_off": "A", "g11": "S", "g12": "S", "g21": "S", "g22": "S",
     "h11": "S", "h12": "S", "h21": "S", "h22": "S", "tau_loop": "s", "c_vbe": "F", "c_vbe8": "F",
     "c_between": "F", "r_discharge_vbe": "Ohm", "r_discharge_vbe8": "Ohm",
+    "recovery_knee": "V", "recovery_below": "V", "recovery_above": "V", "recovery_current_vbe": "A",
+    "recovery_current_vbe8": "A", "recovery_scale": "kT/q", "recovery_temperature": "",
 }
 
 
@@ -607,11 +745,18 @@ def main(arguments):
                                                      capacitance_matrix(grounded, between), tau)
 
         values = parameters(vbe, dvbe, idd, switch, (conductance, grounded, between), (extra, tau_loop))
+        simulate(folder, "recovery.sp", recovery_deck(header, nodesets))
+        netlist = read_runs(folder, "netlist")
+        check_start(netlist, vbe, dvbe)
+        recovery, recovery_miss = recovery_fit(values, netlist)
+        values.update(recovery)
+
         command = " ".join(BENCH)
         include = include_text(values, command, commit)
         osdi = compile_model(folder, include)
-        simulate(folder, "sampling.sp", sampling_deck(header, nodesets, osdi.name))
-        sampling = sampling_report(folder / "sampling.txt")
+        simulate(folder, "model_recovery.sp", recovery_deck(header, nodesets, osdi.name))
+        compiled = read_runs(folder, "model")
+        check_agreement(values, netlist, compiled)
     except FitError as error:
         print(f"va_fit: {error}", file=sys.stderr)
         return 1
@@ -627,18 +772,32 @@ def main(arguments):
         "settle_time_constant_s": tau,
         "settle_time_constants_s": {"vbe": both[0], "vbe8": both[1]},
         "parameters": values,
-        "sampler": {"capacitance_f": SAMPLER_F, "after_s": SAMPLE_AFTER_S, "change_v": sampling},
+        "sampler": {
+            "capacitance_f": SAMPLER_F, "leakage_a": LEAK_A, "after_s": SAMPLE_AFTER_S,
+            "largest_miss_v": recovery_miss, "miss_after_s": ROW_AFTER_S,
+            "change_v": {f"{celsius:g}": {output: {
+                "netlist": changes_at(netlist[celsius, output], SAMPLE_AFTER_S).tolist(),
+                "model": changes_at(compiled[celsius, output], SAMPLE_AFTER_S).tolist(),
+            } for output in OUTPUTS} for celsius in RECOVERY_C},
+        },
     }
     SUMMARY.write_text(json.dumps(summary, indent=2) + "\n")
     print(f"va_fit: residuals VBE {1e6 * residuals['vbe_v']:.1f} µV, VBE - VBE8 {1e6 * residuals['dvbe_v']:.1f} µV, "
           f"supply current {100 * residuals['idd_relative']:.2f} %, impedance {100 * network_residual:.2f} %")
     print(f"va_fit: settling {1e6 * tau:.3f} µs, loop corner {1e6 * tau_loop:.3f} µs, "
           f"discharge {values['r_discharge_vbe'] / 1e3:.2f} kΩ, VBE on {1e12 * values['c_vbe']:.3f} pF")
-    print(f"va_fit: a discharged {1e12 * SAMPLER_F:g} pF sampler on VBE, change in mV, netlist / model")
-    for index, after in enumerate(SAMPLE_AFTER_S):
-        print(f"va_fit:   {1e6 * after:6.2f} µs  VBE {1e3 * sampling['vbe_netlist'][index]:+8.3f} / "
-              f"{1e3 * sampling['vbe_model'][index]:+8.3f}  VBE8 {1e3 * sampling['vbe8_netlist'][index]:+8.3f} / "
-              f"{1e3 * sampling['vbe8_model'][index]:+8.3f}")
+    print(f"va_fit: recovery {1e9 * values['recovery_current_vbe']:.2f} nA on VBE, "
+          f"{1e9 * values['recovery_current_vbe8']:.2f} nA on VBE8, {values['recovery_scale']:.4f} kT/q, "
+          f"temperature exponent {values['recovery_temperature']:.4f}, largest miss {1e3 * recovery_miss:.3f} mV "
+          f"{1e6 * ROW_AFTER_S:g} µs after the sample")
+    print(f"va_fit: a discharged {1e12 * SAMPLER_F:g} pF sampler, change in mV, netlist / compiled model")
+    for celsius in RECOVERY_C:
+        for output in OUTPUTS:
+            both = [changes_at(runs[celsius, output], SAMPLE_AFTER_S) for runs in (netlist, compiled)]
+            for index, after in enumerate(SAMPLE_AFTER_S):
+                print(f"va_fit:   {celsius:g} °C on {output.upper():4} {1e6 * after:6.2f} µs  "
+                      f"VBE {1e3 * both[0][index, 0]:+8.3f} / {1e3 * both[1][index, 0]:+8.3f}  "
+                      f"VBE8 {1e3 * both[0][index, 1]:+8.3f} / {1e3 * both[1][index, 1]:+8.3f}")
     print(f"va_fit: wrote {INCLUDE.relative_to(ROOT)} and {SUMMARY.relative_to(ROOT)} at commit {commit}")
     return 0
 

@@ -50,6 +50,8 @@ def refused(result, message):
     ("noise", "resolution_c = 0.371534\n"),
     ("settle", "live_branch_na = 77.0798\nvbe_error_pct = 3.80923e-05\ndvbe_error_pct = 0.00130167\n"),
     ("adc", "vbe_first_c = 0.0195546\nvbe8_first_c = -0.0176766\nerror_c = 0.0195546\n"),
+    ("recovery", "vbe_on_vbe_mv = -0.8413\nvbe8_on_vbe_mv = -0.1198\nvbe_on_vbe8_mv = 0.1192\n"
+                 "vbe8_on_vbe8_mv = 0.2049\nrecovery_mv = 0.8413\n"),
 ])
 def test_real_data(tmp_path, bench, expected):
     shutil.copy(CASES / f"tsense_{bench}.dat", tmp_path / f"{bench}.dat")
@@ -437,3 +439,79 @@ def test_adc_refuses_record_out_of_order(tmp_path, write, outputs):
     write(tmp_path / "adc.dat", pairs)
     with pytest.raises(ReadoutError, match="record 1 holds sample_first order"):
         figures.adc(tmp_path, Readout.load())
+
+
+# recovery
+
+def recovery_pairs(differences, sampled=(0, 1), start=(0.0, 0.0)):
+    """Records whose model minus netlist changes are the given mV, by sampled output and then VBE, VBE8."""
+    pairs = []
+    for index in sampled:
+        drop = [-0.08, -0.001] if index == 0 else [-0.001, -0.07]
+        move = [1e-3 * value for value in differences.get(index, (0.0, 0.0))]
+        pairs += [("sampled", index), ("vbe_before", 0.595), ("vbe8_before", 0.539),
+                  ("model_vbe_before", 0.595 + 1e-3 * start[0]), ("model_vbe8_before", 0.539 + 1e-3 * start[1]),
+                  ("vbe_after", 0.595 + drop[0]), ("vbe8_after", 0.539 + drop[1]),
+                  ("model_vbe_after", 0.595 + 1e-3 * start[0] + drop[0] + move[0]),
+                  ("model_vbe8_after", 0.539 + 1e-3 * start[1] + drop[1] + move[1])]
+    return pairs
+
+
+def test_recovery_by_hand(tmp_path, write):
+    write(tmp_path / "recovery.dat", recovery_pairs({0: (-0.8, 0.1), 1: (0.2, -0.3)}, start=(0.5, -0.4)))
+    result = figures.recovery(tmp_path, HAND)
+    assert result == pytest.approx({"vbe_on_vbe_mv": -0.8, "vbe8_on_vbe_mv": 0.1, "vbe_on_vbe8_mv": 0.2,
+                                    "vbe8_on_vbe8_mv": -0.3, "recovery_mv": 0.8}, abs=1e-9)
+
+
+@pytest.mark.parametrize("differences, worst", [
+    ({0: (0.3, -0.5), 1: (0.1, 0.1)}, 0.5), ({0: (-0.5, 0.3), 1: (0.1, 0.1)}, 0.5),
+    ({0: (0.1, 0.1), 1: (0.4, -0.6)}, 0.6), ({0: (0.1, 0.1), 1: (-0.6, 0.4)}, 0.6),
+    ({0: (0.7, 0.1), 1: (0.1, -0.2)}, 0.7), ({0: (0.1, -0.2), 1: (0.7, 0.1)}, 0.7),
+])
+def test_recovery_takes_the_largest_difference(tmp_path, write, differences, worst):
+    write(tmp_path / "recovery.dat", recovery_pairs(differences))
+    assert figures.recovery(tmp_path, HAND)["recovery_mv"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("sampled", [(0,), (1,), (0, 0), (0, 1, 1), (0, 2)])
+def test_recovery_needs_both_samples_once(tmp_path, write, sampled):
+    write(tmp_path / "recovery.dat", recovery_pairs({}, sampled))
+    with pytest.raises(ReadoutError, match="sampled 0 and 1 once each"):
+        figures.recovery(tmp_path, HAND)
+
+
+@pytest.mark.parametrize("start, passes", [((1.999, 0.0), True), ((0.0, -1.999), True),
+                                           ((2.001, 0.0), False), ((0.0, -2.001), False)])
+def test_recovery_start_limit(tmp_path, write, start, passes):
+    write(tmp_path / "recovery.dat", recovery_pairs({}, start=start))
+    if passes:
+        assert figures.recovery(tmp_path, HAND)["recovery_mv"] == pytest.approx(0.0, abs=1e-9)
+    else:
+        with pytest.raises(ReadoutError, match="starts 2 mV from the netlist's"):
+            figures.recovery(tmp_path, HAND)
+
+
+@pytest.mark.parametrize("name", ["vbe8_before", "model_vbe_before"])
+def test_recovery_refuses_a_dead_start(tmp_path, write, name):
+    pairs = [(field, 0.7 if field == name and index < 9 else value)
+             for index, (field, value) in enumerate(recovery_pairs({}))]
+    write(tmp_path / "recovery.dat", pairs)
+    with pytest.raises(ReadoutError, match="not a live core's outputs"):
+        figures.recovery(tmp_path, HAND)
+
+
+def test_recovery_refuses_record_out_of_order(tmp_path, write):
+    pairs = recovery_pairs({})
+    pairs[5], pairs[6] = pairs[6], pairs[5]
+    write(tmp_path / "recovery.dat", pairs)
+    with pytest.raises(ReadoutError, match="record 1 holds sampled"):
+        figures.recovery(tmp_path, HAND)
+
+
+def test_recovery_refuses_garbled_value(tmp_path, write):
+    pairs = recovery_pairs({})
+    pairs[7] = ("model_vbe_after", "0.51.5")
+    write(tmp_path / "recovery.dat", pairs)
+    with pytest.raises(ReadoutError, match="is not a number"):
+        figures.recovery(tmp_path, HAND)

@@ -17,6 +17,7 @@ CONDUCTANCE = numpy.array([[1.74e-6, 1.58e-6], [-1.57e-6, 4.86e-6]])
 EXTRA = numpy.array([[2.57e-6, -2.14e-6], [1.06e-6, -0.79e-6]])
 CAPACITANCE = va_fit.capacitance_matrix(numpy.diag([6.50e-12, 6.34e-12]), 2.7e-14)
 TAU_LOOP = 2.3e-6
+OUTPUT_NAMES = ("vbe", "vbe8")
 
 
 def grid_points(bump=None):
@@ -44,6 +45,36 @@ def write_grid(path, points):
 def settling(tau, final=0.6, start=0.0, step=0.1e-6, stop=200e-6):
     times = numpy.arange(0, stop, step)
     return times, final + (start - final) * numpy.exp(-times / tau)
+
+
+def network_values(**recovery):
+    """The test network as the model's parameters, with a recovery term."""
+    values = {"g11": CONDUCTANCE[0, 0], "g12": CONDUCTANCE[0, 1], "g21": CONDUCTANCE[1, 0], "g22": CONDUCTANCE[1, 1],
+              "h11": EXTRA[0, 0], "h12": EXTRA[0, 1], "h21": EXTRA[1, 0], "h22": EXTRA[1, 1], "tau_loop": TAU_LOOP,
+              "c_vbe": 6.50e-12, "c_vbe8": 6.34e-12, "c_between": 2.7e-14, "recovery_current_vbe": 22e-9,
+              "recovery_current_vbe8": 20e-9, "recovery_scale": 0.37, "recovery_temperature": 0.34}
+    return {**values, **recovery}
+
+
+BEFORE = {25: [0.6195, 0.5652], 37: [0.5950, 0.5386], 45: [0.5786, 0.5207]}
+
+
+def recovery_run(values, celsius, sampled, bump=0.0):
+    """A run as read_recovery returns it, from the fit's own solution, with a bump added around 10 µs."""
+    after = numpy.linspace(0, 101e-6, 2021)
+    changes = va_fit.recovery_solution(values, celsius, sampled, numpy.array(BEFORE[celsius]), after)
+    changes = changes + bump * numpy.exp(-((after[:, None] - 10e-6) / 2e-6) ** 2)
+    return after, changes, numpy.array(BEFORE[celsius])
+
+
+def write_recovery(path, rows):
+    numpy.savetxt(path, rows)
+    return path
+
+
+def recovery_rows(stop=112e-6):
+    times = numpy.linspace(0, stop, 1121)
+    return [[time, 0.595 - (0.05 if time > 10e-6 else 0), 0.539] for time in times]
 
 
 def tail(count, tau=4.5e-6, wobble=0.0):
@@ -111,6 +142,18 @@ def test_grid_deck_visits_every_point():
 def test_settle_deck_writes_the_waveform_after_the_transient():
     lines = va_fit.settle_deck(RUN).splitlines()
     assert lines[lines.index("tran 0.5u 610u") + 1].startswith("wrdata settle_wave.txt")
+
+
+@pytest.mark.parametrize("osdi", [None, "tsense.osdi"])
+def test_recovery_deck_samples_each_output_at_each_temperature(osdi):
+    deck = va_fit.recovery_deck(va_fit.bench_header(RUN), va_fit.sized_nodesets(RUN), osdi)
+    name = "netlist" if osdi is None else "model"
+    written = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+    assert written == [f"{name}_{celsius}_{output}.txt" for celsius in (25, 37, 45) for output in ("vbe", "vbe8")]
+    assert deck.count("\nreset\nset temp = ") == 6 and deck.count("\ntran 10n 0.000111\n") == 6
+    assert ("xdut vdd 0 vdd vbe vbe8 tsense" in deck) == (osdi is None)
+    assert (".nodeset v(vbe)=0.595" in deck) == (osdi is None)
+    assert ("pre_osdi tsense.osdi" in deck) == (osdi is not None)
 
 
 def test_settle_deck_refuses_a_deck_without_one_transient():
@@ -219,10 +262,40 @@ def test_wave_refuses_garbled_input(tmp_path):
         va_fit.read_wave(tmp_path / "wave.txt")
 
 
-def test_sampling_report_refuses_a_short_transient(tmp_path):
-    numpy.savetxt(tmp_path / "sampling.txt", [[time, 0.6, 0.54, 0.6, 0.54] for time in (0, 5e-6, 50e-6)])
-    with pytest.raises(FitError, match="does not span"):
-        va_fit.sampling_report(tmp_path / "sampling.txt")
+def test_recovery_reads_changes_from_before_the_sample(tmp_path):
+    after, changes, before = va_fit.read_recovery(write_recovery(tmp_path / "run.txt", recovery_rows()))
+    assert after[0] == pytest.approx(-10e-6) and before == pytest.approx([0.595, 0.539])
+    assert va_fit.changes_at((after, changes, before), [5e-6])[0] == pytest.approx([-0.05, 0.0])
+
+
+@pytest.mark.parametrize("rows, message", [
+    (recovery_rows(stop=109e-6), "does not span"),
+    ([row[:2] for row in recovery_rows()], "three finite columns"),
+    ([[*row[:2], float("nan")] for row in recovery_rows()], "three finite columns"),
+    (recovery_rows()[::-1], "does not span|does not rise"),
+    (recovery_rows()[:3] + recovery_rows()[2:], "does not rise"),
+])
+def test_recovery_refuses_a_short_garbled_or_disordered_run(tmp_path, rows, message):
+    with pytest.raises(FitError, match=message):
+        va_fit.read_recovery(write_recovery(tmp_path / "run.txt", rows))
+
+
+def test_recovery_refuses_an_unreadable_run(tmp_path):
+    with pytest.raises(FitError, match="unreadable"):
+        va_fit.read_recovery(tmp_path / "missing.txt")
+    (tmp_path / "run.txt").write_text("0 0.595 0.539\n1e-6 0.595 x\n")
+    with pytest.raises(FitError, match="unreadable"):
+        va_fit.read_recovery(tmp_path / "run.txt")
+
+
+def test_runs_need_every_temperature_and_output(tmp_path):
+    for celsius in (25, 37, 45):
+        for output in ("vbe", "vbe8"):
+            write_recovery(tmp_path / f"netlist_{celsius}_{output}.txt", recovery_rows())
+    assert len(va_fit.read_runs(tmp_path, "netlist")) == 6
+    (tmp_path / "netlist_45_vbe8.txt").unlink()
+    with pytest.raises(FitError, match="netlist_45_vbe8.txt"):
+        va_fit.read_runs(tmp_path, "netlist")
 
 
 # FITS
@@ -240,7 +313,8 @@ def test_fit_refuses_a_bump_that_the_equations_cannot_follow():
         va_fit.fit_grid(grid_points(bump=((25, 1.8), 1e-3)))
 
 
-@pytest.mark.parametrize("limit", [va_fit.RESIDUAL_V, va_fit.RESIDUAL_IDD, va_fit.LOOP_RESIDUAL])
+@pytest.mark.parametrize("limit", [va_fit.RESIDUAL_V, va_fit.RESIDUAL_IDD, va_fit.LOOP_RESIDUAL, va_fit.RECOVERY_V,
+                                   va_fit.AGREEMENT_V])
 def test_residual_limits(limit):
     assert va_fit.largest([0.0, -0.999 * limit], limit, "x") == pytest.approx(0.999 * limit)
     with pytest.raises(FitError, match="leaves"):
@@ -367,6 +441,127 @@ def test_loop_fit_refuses_an_impedance_it_cannot_follow():
     tau_settle = va_fit.slowest_time_constant(CONDUCTANCE, CAPACITANCE, EXTRA, TAU_LOOP)
     with pytest.raises(FitError, match="output impedance"):
         va_fit.loop_fit(frequencies, impedance, CONDUCTANCE, CAPACITANCE, tau_settle)
+
+
+# RECOVERY
+
+@pytest.mark.parametrize("deviation", [0.0, 0.999e-3, -0.999e-3])
+def test_excursion_is_zero_within_the_knee(deviation):
+    assert va_fit.excursion(deviation) == 0
+
+
+@pytest.mark.parametrize("deviation, expected", [(1.5e-3, 0.5e-3), (-1.5e-3, -0.5e-3),
+                                                 (0.021, 0.02 / (1 + (0.02 / 0.05) ** 4) ** 0.25),
+                                                 (-0.081, -0.08 / (1 + (0.08 / 0.15) ** 4) ** 0.25)])
+def test_excursion_by_hand(deviation, expected):
+    assert va_fit.excursion(deviation) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("deviation, limit", [(10.0, 0.05), (-10.0, -0.15)])
+def test_excursion_is_limited(deviation, limit):
+    assert va_fit.excursion(deviation) == pytest.approx(limit, rel=1e-6)
+
+
+def test_recovery_current_by_hand():
+    values = network_values()
+    # 45 °C, VBE 31 mV low and VBE8 within the knee
+    voltage = 0.37 * 1.3806503e-23 / 1.602176462e-19 * 318.15
+    excess = -0.030 / (1 + (0.030 / 0.15) ** 4) ** 0.25 / voltage
+    expected = 22e-9 * (318.15 / 310.15) ** 0.34 * (math.exp(excess) - 1 - excess)
+    assert va_fit.recovery_current(values, numpy.array([-0.031, 0.0008]), 45) == pytest.approx([expected, 0.0],
+                                                                                                rel=1e-9)
+
+
+def test_recovery_solution_without_the_term_against_the_linear_network():
+    from scipy.linalg import expm
+    values = network_values(recovery_current_vbe=0.0, recovery_current_vbe8=0.0)
+    loaded = CAPACITANCE + numpy.diag([1e-12, 0.0])
+    before = numpy.array(BEFORE[37])
+    start = numpy.linalg.solve(loaded, CAPACITANCE @ before) - before
+    inverse = numpy.linalg.inv(loaded)
+    system = numpy.block([[-inverse @ (CONDUCTANCE + EXTRA), inverse @ EXTRA],
+                          [numpy.eye(2) / TAU_LOOP, -numpy.eye(2) / TAU_LOOP]])
+    times = [1e-6, 10e-6, 30e-6]
+    solved = va_fit.recovery_solution(values, 37, "vbe", before, times)
+    for row, time in zip(solved, times):
+        assert row == pytest.approx((expm(system * time) @ numpy.concatenate([start, [0, 0]]))[:2], abs=1e-8)
+    # the charge of a discharged 1 pF shared with about 6.5 pF
+    assert start[0] == pytest.approx(-0.595 / 7.5, rel=0.01)
+
+
+def test_recovery_term_slows_the_sampled_output():
+    slow, fast = (va_fit.recovery_solution(network_values(recovery_current_vbe=current), 37, "vbe",
+                                           numpy.array(BEFORE[37]), [10e-6])[0, 0] for current in (22e-9, 0.0))
+    assert slow < fast < 0
+
+
+def start_runs(miss):
+    runs = {}
+    for celsius in (25, 37, 45):
+        expected = float(va_fit.vbe_equation(VBE, celsius, 1.8))
+        before = numpy.array([expected, expected - float(va_fit.dvbe_equation(DVBE, celsius, 1.8))])
+        runs[celsius, "vbe"] = (None, None, before + ([0, miss] if celsius == 45 else 0))
+    return runs
+
+
+@pytest.mark.parametrize("miss, passes", [(0.999e-3, True), (-0.999e-3, True), (1.001e-3, False), (-1.001e-3, False)])
+def test_start_limit(miss, passes):
+    if passes:
+        va_fit.check_start(start_runs(miss), VBE, DVBE)
+    else:
+        with pytest.raises(FitError, match="45 °C with the sampler on VBE starts"):
+            va_fit.check_start(start_runs(miss), VBE, DVBE)
+
+
+def test_start_refuses_a_dead_core():
+    with pytest.raises(FitError, match="not a live core's"):
+        va_fit.check_start({(25, "vbe8"): (None, None, numpy.array([0.02, 0.03]))}, VBE, DVBE)
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_model_miss_takes_the_larger_output_in_either_order(larger):
+    values = network_values()
+    after, changes, before = recovery_run(values, 37, "vbe")
+    changes = changes.copy()
+    changes[:, larger] += 0.3e-3
+    changes[:, 1 - larger] -= 0.1e-3
+    assert va_fit.model_miss(values, 37, "vbe", (after, changes, before)) == pytest.approx(0.3e-3, rel=1e-3)
+
+
+def test_recovery_fit_recovers_its_parameters():
+    values = network_values()
+    runs = {key: recovery_run(values, *key) for key in ((25, "vbe"), (45, "vbe8"))}
+    start = {name: value for name, value in values.items() if not name.startswith("recovery_")}
+    recovery, worst = va_fit.recovery_fit(start, runs)
+    assert [recovery[name] for name in va_fit.RECOVERY_NAMES] == pytest.approx([22e-9, 20e-9, 0.37, 0.34], rel=2e-3)
+    assert worst < 10e-6
+
+
+def test_recovery_fit_refuses_a_miss_past_its_limit():
+    values = network_values()
+    runs = {(37, output): recovery_run(values, 37, output, bump=2.5e-3 * (output == "vbe")) for output in OUTPUT_NAMES}
+    with pytest.raises(FitError, match="recovery 10 µs after the sample"):
+        va_fit.recovery_fit(values, runs)
+
+
+def test_recovery_fit_refuses_a_term_that_speeds_the_recovery():
+    values = network_values(recovery_current_vbe=-10e-9, recovery_current_vbe8=-10e-9)
+    runs = {(37, output): recovery_run(values, 37, output) for output in OUTPUT_NAMES}
+    with pytest.raises(FitError, match="not positive"):
+        va_fit.recovery_fit(network_values(), runs)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.99 * va_fit.AGREEMENT_V, True), (1.01 * va_fit.AGREEMENT_V, False)])
+def test_agreement_limit(offset, passes):
+    values = network_values()
+    netlist = {(37, "vbe"): recovery_run(values, 37, "vbe")}
+    after, changes, before = netlist[37, "vbe"]
+    compiled = {(37, "vbe"): (after, changes + [0, offset], before)}
+    if passes:
+        va_fit.check_agreement(values, netlist, compiled)
+    else:
+        with pytest.raises(FitError, match="compiled model at 37 °C with the sampler on VBE"):
+            va_fit.check_agreement(values, netlist, compiled)
 
 
 # WRITTEN FILES

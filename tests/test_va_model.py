@@ -83,6 +83,20 @@ def test_enable_low_discharges_and_stops_the_current(tmp_path, osdi, parameters)
     assert -values["i(vdd)"] == pytest.approx(parameters["idd_off"], rel=1e-6)
 
 
+def recovery_by_hand(p, errors, celsius):
+    """The recovery term's current out of VBE and VBE8, written out afresh."""
+    kelvin = celsius + 273.15
+    voltage = p["recovery_scale"] * BOLTZMANN * kelvin / CHARGE
+    growth = (kelvin / p["reference_temperature"]) ** p["recovery_temperature"]
+    currents = []
+    for error, current in zip(errors, (p["recovery_current_vbe"], p["recovery_current_vbe8"])):
+        beyond = 0.0 if abs(error) <= p["recovery_knee"] else error - math.copysign(p["recovery_knee"], error)
+        limit = p["recovery_below"] if beyond < 0 else p["recovery_above"]
+        excess = beyond / (1 + (beyond / limit) ** 4) ** 0.25 / voltage
+        currents.append(current * growth * (math.exp(excess) - 1 - excess))
+    return numpy.array(currents)
+
+
 # OUTPUT NETWORK
 
 @pytest.mark.parametrize("into", ["vbe", "vbe8"])
@@ -94,6 +108,18 @@ def test_output_resistance_against_the_conductance_matrix(tmp_path, osdi, parame
     expected = numpy.linalg.solve(conductance, current)
     moved = [runs[1]["v(vbe)"] - runs[0]["v(vbe)"], runs[1]["v(vbe8)"] - runs[0]["v(vbe8)"]]
     assert moved == pytest.approx(expected.tolist(), rel=1e-5, abs=1e-10)
+
+
+@pytest.mark.parametrize("celsius, errors", [(25, (-0.05, 0.02)), (45, (0.0008, -0.0009)), (37, (-0.4, 0.2))])
+def test_recovery_against_hand_calculation(tmp_path, osdi, parameters, celsius, errors):
+    # at DC the lag nodes equal the errors, so the outputs see g and the recovery term alone
+    vbe, vbe8, _ = by_hand(parameters, celsius, 1.8)
+    body = (f"Vdd vdd 0 1.8\nNdut vdd 0 vdd vbe vbe8 tsense_model\nVhold vbe 0 {vbe + errors[0]!r}\n"
+            f"Vhold8 vbe8 0 {vbe8 + errors[1]!r}")
+    values = simulate(tmp_path, osdi, body, "op\nprint i(Vhold) i(Vhold8)", celsius)
+    conductance = numpy.array([[parameters["g11"], parameters["g12"]], [parameters["g21"], parameters["g22"]]])
+    expected = conductance @ numpy.array(errors) + recovery_by_hand(parameters, errors, celsius)
+    assert [-values["i(vhold)"], -values["i(vhold8)"]] == pytest.approx(expected.tolist(), rel=1e-6, abs=1e-15)
 
 
 def ode(p, target, times, enable):
@@ -108,7 +134,8 @@ def ode(p, target, times, enable):
         level = enable(time)
         outputs, lags = state[:2], state[2:]
         error = outputs - level * target
-        current = (g + h) @ error - h @ lags + (1 - level) * switch * outputs
+        current = ((g + h) @ error - h @ lags + (1 - level) * switch * outputs
+                   + level * recovery_by_hand(p, error, 37))
         return numpy.concatenate([-numpy.linalg.solve(c, current), (error - lags) / p["tau_loop"]])
 
     start = numpy.concatenate([target, numpy.zeros(2)])

@@ -15,6 +15,19 @@ module tsense(VDD, VSS, EN, VBE, VBE8);
 
     real ratio, thermal, supply, offset;
     real vbe, dvbe, idd, enable, error, error8;
+    real recovery_voltage, recovery_vbe, recovery_vbe8, excess, excess8;
+
+    // Beyond the knee the excursion is limited smoothly to recovery_below and
+    // recovery_above, so that the exponential stays bounded far from the target.
+    analog function real excursion;
+        input deviation, knee, limit_below, limit_above;
+        real deviation, knee, limit_below, limit_above, beyond, share;
+        begin
+            beyond = max(deviation - knee, 0) + min(deviation + knee, 0);
+            share = beyond < 0 ? beyond / limit_below : beyond / limit_above;
+            excursion = beyond / sqrt(sqrt(1 + share * share * share * share));
+        end
+    endfunction
 
     analog begin
         // OUTPUTS AGAINST TEMPERATURE AND SUPPLY
@@ -48,6 +61,17 @@ module tsense(VDD, VSS, EN, VBE, VBE8);
         I(VBE, VSS) <+ c_vbe * ddt(V(VBE, VSS));
         I(VBE8, VSS) <+ c_vbe8 * ddt(V(VBE8, VSS));
         I(VBE, VBE8) <+ c_between * ddt(V(VBE, VBE8));
+
+        // LARGE-SIGNAL RECOVERY
+        // Within recovery_knee of the target the correction is zero, so the fitted
+        // small-signal network holds unchanged there.
+        recovery_voltage = recovery_scale * thermal;
+        recovery_vbe = recovery_current_vbe * pow(ratio, recovery_temperature);
+        recovery_vbe8 = recovery_current_vbe8 * pow(ratio, recovery_temperature);
+        excess = excursion(error, recovery_knee, recovery_below, recovery_above) / recovery_voltage;
+        excess8 = excursion(error8, recovery_knee, recovery_below, recovery_above) / recovery_voltage;
+        I(VBE, VSS) <+ enable * recovery_vbe * (exp(excess) - 1 - excess);
+        I(VBE8, VSS) <+ enable * recovery_vbe8 * (exp(excess8) - 1 - excess8);
 
         // DISCHARGE SWITCHES
         I(VBE, VSS) <+ (1 - enable) * V(VBE, VSS) / r_discharge_vbe;

@@ -1,4 +1,4 @@
-// Written by model/va_fit.py from the extracted netlist at tt (signoff sim signoff/tsense.toml settle --corner tt --at temp=37 -j 1), at commit 51a52e5.
+// Written by model/va_fit.py from the extracted netlist at tt (signoff sim signoff/tsense.toml settle --corner tt --at temp=37 -j 1), at commit 5cc20a0-dirty.
 // Rerun the script (make va-fit) rather than editing these values.
 parameter real reference_temperature = 310.15;  // K
 parameter real reference_supply = 1.8;  // V
@@ -37,3 +37,10 @@ parameter real c_vbe8 = 6.337370532e-12;  // F
 parameter real c_between = 2.685935213e-14;  // F
 parameter real r_discharge_vbe = 20723.73812;  // Ohm
 parameter real r_discharge_vbe8 = 20723.89624;  // Ohm
+parameter real recovery_knee = 0.001;  // V
+parameter real recovery_below = 0.15;  // V
+parameter real recovery_above = 0.05;  // V
+parameter real recovery_current_vbe = 2.167147542e-08;  // A
+parameter real recovery_current_vbe8 = 1.955974609e-08;  // A
+parameter real recovery_scale = 0.3678287187;  // kT/q
+parameter real recovery_temperature = 0.3437684817;

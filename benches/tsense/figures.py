@@ -12,6 +12,7 @@ from readout import (Readout, ReadoutError, check_outputs, read_record, read_rec
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 DESIGN = ROOT / "model" / "design.json"
+MODEL_START_V = 2e-3  # the specification's bound for the model, here on the outputs before the sample
 
 # 1 °C steps over the implant range, 5 °C outside it
 TEMPERATURES_C = [*range(0, 25, 5), *range(25, 46), 50, 55]
@@ -115,6 +116,32 @@ def adc(folder, readout):
             "error_c": max(abs(error) for error in errors.values())}
 
 
+def recovery(folder, readout):
+    fields = ("sampled", "vbe_before", "vbe8_before", "model_vbe_before", "model_vbe8_before",
+              "vbe_after", "vbe8_after", "model_vbe_after", "model_vbe8_after")
+    _, records = read_records(folder / "recovery.dat", fields)
+    if sorted(record["sampled"] for record in records) != [0, 1]:
+        raise ReadoutError("recovery.dat must hold sampled 0 and 1 once each")
+
+    # model minus netlist, each as its change since just before the sample
+    figures = {}
+    for record in sorted(records, key=lambda record: record["sampled"]):
+        sampled = ("vbe", "vbe8")[int(record["sampled"])]
+        where = f"recovery.dat, sampled {int(record['sampled'])}"
+        check_outputs(record["vbe_before"], record["vbe8_before"], f"{where}, netlist")
+        check_outputs(record["model_vbe_before"], record["model_vbe8_before"], f"{where}, model")
+        for output in ("vbe", "vbe8"):
+            apart = abs(record[f"model_{output}_before"] - record[f"{output}_before"])
+            if not apart <= MODEL_START_V:
+                raise ReadoutError(f"{where}: the model's {output.upper()} starts {1e3 * apart:.3g} mV from the "
+                                   f"netlist's, more than {1e3 * MODEL_START_V:g} mV")
+            model = record[f"model_{output}_after"] - record[f"model_{output}_before"]
+            netlist = record[f"{output}_after"] - record[f"{output}_before"]
+            figures[f"{output}_on_{sampled}_mv"] = 1e3 * (model - netlist)
+    figures["recovery_mv"] = max(abs(value) for value in figures.values())
+    return figures
+
+
 def load_design():
     try:
         design = json.loads(DESIGN.read_text())
@@ -126,7 +153,7 @@ def load_design():
     return design
 
 
-BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc}
+BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc, "recovery": recovery}
 
 
 def main(arguments):
