@@ -1,4 +1,4 @@
-// Written by model/va_fit.py from the extracted netlist at tt (signoff sim signoff/tsense.toml settle --corner tt --at temp=37 -j 1), at commit 5cc20a0-dirty.
+// Written by model/va_fit.py from the extracted netlist at tt (signoff sim signoff/tsense.toml settle --corner tt --at temp=37 -j 1), at commit c60ac43.
 // Rerun the script (make va-fit) rather than editing these values.
 parameter real reference_temperature = 310.15;  // K
 parameter real reference_supply = 1.8;  // V
