@@ -933,7 +933,33 @@ settle bench's. EN switches at half the supply. While it is low the targets
 are zero, resistances equal to the on-resistance of M20 and M21 discharge
 both outputs, and the supply current drops to its EN-low value.
 
-The figures below are from ``make va-fit`` at commit 51a52e5, which runs
+The linear network holds only near the targets. A discharged ADC sampler
+pulls an output tens of millivolts low, where its PNP carries a small part of
+its current and the loop current falls with ΔVBE, so the netlist restores the
+output with far less current than the linear network gives. The model adds a
+recovery current to each output while EN is high:
+
+    I = Ik x^a [exp(u / (s kT/q)) - 1 - u / (s kT/q)]
+
+Here u is the output's error beyond a knee of 1 mV, limited smoothly to
+u / (1 + (u/L)^4)^(1/4) with L = 0.15 V below the target and 0.05 V above
+it. Ik (one for each output), the scale s and the exponent a are fitted. The
+knee is the upper end of the settle tail over which the fit finds the
+netlist settling as one exponential. Within it the term is zero, so the
+fitted small-signal network and the DC response are unchanged. The limits
+keep the exponential bounded when an output is driven far from its target.
+The lower one lies above the largest pull of a 1 pF sampler (about 90 mV at
+0 °C) and bends u by 2 % at 80 mV.
+
+The fit switches the adc bench's sample onto each output of the netlist in
+turn at 25, 37 and 45 °C: a discharged 1 pF sampler through a 1 kΩ switch for
+100 µs, with 20 pA drawn from the other output. It solves the model's
+equations for the same six runs with scipy and takes Ik, s and a by least
+squares on both outputs' changes from 0.5 to 20 µs after the sample in
+0.5 µs steps and from 20 to 60 µs in 2 µs steps. The compiled model then runs
+the same six decks in ngspice and must follow that solution.
+
+The figures below are from ``make va-fit`` at commit c60ac43, which runs
 ``signoff sim signoff/tsense.toml settle --corner tt --at temp=37`` and then
 its own decks on that run's extracted netlist.
 
@@ -967,6 +993,77 @@ its own decks on that run's extracted netlist.
    * - supply current with EN low
      - 53 pA
      - the same run
+   * - recovery current Ik, VBE and VBE8
+     - 21.67 nA, 19.56 nA
+     - the netlist's six runs after the adc bench's sample
+   * - recovery scale s and exponent a
+     - 0.368 (9.83 mV at 37 °C), 0.344
+     - the same runs
+   * - largest difference of VBE or VBE8 from the netlist 10 µs after the sample
+     - 0.849 mV
+     - the same runs, at 25 °C, VBE with the sampler on VBE
+
+.. list-table:: Change of the outputs after the adc bench's sample at 37 °C, netlist and compiled model (mV)
+   :header-rows: 1
+
+   * - sampler on
+     - after
+     - VBE, netlist
+     - VBE, model
+     - VBE8, netlist
+     - VBE8, model
+   * - VBE
+     - 10 ns
+     - -78.34
+     - -78.83
+     - -0.36
+     - -0.39
+   * - VBE
+     - 10 µs
+     - -28.66
+     - -29.16
+     - -14.52
+     - -14.35
+   * - VBE
+     - 30 µs
+     - -1.41
+     - -1.23
+     - -0.78
+     - -0.70
+   * - VBE
+     - 100 µs
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - VBE8
+     - 10 ns
+     - -0.34
+     - -0.35
+     - -72.92
+     - -72.93
+   * - VBE8
+     - 10 µs
+     - +4.84
+     - +5.04
+     - +2.51
+     - +2.73
+   * - VBE8
+     - 30 µs
+     - +0.05
+     - +0.07
+     - +0.03
+     - +0.04
+   * - VBE8
+     - 100 µs
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+
+Over all six runs of the fit the compiled model stays within 0.85 mV of the
+netlist at 10 µs and within 0.32 mV at 30 µs, both at 25 °C on VBE with the
+sampler on VBE.
 
 The fit refuses a grid point whose supply current exceeds 1 µA or whose
 outputs fail the readout's bounds, a residual of VBE or ΔVBE over 50 µV or of
@@ -974,7 +1071,12 @@ the current over 1 %, a settling tail of fewer than 20 points, one that
 departs from a single exponential by more than 0.05 in its logarithm, two
 outputs that settle more than 5 % apart, a conductance matrix that is not
 passive, an output that is not capacitive at 100 MHz (susceptance at least
-100 times the conductance), and an impedance fit off by more than 5 %.
+100 times the conductance), and an impedance fit off by more than 5 %. For
+the recovery it refuses a run whose outputs before the sample are not a live
+core's or lie more than 1 mV from the fitted equations, a waveform that is
+unreadable or does not span the sample, an Ik or s that is not positive, a
+difference from the netlist over 1 mV 10 µs after the sample, and a compiled
+model more than 50 µV from the fit's own solution between 0.5 and 60 µs.
 
 The va bench (benches/tsense/va.sch) solves the extracted netlist and the
 compiled model in one operating point, each on its own supply, and prints the
@@ -984,8 +1086,51 @@ false one in a trial run, so the deck starts at 37 °C and 1.8 V and walks to
 the run's temperature in 5 °C steps and then to its supply in 50 mV steps,
 each step from the previous solution. The two rows of our own read the model
 halfway between the fit's points and at the ends of both ranges, against the
-0.5 mV that we aim for. The errors below are from ``signoff run
-signoff/tsense.toml`` at commit 51a52e5.
+0.5 mV that we aim for.
+
+The recovery bench (benches/tsense/recovery.sch) places the netlist and the
+compiled model side by side in the same way and gives each the adc bench's
+sample at 5 µs, on VBE in a first transient and on VBE8 in a second. For
+each output and each sample it prints the model's change 10 µs after the
+sample less the netlist's, in mV, and the largest magnitude of the four.
+figures.py refuses outputs before the sample that are not a live core's, or
+a model more than 2 mV from the netlist there.
+
+.. list-table:: Figures of the recovery bench
+   :header-rows: 1
+
+   * - figure
+     - output
+     - sampler on
+   * - vbe_on_vbe_mv
+     - VBE
+     - VBE
+   * - vbe8_on_vbe_mv
+     - VBE8
+     - VBE
+   * - vbe_on_vbe8_mv
+     - VBE
+     - VBE8
+   * - vbe8_on_vbe8_mv
+     - VBE8
+     - VBE8
+   * - recovery_mv
+     - the largest magnitude of the four
+     -
+
+Our own stretch row va_recovery holds recovery_mv to 1 mV at tt at 25, 37
+and 45 °C. The fit reaches 0.85 mV, and 1 mV is the round bound above it
+with some margin. A system simulation that samples the outputs through the
+model can take each output to be within 1 mV of the netlist's from 10 µs into
+the acquisition, while the netlist's VBE still sits 26 to 33 mV low after a
+sample on it. By the end of the interface's 100 µs both have recovered to
+within microvolts. The bench's three runs take 9.4 s on one worker
+(``signoff sim signoff/tsense.toml recovery --corner tt --at
+temp=25,37,45 -j 1`` at commit 3aea795, including signoff's own steps), less
+than the va bench at the same three temperatures (24 s).
+
+The errors below are from ``signoff run signoff/tsense.toml -j 2`` at commit
+3aea795, which ended SIGNOFF PASS.
 
 .. list-table:: Model against the extracted netlist at tt
    :header-rows: 1
@@ -1015,13 +1160,23 @@ signoff/tsense.toml`` at commit 51a52e5.
      - ≤ 0.5
      - 0.0052
      - 0 °C, 1.725 V
+   * - VBE or VBE8 difference 10 µs after the adc bench's sample (mV, own stretch row)
+     - 25, 37 and 45 °C at 1.8 V, the sampler on each output
+     - ≤ 1
+     - 0.841 (0.502 at 37 °C, 0.396 at 45 °C)
+     - 25 °C, VBE with the sampler on VBE
 
-Over the same 55 runs the supply current differs by at most 0.32 %, at 0 °C
-and 1.6 V. tests/test_va_model.py compiles the model and holds an ngspice run
+Over the va bench's 55 runs the supply current differs by at most 0.32 %, at
+0 °C and 1.6 V. tests/test_va_model.py compiles the model and holds an ngspice run
 of it to a hand calculation from views/tsense_fit.vams at four points, the
 outputs' response to 1 nA to the conductance matrix, and the outputs through
 a falling and a rising EN edge to a separate solution of the model's
-equations with scipy. tests/test_va_fit.py holds the fitted output
+equations with scipy. It holds the recovery term's current, with the outputs
+held by sources at DC, to a hand calculation within the knee, in the fitted
+range and beyond both limits, and the outputs within 1 % of their final
+values 25 µs after EN rises. tests/test_va_fit.py solves the recovery without
+the term against the matrix exponential of the linear network, fits the
+term back from runs that its own solution wrote, and holds the fitted output
 resistances within 1 % of a DC run of the extracted netlist with 0.2 nA
 drawn from and fed into each output, the discharge resistance within 1 % of
 the kit's nfet of M20's size alone, and each output's capacitance between the
@@ -1031,56 +1186,24 @@ with the bench's time constant matches it within 2.4 %.
 
 The model leaves out:
 
-- the large-signal recovery after a sampler. The fit switches a discharged
-  1 pF sampler onto VBE of the netlist and of the model at 37 °C, and the
-  table below shows how far each output has moved from its value before.
-  Both take the same charge at first and have settled within the
-  interface's 100 µs. In between the model recovers
-  faster, by four times at 10 µs and ten times at 30 µs, because the
-  netlist's loop current falls while VBE sits tens of millivolts low and a
-  linear network does not. For acquisitions shorter than about 50 µs the
-  model is optimistic.
 - the start-up itself. In the settle bench's waveform of the same fit run,
   the netlist's VBE reaches 90 % of its final value 7 µs after EN rises and
-  overshoots it by 28 mV about 10 µs after, before the settling tail. The
-  model's outputs rise without overshoot and end on the same tail.
+  overshoots it by 28 mV about 10 µs after, before the settling tail, and is
+  within 0.2 % 25 µs after EN rises. The model's outputs rise without
+  overshoot and end on the same tail. The recovery term slows their
+  approach, and they are within 1 % of their final values 25 µs after EN
+  rises (tests/test_va_model.py).
+- the recovery from a sampler larger than 1 pF, which the fit has not seen,
+  and from a pull beyond 0.15 V, where the recovery term holds its value.
 - the switches' rise in resistance with the voltage across them. The
   discharge resistance is taken at 10 mV, so the netlist discharges from
   0.6 V somewhat more slowly.
 - the charge of the outputs in the supply current. The output network is
   referred to VSS, so VDD carries only the fitted current.
 - noise, the EN inverter's threshold and input capacitance, and the
-  supply below 1.6 V or above 2.0 V. The output network is fitted at 37 °C
-  and 1.8 V alone, and temperatures outside 0 to 55 °C are extrapolation.
-
-.. list-table:: Change of the outputs after a discharged 1 pF sampler connects to VBE (mV)
-   :header-rows: 1
-
-   * - after
-     - VBE, netlist
-     - VBE, model
-     - VBE8, netlist
-     - VBE8, model
-   * - 10 ns
-     - -78.34
-     - -78.66
-     - -0.36
-     - -0.38
-   * - 10 µs
-     - -28.66
-     - -6.83
-     - -14.52
-     - -3.81
-   * - 30 µs
-     - -1.41
-     - -0.13
-     - -0.78
-     - -0.08
-   * - 100 µs
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
+  supply below 1.6 V or above 2.0 V. The small-signal network is fitted at
+  37 °C and 1.8 V alone and the recovery term at 1.8 V and 25 to 45 °C.
+  Temperatures outside 0 to 55 °C are extrapolation.
 
 Datasheet
 ---------

@@ -148,3 +148,6 @@ their own list (`make layout-pnp_array` and the like) on their copy, where
 | `signoff run signoff/mirror.toml`, inside that run | fc554f4 | 149 s |
 | `signoff run signoff/tsense.toml`, inside that run | fc554f4 | 541 s |
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside the 2-core CI run) | fc554f4 | 8 min 37 s |
+| `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
+| `signoff run signoff/tsense.toml -j 2` after `make`, with the recovery bench | 3aea795 | 9 min 14 s |
+| `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
