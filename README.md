@@ -155,3 +155,6 @@ their own list (`make layout-pnp_array` and the like) on their copy, where
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside the 2-core CI run) | fc554f4 | 8 min 37 s |
 | `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 9 arrays and the hand-written dvbe deck | 5cc20a0 | 33 s |
 | `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 12 arrays and the dvbe deck written from the list | 3b18896 | 42 s |
+| `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
+| `signoff run signoff/tsense.toml -j 2` after `make`, with the recovery bench | 3aea795 | 9 min 14 s |
+| `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
