@@ -491,6 +491,22 @@ limit of the specification was eased for any fix.
      - model/coefficients.json names its run at commit a383cd4;
        doc/tsense.rst (Readout) gives the trim and wide rows with both.
      - Yes.
+   * - 29
+     - The Verilog-A model recovered 4 to 10 times faster than the extracted
+       netlist after an ADC sample (VBE -6.8 mV against -28.7 mV 10 µs
+       after a discharged 1 pF sampler), because its output network was
+       fitted at 37 °C and 1.8 V as a linear network only. A system
+       simulation of the sampling would be optimistic.
+     - medium
+     - Each output gains a large-signal recovery current beyond a 1 mV knee,
+       fitted by model/va_fit.py on the netlist's recovery after the adc
+       bench's sample at 25, 37 and 45 °C. Inside the knee the fitted
+       small-signal network is unchanged.
+     - The recovery bench and the own stretch row va_recovery (at most 1 mV
+       10 µs after the sample), 0.84 mV at worst in ``signoff run
+       signoff/tsense.toml`` at commit 3aea795 (doc/tsense.rst, Verilog-A
+       model).
+     - Yes.
    * - C1
      - The locked limits gained the row trim_skew, which holds the trim
        figure at sf and fs without mismatch, while trim holds it at tt, ss
