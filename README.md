@@ -125,36 +125,30 @@ list is signed off.
 ## Run times
 
 Measured on this machine with `time`, or with the per-configuration times
-that `make signoff` prints, in commit order. The rows marked 2 cores ran
-under `taskset -c 0,1`. The 2-core run at 925d874 took 568 s for mirror,
-635 s for tsense, 204 s for pnp_array, 189 s for cap_array and 129 s for
-res_array. Two changes brought it under 30 minutes with every row, corner,
-sample and fault kept: the mirror's range and offset benches solve all their
-cells in one sweep, where a sweep a cell solved every other cell at each of
-its points too, and each configuration's faults rebuild only the cells of
-their own list (`make layout-pnp_array` and the like) on their copy, where
-`make layout` rebuilt every cell of every list and the front end.
+that `make signoff` prints. Each kind of run is given at the last commit at
+which it was measured, in commit order. The rows marked 2 cores ran under
+`taskset -c 0,1`. The 2-core run at 925d874 took 33 min 48 s, with 568 s for
+mirror, 635 s for tsense, 204 s for pnp_array, 189 s for cap_array and 129 s
+for res_array. Two changes brought it under 30 minutes with every row,
+corner, sample and fault kept: the mirror's range and offset benches solve
+all their cells in one sweep, where a sweep a cell solved every other cell at
+each of its points too, and each configuration's faults rebuild only the
+cells of their own list (`make layout-pnp_array` and the like) on their
+copy, where `make layout` rebuilt every cell of every list and the front
+end.
 
 | run | commit | wall time |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME | 98bc9d4 | 54 s |
 | `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
-| `signoff run signoff/tsense.toml` alone, after `make`, on 2 cores | a8fe38f | 4 min 29 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores, before the library repairs and the views | de6a8ae | 11 min 28 s |
 | `make mc400` on a fresh clone (the build, then 1,200 temp runs on 8 cores) | 1c5b6b0 | 33 min 13 s |
-| `make datasheet` on a fresh clone (the build, the front end's sign-off and 145 ngspice runs in CACE on 8 cores, beside the mc400 run) | 4c23847 | 17 min 4 s |
 | `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
 | `make cace-op`, inside that run (CACE's extraction of the layout and three op runs) | 07898eb | about 1 min |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores, at three corners | 925d874 | 33 min 48 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores, at five corners for mirror and tsense | fc554f4 | 17 min 30 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | fc554f4 | 34 s |
-| `signoff run signoff/res_array.toml`, inside that run | fc554f4 | 49 s |
-| `signoff run signoff/cap_array.toml`, inside that run | fc554f4 | 74 s |
-| `signoff run signoff/mirror.toml`, inside that run | fc554f4 | 149 s |
-| `signoff run signoff/tsense.toml`, inside that run | fc554f4 | 541 s |
-| `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside the 2-core CI run) | fc554f4 | 8 min 37 s |
-| `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 9 arrays and the hand-written dvbe deck | 5cc20a0 | 33 s |
-| `signoff run signoff/pnp_array.toml -j 2` alone, after `make`, 12 arrays and the dvbe deck written from the list | 3b18896 | 42 s |
+| `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside a 2-core CI run) | fc554f4 | 8 min 37 s |
 | `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
-| `signoff run signoff/tsense.toml -j 2` after `make`, with the recovery bench | 3aea795 | 9 min 14 s |
 | `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | e4ecb9a | 17 min 59 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | e4ecb9a | 39 s |
+| `signoff run signoff/res_array.toml`, inside that run | e4ecb9a | 57 s |
+| `signoff run signoff/cap_array.toml`, inside that run | e4ecb9a | 73 s |
+| `signoff run signoff/mirror.toml`, inside that run | e4ecb9a | 135 s |
+| `signoff run signoff/tsense.toml`, inside that run | e4ecb9a | 540 s |
