@@ -13,7 +13,7 @@ PNP_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/pnp_array.txt)
 ALL_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(CELL_LISTS))
 LAYOUT_SOURCES := $(wildcard pastrel/*.tcl) layout/build.tcl $(CELL_LISTS)
 
-TSENSE_BENCHES := op temp supply settle noise psrr adc va
+TSENSE_BENCHES := op temp supply settle noise psrr adc va off ready
 TSENSE_SYMBOL := schematic/tsense.sch schematic/tsense.sym
 
 CONFIGURATIONS := pnp_array res_array cap_array mirror tsense

@@ -383,7 +383,7 @@ def build(runs, report, out=None, plot_folder=None):
     sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())
     configuration = generate.load_toml(ROOT / generate.CONFIGURATION)
     limits = generate.load_toml(ROOT / configuration["include"])
-    rows = generate.rows_of(limits)
+    rows = generate.all_rows(limits, configuration)
     corners = generate.corner_table(limits)
     nominal = next(iter(corners.values()))
     _, parameters = generate.datasheet(limits, configuration)

@@ -45,7 +45,14 @@ UNITS = {
     "°C": ("°C", 1.0),
     "dB": ("dB", 1.0),
     "um2": ("µm²", 1e-12),
+    "pA": ("pA", 1e-12),
+    "us": ("µs", 1e-6),
+    "nJ": ("nJ", 1e-9),
 }
+
+# benches whose own rows of the configuration the datasheet carries beside the
+# locked rows, because a system designer needs them
+OWN_BENCHES = ("off", "ready")
 
 MAX_SAMPLES = 999
 
@@ -60,6 +67,8 @@ BENCH_TITLES = {
     "noise": "Output noise",
     "psrr": "Supply rejection",
     "va": "Verilog-A model against the netlist",
+    "off": "Supply current with EN low",
+    "ready": "Ready time and energy from EN rising",
 }
 
 PINS = {
@@ -133,6 +142,19 @@ def rows_of(limits, path="limits"):
         })
     if not rows:
         raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def all_rows(limits, configuration):
+    """The locked rows, then the configuration's own rows on the benches of OWN_BENCHES."""
+    rows = rows_of(limits)
+    own = [row for row in configuration.get("spec", []) if row.get("figure", "").split(".")[0] in OWN_BENCHES]
+    if own:
+        rows += rows_of({"corner": limits.get("corner", []), "spec": own}, CONFIGURATION)
+    names = [row["name"] for row in rows]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise DatasheetError(f"rows named twice: {', '.join(repeated)}")
     return rows
 
 
@@ -253,7 +275,7 @@ def conditions_of(parameter):
 
 
 def datasheet(limits, configuration):
-    rows = rows_of(limits)
+    rows = all_rows(limits, configuration)
     corners = corner_table(limits)
     parameters = parameters_of(rows, corners)
     nominal = next(iter(corners.values()))

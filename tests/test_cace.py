@@ -62,7 +62,7 @@ def test_templates_keep_the_bench_and_add_the_run():
 @pytest.mark.parametrize("change, message", [
     ({"figure": "idd_na"}, "not BENCH.NAME"),
     ({"figure": "op.idd na"}, "not BENCH.NAME"),
-    ({"unit": "pA"}, "unit"),
+    ({"unit": "fA"}, "unit"),
     ({"max": None}, "no limit"),
     ({"max": "800"}, "not a number"),
     ({"max": float("nan")}, "not a number"),
@@ -82,6 +82,26 @@ def test_garbled_rows_fail(change, message):
     bad = {key: value for key, value in bad.items() if value is not None}
     with pytest.raises(DatasheetError, match=message):
         generate.rows_of(limits(bad))
+
+
+def test_own_rows_of_the_duty_cycle_benches_join_the_locked_rows():
+    own = [{"name": "ready", "figure": "ready.ready_us", "max": 100, "unit": "us", "at": {"temp": [0, 55]}},
+           {"name": "live", "figure": "op.branch_na", "min": 44, "unit": "nA"},
+           {"name": "off_current", "figure": "off.idd_off_pa", "max": 1000, "unit": "pA"}]
+    rows = generate.all_rows(limits(IDD), {"spec": own})
+    assert [row["name"] for row in rows] == ["idd", "ready", "off_current"]
+    with pytest.raises(DatasheetError, match="rows named twice: idd"):
+        generate.all_rows(limits(IDD), {"spec": [dict(own[2], name="idd")]})
+    with pytest.raises(DatasheetError, match="unit"):
+        generate.all_rows(limits(IDD), {"spec": [dict(own[0], unit="fs")]})
+
+
+def test_the_committed_datasheet_holds_the_duty_cycle_rows():
+    sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())["parameters"]
+    assert sheet["off"]["conditions"]["temperature"]["enumerate"] == [55]
+    assert sheet["off"]["conditions"]["vdd"]["enumerate"] == [2.0]
+    assert set(sheet["ready"]["spec"]) == {"ready_us", "energy_nj"}
+    assert sheet["ready"]["spec"]["energy_nj"]["maximum"] == {"value": 0.05, "fail": False}
 
 
 def test_a_sigma_over_two_samples_is_taken():

@@ -48,12 +48,13 @@ def refused(result, message):
              "dvbe_mv = 56.4272\n"),
     ("supply", "shift_c = 0.0986619\n"),
     ("noise", "resolution_c = 0.371534\n"),
-    ("settle", "live_branch_na = 77.0798\nvbe_error_pct = 3.80923e-05\ndvbe_error_pct = 0.00130167\n"),
+    ("settle_zero", "live_branch_na = 74.4506\nvbe_error_pct = 2.92924e-05\ndvbe_error_pct = 0.00128374\n"),
+    ("off", "idd_off_pa = 84.032\n"),
     ("adc", "vbe_first_c = 0.0195546\nvbe8_first_c = -0.0176766\nerror_c = 0.0195546\n"),
 ])
 def test_real_data(tmp_path, bench, expected):
-    shutil.copy(CASES / f"tsense_{bench}.dat", tmp_path / f"{bench}.dat")
-    result = run(bench, tmp_path, CASES / "tsense_coefficients.json")
+    shutil.copy(CASES / f"tsense_{bench}.dat", tmp_path / f"{bench.split('_')[0]}.dat")
+    result = run(bench.split("_")[0], tmp_path, CASES / "tsense_coefficients.json")
     assert (result.returncode, result.stdout, result.stderr) == (0, expected, "")
 
 
@@ -335,11 +336,42 @@ def test_noise_against_ideal_stand_in(tmp_path):
 
 # settle
 
-def settle_pairs(branch, vbe_settled=0.6, vbe8_settled=0.54):
+def zero_pairs(supply=60e-12):
+    """The zero state of an off core at 1.8 V, as the settle and ready benches print it."""
+    return [("zero_supply", supply), ("zero_vdd", 1.8)] + [
+        (name, 1.8 if name in ("zero_pgate", "zero_cascode", "zero_en_b") else 1e-7)
+        for name in figures.ZERO_FIELDS[3:]]
+
+
+def settle_pairs(branch, vbe_settled=0.6, vbe8_settled=0.54, supply=60e-12):
     segment = 60e3
     rtop = 0.54 + branch * DESIGN["ptat_segments"] * segment
     return [("v(vbe)", 0.6), ("v(vbe8)", 0.54), ("v(xdut.rtop)", rtop), ("segment", segment),
-            ("vbe_settled", vbe_settled), ("vbe8_settled", vbe8_settled)]
+            ("vbe_settled", vbe_settled), ("vbe8_settled", vbe8_settled)] + zero_pairs(supply)
+
+
+def test_ready_real_data(tmp_path):
+    # a run at tt, 37 °C and 1.8 V with its waveform cut after 160 us but for its last points
+    shutil.copy(CASES / "tsense_ready.dat", tmp_path / "ready.dat")
+    shutil.copy(CASES / "tsense_ready_wave.dat", tmp_path / "ready_wave.dat")
+    result = run("ready", tmp_path, CASES / "tsense_coefficients.json")
+    assert (result.returncode, result.stdout, result.stderr) == (0, "ready_us = 35.2045\nenergy_nj = 0.0468152\n", "")
+
+
+def test_settle_refuses_a_record_without_its_zero_state(tmp_path):
+    # a run of the settle deck from before the zero state was printed
+    shutil.copy(CASES / "tsense_settle.dat", tmp_path / "settle.dat")
+    refused(run("settle", tmp_path, CASES / "tsense_coefficients.json"), "expected")
+
+
+@pytest.mark.parametrize("supply, accepted", [(10e-9 * (1 - 1e-6), True), (10e-9 * (1 + 1e-6), False)])
+def test_settle_refuses_a_zero_state_no_off_core_gives(tmp_path, write, supply, accepted):
+    write(tmp_path / "settle.dat", settle_pairs(80e-9, supply=supply))
+    if accepted:
+        figures.settle(tmp_path, HAND)
+    else:
+        with pytest.raises(ReadoutError, match="zero state before EN rises"):
+            figures.settle(tmp_path, HAND)
 
 
 def test_settle_by_hand(tmp_path, write):
@@ -437,3 +469,209 @@ def test_adc_refuses_record_out_of_order(tmp_path, write, outputs):
     write(tmp_path / "adc.dat", pairs)
     with pytest.raises(ReadoutError, match="record 1 holds sample_first order"):
         figures.adc(tmp_path, Readout.load())
+
+
+# off bench
+
+OFF_NODES = [("v(vbe)", 1e-12), ("v(vbe8)", 5e-9), ("v(xdut.ngate)", 4e-7), ("v(xdut.nbias)", 3e-7),
+             ("v(xdut.rtop)", 2e-7), ("v(xdut.kick)", 3e-8), ("v(xdut.pullup)", 0.88),
+             *((f"v(xdut.ptat{index})", 1e-7) for index in range(1, 10)),
+             ("v(xdut.pgate)", 2.0), ("v(xdut.cascode)", 2.0), ("v(xdut.mirror_in)", 1.54),
+             ("v(xdut.mirror_out)", 1.53), ("v(xdut.en_b)", 2.0)]
+
+
+def off_pairs(supply=84e-12, **nodes):
+    return [("supply", supply), ("v(vdd)", 2.0)] + [(name, nodes.get(name, value)) for name, value in OFF_NODES]
+
+
+def test_off_current_in_pa(tmp_path, write):
+    write(tmp_path / "off.dat", off_pairs(84e-12))
+    assert figures.off(tmp_path, HAND)["idd_off_pa"] == pytest.approx(84.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("supply, accepted", [(10e-9 * (1 - 1e-6), True), (10e-9 * (1 + 1e-6), False),
+                                              (0.0, True), (-1e-15, False), (2e-6, False)])
+def test_off_refuses_a_current_no_off_core_draws(tmp_path, write, supply, accepted):
+    write(tmp_path / "off.dat", off_pairs(supply))
+    if accepted:
+        figures.off(tmp_path, HAND)
+    else:
+        with pytest.raises(ReadoutError, match="not the current of an off core"):
+            figures.off(tmp_path, HAND)
+
+
+@pytest.mark.parametrize("node, volts, accepted", [
+    ("v(xdut.ptat2)", 0.0499, True), ("v(xdut.ptat2)", 0.0501, False), ("v(xdut.ptat2)", 663.0, False),
+    ("v(xdut.ptat1)", -85.0, False), ("v(vbe)", 0.0501, False),
+    ("v(xdut.pgate)", 1.9501, True), ("v(xdut.pgate)", 1.9499, False), ("v(xdut.en_b)", 2.0501, False),
+])
+def test_off_refuses_node_voltages_no_off_core_gives(tmp_path, write, node, volts, accepted):
+    write(tmp_path / "off.dat", off_pairs(**{node: volts}))
+    if accepted:
+        figures.off(tmp_path, HAND)
+    else:
+        with pytest.raises(ReadoutError, match="off core holds it"):
+            figures.off(tmp_path, HAND)
+
+
+def test_off_refuses_missing_or_garbled_record(tmp_path, write):
+    with pytest.raises(ReadoutError):
+        figures.off(tmp_path, HAND)
+    pairs = off_pairs()
+    write(tmp_path / "off.dat", pairs[:5] + [(pairs[6][0], pairs[6][1]), (pairs[5][0], pairs[5][1])] + pairs[7:])
+    with pytest.raises(ReadoutError, match="expected"):
+        figures.off(tmp_path, HAND)
+    write(tmp_path / "off.dat", [(name, "2.0x" if name == "supply" else value) for name, value in off_pairs()])
+    with pytest.raises(ReadoutError):
+        figures.off(tmp_path, HAND)
+
+
+# ready bench
+
+EN_RISES = 10e-6
+
+
+def ready_head(branch=80e-9, supply=60e-12):
+    segment = 60e3
+    rtop = 0.54 + branch * DESIGN["ptat_segments"] * segment
+    return ([("v(vbe)", 0.6), ("v(vbe8)", 0.54), ("v(xdut.rtop)", rtop), ("segment", segment),
+             ("en_rises", EN_RISES)] + zero_pairs(supply))
+
+
+def write_wave(path, points):
+    """A waveform as ngspice's wrdata writes it with one scale and the vectors' names."""
+    lines = [" time              v(vbe)            v(vbe8)           supply           "]
+    lines += [" ".join(f"{value: .10e}" for value in point) for point in points]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reading_points(readout, errors, current=200e-9, window=figures.WINDOW_S):
+    """Points 1 us apart from EN rising, each reading the live point's reading plus its error, or dead (None).
+    The last error holds on to the end of the window."""
+    live = readout.celsius(0.6, 0.06)
+    points = [(EN_RISES - 1e-6, 0.0, 0.0, 60e-12)]
+    for index, error in enumerate(errors):
+        time = EN_RISES + index * 1e-6
+        if error is None:
+            vbe, vbe8 = 1e-12, 1e-12
+        else:
+            vbe, vbe8 = ideal_point(readout, live + error)
+        points.append((time, vbe, vbe8, current))
+    points.append((EN_RISES + window, vbe, vbe8, current))
+    return points
+
+
+def ideal_point(readout, reading):
+    """VBE and VBE8 with ΔVBE at 0.06 V that the readout reads as reading."""
+    mu = (reading - readout.offset) / readout.gain
+    vbe = readout.alpha * 0.06 * (1 - mu) / mu
+    return vbe, vbe - 0.06
+
+
+def ready_folder(tmp_path, write, points, head=None):
+    write(tmp_path / "ready.dat", head or ready_head())
+    write_wave(tmp_path / "ready_wave.dat", points)
+    return tmp_path
+
+
+def test_ready_is_the_last_point_off_the_live_reading(tmp_path, write):
+    points = reading_points(HAND, [None, 0.5, -0.3, 0.05, 0.2, 0.0, 0.0, 0.0])
+    assert figures.ready(ready_folder(tmp_path, write, points), HAND)["ready_us"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("errors, ready", [([None, 0.3, 0.0, 0.2, 0.0, 0.0], 3.0),
+                                           ([None, 0.2, 0.0, 0.3, 0.0, 0.0], 3.0),
+                                           ([None, 0.0, 0.0, 0.0, 0.0, 0.0], 0.0)])
+def test_ready_takes_the_last_time_whatever_the_sizes(tmp_path, write, errors, ready):
+    points = reading_points(HAND, errors)
+    assert figures.ready(ready_folder(tmp_path, write, points), HAND)["ready_us"] == pytest.approx(ready)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("margin, late", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_ready_limit_is_a_tenth_of_a_degree(tmp_path, write, sign, margin, late):
+    points = reading_points(HAND, [None, 0.0, sign * figures.READY_C * margin, 0.0])
+    assert figures.ready(ready_folder(tmp_path, write, points), HAND)["ready_us"] == pytest.approx(2.0 if late else 0.0)
+
+
+def test_an_unreadable_point_is_not_ready(tmp_path, write):
+    points = reading_points(HAND, [None, 0.0, None, 0.0, 0.0])
+    assert figures.ready(ready_folder(tmp_path, write, points), HAND)["ready_us"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("errors", [[None] * 6, [None, 0.0, 0.0, 0.5], [None, 0.0, 0.0, None]])
+def test_a_dead_core_or_a_late_reading_gives_the_window(tmp_path, write, errors):
+    # the figure, not an error, must fail the row: signoff takes a run without a value as no catch
+    points = reading_points(HAND, errors)
+    result = figures.ready(ready_folder(tmp_path, write, points), HAND)
+    assert result["ready_us"] == pytest.approx(1e6 * figures.WINDOW_S)
+    assert result["ready_us"] > 100
+
+
+@pytest.mark.parametrize("window, accepted", [(figures.WINDOW_S * (1 - 1e-6), False), (figures.WINDOW_S, True)])
+def test_ready_refuses_a_window_shorter_than_500_us(tmp_path, write, window, accepted):
+    folder = ready_folder(tmp_path, write, reading_points(HAND, [None] * 3, window=window))
+    if accepted:
+        figures.ready(folder, HAND)
+    else:
+        with pytest.raises(ReadoutError, match="short of 500 us"):
+            figures.ready(folder, HAND)
+
+
+def test_energy_by_hand(tmp_path, write):
+    # 200 nA for 4 us at 1.8 V is 1.44 pJ; the points before EN rises and after ready are left out
+    points = reading_points(HAND, [None, 0.5, 0.5, 0.5, 0.5, 0.0, 0.0], current=200e-9)
+    result = figures.ready(ready_folder(tmp_path, write, points), HAND)
+    assert result["energy_nj"] == pytest.approx(1.8 * 200e-9 * 4e-6 * 1e9, rel=1e-9)
+
+
+def test_energy_follows_a_changing_current(tmp_path, write):
+    points = reading_points(HAND, [None, 0.5, 0.0, 0.0])
+    points[1:3] = [(time, vbe, vbe8, current) for (time, vbe, vbe8, _), current in zip(points[1:3], (100e-9, 300e-9))]
+    result = figures.ready(ready_folder(tmp_path, write, points), HAND)
+    assert result["energy_nj"] == pytest.approx(1.8 * 200e-9 * 1e-6 * 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("supply, accepted", [(10e-9 * (1 - 1e-6), True), (10e-9 * (1 + 1e-6), False)])
+def test_ready_refuses_a_zero_state_no_off_core_gives(tmp_path, write, supply, accepted):
+    points = reading_points(HAND, [None, 0.0, 0.0])
+    folder = ready_folder(tmp_path, write, points, ready_head(supply=supply))
+    if accepted:
+        figures.ready(folder, HAND)
+    else:
+        with pytest.raises(ReadoutError, match="zero state before EN rises"):
+            figures.ready(folder, HAND)
+
+
+def test_ready_refuses_a_false_zero_state(tmp_path, write):
+    head = [(name, 663.0 if name == "zero_ptat2" else value) for name, value in ready_head()]
+    with pytest.raises(ReadoutError, match="ptat2"):
+        figures.ready(ready_folder(tmp_path, write, reading_points(HAND, [None, 0.0]), head), HAND)
+
+
+def test_ready_refuses_a_dead_reference(tmp_path, write):
+    with pytest.raises(ReadoutError, match="not the live one"):
+        figures.ready(ready_folder(tmp_path, write, reading_points(HAND, [None, 0.0]), ready_head(branch=1e-9)), HAND)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"), ("time v(vbe) v(vbe8)\n1e-5 0 0\n", "header"),
+    (" time v(vbe) v(vbe8) supply\n", "no points"),
+    (" time v(vbe) v(vbe8) supply\n1e-5 0.6 0.54\n", "line 2"),
+    (" time v(vbe) v(vbe8) supply\n1e-5 0.6 0.54 abc\n", "line 2"),
+    (" time v(vbe) v(vbe8) supply\n1e-5 0.6 0.54 nan\n", "line 2"),
+    (" time v(vbe) v(vbe8) supply\n2e-5 0.6 0.54 1e-7\n1e-5 0.6 0.54 1e-7\n", "advance"),
+    (" time v(vbe) v(vbe8) supply\n1e-6 0.6 0.54 1e-7\n", "before EN rises"),
+    (" time v(vbe) v(vbe8) supply\n1e-5 0.6 0.54 1e-7\n1e-4 0.6 0.54 1e-7\n", "short of 500 us"),
+])
+def test_ready_refuses_a_garbled_waveform(tmp_path, write, text, message):
+    write(tmp_path / "ready.dat", ready_head())
+    (tmp_path / "ready_wave.dat").write_text(text)
+    with pytest.raises(ReadoutError, match=message):
+        figures.ready(tmp_path, HAND)
+
+
+def test_ready_refuses_a_missing_waveform(tmp_path, write):
+    write(tmp_path / "ready.dat", ready_head())
+    with pytest.raises(ReadoutError, match="ready_wave.dat"):
+        figures.ready(tmp_path, HAND)

@@ -72,23 +72,63 @@ def noise(folder, readout):
     return {"resolution_c": 3 * math.sqrt(variance)}
 
 
-def settle(folder, readout):
-    record = read_record(folder / "settle.dat", ("vbe_settled", "vbe8_settled"),
-                         head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
+# A core with EN low holds every node within this of its rail, and a false
+# solution or a live core draws far more than this
+OFF_VOLTS = 0.05
+OFF_SUPPLY_A = 10e-9
+OFF_LOW = ("v(vbe)", "v(vbe8)", "v(xdut.ngate)", "v(xdut.nbias)", "v(xdut.rtop)", "v(xdut.kick)",
+           "v(xdut.ptat1)", "v(xdut.ptat2)", "v(xdut.ptat3)", "v(xdut.ptat4)", "v(xdut.ptat5)",
+           "v(xdut.ptat6)", "v(xdut.ptat7)", "v(xdut.ptat8)", "v(xdut.ptat9)")
+OFF_HIGH = ("v(xdut.pgate)", "v(xdut.cascode)", "v(xdut.en_b)")
+
+
+def check_off(supply, vdd, nodes, where):
+    """Refuses a zero state that no core with EN low gives, such as a false solution of the PTAT string."""
+    if not 0 <= supply <= OFF_SUPPLY_A:
+        raise ReadoutError(f"{where}: {supply * 1e9:.4g} nA from VDD is not the current of an off core")
+    for name in OFF_LOW:
+        if abs(nodes[name]) > OFF_VOLTS:
+            raise ReadoutError(f"{where}: {name} at {nodes[name]:.6g} V, where an off core holds it at VSS")
+    for name in OFF_HIGH:
+        if abs(nodes[name] - vdd) > OFF_VOLTS:
+            raise ReadoutError(f"{where}: {name} at {nodes[name]:.6g} V, where an off core holds it at VDD")
+
+
+# the settle and ready benches' names for the zero state's nodes, just before EN rises
+ZERO_NODES = {node: "zero_" + node.removeprefix("v(").removeprefix("xdut.").removesuffix(")")
+              for node in (*OFF_LOW, *OFF_HIGH)}
+ZERO_FIELDS = ("en_rises", "zero_supply", "zero_vdd", *ZERO_NODES.values())
+
+
+def live_point(record, where):
+    """The live operating point's outputs and branch current, refused when the core is not live."""
     design = load_design()
     if record["segment"] <= 0:
-        raise ReadoutError(f"settle.dat gives the replica segment {record['segment']:g} Ω")
-    check_outputs(record["v(vbe)"], record["v(vbe8)"], "settle.dat, live operating point")
+        raise ReadoutError(f"{where} gives the replica segment {record['segment']:g} Ω")
+    check_outputs(record["v(vbe)"], record["v(vbe8)"], f"{where}, live operating point")
     branch = (record["v(xdut.rtop)"] - record["v(vbe8)"]) / (design["ptat_segments"] * record["segment"])
     if branch < design["branch_current_a"] / 2:
         raise ReadoutError(f"the reference operating point carries {branch * 1e9:.3g} nA, less than half the "
                            f"sized {design['branch_current_a'] * 1e9:.3g} nA, so it is not the live one")
-    live_vbe, live_dvbe = record["v(vbe)"], record["v(vbe)"] - record["v(vbe8)"]
+    return record["v(vbe)"], record["v(vbe8)"], branch
+
+
+def check_zero(record, where):
+    """Refuses a zero state, just before EN rises, that no off core gives."""
+    nodes = {node: record[name] for node, name in ZERO_NODES.items()}
+    check_off(record["zero_supply"], record["zero_vdd"], nodes, f"{where}, zero state before EN rises")
+
+
+def settle(folder, readout):
+    record = read_record(folder / "settle.dat", ("vbe_settled", "vbe8_settled", *ZERO_FIELDS[1:]),
+                         head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
+    live_vbe, live_vbe8, branch = live_point(record, "settle.dat")
+    check_zero(record, "settle.dat")
     settled_dvbe = record["vbe_settled"] - record["vbe8_settled"]
     return {
         "live_branch_na": branch * 1e9,
         "vbe_error_pct": 100 * abs(record["vbe_settled"] / live_vbe - 1),
-        "dvbe_error_pct": 100 * abs(settled_dvbe / live_dvbe - 1),
+        "dvbe_error_pct": 100 * abs(settled_dvbe / (live_vbe - live_vbe8) - 1),
     }
 
 
@@ -115,6 +155,90 @@ def adc(folder, readout):
             "error_c": max(abs(error) for error in errors.values())}
 
 
+def off(folder, readout):
+    record = read_record(folder / "off.dat", ("supply", "v(vdd)", *OFF_LOW[:6], "v(xdut.pullup)", *OFF_LOW[6:],
+                                                "v(xdut.pgate)", "v(xdut.cascode)", "v(xdut.mirror_in)",
+                                                "v(xdut.mirror_out)", "v(xdut.en_b)"))
+    check_off(record["supply"], record["v(vdd)"], record, "off.dat")
+    return {"idd_off_pa": 1e12 * record["supply"]}
+
+
+# A reading is ready once it stays this close to the live operating point's
+READY_C = 0.1
+
+# A reading still off at the end of the waveform is given as the waveform's
+# length after EN rises, so a dead core fails the ready row by its figure.
+# signoff counts a run that gives no value as no catch of a fault. The
+# waveform must cover the specification's 500 us, so that no shorter window
+# lets a dead core pass.
+WINDOW_S = 500e-6
+
+
+def read_wave(path):
+    """(time, VBE, VBE8, supply current) of every point that ngspice's wrdata wrote, in time order."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReadoutError(f"{path}: {error}") from None
+    if not lines or lines[0].split() != ["time", "v(vbe)", "v(vbe8)", "supply"]:
+        raise ReadoutError(f"{path}: the header is not time v(vbe) v(vbe8) supply")
+    points = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise ReadoutError(f"{path}: line {number} is not four numbers")
+        if points and values[0] <= points[-1][0]:
+            raise ReadoutError(f"{path}: line {number} does not advance in time")
+        points.append(tuple(values))
+    if not points:
+        raise ReadoutError(f"{path}: no points")
+    return points
+
+
+def ready_time(readout, live_c, en_rises, points):
+    """Seconds from EN rising to the last point whose reading is unreadable or off the live reading,
+    or to the end of the waveform where the reading is never ready."""
+    after = [point for point in points if point[0] >= en_rises]
+    if not after:
+        raise ReadoutError("the waveform ends before EN rises")
+    if after[-1][0] - en_rises < WINDOW_S * (1 - 1e-9):
+        raise ReadoutError(f"the waveform ends {1e6 * (after[-1][0] - en_rises):.4g} us after EN rises, "
+                           f"short of {1e6 * WINDOW_S:g} us")
+    last = None
+    for time, vbe, vbe8, _ in after:
+        try:
+            check_outputs(vbe, vbe8, "")
+            ready = abs(readout.celsius(vbe, vbe - vbe8) - live_c) <= READY_C
+        except ReadoutError:
+            ready = False
+        if not ready:
+            last = time
+    return 0.0 if last is None else last - en_rises
+
+
+def charge(points, start, end):
+    """Charge drawn from VDD between two times, by the trapezoidal rule on the written points."""
+    inside = [(time, current) for time, _, _, current in points if start <= time <= end]
+    if len(inside) < 2:
+        return 0.0
+    return sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(inside, inside[1:]))
+
+
+def ready(folder, readout):
+    record = read_record(folder / "ready.dat", ZERO_FIELDS, head=("v(vbe)", "v(vbe8)", "v(xdut.rtop)", "segment"))
+    live_vbe, live_vbe8, _ = live_point(record, "ready.dat")
+    check_zero(record, "ready.dat")
+    points = read_wave(folder / "ready_wave.dat")
+    en_rises = record["en_rises"]
+    seconds = ready_time(readout, readout.celsius(live_vbe, live_vbe - live_vbe8), en_rises, points)
+    energy = record["zero_vdd"] * charge(points, en_rises, en_rises + seconds)
+    return {"ready_us": 1e6 * seconds, "energy_nj": 1e9 * energy}
+
+
 def load_design():
     try:
         design = json.loads(DESIGN.read_text())
@@ -126,7 +250,8 @@ def load_design():
     return design
 
 
-BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc}
+BENCHES = {"temp": temp, "supply": supply, "noise": noise, "settle": settle, "adc": adc, "off": off,
+           "ready": ready}
 
 
 def main(arguments):

@@ -16,7 +16,8 @@ C {devices/lab_pin.sym} -260 -270 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -260 -210 0 0 {name=l7 sig_type=std_logic lab=0}
 T {The reference is the live operating point with EN high, found from the nodesets in this
 deck, so a core that fails to start is compared with a live one. The transient starts
-from the EN-low operating point, in which every branch is off and both outputs are at VSS.
+from the zero state given as initial conditions (every core node at VSS, the PMOS gates and
+en_b at VDD), which figures.py checks against an off core's just before EN rises.
 Rreplica is one segment of the PTAT string, for the live branch current.} -300 -120 0 0 0.25 0.25 {}
 C {devices/vsource.sym} -400 -240 0 0 {name=Ven value="PWL(0 \{live * vdd\} 100u \{live * vdd\} 101u \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -400 -270 0 0 {name=l13 sig_type=std_logic lab=en}
@@ -35,6 +36,12 @@ C {devices/code_shown.sym} -300 60 0 0 {name=control only_toplevel=true value="
 .nodeset v(xdut.nbias)=0.428 v(xdut.mirror_in)=1.621 v(xdut.mirror_out)=1.621
 .nodeset v(xdut.rtop)=0.595 v(xdut.ptat1)=0.589 v(xdut.ptat2)=0.584 v(xdut.ptat3)=0.578 v(xdut.ptat4)=0.572 v(xdut.ptat5)=0.567 v(xdut.ptat6)=0.561 v(xdut.ptat7)=0.556 v(xdut.ptat8)=0.55 v(xdut.ptat9)=0.544
 .nodeset v(xdut.pullup)=1.8 v(xdut.kick)=0 v(xdut.en_b)=0
+* zero state with EN low
+.ic v(vbe)=0 v(vbe8)=0 v(xdut.ngate)=0 v(xdut.nbias)=0 v(xdut.rtop)=0 v(xdut.kick)=0 v(xdut.pullup)=0
+.ic v(xdut.ptat1)=0 v(xdut.ptat2)=0 v(xdut.ptat3)=0 v(xdut.ptat4)=0 v(xdut.ptat5)=0
+.ic v(xdut.ptat6)=0 v(xdut.ptat7)=0 v(xdut.ptat8)=0 v(xdut.ptat9)=0 v(vdd)=\{vdd\}
+.ic v(xdut.pgate)=\{vdd\} v(xdut.cascode)=\{vdd\} v(xdut.mirror_in)=\{vdd\} v(xdut.mirror_out)=\{vdd\}
+.ic v(xdut.en_b)=\{vdd\} v(en)=0
 .control
 set numdgt=10
 op
@@ -43,10 +50,34 @@ echo * live operating point, then the outputs 500 us after EN rises > settle.dat
 print v(vbe) v(vbe8) v(xdut.rtop) segment >> settle.dat
 alterparam live = 0
 reset
-tran 0.5u 610u
+tran 0.5u 610u uic
 meas tran vbe_settled find v(vbe) at=601u
 meas tran vbe8_settled find v(vbe8) at=601u
 print vbe_settled vbe8_settled >> settle.dat
+let supply = -i(Vdd)
+meas tran zero_supply find supply at=99.9u
+meas tran zero_vdd find v(vdd) at=99.9u
+meas tran zero_vbe find v(vbe) at=99.9u
+meas tran zero_vbe8 find v(vbe8) at=99.9u
+meas tran zero_ngate find v(xdut.ngate) at=99.9u
+meas tran zero_nbias find v(xdut.nbias) at=99.9u
+meas tran zero_rtop find v(xdut.rtop) at=99.9u
+meas tran zero_kick find v(xdut.kick) at=99.9u
+meas tran zero_ptat1 find v(xdut.ptat1) at=99.9u
+meas tran zero_ptat2 find v(xdut.ptat2) at=99.9u
+meas tran zero_ptat3 find v(xdut.ptat3) at=99.9u
+meas tran zero_ptat4 find v(xdut.ptat4) at=99.9u
+meas tran zero_ptat5 find v(xdut.ptat5) at=99.9u
+meas tran zero_ptat6 find v(xdut.ptat6) at=99.9u
+meas tran zero_ptat7 find v(xdut.ptat7) at=99.9u
+meas tran zero_ptat8 find v(xdut.ptat8) at=99.9u
+meas tran zero_ptat9 find v(xdut.ptat9) at=99.9u
+meas tran zero_pgate find v(xdut.pgate) at=99.9u
+meas tran zero_cascode find v(xdut.cascode) at=99.9u
+meas tran zero_en_b find v(xdut.en_b) at=99.9u
+print zero_supply zero_vdd zero_vbe zero_vbe8 zero_ngate zero_nbias zero_rtop zero_kick >> settle.dat
+print zero_ptat1 zero_ptat2 zero_ptat3 zero_ptat4 zero_ptat5 zero_ptat6 zero_ptat7 zero_ptat8 zero_ptat9 >> settle.dat
+print zero_pgate zero_cascode zero_en_b >> settle.dat
 * CACE: the figures of this run, in SI units, to the data file that CACE reads
 shell python3 CACE\{root\}/cace/row.py settle CACE\{filename\}_CACE\{N\}.data vbe_error_pct:0.01 dvbe_error_pct:0.01
 .endc
