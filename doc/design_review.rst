@@ -525,3 +525,34 @@ limit of the specification was eased for any fix.
        samples); doc/datasheet.md from ``make datasheet`` at commit fc554f4
        shows both rows.
      - Yes.
+   * - C2
+     - The energy's hand check (the hold capacitors' charge plus the settled
+       current over the ready time) cannot catch a factor of 2. At tt, 37 °C
+       and 1.8 V it gives 15.3 pC against 26.0 pC simulated, because the
+       start-up draws a surge as EN rises (0.31 mA at its peak, 11.6 pC in
+       the first microsecond).
+     - medium
+     - The energy is compared with a second integration, ngspice's own
+       ``meas tran integ`` of VDD times its current over the same window.
+     - tests/test_ready_energy.py: one ready run at tt, 37 °C and 1.8 V, the
+       two energies within 2 % (0.0002 % at commit 6efdd3b).
+     - Yes.
+   * - C3
+     - ready_us passed a dead core. In the zero state VBE is 1 pV and VBE8
+       79 nV, which reads as 313 °C, so a core that never starts reported
+       the window's length, and any window of 100 µs or less would pass.
+     - medium
+     - The transient runs 500 µs after EN and a point that no live core
+       gives counts as not ready. A reading not ready at the end is given
+       as the window's length, which fails the 100 µs row by its figure,
+       and figures.py refuses a window shorter than 500 µs. The plan had it
+       raise an error instead, but signoff takes a run without a value as no
+       catch of a fault, and with an error the fault startup_open went
+       uncaught on the ready row (a run of the fault on the working tree
+       that became commit 6efdd3b).
+     - The fault startup_open_ready fails the ready row at 500.1 µs in every
+       run (``signoff run signoff/tsense.toml`` at commit 6efdd3b);
+       tests/test_figures.py holds a dead record and a late reading to the
+       window's length and refuses a short window.
+     - Yes.
+

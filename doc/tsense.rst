@@ -64,7 +64,7 @@ bench holds the reading to (0.1 °C).
    * - acquisition time on each output, with EN high
      - at least 100 µs
    * - time from EN rising to the first sample
-     - at least 500 µs
+     - at least 100 µs (the ready row, section Duty-cycled use)
 
 A discharged 1 pF sampler pulls VBE down by about 85 mV by hand, below VBE8, and the
 loop current falls and has to regenerate. After 100 µs the reading has
@@ -331,7 +331,7 @@ build/bench. signoff/tsense.toml runs them at reltol = 1e-5 and vntol = 1e-8.
      - VDD 1.6 to 2.0 V in 10 mV steps, at 25, 37 and 45 °C
      - shift_c
    * - settle
-     - EN low for 100 µs, then high; outputs 500 µs later against the live operating point
+     - from the zero state, EN low for 100 µs, then high; outputs 500 µs later against the live operating point
      - vbe_error_pct, dvbe_error_pct, live_branch_na
    * - noise
      - noise of VBE, VBE8 and VBE - VBE8 from 1 Hz to 1 GHz
@@ -342,6 +342,15 @@ build/bench. signoff/tsense.toml runs them at reltol = 1e-5 and vntol = 1e-8.
    * - adc
      - 1 pF sampler onto each output for 100 µs, either output first, 20 pA leakage
      - error_c
+   * - va, recovery
+     - the extracted netlist and the Verilog-A model side by side (section Verilog-A model)
+     - vbe_diff_mv, dvbe_diff_mv, recovery_mv
+   * - off
+     - operating point with EN at VSS, from the zero state
+     - idd_off_pa
+   * - ready
+     - from the zero state, EN low for 10 µs, then high; outputs and supply current for 500 µs
+     - ready_us, energy_nj
 
 The branch current is the voltage across the PTAT string over ten times the
 resistance of one replica segment in the bench, so it needs no probe inside a
@@ -890,6 +899,160 @@ three, and the MOS devices' own contributions agree within 0.002 °C. At ff
 the branch current is 18 % higher, so the emitters' impedance and the
 reading's response fall by 15 %, and the gain of 11.8 lies between those of
 sf and tt.
+
+Duty-cycled use
+---------------
+
+The wake-up timer raises EN for each reading while the rest of the chip
+sleeps on about 1 µA. With EN low every branch is off, M18 and M19 hold the
+PMOS gates at VDD, and M20 to M23 hold both outputs, the NMOS gate and the
+bias gate at VSS. Once EN rises, the start-up device pulls the mirror gate
+down, the loop regenerates and the hold capacitors charge to the live
+operating point. Two benches and three rows of our own hold this use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - conditions
+   * - off_current
+     - off.idd_off_pa, supply current with EN at VSS
+     - ≤ 1000 pA
+     - every corner, 55 °C, 2.0 V
+   * - ready
+     - ready.ready_us, time from EN rising until the reading stays within 0.1 °C of the live operating point's
+     - ≤ 100 µs
+     - every corner, 0 and 55 °C, 1.6 and 2.0 V
+   * - energy (stretch)
+     - ready.energy_nj, VDD times the charge drawn from EN rising until ready_us
+     - ≤ 0.05 nJ
+     - every corner, 0 and 55 °C, 1.6 and 2.0 V
+
+The ready bench finds the live operating point from the sized nodesets, as
+the settle bench does, and refuses one that carries less than half the sized
+branch current. It then runs a transient of 510 µs from the zero state with
+EN low for the first 10 µs, at Gear integration with steps of at most 0.2 µs,
+and writes VBE, VBE8 and the supply current. benches/tsense/figures.py reads
+every point from EN rising with the readout model. A point whose outputs no
+live core gives (VBE near zero, or ΔVBE out of range) counts as not ready,
+and ready_us is the last time at which the reading is not ready. A reading
+that is still not ready at the end of the waveform is given as the
+waveform's length, 500.1 µs, so that a dead core fails the row by its figure,
+because signoff takes a run without a value as no catch of a fault. figures.py
+refuses a waveform that covers less than 500 µs after EN, so no shorter
+window can let a dead core pass. The trapezoidal rule rang in the supply
+current (107 and 279 nA on alternate steps about a 193 nA mean at tt, 0 °C
+and 1.6 V), so the bench integrates with Gear's method.
+
+Zero state. The kit's res_xhigh_po allows false operating points with the
+PTAT string at hundreds of volts, and a transient started from an operating
+point with EN low found one at tt and 0 °C on the extracted layout. At 0 °C
+that operating point also fails to converge on the extracted netlist at
+reltol = 1e-5: ngspice falls back to its transient operating point and
+leaves ±2 µA in the supply current, while every node sits at its off value.
+The ready and settle benches therefore start their transients from initial
+conditions (``uic``) at the zero state: every core node at VSS, the PMOS
+gates, the mirror nodes and en_b at VDD. The off bench solves its operating
+point from nodesets at the same values at 55 °C, where it converges. Each
+bench prints the supply current and the node voltages of the zero state (the
+ready and settle benches just before EN rises), and figures.py refuses a
+state that draws over 10 nA or holds a node more than 50 mV from its rail.
+The settle bench gave the same figures from the new zero state as from the
+old operating point, to the six digits printed.
+
+Results. All figures are from ``signoff run signoff/tsense.toml`` at commit
+6efdd3b, which ended SIGNOFF PASS. The ready row holds with about half its
+limit to spare, and the slowest start is at ss, 0 °C and 1.6 V. The energy
+stretch row is met at 1.6 V and missed at 2.0 V at every corner.
+
+.. list-table:: Supply current with EN low, 55 °C, 2.0 V (pA)
+   :header-rows: 1
+
+   * - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - margin
+   * - 84.0
+     - 80.1
+     - 90.2
+     - 98.4
+     - 77.2
+     - 901.6
+
+.. list-table:: Ready time (µs) and energy to a ready reading (nJ)
+   :header-rows: 1
+
+   * - conditions
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0 °C, 1.6 V
+     - 41.3, 0.042
+     - 52.3, 0.044
+     - 32.3, 0.040
+     - 41.6, 0.043
+     - 41.1, 0.042
+   * - 0 °C, 2.0 V
+     - 36.8, 0.056
+     - 46.3, 0.059
+     - 29.0, 0.054
+     - 36.8, 0.057
+     - 37.0, 0.055
+   * - 55 °C, 1.6 V
+     - 35.2, 0.039
+     - 44.4, 0.041
+     - 27.7, 0.038
+     - 35.2, 0.040
+     - 35.3, 0.039
+   * - 55 °C, 2.0 V
+     - 32.6, 0.053
+     - 40.7, 0.055
+     - 25.9, 0.051
+     - 32.6, 0.054
+     - 32.6, 0.053
+
+The ready row's margin is 47.7 µs (ss, 0 °C, 1.6 V). The energy row's worst
+is 0.0585 nJ (ss, 0 °C, 2.0 V) against 0.05 nJ. At tt, 37 °C and 1.8 V the
+reading is ready 35.2 µs after EN rises, having drawn 0.0468 nJ (26.0 pC).
+The EN-low current is mostly ngspice's minimum junction conductance (gmin),
+so the row errs on the safe side.
+
+Checks. tests/test_ready_energy.py runs the ready bench at tt, 37 °C and 1.8 V
+through ``signoff sim``, then the same deck again with ngspice's own ``meas
+tran integ`` of VDD times the supply current over the window that figures.py
+took, and holds the two energies within 2 %. They agreed to 0.0002 % at commit
+6efdd3b. A hand figure misses most of the start-up: the hold capacitors'
+charge at the live point (6.50 pF at 0.595 V and 6.34 pF at 0.538 V, 7.3 pC)
+and the settled 228 nA over the 35.2 µs (8.0 pC) make 15.3 pC, 1.7 times
+short of the 26.0 pC simulated. The start-up device pulls the mirror gate
+far down as EN rises, and the supply current peaks at 0.31 mA 0.42 µs after
+EN and draws 11.6 pC in the first microsecond (the same run's waveform).
+tests/test_figures.py holds the ready time,
+the energy and the zero-state checks to hand cases. The fault startup_open
+also fails the ready row (500.1 µs at every run), besides settle_vbe.
+
+For a system designer, the block then works as follows:
+
+- Expect a short surge on VDD as EN rises, 0.31 mA at its peak and 11.6 pC
+  within the first microsecond at tt, 37 °C and 1.8 V. The supply's
+  decoupling must hold VDD through it.
+- Raise EN at least 100 µs before the first sample. The reading is within
+  0.1 °C of its final value by then at every corner, from 0 to 55 °C and
+  1.6 to 2.0 V, and it is 35 µs at tt, 37 °C and 1.8 V.
+- Sample VBE and VBE8 within the ADC interface above (1 pF, 100 µs
+  acquisition on each output), then lower EN. EN low draws under 0.1 nA,
+  less than a ten-thousandth of the chip's 1 µA sleep current.
+- A reading with EN high for 300 µs (100 µs to ready, two 100 µs
+  acquisitions) costs about 0.047 nJ to the ready point and then 228 nA at
+  1.8 V for the remaining 265 µs, 0.16 nJ in all at tt and 37 °C by hand from
+  the op bench's supply current. One reading a second adds 0.16 nW to the
+  sleep budget of about 1.8 µW.
 
 Faults
 ------

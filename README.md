@@ -29,6 +29,7 @@ Every part not built yet is a row of signoff/pending.
 | cap_array, 2x2 to 4x4, the front end's hold capacitors with and without the tap ring, and three cells at the smallest unit (4.5 µm with dummies, 11 µm without) | built, SIGNOFF PASS | doc/cap_array.rst |
 | mirror, pair, device: 17 mirrors (one of them a cascode 1:4 of 1/0.5 µm units), the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
+| duty-cycled use: the current with EN low, the ready time and the energy to a ready reading | built, SIGNOFF PASS (the energy stretch row is missed at 2.0 V) | doc/tsense.rst (Duty-cycled use) |
 | hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
 | CACE datasheet (cace/tsense.yaml, generated from the limits file) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
 
