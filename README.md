@@ -31,7 +31,7 @@ Every part not built yet is a row of signoff/pending.
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
 | duty-cycled use: the current with EN low, the ready time and the energy to a ready reading | built, SIGNOFF PASS (the energy stretch row is missed at 2.0 V) | doc/tsense.rst (Duty-cycled use) |
 | hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
-| CACE datasheet (cace/tsense.yaml, generated from the limits file) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
+| CACE datasheet (cace/tsense.yaml, generated from the limits file and the duty-cycle rows) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
 
 A row of each configuration reads every cell through a bench, except the
 device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
