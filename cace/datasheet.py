@@ -301,8 +301,8 @@ def conditions_text(row, corners):
     return "; ".join(words)
 
 
-def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, plot_corners, out):
-    commit = source_commit(out)
+def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, plot_corners, out,
+             commit):
     version = subprocess.run([sys.executable, "-m", "pip", "show", "cace"], capture_output=True, text=True).stdout
     cace_version = re.search(r"^Version: (\S+)", version, re.M)
     lines = [
@@ -380,6 +380,8 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
 
 
 def build(runs, report, out=None, plot_folder=None):
+    # read before the plots are written, which would mark the tree changed
+    commit = source_commit(out) if out else None
     sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())
     configuration = generate.load_toml(ROOT / generate.CONFIGURATION)
     limits = generate.load_toml(ROOT / configuration["include"])
@@ -423,7 +425,8 @@ def build(runs, report, out=None, plot_folder=None):
     readout = Readout.load()
     plot_corners = parameters[temp_parameter]["corners"]
     written = plots(cache[temp_parameter], plot_corners, plot_folder, readout)
-    text = document(sheet, rows, corners, folder, comparison, figures, verdict, report, written, plot_corners, out)
+    text = document(sheet, rows, corners, folder, comparison, figures, verdict, report, written, plot_corners, out,
+                    commit)
     return comparison, text
 
 
