@@ -1435,7 +1435,9 @@ offset rows have parameters of their own. A parameter after the first on a
 bench takes the name of its first row. One template a bench serves all of
 its parameters: it writes every figure of the bench, and each parameter
 reads its own columns of the data file (CACE's variables list holds null
-for the others).
+for the others). Beside the locked rows, the datasheet carries the
+configuration's own rows on the off and ready benches, because a system
+designer needs the current with EN low and the time to a ready reading.
 
 .. list-table:: CACE parameters
    :header-rows: 1
@@ -1500,6 +1502,16 @@ for the others).
      - psrr
      - all five corners
      - 5
+   * - off
+     - off
+     - off_current (own row)
+     - all five corners; 55 °C; 2.0 V
+     - 5
+   * - ready
+     - ready
+     - ready, energy (own rows)
+     - all five corners; 0 and 55 °C; 1.6 and 2.0 V
+     - 20
 
 The same script writes the templates cace/templates/BENCH.sch from the
 front end's xschem testbenches benches/tsense/BENCH.sch, so that CACE and

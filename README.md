@@ -147,9 +147,9 @@ end.
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside a 2-core CI run) | fc554f4 | 8 min 37 s |
 | `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
 | `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | e4ecb9a | 17 min 59 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | e4ecb9a | 39 s |
-| `signoff run signoff/res_array.toml`, inside that run | e4ecb9a | 57 s |
-| `signoff run signoff/cap_array.toml`, inside that run | e4ecb9a | 73 s |
-| `signoff run signoff/mirror.toml`, inside that run | e4ecb9a | 135 s |
-| `signoff run signoff/tsense.toml`, inside that run | e4ecb9a | 540 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | e2a8871 | 19 min 38 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | e2a8871 | 34 s |
+| `signoff run signoff/res_array.toml`, inside that run | e2a8871 | 57 s |
+| `signoff run signoff/cap_array.toml`, inside that run | e2a8871 | 79 s |
+| `signoff run signoff/mirror.toml`, inside that run | e2a8871 | 153 s |
+| `signoff run signoff/tsense.toml`, inside that run | e2a8871 | 642 s |
