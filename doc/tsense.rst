@@ -1559,10 +1559,13 @@ mV in CACE and 0.286 mV in sign-off, and 0.265 mV over 400 samples
 (doc/tsense_mc400.rst). The nominal figures agree: the supply current at each
 of the five corners to six digits, settle_vbe to 2 % of its tiny value, the
 resolution within 0.2 % and PSRR within 0.16 dB. These figures are from
-``make datasheet`` on a fresh clone at commit fc554f4 (CACE run
-RUN_2026-12-20_15-55-09, and the sign-off run that it made before it), and
-doc/datasheet.md is that run's page. The same page at commit 4c23847, before
-the skewed corners, gave the same figures at tt, ss and ff.
+``make datasheet`` on a fresh clone at commit cf6161c (CACE run
+RUN_2026-12-20_18-13-55, and the sign-off run that it made before it), and
+doc/datasheet.md is that run's page. The pages at commit fc554f4, before the
+duty-cycle rows, and at commit 4c23847, before the skewed corners, gave the
+same figures for the rows that they hold. On the duty-cycle rows CACE and
+sign-off differ by up to 0.7 % in the ready time (51.9 against 52.3 µs at
+ss, 0 °C and 1.6 V), because their extractions differ.
 
 ``make datasheet`` holds the supply current, greatest over the corners, to
 sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and

@@ -144,7 +144,6 @@ end.
 | `make mc400` on a fresh clone (the build, then 1,200 temp runs on 8 cores) | 1c5b6b0 | 33 min 13 s |
 | `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
 | `make cace-op`, inside that run (CACE's extraction of the layout and three op runs) | 07898eb | about 1 min |
-| `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside a 2-core CI run) | fc554f4 | 8 min 37 s |
 | `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
 | `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores | e2a8871 | 19 min 38 s |
@@ -153,3 +152,4 @@ end.
 | `signoff run signoff/cap_array.toml`, inside that run | e2a8871 | 79 s |
 | `signoff run signoff/mirror.toml`, inside that run | e2a8871 | 153 s |
 | `signoff run signoff/tsense.toml`, inside that run | e2a8871 | 642 s |
+| `make datasheet` on a fresh clone (the build, the front end's sign-off and 230 ngspice runs in CACE on 8 cores, beside another project run on up to 4) | cf6161c | 10 min 50 s |

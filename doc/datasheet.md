@@ -8,8 +8,8 @@ CACE run on the layout's extracted netlist.
 
 | run | |
 |---|---|
-| CACE run | RUN_2026-12-20_15-55-09 |
-| commit | fc554f4 |
+| CACE run | RUN_2026-12-20_18-13-55 |
+| commit | cf6161c |
 | CACE | 2.13.0 |
 | netlist | pex: Magic's extraction of build/gds/tsense.gds with capacitance (CACE's own) |
 | models | sky130A, the corners of the limits file (build/cace/corners.lib) |
@@ -39,8 +39,8 @@ the run without mismatch too where the row takes samples.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | idd: supply current with EN high, at 37 °C | all corners | 198.19 | 227.97 | 268.21 | nA | ≤ 800 | 268.21 (ff) | 531.79 | 268.21 | Pass | met |
 | slope: least-squares slope of VBE - VBE8 over 25 to 45 °C against (k/q) ln 8 | all corners | 0.5992 | 0.75383 | 0.9058 | % | ≥ -3, ≤ 3 | 0.9058 (ff) | 2.0942 | 0.9058 | Pass | met |
-| trim: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C | tt, ss, ff; 40 samples | -0.10878 | -0.00038464 | 0.074091 | °C | ≥ -1, ≤ 1 | -0.10878 (ff sample 5) | 0.89122 | -0.14834 | Pass | met |
-| trim_skew: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C, at the skewed corners without mismatch | sf, fs | -0.013615 | – | 0.0045139 | °C | ≥ -1, ≤ 1 | -0.013615 (sf) | 0.98638 | -0.013613 | Pass | met |
+| trim: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C | tt, ss, ff; 40 samples | -0.10878 | -0.00038471 | 0.07409 | °C | ≥ -1, ≤ 1 | -0.10878 (ff sample 5) | 0.89122 | -0.14834 | Pass | met |
+| trim_skew: signed worst reading error over 25 to 45 °C after a one-point trim at 37 °C, at the skewed corners without mismatch | sf, fs | -0.013616 | – | 0.0045133 | °C | ≥ -1, ≤ 1 | -0.013616 (sf) | 0.98638 | -0.013613 | Pass | met |
 | supply_shift: largest reading change over VDD 1.6 to 2.0 V from the 1.8 V reading | all corners; 25, 37, 45 °C | 0.095371 | 0.098478 | 0.10323 | °C | ≤ 0.5 | 0.10323 (sf 25 °C) | 0.39677 | 0.10323 | Pass | met |
 | settle_vbe: VBE error 500 µs after EN rises from zero state, against the live operating point | ss; 25 °C | 2.9831e-05 | 2.9831e-05 | 2.9831e-05 | % | ≤ 1 | 2.9831e-05 (ss 25 °C) | 0.99997 | 2.9292e-05 | Pass | met |
 | settle_dvbe: VBE - VBE8 error 500 µs after EN rises from zero state, against the live operating point | ss; 25 °C | 0.0012867 | 0.0012867 | 0.0012867 | % | ≤ 1 | 0.0012867 (ss 25 °C) | 0.99871 | 0.0012837 | Pass | met |
@@ -48,9 +48,12 @@ the run without mismatch too where the row takes samples.
 | resolution: 3 sigma reading noise of the front end, from its output noise through the readout sensitivities | all corners | 0.31842 | 0.36913 | 0.49018 | °C | ≤ 1 | 0.49018 (sf) | 0.50982 | 0.48985 | Pass | met |
 | va_vbe: largest VBE difference between the Verilog-A model and the extracted netlist | tt; 25, 37, 45 °C | 0.00063341 | 0.0026509 | 0.0032783 | mV | ≤ 2 | 0.0032783 (tt 45 °C) | 1.9967 | 0.0032772 | Pass | met |
 | va_dvbe: largest VBE - VBE8 difference between the Verilog-A model and the extracted netlist | tt; 25, 37, 45 °C | 0.00039039 | 0.0018743 | 0.0036614 | mV | ≤ 2 | 0.0036614 (tt 25 °C) | 1.9963 | 0.0036624 | Pass | met |
-| wide: signed worst reading error over 0 to 55 °C after the 37 °C trim, for body-worn use | tt, ss, ff; 40 samples | -0.36608 | -0.008075 | 0.23088 | °C | ≥ -1, ≤ 1 | -0.36608 (ff sample 5) | 0.63392 | -0.4404 | Pass | met (stretch) |
+| wide: signed worst reading error over 0 to 55 °C after the 37 °C trim, for body-worn use | tt, ss, ff; 40 samples | -0.36609 | -0.0080843 | 0.23088 | °C | ≥ -1, ≤ 1 | -0.36609 (ff sample 5) | 0.63391 | -0.44042 | Pass | met (stretch) |
 | offset: spread of VBE - VBE8 at 37 °C over mismatch (3 sigma at most 1.0 mV) | tt; 40 samples (sigma) | 0.23664 | 0.23664 | 0.23664 | mV | ≤ 0.333 | 0.23664 (tt, sigma of 40 samples) | 0.096361 | 0.28611 | Pass | met (stretch) |
 | psrr: supply rejection of VBE at 1 kHz | all corners | 52.76 | 53.182 | 53.559 | dB | ≥ 40 | 52.76 (ss) | 12.76 | 52.6 | Pass | met (stretch) |
+| off_current: supply current with EN low, at 55 °C and 2.0 V | all corners; 55 °C; 2 V | 77.159 | – | 98.375 | pA | ≤ 1000 | 98.375 (sf 55 °C 2 V) | 901.62 | 98.377 | Pass | met |
+| ready: time from EN rising, from zero state, until the reading stays within 0.1 °C of the live operating point's | all corners; 0, 55 °C; 1.6, 2 V | 25.652 | – | 51.905 | us | ≤ 100 | 51.905 (ss 0 °C 1.6 V) | 48.095 | 52.265 | Pass | met |
+| energy: energy drawn from VDD from EN rising until the reading is ready | all corners; 0, 55 °C; 1.6, 2 V | 0.037518 | – | 0.058194 | nJ | ≤ 0.05 | 0.058194 (ss 0 °C 2 V) | -0.0081941 | 0.058514 | Pass | missed (stretch) |
 
 ## Against sign-off
 
