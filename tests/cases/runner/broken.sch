@@ -1,0 +1,14 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 0 0 0 0 {name=control only_toplevel=true value="
+V1 a 0 1
+.include CACE\{root\}/tests/cases/runner/nowhere.spice
+.control
+op
+echo 1 > CACE\{filename\}_CACE\{N\}.data
+.endc
+"}
