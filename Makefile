@@ -21,7 +21,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op mc400 clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op runner-op mc400 clean
 
 all: layout schematic osdi
 
@@ -193,7 +193,33 @@ picture: build/gds/tsense.gds
 
 # CACE DATASHEET AND MONTE CARLO
 
-CACE := python3 -m cace cace/tsense.yaml -s pex --run-path build/cace/runs --no-progress-bar -j $(shell nproc)
+DATASHEET_JOBS := $(shell nproc)
+
+# CACE makes the datasheet where python3 -m cace runs, and the Tcl runner
+# cace/runner.tcl where it does not. RUNNER=cace or RUNNER=tcl chooses. The
+# check runs outside the checkout, whose cace/ folder Python would import.
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifeq ($(origin RUNNER),command line)
+RUNNER_REASON := RUNNER=$(RUNNER) is given
+else
+RUNNER := $(if $(shell cd / && python3 -m cace --version > /dev/null 2>&1 && echo found),cace,tcl)
+RUNNER_REASON := $(if $(filter cace,$(RUNNER)),python3 -m cace runs,python3 -m cace is missing)
+endif
+ifeq ($(filter cace tcl,$(RUNNER)),)
+$(error RUNNER must be cace or tcl, not '$(RUNNER)')
+endif
+endif
+
+RUNNER_NAME.cace := CACE (python3 -m cace)
+RUNNER_NAME.tcl := the Tcl runner (cace/runner.tcl)
+
+# PARAMETERS limits a run to some parameters, which writes no page; AGAINST
+# names another run whose supply current this one's is held to
+RUNS := build/cace/runs
+PARAMETERS :=
+AGAINST :=
+RUN.cace = python3 -m cace cace/tsense.yaml -s pex --run-path $(RUNS) --no-progress-bar -j $(DATASHEET_JOBS) $(if $(PARAMETERS),-p $(PARAMETERS))
+RUN.tcl = tclsh cace/runner.tcl cace/tsense.yaml -s pex --run-path $(RUNS) -j $(DATASHEET_JOBS) $(if $(PARAMETERS),-p $(PARAMETERS))
 
 # The kit's model files for each corner of the limits file
 build/cace/corners.lib: cace/generate.py signoff/tsense.limits.toml signoff/tsense.toml
@@ -205,21 +231,29 @@ build/signoff/tsense/report.json: build/gds/tsense.gds build/spice/tsense.spice 
     benches/tsense/figures.py model/readout.py model/coefficients.json
 	signoff run signoff/tsense.toml || test -f $@
 
-# CACE runs every parameter of cace/tsense.yaml on its own extraction of the
-# layout; doc/datasheet.md and its plots are written from that run.
+# Every parameter of cace/tsense.yaml, on CACE's or the runner's own extraction of
+# the layout; doc/datasheet.md and its plots are written from that run.
 datasheet: all build/cace/corners.lib build/signoff/tsense/report.json
 	@mkdir -p build/log
-	rm -rf build/cace/runs
-	$(CACE) > build/log/cace.log 2>&1 || { tail -40 build/log/cace.log; exit 1; }
-	python3 cace/datasheet.py build/cace/runs --report build/signoff/tsense/report.json --out doc/datasheet.md
+	rm -rf $(RUNS)
+	@echo "datasheet: $(RUNNER_NAME.$(RUNNER)) makes this datasheet, because $(RUNNER_REASON)"
+	$(RUN.$(RUNNER)) > build/log/datasheet.$(RUNNER).log 2>&1 || { tail -40 build/log/datasheet.$(RUNNER).log; exit 1; }
+	python3 cace/datasheet.py $(RUNS) --report build/signoff/tsense/report.json \
+	    $(if $(PARAMETERS),,--out doc/datasheet.md) $(if $(AGAINST),--against $(AGAINST))
 
-# CI's CACE run: the operating point parameter alone, held to sign-off's
-# supply current
-cace-op: all build/cace/corners.lib build/signoff/tsense/report.json
+# CI's runs of the op parameter alone. The runner's run hides CACE from
+# Python, so that the datasheet step must take the runner and say so, and
+# holds the runner's supply current to CACE's as well as to sign-off's.
+cace-op:
+	$(MAKE) --no-print-directory datasheet RUNNER=cace PARAMETERS=op
+
+runner-op:
 	@mkdir -p build/log
-	rm -rf build/cace/runs
-	$(CACE) -p op > build/log/cace.op.log 2>&1 || { tail -40 build/log/cace.op.log; exit 1; }
-	python3 cace/datasheet.py build/cace/runs --report build/signoff/tsense/report.json
+	set -o pipefail; PYTHONPATH=$(CURDIR)/tests/cases/hidden_cace \
+	    $(MAKE) --no-print-directory datasheet PARAMETERS=op RUNS=build/cace/tcl-runs AGAINST=build/cace/runs \
+	    | tee build/log/runner-op.log
+	@grep -q '^datasheet: the Tcl runner (cace/runner.tcl) makes this datasheet, because python3 -m cace is missing$$' \
+	    build/log/runner-op.log || { echo "runner-op: the datasheet step did not say that it took the runner"; exit 1; }
 
 # 400 mismatch samples of the temperature bench at each corner, on the
 # extracted netlist; about half an hour on 8 cores, and not part of CI
@@ -244,6 +278,7 @@ check:
 	$(MAKE) test || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) cace-op || status=1; \
+	$(MAKE) runner-op || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

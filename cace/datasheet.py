@@ -1,15 +1,18 @@
-"""Writes doc/datasheet.md from a CACE run of cace/tsense.yaml.
+"""Writes doc/datasheet.md from a run of cace/tsense.yaml by CACE or by cace/runner.tcl.
 
 Each row of the limits file is taken over its own corners, conditions and
-samples, from the data files of the CACE run. The supply current, greatest
-over the corners, is held to sign-off's worst idd in report.json within
-0.5 %, and each row's worst is shown beside sign-off's.
+samples, from the data files of the run. The supply current, greatest over
+the corners, is held to sign-off's worst idd in report.json within 0.5 %,
+and each row's worst is shown beside sign-off's. The runner gives no
+verdicts, so a page from it shows none.
 
     datasheet.py RUNS --report REPORT --out doc/datasheet.md   the datasheet and its plots
     datasheet.py RUNS --report REPORT                          the supply current comparison only
+    datasheet.py RUNS --report REPORT --against OTHER          and against another run's
 """
 
 import argparse
+import copy
 import json
 import math
 import re
@@ -36,15 +39,42 @@ COMPARED_TOLERANCE_PCT = 0.5
 
 TYPICAL = {"corner": "tt", "sample": 0}
 
+# what each kind of run leaves in its folder, and its name on the page
+RUNNER_RECORD = "runner.yaml"
+SOURCES = {"CACE": "CACE", "runner": "the Tcl runner"}
+
 
 # THE RUN
 
 def run_folder(runs):
-    """The one CACE run under RUNS."""
+    """The one run under RUNS."""
     found = sorted(path for path in Path(runs).glob("RUN_*") if path.is_dir())
     if len(found) != 1:
-        raise DatasheetError(f"{runs}: {len(found)} CACE runs, where the datasheet reads exactly one")
+        raise DatasheetError(f"{runs}: {len(found)} runs, where the datasheet reads exactly one")
     return found[0]
+
+
+def source_of(folder):
+    """'CACE' for a run with CACE's summary.md, 'runner' for one with the runner's record."""
+    cace = (folder / "summary.md").is_file()
+    runner = (folder / RUNNER_RECORD).is_file()
+    if cace == runner:
+        found = "both summary.md and " if cace else "neither summary.md nor "
+        raise DatasheetError(f"{folder}: {found}{RUNNER_RECORD}, so it is unknown which made the run")
+    return "CACE" if cace else "runner"
+
+
+def runner_record(folder):
+    """The runner's own record of its run: tools and versions, and the runs of each parameter."""
+    path = folder / RUNNER_RECORD
+    try:
+        record = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    keys = ("runner", "source", "runs", "tcl", "ngspice", "xschem", "magic")
+    if not isinstance(record, dict) or any(key not in record for key in keys):
+        raise DatasheetError(f"{path}: not the runner's record ({', '.join(keys)})")
+    return record
 
 
 def number(text, where):
@@ -195,18 +225,22 @@ def signoff_report(report):
     return figures, verdict
 
 
-def compare(figures, rows, report):
+def compare(figures, rows, report, source="CACE"):
     """The compared row's worst here against sign-off's, within the tolerance."""
     row = next((r for r in rows if r["name"] == COMPARED_ROW), None)
     key = f"spec.{COMPARED_ROW}"
     if row is None or key not in figures:
         raise DatasheetError(f"no row {COMPARED_ROW} here, or no {key} in {report}")
-    theirs = number(figures[key], report)
-    ours = row["figures"]["worst"]
+    return within(row["figures"]["worst"], number(figures[key], report), row["unit"],
+                  f"from {SOURCES[source]}", f"in {report}")
+
+
+def within(ours, theirs, unit, ours_from, theirs_from):
+    """(met, line, difference in %) of one figure against another."""
     if theirs == 0:
-        raise DatasheetError(f"{report}: {key} is zero")
+        raise DatasheetError(f"{COMPARED_ROW} {theirs_from} is zero")
     difference = 100 * (ours / theirs - 1)
-    line = (f"{COMPARED_ROW}: {ours:.6g} {row['unit']} from CACE, {theirs:.6g} {row['unit']} in {report}, "
+    line = (f"{COMPARED_ROW}: {ours:.6g} {unit} {ours_from}, {theirs:.6g} {unit} {theirs_from}, "
             f"{difference:+.4f} % (within ±{COMPARED_TOLERANCE_PCT:g} %)")
     return abs(difference) <= COMPARED_TOLERANCE_PCT, line, difference
 
@@ -301,25 +335,43 @@ def conditions_text(row, corners):
     return "; ".join(words)
 
 
-def document(sheet, rows, corners, folder, comparison, figures, verdict, report, plots_written, plot_corners, out):
-    commit = source_commit(out)
-    version = subprocess.run([sys.executable, "-m", "pip", "show", "cace"], capture_output=True, text=True).stdout
-    cace_version = re.search(r"^Version: (\S+)", version, re.M)
+def run_rows(source, folder, commit):
+    """The page's lines on the run: what made it, at which commit, with which tools."""
+    if source == "CACE":
+        version = subprocess.run([sys.executable, "-m", "pip", "show", "cace"], capture_output=True, text=True).stdout
+        found = re.search(r"^Version: (\S+)", version, re.M)
+        return [f"| made by | CACE {found.group(1) if found else '(version unknown)'} |",
+                f"| CACE run | {folder.name} |",
+                f"| commit | {commit} |",
+                "| netlist | pex: Magic's extraction of build/gds/tsense.gds with capacitance (CACE's own) |"]
+    record = runner_record(folder)
+    return [f"| made by | the Tcl runner {record['runner']} (Tcl {record['tcl']}, {record['ngspice']}, "
+            f"{record['xschem']}, Magic {record['magic']}) |",
+            f"| runner run | {folder.name} |",
+            f"| commit | {commit} |",
+            f"| netlist | {record['source']}: Magic's extraction of build/gds/tsense.gds with capacitance, "
+            "by the runner as CACE extracts it |"]
+
+
+def document(sheet, rows, corners, folder, source, comparison, figures, verdict, report, plots_written,
+             plot_corners, out, commit):
+    made = ("one CACE run on the layout's extracted netlist." if source == "CACE" else
+            "one run of the Tcl runner cace/runner.tcl on the layout's extracted netlist. The runner "
+            "runs CACE's templates through xschem and ngspice without CACE, and it gives no verdicts, "
+            "so the verdict column reads none.")
     lines = [
-        "<!-- Generated by cace/datasheet.py from a CACE run of cace/tsense.yaml (make datasheet); do not edit. -->",
+        f"<!-- Generated by cace/datasheet.py from a run of cace/tsense.yaml by {SOURCES[source]} "
+        "(make datasheet); do not edit. -->",
         "",
         "# tsense datasheet",
         "",
         "The ΔVBE temperature front end: a 1:8 pnp_05v5 pair biased by a PTAT core,",
-        "whose VBE and VBE8 go to an external ADC. This page is generated from one",
-        "CACE run on the layout's extracted netlist.",
+        "whose VBE and VBE8 go to an external ADC. This page is generated from",
+        made,
         "",
         "| run | |",
         "|---|---|",
-        f"| CACE run | {folder.name} |",
-        f"| commit | {commit} |",
-        f"| CACE | {cace_version.group(1) if cace_version else 'version unknown'} |",
-        "| netlist | pex: Magic's extraction of build/gds/tsense.gds with capacitance (CACE's own) |",
+        *run_rows(source, folder, commit),
         "| models | sky130A, the corners of the limits file (build/cace/corners.lib) |",
         f"| sign-off compared | {report}, verdict {verdict} |",
         "",
@@ -338,11 +390,12 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
         "file gives them. Typical is the run at tt without mismatch, at 37 °C and",
         "1.8 V where the row has it. Margin is the worst value's distance to the",
         "nearer limit. Sign-off's worst is the row's figure in report.json, from its",
-        "own extraction. A CACE parameter holds only rows of the same corners,",
-        "conditions and samples, so CACE judges each row over its own runs, and over",
-        "the run without mismatch too where the row takes samples.",
+        "own extraction. The verdict is CACE's own. A CACE parameter holds only rows",
+        "of the same corners, conditions and samples, so CACE judges each row over",
+        "its own runs, and over the run without mismatch too where the row takes",
+        "samples. The status is this page's comparison of the worst value with the limit.",
         "",
-        "| row | conditions | minimum | typical | maximum | unit | limit | worst | margin | sign-off's worst | CACE | status |",
+        "| row | conditions | minimum | typical | maximum | unit | limit | worst | margin | sign-off's worst | verdict | status |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
@@ -354,7 +407,7 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
             f"| {row['name']}: {row['about']} | {conditions_text(row, corners)} | {fmt(f['least'])} | "
             f"{fmt(f['typical'])} | {fmt(f['greatest'])} | {row['unit']} | {limit_text(row)} | "
             f"{fmt(f['worst'])} ({f['where']}) | {fmt(margin(row, f['worst']))} | "
-            f"{fmt(theirs) if theirs is not None else 'not in report'} | {row['cace']} | {state} |")
+            f"{fmt(theirs) if theirs is not None else 'not in report'} | {row['verdict']} | {state} |")
     ok, line, _ = comparison
     lines += [
         "",
@@ -379,7 +432,7 @@ def document(sheet, rows, corners, folder, comparison, figures, verdict, report,
     return "\n".join(lines)
 
 
-def build(runs, report, out=None, plot_folder=None):
+def build(runs, report, out=None, plot_folder=None, against=None):
     sheet = yaml.safe_load((ROOT / generate.DATASHEET).read_text())
     configuration = generate.load_toml(ROOT / generate.CONFIGURATION)
     limits = generate.load_toml(ROOT / configuration["include"])
@@ -388,14 +441,53 @@ def build(runs, report, out=None, plot_folder=None):
     nominal = next(iter(corners.values()))
     _, parameters = generate.datasheet(limits, configuration)
     folder = run_folder(runs)
+    source = source_of(folder)
     figures, verdict = signoff_report(report)
-    cache = {}
     names = {}
     for name, parameter in parameters.items():
         for row in parameter["rows"]:
             names[row["name"]] = name
     selected_rows = rows if out else [row for row in rows if row["name"] == COMPARED_ROW]
-    for row in selected_rows:
+    cache = read_rows(folder, sheet, selected_rows, names, nominal)
+    comparisons = [compare(figures, selected_rows, report, source)]
+    if against:
+        other = run_folder(against)
+        other_source = source_of(other)
+        compared = copy.deepcopy([row for row in rows if row["name"] == COMPARED_ROW])
+        read_rows(other, sheet, compared, names, nominal)
+        ours = next(row for row in selected_rows if row["name"] == COMPARED_ROW)
+        comparisons.append(within(ours["figures"]["worst"], compared[0]["figures"]["worst"], ours["unit"],
+                                  f"from {SOURCES[source]}", f"from {SOURCES[other_source]} ({other})"))
+    if not out:
+        return source, comparisons, None
+    status = cace_status(folder) if source == "CACE" else None
+    for row in rows:
+        spec_name = row["figure"] + ("_sigma" if row["statistic"] == "sigma" else "")
+        result = "area" if row["bench"] == "tsense" else spec_name
+        key = (row["name"], result)
+        if status is None:
+            row["verdict"] = "none"
+        elif key in status:
+            row["verdict"] = status[key]
+        else:
+            raise DatasheetError(f"{folder / 'summary.md'}: no verdict for row {row['name']}")
+    temp_parameter = names.get("trim")
+    if temp_parameter is None:
+        raise DatasheetError("no trim row, so no temperature plots")
+    readout = Readout.load()
+    plot_corners = parameters[temp_parameter]["corners"]
+    # the commit is read before the page's own plots are rewritten, which would mark it dirty
+    commit = source_commit(out)
+    written = plots(cache[temp_parameter], plot_corners, plot_folder, readout)
+    text = document(sheet, rows, corners, folder, source, comparisons[0], figures, verdict, report, written,
+                    plot_corners, out, commit)
+    return source, comparisons, text
+
+
+def read_rows(folder, sheet, rows, names, nominal):
+    """Each row's figures from the run in folder, reading each parameter once."""
+    cache = {}
+    for row in rows:
         name = names[row["name"]]
         if name not in cache:
             if name not in sheet["parameters"]:
@@ -406,25 +498,7 @@ def build(runs, report, out=None, plot_folder=None):
         runs_of = cache[name] if row["bench"] != "tsense" else []
         row["figures"] = row_figures(row, runs_of, nominal, area)
         row["parameter"] = name
-    comparison = compare(figures, selected_rows, report)
-    if not out:
-        return comparison, None
-    status = cace_status(folder)
-    for row in rows:
-        spec_name = row["figure"] + ("_sigma" if row["statistic"] == "sigma" else "")
-        result = "area" if row["bench"] == "tsense" else spec_name
-        key = (row["name"], result)
-        if key not in status:
-            raise DatasheetError(f"{folder / 'summary.md'}: no verdict for row {row['name']}")
-        row["cace"] = status[key]
-    temp_parameter = names.get("trim")
-    if temp_parameter is None:
-        raise DatasheetError("no trim row, so no temperature plots")
-    readout = Readout.load()
-    plot_corners = parameters[temp_parameter]["corners"]
-    written = plots(cache[temp_parameter], plot_corners, plot_folder, readout)
-    text = document(sheet, rows, corners, folder, comparison, figures, verdict, report, written, plot_corners, out)
-    return comparison, text
+    return cache
 
 
 def main(arguments):
@@ -432,19 +506,22 @@ def main(arguments):
     parser.add_argument("runs")
     parser.add_argument("--report", required=True)
     parser.add_argument("--out")
+    parser.add_argument("--against")
     options = parser.parse_args(arguments)
     out = Path(options.out) if options.out else None
     try:
-        (ok, line, _), text = build(options.runs, options.report, out,
-                                    out.parent / "datasheet" if out else None)
+        source, comparisons, text = build(options.runs, options.report, out,
+                                          out.parent / "datasheet" if out else None, options.against)
     except (DatasheetError, ReadoutError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet: {line}: {'PASS' if ok else 'FAIL'}")
+    print(f"datasheet: read a run made by {SOURCES[source]}" + (", which gives no verdicts" if source == "runner" else ""))
+    for ok, line, _ in comparisons:
+        print(f"datasheet: {line}: {'PASS' if ok else 'FAIL'}")
     if out:
         out.write_text(text)
-        print(f"datasheet: wrote {out}")
-    return 0 if ok else 1
+        print(f"datasheet: wrote {out} from the run of {SOURCES[source]}")
+    return 0 if all(ok for ok, _, _ in comparisons) else 1
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 import copy
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -346,12 +348,12 @@ def test_garbled_report_fails(tmp_path, text):
 
 
 def test_run_folder_must_be_one(tmp_path):
-    with pytest.raises(DatasheetError, match="0 CACE runs"):
+    with pytest.raises(DatasheetError, match="0 runs"):
         datasheet.run_folder(tmp_path)
     (tmp_path / "RUN_1").mkdir()
     assert datasheet.run_folder(tmp_path).name == "RUN_1"
     (tmp_path / "RUN_2").mkdir()
-    with pytest.raises(DatasheetError, match="2 CACE runs"):
+    with pytest.raises(DatasheetError, match="2 runs"):
         datasheet.run_folder(tmp_path)
 
 
@@ -410,3 +412,114 @@ def test_cace_status_needs_its_summary(tmp_path):
         "| :-- | :-- | :-- | --: | --: | --: | --: | --: | --: | :-: |\n"
         "| idd | ngspice | idd_na | any | 1 nA | any | 1 nA | 800 nA | 1 nA |   Pass ✅    |\n")
     assert datasheet.cace_status(tmp_path) == {("idd", "idd_na"): "Pass"}
+
+
+# the runner's runs
+
+RECORD = ("runner: cace/runner.tcl\nsource: pex\nruns:\n  op: 5\ntcl: 8.6.16\nngspice: ngspice-45\n"
+          "xschem: 'XSCHEM V3.4.7'\nmagic: '8.3.629'\n")
+
+
+def test_the_run_names_what_made_it(tmp_path):
+    with pytest.raises(DatasheetError, match="neither summary.md nor runner.yaml"):
+        datasheet.source_of(tmp_path)
+    (tmp_path / "runner.yaml").write_text(RECORD)
+    assert datasheet.source_of(tmp_path) == "runner"
+    (tmp_path / "summary.md").write_text("| Parameter |\n")
+    with pytest.raises(DatasheetError, match="both summary.md and runner.yaml"):
+        datasheet.source_of(tmp_path)
+    (tmp_path / "runner.yaml").unlink()
+    assert datasheet.source_of(tmp_path) == "CACE"
+
+
+@pytest.mark.parametrize("text", ["runner: [", "just text\n", RECORD.replace("magic: '8.3.629'\n", "")])
+def test_a_garbled_or_short_runner_record_fails(tmp_path, text):
+    (tmp_path / "runner.yaml").write_text(text)
+    with pytest.raises(DatasheetError, match="runner.yaml"):
+        datasheet.runner_record(tmp_path)
+
+
+def test_a_runner_page_says_what_made_it_and_has_no_verdicts(tmp_path):
+    (tmp_path / "runner.yaml").write_text(RECORD)
+    lines = datasheet.run_rows("runner", tmp_path, "abc1234")
+    assert lines[0].startswith("| made by | the Tcl runner cace/runner.tcl (Tcl 8.6.16, ngspice-45, XSCHEM V3.4.7")
+    assert f"| runner run | {tmp_path.name} |" in lines
+
+
+def write_op_run(folder, source, values):
+    """A run of the op parameter, made by CACE or by the runner, with the given supply currents in nA."""
+    run = folder / "RUN_1"
+    for index, (corner, value) in enumerate(values):
+        write_run(run, index, {"corner": corner, "sample": "0", "temperature": "37", "vdd": "1.8"}, f"{value * 1e-9}\n")
+    if source == "runner":
+        (run / "runner.yaml").write_text(RECORD)
+    else:
+        (run / "summary.md").write_text("| Parameter |\n")
+    return folder
+
+
+@pytest.mark.parametrize("theirs, passes", [(100.49, True), (99.51, True), (100.51, False), (99.49, False)])
+def test_the_runner_is_held_to_cace_within_half_a_percent(tmp_path, theirs, passes):
+    (tmp_path / "report.json").write_text('{"figures": {"spec.idd": 100.0}, "verdict": "PASS"}')
+    ours = write_op_run(tmp_path / "ours", "runner", [("tt", 90.0), ("ss", 100.0), ("ff", 80.0), ("sf", 85.0),
+                                                        ("fs", 70.0)])
+    other = write_op_run(tmp_path / "other", "CACE", [("tt", theirs), ("ss", 95.0), ("ff", 80.0), ("sf", 85.0),
+                                                      ("fs", 70.0)])
+    source, comparisons, text = datasheet.build(ours, tmp_path / "report.json", against=other)
+    assert (source, text) == ("runner", None)
+    assert [ok for ok, _, _ in comparisons] == [True, passes]
+    assert "from the Tcl runner" in comparisons[1][1] and "from CACE" in comparisons[1][1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_held_figure_is_the_greatest_current_in_either_order(tmp_path, order):
+    (tmp_path / "report.json").write_text('{"figures": {"spec.idd": 268.2}, "verdict": "PASS"}')
+    values = [("tt", 228.0), ("ss", 198.2), ("ff", 268.2), ("sf", 227.6), ("fs", 228.3)][::order]
+    ours = write_op_run(tmp_path / "ours", "runner", values)
+    other = write_op_run(tmp_path / "other", "CACE", values[::-1])
+    _, comparisons, _ = datasheet.build(ours, tmp_path / "report.json", against=other)
+    assert [round(difference, 9) for _, _, difference in comparisons] == [0, 0]
+
+
+def test_a_missing_run_to_hold_against_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"figures": {"spec.idd": 100.0}, "verdict": "PASS"}')
+    ours = write_op_run(tmp_path / "ours", "runner", [(corner, 100.0) for corner in ("tt", "ss", "ff", "sf", "fs")])
+    with pytest.raises(DatasheetError, match="0 runs"):
+        datasheet.build(ours, tmp_path / "report.json", against=tmp_path / "nowhere")
+
+
+# the datasheet step's choice of CACE or the runner, as make would run it
+
+def datasheet_step(*arguments, hide=False):
+    environment = dict(os.environ)
+    if hide:
+        environment["PYTHONPATH"] = str(ROOT / "tests" / "cases" / "hidden_cace")
+    done = subprocess.run(["make", "-n", "--no-print-directory", "datasheet", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_the_datasheet_step_takes_the_runner_and_says_so_where_cace_is_hidden():
+    status, output = datasheet_step("PARAMETERS=op", hide=True)
+    assert status == 0, output
+    assert "datasheet: the Tcl runner (cace/runner.tcl) makes this datasheet, because python3 -m cace is missing" in output
+    assert "tclsh cace/runner.tcl cace/tsense.yaml -s pex --run-path build/cace/runs" in output
+    assert "-p op" in output and "python3 -m cace cace/tsense.yaml" not in output
+    assert "--out doc/datasheet.md" not in output
+
+
+def test_the_datasheet_step_takes_cace_where_it_runs():
+    found = subprocess.run([sys.executable, "-m", "cace", "--version"], cwd="/", capture_output=True).returncode == 0
+    status, output = datasheet_step()
+    assert status == 0, output
+    assert ("python3 -m cace cace/tsense.yaml" in output) is found
+    assert ("tclsh cace/runner.tcl" in output) is not found
+    assert "--out doc/datasheet.md" in output
+
+
+def test_runner_tcl_forces_the_runner_and_a_wrong_runner_fails():
+    status, output = datasheet_step("RUNNER=tcl")
+    assert status == 0, output
+    assert "because RUNNER=tcl is given" in output and "tclsh cace/runner.tcl" in output
+    status, output = datasheet_step("RUNNER=nokit")
+    assert status != 0 and "RUNNER must be cace or tcl, not 'nokit'" in output

@@ -1,0 +1,1 @@
+raise ModuleNotFoundError("CACE is hidden by tests/cases/hidden_cace", name="cace")
