@@ -1420,8 +1420,10 @@ Datasheet
 ---------
 
 cace/tsense.yaml is the front end's CACE datasheet, and doc/datasheet.md the
-page that ``make datasheet`` writes from one CACE run of it on the extracted
-netlist, with its plots in doc/datasheet/. Neither is written by hand.
+page that ``make datasheet`` writes from one run of it on the extracted
+netlist, with its plots in doc/datasheet/. The run is CACE's, or the Tcl
+runner's where CACE is not installed (see Without CACE below). Neither file
+is written by hand.
 
 cace/generate.py writes the datasheet from the locked limits file and the
 sign-off configuration, so that each limit is written once. Every row of the
@@ -1500,6 +1502,16 @@ for the others).
      - psrr
      - all five corners
      - 5
+   * - off
+     - off
+     - off_current
+     - all five corners; 55 °C, 2.0 V
+     - 5
+   * - ready
+     - ready
+     - ready, energy
+     - all five corners; 0 and 55 °C; 1.6 and 2.0 V
+     - 20
 
 The same script writes the templates cace/templates/BENCH.sch from the
 front end's xschem testbenches benches/tsense/BENCH.sch, so that CACE and
@@ -1554,9 +1566,68 @@ the skewed corners, gave the same figures at tt, ss and ff.
 
 ``make datasheet`` holds the supply current, greatest over the corners, to
 sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and
-fails otherwise. CI runs ``make cace-op``: the op parameter alone (its five
-corners) with the same comparison, so that the CACE path
-cannot rot unseen.
+fails otherwise. CI runs the op parameter alone (its five corners) twice, so
+that neither path can rot unseen. ``make cace-op`` runs it through CACE with
+the same comparison. ``make runner-op`` then puts tests/cases/hidden_cace
+first on PYTHONPATH, where a stand-in package fails as a missing CACE would,
+and runs the datasheet step on the op parameter. The step must print::
+
+    datasheet: the Tcl runner (cace/runner.tcl) makes this datasheet, because python3 -m cace is missing
+
+and the runner's supply current is held to CACE's from the run before it and
+to sign-off's, each within 0.5 %. The whole datasheet through the runner
+stays out of CI.
+
+Without CACE
+~~~~~~~~~~~~
+
+cace/runner.tcl runs the same datasheet with tclsh, xschem, Magic and
+ngspice. ``make datasheet`` takes it when ``python3 -m cace`` fails, and
+``make datasheet RUNNER=tcl`` takes it in any case. The runner follows CACE
+2.13.0 as its installed source reads, and it writes the same run folder, so
+datasheet.py reads either run in the same way.
+
+- Datasheet: tcllib's yaml package reads cace/tsense.yaml. The package loops
+  forever on some garbled text (``: :`` is one), so it parses in a child
+  interpreter with a budget of one million commands plus 2,000 a byte, about
+  a hundred times what the datasheet takes, and a datasheet over the budget
+  fails.
+- Netlist: xschem netlists schematic/tsense.sch as a subcircuit. Magic then
+  reads build/gds/tsense.gds with the kit's generated cells flattened, takes
+  the port order from that netlist (``readspice``) and extracts
+  hierarchically with ``extract do unique``, ``ext2spice lvs`` and
+  ``ext2spice cthresh 0.01``. This is CACE's Magic script for ``-s pex`` line
+  by line, but for the folder of the extraction files. The runner extracts
+  on every run, where CACE reuses a netlist that is newer than the layout.
+- Conditions: the placeholders of a template, in the order of first use,
+  take the datasheet's default conditions and then the parameter's own, and
+  every combination of their values is a run, the first condition varying
+  fastest. A collated condition (the offset row's samples) becomes the inner
+  folders of each run. ``CACE[...]`` is evaluated with Python's arithmetic
+  (true division, integer ceil and floor), so the seed expression gives the
+  same seeds as in CACE.
+- Runs: each run has its folder parameters/NAME/run_K with conditions.yaml,
+  the substituted template, the symbol made a primitive, cace/spiceinit as
+  .spiceinit, the netlist that xschem writes from the template, and the data
+  file BENCH_K.data that the template's call of cace/row.py writes. ngspice
+  runs in batch mode with one thread, and ``-j`` runs go at once. The layout
+  parameter runs Magic's bounding box in parameters/layout, as CACE's
+  magic_area does.
+- Record: in place of CACE's summary.md, the run folder holds runner.yaml
+  with the runner's tools, their versions and the runs of each parameter.
+  The runner gives no verdicts. It does not run cace/sigma.py either,
+  because datasheet.py takes the offset row's sigma from the samples' data
+  files whichever tool made the run.
+
+A run fails and leaves no runner.yaml where the datasheet, a template or the
+symbol is missing, a placeholder has no value, xschem writes no netlist,
+ngspice exits with an error, or a data file is missing or does not hold a
+number for every column. Each message names the parameter and the run, and
+tests/runner.test holds a case of each. datasheet.py reads a run folder only
+when it holds exactly one of summary.md and runner.yaml, and names on the
+page which tool made the run. A page from the runner has no verdicts, and its
+status column is datasheet.py's own comparison of each worst value with its
+limit, as on a page from CACE.
 
 400 mismatch samples
 --------------------

@@ -31,7 +31,7 @@ Every part not built yet is a row of signoff/pending.
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
 | duty-cycled use: the current with EN low, the ready time and the energy to a ready reading | built, SIGNOFF PASS (the energy stretch row is missed at 2.0 V) | doc/tsense.rst (Duty-cycled use) |
 | hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
-| CACE datasheet (cace/tsense.yaml, generated from the limits file and the duty-cycle rows) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
+| CACE datasheet (cace/tsense.yaml, generated from the limits file and the duty-cycle rows), its Tcl runner for machines without CACE (cace/runner.tcl), and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
 
 A row of each configuration reads every cell through a bench, except the
 device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
@@ -46,15 +46,30 @@ Both commands start from a fresh clone and build what they need.
 | command | does |
 |---|---|
 | `make signoff` | the main job: builds every layout (build/mag, build/gds) and schematic netlist (build/spice) from source, and runs `signoff run` on every configuration |
-| `make check` | the tests: the Tcl unit tests and the pytest cases, then `make signoff`, then `make cace-op`, then prints signoff/pending |
+| `make check` | the tests: the Tcl unit tests and the pytest cases, then `make signoff`, then `make cace-op` and `make runner-op`, then prints signoff/pending |
 
-.ci/run installs the Debian packages it uses where they are missing and the
-Python packages numpy, scipy, pytest, PyYAML, matplotlib and CACE 2.13.0 with
-pip, checks that the tools below are present, and runs `make check`. CACE
-installs and runs here, so the datasheet needs no runner of its own: CI runs
-one CACE parameter, `make cace-op` (the operating point at the five corners, on
-CACE's own extraction of the layout), and holds its supply current to the
-front end's sign-off report within 0.5 %.
+.ci/run installs the Debian packages it uses where they are missing (tcllib
+among them, for the runner's YAML reader) and the Python packages numpy,
+scipy, pytest, PyYAML, matplotlib and CACE 2.13.0 with pip, checks that the
+tools below are present, and runs `make check`. CI runs the datasheet's op
+parameter (the operating point at the five corners) twice. `make cace-op`
+runs it through CACE on CACE's own extraction of the layout, and holds its
+supply current to the front end's sign-off report within 0.5 %. `make
+runner-op` hides CACE from Python, checks that the datasheet step then takes
+the Tcl runner and says so, and holds the runner's supply current to CACE's
+and to the sign-off report within 0.5 %. The whole datasheet stays out of CI.
+
+The datasheet is made with or without CACE:
+
+| command | makes doc/datasheet.md with |
+|---|---|
+| `make datasheet` | CACE where `python3 -m cace` runs, and the Tcl runner cace/runner.tcl where it does not |
+| `make datasheet RUNNER=tcl` | the Tcl runner, whether CACE is installed or not |
+| `make datasheet RUNNER=cace` | CACE, which must then be installed |
+
+The step prints which of the two made the page and why, and the page names
+it too. The runner gives no verdicts, so its page has none, and the page's
+own comparison of each worst value with its limit is the same for both.
 
 Other targets are `make` (build only), `make geometry` (the PNP array
 geometry check), `make tolerance` (the solver tolerance studies of design
@@ -77,10 +92,11 @@ views/tsense.lef), `make va-fit` (refits the Verilog-A model's parameters on
 the extracted netlist, views/tsense_fit.vams), `make pull-up` (M12's current
 at ff, 55 °C and 2.0 V, for doc/tsense.rst), `make noise-share` (the
 reading's noise by device at sf, ff, tt and fs, for doc/tsense.rst), `make datasheet` (every
-parameter of cace/tsense.yaml through CACE on the extracted netlist, which
-rewrites doc/datasheet.md and its plots; it runs the front end's sign-off
-first where build/signoff/tsense/report.json is missing or older than the
-design), `make cace-op` (CI's CACE run), `make mc400` (the temperature bench
+parameter of cace/tsense.yaml through CACE or the runner on the extracted
+netlist, which rewrites doc/datasheet.md and its plots; it runs the front
+end's sign-off first where build/signoff/tsense/report.json is missing or
+older than the design), `make cace-op` and `make runner-op` (CI's runs of
+the op parameter), `make mc400` (the temperature bench
 with 400 mismatch samples at each corner, which rewrites
 doc/tsense_mc400.rst; not part of CI) and `make clean`. `python3
 cace/generate.py` rewrites cace/tsense.yaml and cace/templates after a change
@@ -97,6 +113,7 @@ to the limits file, the configuration or a bench.
 | OpenVAF | compiles the front end's Verilog-A model for ngspice |
 | xschem | netlists the front end's schematic and testbenches with the kit's xschemrc |
 | CACE 2.13.0 (pip) | the datasheet: runs the front end's testbenches over the limits file's corners and conditions |
+| tcllib (Debian package) | its yaml package reads cace/tsense.yaml for the Tcl runner |
 | Python 3 with numpy, scipy, pytest, PyYAML and matplotlib | the sizing script, the readout model and its calibration, the benches' figures, the datasheet and its plots, the tests |
 | tclsh 8.6 with tcltest | the schematic writer and the tests |
 | sky130A under `$PDK_ROOT` | devices, models and rule decks |
@@ -119,7 +136,7 @@ list is signed off.
 | benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
 | studies/ | the studies behind the design notes' figures: solver tolerances, the resistor array's wiring, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
-| cace/ | the CACE datasheet and its templates, both written by generate.py, and the scripts that CACE runs and that write doc/datasheet.md |
+| cace/ | the CACE datasheet and its templates, both written by generate.py, the scripts that CACE runs and that write doc/datasheet.md, and the Tcl runner that stands in for CACE |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
 | doc/ | design notes and the design review table |
 
