@@ -491,7 +491,7 @@ def test_a_missing_run_to_hold_against_fails(tmp_path):
 # the datasheet step's choice of CACE or the runner, as make would run it
 
 def datasheet_step(*arguments, hide=False):
-    environment = dict(os.environ)
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     if hide:
         environment["PYTHONPATH"] = str(ROOT / "tests" / "cases" / "hidden_cace")
     done = subprocess.run(["make", "-n", "--no-print-directory", "datasheet", *arguments], cwd=ROOT,
