@@ -1560,9 +1560,9 @@ mV in CACE and 0.286 mV in sign-off, and 0.265 mV over 400 samples
 of the five corners to six digits, settle_vbe to 2 % of its tiny value, the
 resolution within 0.2 % and PSRR within 0.16 dB. These figures are from
 ``make datasheet`` on a fresh clone at commit fc554f4 (CACE run
-RUN_2026-12-20_15-55-09, and the sign-off run that it made before it), and
-doc/datasheet.md is that run's page. The same page at commit 4c23847, before
-the skewed corners, gave the same figures at tt, ss and ff.
+RUN_2026-12-20_15-55-09, and the sign-off run that it made before it). The
+same page at commit 4c23847, before the skewed corners, gave the same figures
+at tt, ss and ff, and so did the CACE run of the comparison below.
 
 ``make datasheet`` holds the supply current, greatest over the corners, to
 sign-off's worst idd in build/signoff/tsense/report.json within 0.5 %, and
@@ -1622,12 +1622,150 @@ datasheet.py reads either run in the same way.
 A run fails and leaves no runner.yaml where the datasheet, a template or the
 symbol is missing, a placeholder has no value, xschem writes no netlist,
 ngspice exits with an error, or a data file is missing or does not hold a
-number for every column. Each message names the parameter and the run, and
-tests/runner.test holds a case of each. datasheet.py reads a run folder only
+number for every column. Each message names the parameter and the run.
+tests/runner.test holds cases of a missing or garbled datasheet, a missing
+template, a placeholder without a value, a failed ngspice run, and a data
+file that is missing or garbled. datasheet.py reads a run folder only
 when it holds exactly one of summary.md and runner.yaml, and names on the
 page which tool made the run. A page from the runner has no verdicts, and its
 status column is datasheet.py's own comparison of each worst value with its
 limit, as on a page from CACE.
+
+We ran the whole datasheet through both at commit bd3337b, in one fresh
+clone and on four cores (``taskset -c 2-5``). ``make -j4 datasheet
+RUNNER=tcl`` made runner run RUN_2026-12-20_18-28-20. The extracted netlists
+were then removed, so that CACE extracted the layout itself, and ``make -j4
+datasheet RUNNER=cace`` made CACE run RUN_2026-12-20_18-41-39.
+doc/datasheet.md and its plots are the page of that CACE run. The table
+gives the worst value of every row from each run, and their difference as a
+percentage of the row's limit (of the larger limit where a row has two).
+
+.. list-table:: Worst value of each row from CACE and from the runner, commit bd3337b
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst at
+     - CACE
+     - runner
+     - difference (% of limit)
+   * - idd (nA)
+     - ≤ 800
+     - ff
+     - 268.213
+     - 268.213
+     - 0
+   * - slope (%)
+     - ≥ -3, ≤ 3
+     - ff
+     - 0.905796
+     - 0.905796
+     - 0
+   * - trim (°C)
+     - ≥ -1, ≤ 1
+     - ff sample 5
+     - -0.108781
+     - -0.108781
+     - 0
+   * - trim_skew (°C)
+     - ≥ -1, ≤ 1
+     - sf
+     - -0.0136157
+     - -0.0136157
+     - 0
+   * - supply_shift (°C)
+     - ≤ 0.5
+     - sf 25 °C
+     - 0.10323
+     - 0.10323
+     - 0
+   * - settle_vbe (%)
+     - ≤ 1
+     - ss 25 °C
+     - 2.98311e-05
+     - 2.98311e-05
+     - 0
+   * - settle_dvbe (%)
+     - ≤ 1
+     - ss 25 °C
+     - 0.00128674
+     - 0.00128674
+     - 0
+   * - area (µm²)
+     - ≤ 30000
+     - bounding box
+     - 26503.9
+     - 26503.9
+     - 0
+   * - resolution (°C)
+     - ≤ 1
+     - sf
+     - 0.490176
+     - 0.490176
+     - < 0.001
+   * - va_vbe (mV)
+     - ≤ 2
+     - tt 45 °C
+     - 0.00327826
+     - 0.00327826
+     - 0
+   * - va_dvbe (mV)
+     - ≤ 2
+     - tt 25 °C
+     - 0.00366145
+     - 0.00366145
+     - 0
+   * - wide (°C)
+     - ≥ -1, ≤ 1
+     - ff sample 5
+     - -0.366088
+     - -0.366088
+     - 0
+   * - offset (mV)
+     - ≤ 0.333
+     - tt, sigma of 40 samples
+     - 0.236639
+     - 0.236639
+     - 0
+   * - psrr (dB)
+     - ≥ 40
+     - ss
+     - 52.7596
+     - 52.7596
+     - < 0.001
+   * - off_current (pA)
+     - ≤ 1000
+     - sf 55 °C 2 V
+     - 98.3751
+     - 98.3751
+     - 0
+   * - ready (µs)
+     - ≤ 100
+     - ss 0 °C 1.6 V
+     - 51.9116
+     - 51.9016
+     - 0.010
+   * - energy (nJ)
+     - ≤ 0.05
+     - ss 0 °C 2 V
+     - 0.0581937
+     - 0.0581937
+     - < 0.001
+
+No row differs by more than 0.5 % of its limit. We also compared the two run
+folders file by file. The 230 substituted templates, conditions.yaml files
+and xschem netlists are the same in both, but for the first line of each
+netlist, which names the run folder. So are 200 of the 230 data files. The
+noise and psrr data files differ in the ninth digit or later, and the ready
+data files by up to 0.17 %, which moves the worst ready time by 0.01 µs.
+Because the decks are the same, these differences come from the extracted
+netlists. The runner extracted the layout twice more at the same commit
+(two runs of the op parameter). Against CACE's netlist of its run, the
+first of these differs only in the order of the capacitors and in the last
+printed digit of one capacitor (17.02067 fF against 17.02068 fF), and the
+two runner netlists differ from each other in the same way, in two
+capacitors. Every other line is the same and in the same order, so each
+device draws the same mismatch, and the 40-sample rows agree to six digits.
 
 400 mismatch samples
 --------------------

@@ -170,3 +170,7 @@ end.
 | `signoff run signoff/cap_array.toml`, inside that run | e4ecb9a | 73 s |
 | `signoff run signoff/mirror.toml`, inside that run | e4ecb9a | 135 s |
 | `signoff run signoff/tsense.toml`, inside that run | e4ecb9a | 540 s |
+| `make -j4 datasheet RUNNER=tcl` on a fresh clone under `taskset -c 2-5` (the build, the front end's sign-off, and the runner's extraction and 231 runs with 4 jobs) | bd3337b | 12 min 6 s |
+| the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
+| `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
+| `make runner-op` under `taskset -c 0,1` after `make cace-op` (the runner's extraction and five op runs, 2 cores) | bd3337b | 30 s |
