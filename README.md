@@ -115,7 +115,7 @@ to the limits file, the configuration or a bench.
 | CACE 2.13.0 (pip) | the datasheet: runs the front end's testbenches over the limits file's corners and conditions |
 | tcllib (Debian package) | its yaml package reads cace/tsense.yaml for the Tcl runner |
 | Python 3 with numpy, scipy, pytest, PyYAML and matplotlib | the sizing script, the readout model and its calibration, the benches' figures, the datasheet and its plots, the tests |
-| tclsh 8.6 with tcltest | the schematic writer and the tests |
+| tclsh 8.6 with tcltest | the schematic writer, the datasheet's Tcl runner and the tests |
 | sky130A under `$PDK_ROOT` | devices, models and rule decks |
 
 `signoff` is the project's sign-off and must be installed. Only a run whose
@@ -164,13 +164,14 @@ end.
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 205 ngspice runs in CACE on 6 cores, beside a 2-core CI run) | fc554f4 | 8 min 37 s |
 | `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
 | `signoff sim signoff/tsense.toml recovery --corner tt --at temp=25,37,45 -j 1` | 3aea795 | 9.4 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | e4ecb9a | 17 min 59 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | e4ecb9a | 39 s |
-| `signoff run signoff/res_array.toml`, inside that run | e4ecb9a | 57 s |
-| `signoff run signoff/cap_array.toml`, inside that run | e4ecb9a | 73 s |
-| `signoff run signoff/mirror.toml`, inside that run | e4ecb9a | 135 s |
-| `signoff run signoff/tsense.toml`, inside that run | e4ecb9a | 540 s |
 | `make -j4 datasheet RUNNER=tcl` on a fresh clone under `taskset -c 2-5` (the build, the front end's sign-off, and the runner's extraction and 231 runs with 4 jobs) | bd3337b | 12 min 6 s |
 | the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
-| `make runner-op` under `taskset -c 0,1` after `make cace-op` (the runner's extraction and five op runs, 2 cores) | bd3337b | 30 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 5b36086 | 19 min 29 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 5b36086 | 39 s |
+| `signoff run signoff/res_array.toml`, inside that run | 5b36086 | 42 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 5b36086 | 52 s |
+| `signoff run signoff/mirror.toml`, inside that run | 5b36086 | 125 s |
+| `signoff run signoff/tsense.toml`, inside that run | 5b36086 | 643 s |
+| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 5b36086 | about 40 s |
+| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 5b36086 | about 33 s |
