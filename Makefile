@@ -2,7 +2,8 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -21,7 +22,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views datasheet cace-op mc400 clean
+.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views liberty place-macro datasheet cace-op mc400 clean
 
 all: layout schematic osdi
 
@@ -186,6 +187,17 @@ cap-weights:
 # one the layout script writes
 views: build/gds/tsense.gds
 	cp build/lef/tsense.lef views/tsense.lef
+
+# The Liberty stub's pin capacitances, measured on the extracted netlist at tt
+liberty: build/gds/tsense.gds
+	@mkdir -p build/log
+	signoff extract signoff/tsense.toml tsense > build/log/extract.log 2>&1 \
+	    || { grep -v '^wrote ' build/log/extract.log || tail -5 build/log/extract.log; exit 1; }
+	python3 model/liberty.py build/extracted/tsense.spice --write
+
+# OpenROAD places the abstract in a small top level and routes to its pins
+place-macro:
+	python3 check/place_macro.py
 
 # The front end's picture in its design note, drawn by KLayout
 picture: build/gds/tsense.gds

@@ -6,6 +6,8 @@ from pathlib import Path
 SYMBOL_PIN = re.compile(r"^B \d+ .*\{name=(\S+) dir=(in|out|inout)\}\s*$")
 LEF_DIRECTIONS = {"INPUT": "in", "OUTPUT": "out", "INOUT": "inout"}
 PININFO_DIRECTIONS = {"I": "in", "O": "out", "B": "inout"}
+VERILOG_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
+LIBERTY_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
 
 
 class PortError(Exception):
@@ -71,6 +73,77 @@ def netlist_ports(path, subcircuit):
     return [(name, info[name]) for name in names]
 
 
+def verilog_ports(path, module):
+    """The ports of a black box, with the power pins that USE_POWER_PINS brings in."""
+    path = Path(path)
+    if not path.is_file():
+        raise PortError(f"no Verilog {path}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
+    header = re.search(rf"^\s*module\s+{re.escape(module)}\s*\((.*?)\);(.*?)^\s*endmodule\b", text, re.S | re.M)
+    if not header:
+        raise PortError(f"{path} has no module {module}")
+    if header.group(2).strip():
+        raise PortError(f"{path}: module {module} is not a black box")
+    lines = []
+    for line in header.group(1).splitlines():
+        word = line.strip()
+        if word in ("`ifdef USE_POWER_PINS", "`endif"):
+            continue
+        if word.startswith("`"):
+            raise PortError(f"{path}: unparsed directive {word!r}")
+        lines.append(line)
+    ports = []
+    for item in " ".join(lines).split(","):
+        match = re.fullmatch(r"\s*(input|output|inout)\s+(?:wire\s+)?(\w+)\s*", item)
+        if not match:
+            raise PortError(f"{path}: unparsed port {item.strip()!r}")
+        ports.append((match.group(2), VERILOG_DIRECTIONS[match.group(1)]))
+    return ports
+
+
+def liberty_groups(text, path):
+    """The groups of a Liberty text as (kind, name, body) at the top level of that text."""
+    groups = []
+    position = 0
+    opening = re.compile(r"(\w+)\s*\(([^()]*)\)\s*\{")
+    while True:
+        match = opening.search(text, position)
+        if not match:
+            return groups
+        depth, index = 1, match.end()
+        while depth:
+            if index >= len(text):
+                raise PortError(f"{path}: group {match.group(1)} ({match.group(2)}) is not closed")
+            depth += {"{": 1, "}": -1}.get(text[index], 0)
+            index += 1
+        groups.append((match.group(1), match.group(2).strip(), text[match.end():index - 1]))
+        position = index
+
+
+def liberty_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise PortError(f"no Liberty {path}")
+    text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S)
+    libraries = liberty_groups(text, path)
+    if len(libraries) != 1 or libraries[0][0] != "library":
+        raise PortError(f"{path} holds no single library group")
+    cells = [body for kind, name, body in liberty_groups(libraries[0][2], path) if kind == "cell" and name == cell]
+    if len(cells) != 1:
+        raise PortError(f"{path} has no cell {cell}")
+    ports = []
+    for kind, name, body in liberty_groups(cells[0], path):
+        if kind not in ("pin", "pg_pin"):
+            raise PortError(f"{path}: cell {cell} holds a {kind} group, which the views do not know")
+        direction = re.findall(r"^\s*direction\s*:\s*(\w+)\s*;", body, re.M)
+        if len(direction) != 1 or direction[0] not in LIBERTY_DIRECTIONS:
+            raise PortError(f"{path}: {kind} {name} has no direction that a symbol knows")
+        ports.append((name, LIBERTY_DIRECTIONS[direction[0]]))
+    if not ports:
+        raise PortError(f"{path}: cell {cell} has no pin")
+    return ports
+
+
 def differences(views):
     """Each pair of views whose ports differ in name, order or direction"""
     found = []
@@ -82,13 +155,14 @@ def differences(views):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: view_ports.py SYMBOL LEF NETLIST")
+    if len(arguments) != 5:
+        print("usage: view_ports.py SYMBOL LEF NETLIST VERILOG LIBERTY")
         return 2
-    symbol, lef, netlist = arguments
+    symbol, lef, netlist, verilog, liberty = arguments
     try:
         views = {"symbol": symbol_ports(symbol), "LEF": lef_ports(lef, "tsense"),
-                 "netlist": netlist_ports(netlist, "tsense")}
+                 "netlist": netlist_ports(netlist, "tsense"), "Verilog": verilog_ports(verilog, "tsense"),
+                 "Liberty": liberty_ports(liberty, "tsense")}
     except PortError as error:
         print(f"view_ports: FAIL: {error}")
         return 1

@@ -1,0 +1,10 @@
+// Black box of a three-port front end.
+(* blackbox *)
+module tsense (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+`endif
+    input  EN,
+    output VBE
+);
+endmodule

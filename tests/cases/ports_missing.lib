@@ -1,0 +1,16 @@
+/* Liberty stub of a three-port front end. */
+library (tsense) {
+  capacitive_load_unit (1, pf) ;
+  cell (tsense) {
+    area : 100.000 ;
+    pg_pin (VDD) {
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+      direction : inout ;
+    }
+    pin (VBE) {
+      direction : output ;
+      capacitance : 6.5 ;
+    }
+  }
+}

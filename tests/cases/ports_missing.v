@@ -1,0 +1,9 @@
+// Black box of a three-port front end.
+(* blackbox *)
+module tsense (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+`endif
+    output VBE
+);
+endmodule
