@@ -563,9 +563,131 @@ reaches them from outside:
      - metal4
      - the right edge, beside the hold capacitors
 
-check/view_ports.py reads the ports of the symbol, the abstract and the
-schematic netlist, and tests/test_view_ports.py fails unless all three give
-the same names in the same order with the same directions.
+check/view_ports.py reads the ports of the symbol, the abstract, the
+schematic netlist, the Verilog black box and the Liberty stub (next section),
+and tests/test_view_ports.py fails unless all five give the same names in the
+same order with the same directions.
+
+Views for a digital flow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+views/tsense.v is a Verilog black box of the front end, and views/tsense.lib
+a Liberty stub with the pins' directions and capacitances and no timing arcs.
+The black box holds VDD and VSS inside an ``ifdef USE_POWER_PINS`` block,
+as the kit's SRAM macros do, so a netlist synthesised without the define
+carries the signal pins alone. The stub gives VDD and VSS as pg_pin groups, names the
+typical conditions of the standard cells' library (tt_025C_1v80) and gives
+the cell the abstract's area, 26,503.912 µm². It is marked dont_use and
+dont_touch, so that no tool sizes or removes it.
+
+``make liberty`` (model/liberty.py) writes the stub. It extracts the layout
+with ``signoff extract signoff/tsense.toml tsense`` and simulates the
+extracted netlist with ngspice at tt, 25 °C and 1.8 V. The figures below are
+from ``make liberty`` at commit 7c69238, which wrote the committed stub.
+
+.. list-table:: Pin capacitances of views/tsense.lib
+   :header-rows: 1
+
+   * - pin
+     - capacitance
+     - measured as
+   * - EN
+     - 39.48 fF rising, 38.95 fF falling
+     - charge into EN within 1 µs of a 1 ns edge, over 1.8 V
+   * - VBE
+     - 6.528 pF
+     - susceptance over 2πf at 10 MHz, EN high and the core running
+   * - VBE8
+     - 6.368 pF
+     - the same
+
+For EN, the run starts from the live core, lets EN fall at 1 µs and rise
+again at 101 µs, from the discharged state. A current-controlled source
+copies the current into EN onto a 1 pF integrator, whose voltage is the
+charge. We integrate in the circuit because ngspice's ``meas integ`` over the
+current interpolates linearly across the long steps that follow an edge, and
+in a trial run with a 0.2 µs step limit it gave 174 and 222 fF. The 1 µs
+window holds the inverter's switching and leaves out the core's own start and
+stop, which couple back through about 2 fF of wiring to pgate and cascode.
+The stub gives the larger edge as the pin's capacitance and each edge as its
+rise and fall capacitance.
+
+EN drives the gates of M16 (pfet 1/0.5 µm), M17 (nfet 0.5/0.5 µm), M18 and
+M19 (pfet 0.42/2 µm each), 2.43 µm² in all, which is also the abstract's gate
+area on EN. The hand figure takes the oxide capacitance of every gate from
+the thickness in the kit's model cards, the overlap capacitance on both sides
+of each gate, and the wiring capacitances that the extraction puts on EN.
+The inverter's output en_b swings against EN, so its overlap and its 5.97 fF
+of coupling count twice.
+
+.. list-table:: EN capacitance by hand and simulated (fF)
+   :header-rows: 1
+
+   * - part
+     - value
+   * - gate oxide, 8.16 fF/µm² (pfet) and 8.32 fF/µm² (nfet)
+     - 19.88
+   * - gate overlaps
+     - 0.61
+   * - extracted wiring, 20.43 fF with the coupling to en_b counted twice
+     - 26.40
+   * - by hand
+     - 46.89
+   * - simulated, rising edge
+     - 39.48 (-15.8 %)
+
+The hand figure lies above the simulation because a gate has its full oxide
+capacitance only in strong inversion. model/liberty.py refuses to write a
+stub whose EN capacitance lies more than 30 % from the hand figure, which
+catches a factor of 2 either way.
+
+Each output is given the hold capacitance seen at its pin with the core
+running: the four MIM units (5.90 pF by the kit's equations), the PNP's
+emitter junction and the extracted wiring. The pins carry no arcs, so no
+timing tool takes a delay from the figure. It serves where a tool adds up
+the capacitance on a net, and there 6.5 pF of hold capacitance must not read
+as zero. model/liberty.py refuses an output capacitance more than 2 % from
+the Verilog-A model's fitted one (6.500 and 6.337 pF), which comes from a
+separate simulation, the fit's impedance sweep at 37 °C. The stub's figures
+lie 0.42 % and 0.48 % above it. tests/test_liberty.py extracts the layout,
+repeats the measurement, and fails unless the committed stub is the text
+that the script writes and its capacitances lie within 0.1 % of the new
+figures.
+
+check/place_macro.tcl shows that a digital flow can place the macro. It reads
+the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the sky130_fd_sc_hd
+LEF and its typical Liberty, views/tsense.lef, views/tsense.lib and
+tests/cases/place_top.v, a top level with EN, VBE and VBE8 on its ports.
+OpenROAD then:
+
+- floorplans a 300 x 300 µm die with the standard cells' rows and the tracks
+  of the sky130hd platform of OpenROAD-flow-scripts,
+- joins the power pins to the supply nets VDD and VSS with global
+  connections, because the top level leaves them out as a netlist
+  synthesised without USE_POWER_PINS does,
+- places the macro at (80, 50) µm and the three IO pins on metal2 and
+  metal3 at the die's edge,
+- routes globally and in detail on metal1 to metal5, on one thread.
+
+check/place_macro.py runs the script (``make place-macro``) and reads its
+report and log. It fails unless OpenROAD reads the macro at the abstract's
+SIZE to the database unit, the placed instance covers exactly that inside the
+core, and every pin of the abstract and of the stub is a port of the
+datasheet's Ports table with its direction and its use (LEF) or direction
+(Liberty) as the table gives them. The power pins must sit on the supply
+nets. Global routing must report no overflow and route one net for each
+signal pin, detailed routing must leave no violation, and each signal net's
+wire must have a vertex inside its macro pin and inside its IO pin, on their
+layers. A missing view, a failed OpenROAD run and a garbled report, log or
+table fail the check. The test builds no power grid, so the metal1 straps of
+VDD and VSS are not routed. ``python3 check/place_macro.py`` at commit 33bb601
+passed in 2.3 s. It placed the macro at (80.85, 50.00) µm and routed 303 µm
+of wire.
+
+OpenROAD's macro placer warns that only one of the three signal pins lies on
+its track grid (MPL-0002). The router reaches all three at the test's
+placement, but a flow that snaps the macro to another grid may need the
+abstract's pins widened or moved onto the metal4 pitch.
 
 Sign-off after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1603,3 +1725,5 @@ Open points
 - The 1 dB loss of PSRR after extraction is not traced.
 - The extraction and the models give no layout-dependent effects, and the
   stress of the metal over the mirror is not modelled.
+- The abstract's signal pins are not on one metal4 track grid (section Views
+  for a digital flow).

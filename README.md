@@ -19,7 +19,8 @@ single devices. The front end is an xschem schematic with its testbenches,
 sizing script and readout model, and a layout drawn only from these cells by
 layout/tsense.tcl. It is clean in DRC and LVS and meets every binding row on
 its extracted netlist at all five corners (tt, ss, ff, sf and fs), and its
-Verilog-A model and LEF abstract are held to the extraction and the layout.
+Verilog-A model, LEF abstract and Liberty stub are held to the extraction and
+the layout.
 Every part not built yet is a row of signoff/pending.
 
 | part | state | design note |
@@ -30,7 +31,7 @@ Every part not built yet is a row of signoff/pending.
 | mirror, pair, device: 17 mirrors (one of them a cascode 1:4 of 1/0.5 µm units), the front end's PMOS block and a smaller one, 3 pairs, the front end's 10 single devices, and a device of each polarity, a mirror and a pair at the smallest size | built, SIGNOFF PASS | doc/mirror.rst |
 | tsense front end: schematic, layout, benches, sizing and readout | SIGNOFF PASS: every row met after extraction | doc/tsense.rst |
 | duty-cycled use: the current with EN low, the ready time and the energy to a ready reading | built, SIGNOFF PASS (the energy stretch row is missed at 2.0 V) | doc/tsense.rst (Duty-cycled use) |
-| hand-over views: xschem symbol, LEF abstract, Verilog-A model | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va | doc/tsense.rst |
+| hand-over views: xschem symbol, LEF abstract, Verilog-A model, Verilog black box and Liberty stub | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va, views/tsense.v, views/tsense.lib; OpenROAD places and routes the abstract in CI | doc/tsense.rst (Abstract, Views for a digital flow) |
 | CACE datasheet (cace/tsense.yaml, generated from the limits file and the duty-cycle rows) and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
 
 A row of each configuration reads every cell through a bench, except the
@@ -73,7 +74,9 @@ kit's equations, and the extracted 1:4 mirror against the same mirror from
 separate devices), `make cap-weights` (the fit of the capacitor array's
 routing weights), `make picture` (rewrites doc/tsense_layout.png from the
 built layout with KLayout), `make views` (copies the rebuilt LEF abstract to
-views/tsense.lef), `make va-fit` (refits the Verilog-A model's parameters on
+views/tsense.lef), `make liberty` (rewrites views/tsense.lib from the pin
+capacitances of the extracted netlist), `make place-macro` (OpenROAD places
+the abstract in a small top level and routes to its pins, as the tests do), `make va-fit` (refits the Verilog-A model's parameters on
 the extracted netlist, views/tsense_fit.vams), `make pull-up` (M12's current
 at ff, 55 °C and 2.0 V, for doc/tsense.rst), `make noise-share` (the
 reading's noise by device at sf, ff, tt and fs, for doc/tsense.rst), `make datasheet` (every
@@ -95,6 +98,7 @@ to the limits file, the configuration or a bench.
 | Netgen, KLayout | called by `signoff` |
 | ngspice | the benches, the sizing script and the studies |
 | OpenVAF | compiles the front end's Verilog-A model for ngspice |
+| OpenROAD, with the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` | places the front end's abstract in a small top level and routes to its pins |
 | xschem | netlists the front end's schematic and testbenches with the kit's xschemrc |
 | CACE 2.13.0 (pip) | the datasheet: runs the front end's testbenches over the limits file's corners and conditions |
 | Python 3 with numpy, scipy, pytest, PyYAML and matplotlib | the sizing script, the readout model and its calibration, the benches' figures, the datasheet and its plots, the tests |
@@ -114,8 +118,9 @@ list is signed off.
 | cells/ | the parameter lists of the cells that CI builds |
 | layout/ | the layout drivers: build.tcl for the library's cells, tsense.tcl for the front end, and picture.py for its picture |
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
-| model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json |
-| check/ | the project's own checks: the PNP array geometry, the resistor lengths, the front end's probe labels and the cells that each configuration's benches read |
+| model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json, the Verilog-A model's fit and the Liberty stub's writer |
+| check/ | the project's own checks: the PNP array geometry, the resistor lengths, the front end's probe labels, the cells that each configuration's benches read, the ports of the front end's views and its placement in OpenROAD |
+| views/ | the front end's hand-over views: the LEF abstract, the Verilog-A model with its fitted parameters, the Verilog black box and the Liberty stub |
 | benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
 | studies/ | the studies behind the design notes' figures: solver tolerances, the resistor array's wiring, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
@@ -153,3 +158,6 @@ end.
 | `signoff run signoff/mirror.toml`, inside that run | e2a8871 | 153 s |
 | `signoff run signoff/tsense.toml`, inside that run | e2a8871 | 642 s |
 | `make datasheet` on a fresh clone (the build, the front end's sign-off and 230 ngspice runs in CACE on 8 cores, beside another project run on up to 4) | cf6161c | 10 min 50 s |
+| `make liberty` after `make` (the extraction, the EN charge run and two AC runs) | 7c69238 | 9.9 s |
+| `python3 check/place_macro.py` (OpenROAD's floorplan, placement and routing of the abstract, and the check) | 33bb601 | 2.3 s |
+| `python3 -m pytest -q tests/test_view_ports.py tests/test_liberty.py tests/test_place_macro.py` on two cores (`taskset -c 2,3`), of which 10.9 s is the stub's extraction and measurement | 33bb601 | 17.0 s |
