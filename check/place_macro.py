@@ -3,10 +3,13 @@ import os
 import re
 import subprocess
 import sys
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "check"))
+
+import view_ports  # noqa: E402
+
 SCRIPT = ROOT / "check" / "place_macro.tcl"
 MACRO = "tsense"
 
@@ -77,18 +80,10 @@ def datasheet_ports(path):
 
 
 def lef_size(path, macro=MACRO):
-    """The macro's SIZE, in µm as exact decimals."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlaceError(f"no LEF {path}")
-    body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}", path.read_text(), re.S | re.M)
-    match = body and re.search(r"^\s*SIZE (\S+) BY (\S+) ;", body[1], re.M)
-    if not match:
-        raise PlaceError(f"{path} gives no size for {macro}")
     try:
-        return Decimal(match[1]), Decimal(match[2])
-    except InvalidOperation:
-        raise PlaceError(f"{path}: unparsed size {match[0].strip()!r}")
+        return view_ports.lef_size(path, macro)
+    except view_ports.PortError as error:
+        raise PlaceError(str(error))
 
 
 def top_module(path, macro=MACRO):

@@ -1,5 +1,6 @@
 import re
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 # Directions of every view, in the symbol's words
@@ -30,16 +31,31 @@ def symbol_ports(path):
     return ports
 
 
-def lef_ports(path, macro):
+def lef_macro(path, macro):
+    """The text of one macro of a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise PortError(f"no LEF {path}")
-    text = path.read_text()
-    body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}", text, re.S | re.M)
+    body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}", path.read_text(), re.S | re.M)
     if not body:
         raise PortError(f"{path} has no macro {macro}")
+    return body.group(1)
+
+
+def lef_size(path, macro):
+    """The macro's SIZE in µm, as exact decimals."""
+    match = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", lef_macro(path, macro), re.M)
+    if not match:
+        raise PortError(f"{path} gives no size for {macro}")
+    try:
+        return Decimal(match.group(1)), Decimal(match.group(2))
+    except InvalidOperation:
+        raise PortError(f"{path}: unparsed size {match.group(0).strip()!r}")
+
+
+def lef_ports(path, macro):
     ports = []
-    for name, block in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", body.group(1), re.S | re.M):
+    for name, block in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", lef_macro(path, macro), re.S | re.M):
         direction = re.search(r"DIRECTION (\w+) ;", block)
         if not direction or direction.group(1) not in LEF_DIRECTIONS:
             raise PortError(f"{path}: pin {name} has no direction that a symbol knows")

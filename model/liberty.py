@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "check")]
 
 import sizing  # noqa: E402
+import view_ports  # noqa: E402
 from provenance import source_commit  # noqa: E402
 
 STUB = ROOT / "views" / "tsense.lib"
@@ -263,14 +264,10 @@ def compare(figures, hand, fitted):
 # STUB
 
 def abstract_size(path=ABSTRACT, macro=CELL):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"no LEF {path}")
-    body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}", path.read_text(), re.S | re.M)
-    match = body and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", body[1], re.M)
-    if not match:
-        raise LibertyError(f"{path} gives no size for {macro}")
-    return float(match[1]), float(match[2])
+    try:
+        return view_ports.lef_size(path, macro)
+    except view_ports.PortError as error:
+        raise LibertyError(str(error))
 
 
 def picofarads(farads):

@@ -171,7 +171,7 @@ def test_abstract_size_and_its_refusals(tmp_path):
     assert liberty.abstract_size(CASES / "ports.lef") == (10.0, 10.0)
     with pytest.raises(LibertyError, match="no LEF"):
         liberty.abstract_size(tmp_path / "none.lef")
-    with pytest.raises(LibertyError, match="no size"):
+    with pytest.raises(LibertyError, match="no macro"):
         liberty.abstract_size(CASES / "ports.lef", "other")
 
 

@@ -1,4 +1,5 @@
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -104,3 +105,14 @@ def test_front_end_views_share_their_ports():
     assert netlist.is_file(), "the front end's netlist is not built; run make"
     assert view_ports.main([str(ROOT / "schematic" / "tsense.sym"), str(ROOT / "views" / "tsense.lef"), str(netlist),
                             str(ROOT / "views" / "tsense.v"), str(ROOT / "views" / "tsense.lib")]) == 0
+
+
+def test_lef_size_and_its_refusals(tmp_path):
+    assert view_ports.lef_size(CASES / "ports.lef", "tsense") == (Decimal("10.000"), Decimal("10.000"))
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text((CASES / "ports.lef").read_text().replace("SIZE 10.000 BY", "SIZE 10.0x0 BY"))
+    unsized = tmp_path / "unsized.lef"
+    unsized.write_text((CASES / "ports.lef").read_text().replace("  SIZE 10.000 BY 10.000 ;\n", ""))
+    for path in (garbled, unsized, tmp_path / "none.lef"):
+        with pytest.raises(view_ports.PortError):
+            view_ports.lef_size(path, "tsense")
