@@ -577,8 +577,9 @@ The black box holds VDD and VSS inside an ``ifdef USE_POWER_PINS`` block,
 as the kit's SRAM macros do, so a netlist synthesised without the define
 carries the signal pins alone. The stub gives VDD and VSS as pg_pin groups, names the
 typical conditions of the standard cells' library (tt_025C_1v80) and gives
-the cell the abstract's area, 26,503.912 µm². It is marked dont_use and
-dont_touch, so that no tool sizes or removes it.
+the cell the abstract's area, 26,503.912 µm². It is marked dont_use, so that
+synthesis never picks it, and dont_touch, so that no tool sizes or removes
+it.
 
 ``make liberty`` (model/liberty.py) writes the stub. It extracts the layout
 with ``signoff extract signoff/tsense.toml tsense`` and simulates the
@@ -680,8 +681,10 @@ signal pin, detailed routing must leave no violation, and each signal net's
 wire must have a vertex inside its macro pin and inside its IO pin, on their
 layers. A missing view, a failed OpenROAD run and a garbled report, log or
 table fail the check. The test builds no power grid, so the metal1 straps of
-VDD and VSS are not routed. ``python3 check/place_macro.py`` at commit 33bb601
-passed in 2.3 s. It placed the macro at (80.85, 50.00) µm and routed 303 µm
+VDD and VSS are not routed. tests/test_place_macro.py runs the check in CI,
+and runs it again on a copy of the abstract whose EN is an output, which must
+fail, and with a garbled Liberty file, on which OpenROAD must fail.
+``python3 check/place_macro.py`` at commit 33bb601 passed in 2.3 s. It placed the macro at (80.85, 50.00) µm and routed 303 µm
 of wire.
 
 OpenROAD's macro placer warns that only one of the three signal pins lies on
