@@ -22,7 +22,7 @@ CONFIGURATIONS := pnp_array res_array cap_array mirror tsense
 # A failed Magic or writer run must not leave an older layout behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematic signoff check test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views liberty place-macro datasheet cace-op runner-op mc400 clean
+.PHONY: all layout schematic signoff check release test geometry resistor-lengths resistor-wiring hand-check tolerance sizing calibrate resistor-tc cap-weights picture views liberty place-macro datasheet cace-op runner-op mc400 clean
 
 all: layout schematic osdi
 
@@ -228,6 +228,7 @@ RUNNER_NAME.tcl := the Tcl runner (cace/runner.tcl)
 # PARAMETERS limits a run to some parameters, which writes no page; AGAINST
 # names another run whose supply current this one's is held to
 RUNS := build/cace/runs
+DATASHEET_OUT := doc/datasheet.md
 PARAMETERS :=
 AGAINST :=
 RUN.cace = python3 -m cace cace/tsense.yaml -s pex --run-path $(RUNS) --no-progress-bar -j $(DATASHEET_JOBS) $(if $(PARAMETERS),-p $(PARAMETERS))
@@ -251,7 +252,7 @@ datasheet: all build/cace/corners.lib build/signoff/tsense/report.json
 	@echo "datasheet: $(RUNNER_NAME.$(RUNNER)) makes this datasheet, because $(RUNNER_REASON)"
 	$(RUN.$(RUNNER)) > build/log/datasheet.$(RUNNER).log 2>&1 || { tail -40 build/log/datasheet.$(RUNNER).log; exit 1; }
 	python3 cace/datasheet.py $(RUNS) --report build/signoff/tsense/report.json \
-	    $(if $(PARAMETERS),,--out doc/datasheet.md) $(if $(AGAINST),--against $(AGAINST))
+	    $(if $(PARAMETERS),,--out $(DATASHEET_OUT)) $(if $(AGAINST),--against $(AGAINST))
 
 # CI's runs of the op parameter alone. The runner's run hides CACE from
 # Python, so that the datasheet step must take the runner and say so, and
@@ -293,6 +294,21 @@ check:
 	$(MAKE) runner-op || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# RELEASE
+
+VERSION := 1.0
+
+# Every configuration at the release bars, stopping at the first that is not
+# signed off; then the datasheet of this layout, and the package with its
+# manifest. The package is built, never committed.
+release: all
+	rm -rf build/release
+	for name in $(CONFIGURATIONS); do \
+	    signoff run signoff/$$name.toml --release || { echo "release: signoff/$$name.toml is not signed off"; exit 1; }; \
+	done
+	$(MAKE) --no-print-directory datasheet DATASHEET_OUT=build/release/sheet/datasheet.md
+	python3 views/package.py --version $(VERSION) --out build/release/pastrel-$(VERSION) --datasheet build/release/sheet
 
 clean:
 	rm -rf build
