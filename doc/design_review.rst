@@ -555,4 +555,28 @@ limit of the specification was eased for any fix.
        tests/test_figures.py holds a dead record and a late reading to the
        window's length and refuses a short window.
      - Yes.
+   * - C4
+     - The runner's fallback test would run the whole datasheet through the
+       runner, about 150 runs then, 8 to 9 minutes on 2 cores plus 4 for the
+       new corners and rows, taking CI from 22 to about 35 minutes on 2
+       cores.
+     - medium
+     - CI runs only the op parameter through the runner, and the fallback
+       test takes the op parameter alone with CACE hidden.
+     - ``make runner-op`` in CI (about 33 s of the 2-core .ci/run at commit
+       5b36086, README); the whole datasheet through both at commit bd3337b,
+       side by side in doc/tsense.rst (Datasheet, Without CACE).
+     - Yes.
+   * - C5
+     - The release gathered a LEF of every library cell, which nothing writes
+       or checks, and shipped the last committed datasheet, which nothing
+       ties to the released layout.
+     - medium
+     - The library ships as its generators and cell lists. ``make release``
+       runs the datasheet into the release folder after the sign-off runs,
+       and the manifest names the commit, each verdict and every file's
+       checksum.
+     - ``make release`` on a fresh clone at commit 71a1835, with its manifest
+       (doc/release.rst).
+     - Yes.
 

@@ -33,6 +33,7 @@ Every part not built yet is a row of signoff/pending.
 | duty-cycled use: the current with EN low, the ready time and the energy to a ready reading | built, SIGNOFF PASS (the energy stretch row is missed at 2.0 V) | doc/tsense.rst (Duty-cycled use) |
 | hand-over views: xschem symbol, LEF abstract, Verilog-A model, Verilog black box and Liberty stub | built: schematic/tsense.sym, views/tsense.lef, views/tsense.va, views/tsense.v, views/tsense.lib; OpenROAD places and routes the abstract in CI | doc/tsense.rst (Abstract, Views for a digital flow) |
 | CACE datasheet (cace/tsense.yaml, generated from the limits file and the duty-cycle rows), its Tcl runner for machines without CACE (cace/runner.tcl), and the 400-sample Monte Carlo | built: doc/datasheet.md from `make datasheet`, doc/tsense_mc400.rst from `make mc400` | doc/tsense.rst (Datasheet, 400 mismatch samples) |
+| release 1.0: the hand-over package and its manifest | built by `make release` (SIGNOFF PASS for all five configurations at 71a1835) | doc/release.rst |
 
 A row of each configuration reads every cell through a bench, except the
 device cells and pnp_array_n1, whose 1:1 ratio gives no ΔVBE. Those are
@@ -59,6 +60,12 @@ supply current to the front end's sign-off report within 0.5 %. `make
 runner-op` hides CACE from Python, checks that the datasheet step then takes
 the Tcl runner and says so, and holds the runner's supply current to CACE's
 and to the sign-off report within 0.5 %. The whole datasheet stays out of CI.
+
+Release 1.0 is built with `make release` from a clean tree: every
+configuration at the release bars (`signoff run --release`), stopping at the
+first that is not signed off, then the datasheet of the released layout, then
+the package build/release/pastrel-1.0 with its manifest (views/package.py).
+Its notes are doc/release.rst.
 
 The datasheet is made with or without CACE:
 
@@ -182,3 +189,4 @@ end.
 | `signoff run signoff/tsense.toml`, inside that run | 5b36086 | 643 s |
 | `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 5b36086 | about 40 s |
 | `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 5b36086 | about 33 s |
+| `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
