@@ -187,10 +187,10 @@ test python-float {a float prints as Python's str() prints it} {
 } {2e-06 1e+16 1000000000000000.0 1e-05 0.0001 3.6 2.0 -0.5 1.2345678901234568e+17 0.0}
 
 test yaml-quoting {condition values are quoted as strings, and N and a collated value are bare} {
-    with_runner {puts -nonewline [runner::conditions_yaml {vdd 1.8 N 0 corner tt sample 3 root /tmp/a} {N sample}]}
+    with_runner {puts -nonewline [runner::conditions_yaml {vdd 1.8 N 0 corner tt sample 3 root /home/run/a} {N sample}]}
 } {N: 0
 corner: tt
-root: /tmp/a
+root: /home/run/a
 sample: 3
 vdd: '1.8'}
 
