@@ -144,13 +144,13 @@ list is signed off.
 | schematic/ | the schematic writer of the primitives, independent of the generators, and the front end's xschem schematic and symbol |
 | model/ | the front end's sizing script, readout model and calibration, with their committed outputs design.json and coefficients.json, the Verilog-A model's fit and the Liberty stub's writer |
 | check/ | the project's own checks: the PNP array geometry, the resistor lengths, the front end's probe labels, the cells that each configuration's benches read, the ports of the front end's views and its placement in OpenROAD |
-| views/ | the front end's hand-over views: the LEF abstract, the Verilog-A model with its fitted parameters, the Verilog black box and the Liberty stub |
+| views/ | the front end's hand-over views: the LEF abstract, the Verilog-A model with its fitted parameters, the Verilog black box and the Liberty stub, and package.py, which gathers the release package |
 | benches/ | the testbench decks and xschem testbenches that a sign-off configuration names, and their figures script |
 | studies/ | the studies behind the design notes' figures: solver tolerances, the resistor array's wiring, the resistor's coefficient, M12's pull-up, the reading's noise by device, the 400-sample run, the hand check and the capacitor weight fit |
 | signoff/ | sign-off configurations, the locked limits copied from the shared lock, and the pending list |
 | cace/ | the CACE datasheet and its templates, both written by generate.py, the scripts that CACE runs and that write doc/datasheet.md, and the Tcl runner that stands in for CACE |
 | tests/ | tcltest and pytest files, test inputs (cases), fault patches (faults) |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the release notes and the design review table |
 
 ## Run times
 
