@@ -157,7 +157,8 @@ list is signed off.
 Measured on this machine with `time`, or with the per-configuration times
 that `make signoff` prints. Each kind of run is given at the last commit at
 which it was measured, in commit order. The rows marked 2 cores ran under
-`taskset -c 0,1`. The 2-core run at 925d874 took 33 min 48 s, with 568 s for
+`taskset -c 0,1`. The 2-core run at 925d874, as the issue that asked for
+five corners gives it (it was not rerun here), took 33 min 48 s, with 568 s for
 mirror, 635 s for tsense, 204 s for pnp_array, 189 s for cap_array and 129 s
 for res_array. Two changes brought it under 30 minutes with every row,
 corner, sample and fault kept: the mirror's range and offset benches solve
@@ -166,6 +167,11 @@ each of its points too, and each configuration's faults rebuild only the
 cells of their own list (`make layout-pnp_array` and the like) on their
 copy, where `make layout` rebuilt every cell of every list and the front
 end.
+The 2-core run at 5b36086 took 19 min 29 s, and the one at 5f40b14 below
+26 min 43 s. Neither the configurations nor the benches changed between the
+two, and every configuration took 8 to 92 % longer in the second, which ran
+after the machine had been restarted; the cause was not measured further, so
+the margin to the 30 minutes is taken from the slower run.
 
 | run | commit | wall time |
 |---|---|---|
@@ -181,12 +187,12 @@ end.
 | `make -j4 datasheet RUNNER=tcl` on a fresh clone under `taskset -c 2-5` (the build, the front end's sign-off, and the runner's extraction and 231 runs with 4 jobs) | bd3337b | 12 min 6 s |
 | the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 5b36086 | 19 min 29 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | 5b36086 | 39 s |
-| `signoff run signoff/res_array.toml`, inside that run | 5b36086 | 42 s |
-| `signoff run signoff/cap_array.toml`, inside that run | 5b36086 | 52 s |
-| `signoff run signoff/mirror.toml`, inside that run | 5b36086 | 125 s |
-| `signoff run signoff/tsense.toml`, inside that run | 5b36086 | 643 s |
-| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 5b36086 | about 40 s |
-| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 5b36086 | about 33 s |
 | `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 5f40b14 | 26 min 43 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 5f40b14 | 50 s |
+| `signoff run signoff/res_array.toml`, inside that run | 5f40b14 | 80 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 5f40b14 | 99 s |
+| `signoff run signoff/mirror.toml`, inside that run | 5f40b14 | 154 s |
+| `signoff run signoff/tsense.toml`, inside that run | 5f40b14 | 787 s |
+| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 5f40b14 | about 53 s |
+| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 5f40b14 | about 53 s |
