@@ -169,7 +169,7 @@ copy, where `make layout` rebuilt every cell of every list and the front
 end.
 The 2-core run at 5b36086 took 19 min 29 s, and the one at 5f40b14 below
 26 min 43 s. Neither the configurations nor the benches changed between the
-two, and every configuration took 8 to 92 % longer in the second, which ran
+two, and every configuration took 22 to 90 % longer in the second, which ran
 after the machine had been restarted; the cause was not measured further, so
 the margin to the 30 minutes is taken from the slower run.
 
