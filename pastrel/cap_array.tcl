@@ -174,7 +174,7 @@ proc pastrel::cap_array_frame {rows columns w l dummies} {
     set left_x2 [expr {-$cap_spine_gap}]
     set right_x1 [expr {$array_x + $cap_spine_gap}]
     set edge [expr {$cap_track_margin + $cap_finger / 2.0}]
-    return [dict create channel $channel pitch_x $pitch_x pitch_y $pitch_y \
+    return [dict create w $w l $l channel $channel pitch_x $pitch_x pitch_y $pitch_y \
                 plate_y $plate_y grid_rows $grid_rows grid_columns $grid_columns \
                 array_x $array_x array_y [expr {($grid_rows - 1) * $pitch_y + $plate_y}] \
                 stub_x1 $stub_x1 stub_x2 [expr {$stub_x1 + $cap_stub}] \
@@ -399,7 +399,7 @@ proc pastrel::cap_array_properties {checked} {
         }
         lappend centroids $group [list $count [cap_plain [expr {double($sum_x) / $count}]] \
                                       [cap_plain [expr {double($sum_y) / $count}]]]
-        lappend routing $group [format %.1f [dict get $plan lengths $group]]
+        lappend routing $group [format %.3f [dict get $plan lengths $group]]
     }
     property parameters [list rows $rows columns $columns w $w l $l \
                              pattern $pattern dummies $dummies ring $ring]

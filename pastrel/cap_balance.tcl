@@ -1,27 +1,32 @@
 namespace eval pastrel {
-    # Routing capacitance for the balance, in um of bare finger, for arrays
-    # with dummies and without: corrections per um of finger beside its own
-    # group's top plates and beside anybody else's (charged to that group as
-    # well when it is the other group's), across a free track from its own
-    # plates, beside the other group's wire or its own on the other track,
-    # and beside the guard ring; then per um of each spine, and per unit in
-    # the first column and in the outer rows. The block is the output of
-    # make cap-weights (studies/cap_array/weights/fit.py) at commit c450f8b.
-    # The routing it is fitted on depends on it, so a refit moves it. In the
-    # run of make cap-weights at commit afaf680 the block with dummies came
-    # back the same to two decimals, and the block without dummies moved by
-    # up to 0.08 on its terms per um, 0.21 on edge_column and 0.09 on edge_row.
+    # Routing capacitance into BOT for the balance, in fF, for arrays with
+    # dummies and without: per um of bare finger, then corrections per um of
+    # finger beside its own group's top plates, the other group's and the
+    # dummies', and charged to the other group for its plates beside the
+    # wire (shade); per um across a free track from its own plates, the
+    # other group's and the dummies'; per um beside the other group's wire
+    # or its own on the other track, beside the guard ring and over the
+    # bottom plate's bridges; per um of each spine, and of either spine
+    # beside a channel; and per um of side of each unit in the first column (l)
+    # and in the outer rows (w).
+    # The block is the output of make cap-weights
+    # (studies/cap_array/weights/fit.py). The routing it is fitted on
+    # depends on it, so a refit moves it.
     # Arrays drawn without their ring keep the outer term fitted beside it.
     variable cap_weights {
-        1 {near_own -0.52 near_other 0.39 far_own -0.50 beside 0.18 beside_own -0.36
-           outer -0.10 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
-        0 {near_own -0.49 near_other 0.33 far_own -0.74 beside 0.10 beside_own -0.43
-           outer -0.11 spine_left 0.81 spine_right 1.42 edge_column -12.74 edge_row -1.32}
+        1 {finger 0.0999 near_own -0.0373 near_other -0.0341 near_dummy 0.0316 shade -0.0153
+           far_own -0.0480 far_other -0.0340 far_dummy -0.0018 beside -0.0350 beside_own -0.0318
+           outer -0.0346 bridge 0.1968 spine_left 0.1004 spine_right 0.1132 spine_open -0.1114
+           edge_column 0 edge_row 0}
+        0 {finger 0.0130 near_own 0.0210 near_other 0.0234 near_dummy 0 shade -0.0024
+           far_own -0.0015 far_other -0.0037 far_dummy 0 beside -0.0034 beside_own -0.0048
+           outer -0.0015 bridge 0.3274 spine_left 0.0318 spine_right 0.1066 spine_open -0.0346
+           edge_column -0.0952 edge_row -0.0017}
     }
 
-    # Largest routing difference per unit, in um of bare finger, of a plan
-    # that counts as balanced
-    variable cap_balance_tolerance 0.1
+    # Largest routing difference per unit, in fF, of a plan that counts as
+    # balanced
+    variable cap_balance_tolerance 0.01
 }
 
 # ROUTING PLAN
@@ -35,7 +40,7 @@ proc pastrel::cap_array_plan {pattern groups w l dummies} {
     set frame [cap_array_frame $rows $columns $w $l $dummies]
     set first [cap_array_route $pattern $groups $frame $dummies]
     set second [cap_array_route $pattern [lreverse $groups] $frame $dummies]
-    if {[dict get $second residual] < [dict get $first residual] - 0.05} {
+    if {[dict get $second residual] < [dict get $first residual] - 0.005} {
         return $second
     }
     return $first
@@ -129,7 +134,7 @@ proc pastrel::cap_array_route {pattern sides frame dummies} {
     }
     set inner [dict get $directions $short_side inner]
     foreach {k track} $candidates {
-        if {[cap_array_gap $wires $context] > -0.01} {
+        if {[cap_array_gap $wires $context] > -0.001} {
             break
         }
         set wire [cap_array_wire $directions $short $short_side $k $track $inner]
@@ -164,7 +169,7 @@ proc pastrel::cap_array_balanced {checked} {
     if {$residual < $cap_balance_tolerance} {
         return
     }
-    set lengths [lmap {group length} [dict get $plan lengths] {format "%s %.1f um" $group $length}]
+    set lengths [lmap {group length} [dict get $plan lengths] {format "%s %.2f fF" $group $length}]
     error "cap_array: pattern '[dict get $checked pattern]' cannot be balanced at w [dict get $checked w]\
            l [dict get $checked l] with dummies [dict get $checked dummies],\
            routing per unit [join $lengths { against }]"
@@ -289,15 +294,18 @@ proc pastrel::cap_array_overlap {from to start end} {
     return [expr {max(0.0, min($to, $end) - max($from, $start))}]
 }
 
-# Routing capacitance of each group, in um of bare finger
+# Routing capacitance of each group into BOT, in fF
 proc pastrel::cap_array_cost {wires context} {
     variable cap_finger
+    variable cap_bridge
     variable cap_weights
 
     set pattern [dict get $context pattern]
     set frame [dict get $context frame]
     set dummies [dict get $context dummies]
     set grid_rows [dict get $frame grid_rows]
+    set grid_columns [dict get $frame grid_columns]
+    set pitch_x [dict get $frame pitch_x]
     lassign [dict get $context sides] left right
     foreach {key value} [dict get $cap_weights $dummies] {
         set weight($key) $value
@@ -319,18 +327,19 @@ proc pastrel::cap_array_cost {wires context} {
             set near [expr {$far - 1}]
         }
         lappend spans($group) [cap_array_track_y $frame $dummies $channel $track]
-        set cost($group) [expr {$cost($group) + $x2 - $x1}]
+        set cost($group) [expr {$cost($group) + $weight(finger) * ($x2 - $x1)}]
 
-        # plates alongside
+        # plates alongside: a wire beside the other group's plates also
+        # shades their fringe to BOT, which is charged to that group
         foreach {owner from to} [cap_array_plates $pattern $frame $dummies $near] {
             set length [cap_array_overlap $x1 $x2 $from $to]
             if {$owner eq $group} {
                 set cost($group) [expr {$cost($group) + $weight(near_own) * $length}]
-                continue
-            }
-            set cost($group) [expr {$cost($group) + $weight(near_other) * $length}]
-            if {$owner eq $other} {
-                set cost($other) [expr {$cost($other) + $weight(near_other) * $length}]
+            } elseif {$owner eq $other} {
+                set cost($group) [expr {$cost($group) + $weight(near_other) * $length}]
+                set cost($other) [expr {$cost($other) + $weight(shade) * $length}]
+            } else {
+                set cost($group) [expr {$cost($group) + $weight(near_dummy) * $length}]
             }
         }
 
@@ -347,43 +356,59 @@ proc pastrel::cap_array_cost {wires context} {
         }
         if {min($near, $far) < 0 || max($near, $far) >= $grid_rows} {
             set cost($group) [expr {$cost($group) + $weight(outer) * ($x2 - $x1)}]
+        } else {
+            # over the bottom plate's bridges, at the left edge and at the
+            # right edge of every column
+            set length [cap_array_overlap $x1 $x2 0.0 $cap_bridge]
+            for {set column 1} {$column <= $grid_columns} {incr column} {
+                set edge [expr {$column * $pitch_x}]
+                set length [expr {$length + [cap_array_overlap $x1 $x2 [expr {$edge - $cap_bridge}] $edge]}]
+            }
+            set cost($group) [expr {$cost($group) + $weight(bridge) * $length}]
         }
         foreach {from to} $open {
             if {$to <= $from} {
                 continue
             }
             foreach {owner start end} [cap_array_plates $pattern $frame $dummies $far] {
-                if {$owner eq $group} {
-                    set length [cap_array_overlap $from $to $start $end]
-                    set cost($group) [expr {$cost($group) + $weight(far_own) * $length}]
-                }
+                set key [expr {$owner eq $group ? "far_own" : $owner eq "" ? "far_dummy" : "far_other"}]
+                set length [cap_array_overlap $from $to $start $end]
+                set cost($group) [expr {$cost($group) + $weight($key) * $length}]
             }
         }
         incr index
     }
 
     # Without dummies, the first column has no strip of a neighbour on its
-    # left and the outer rows no wire beyond them.
+    # left and the outer rows no wire beyond them, per um of the unit's side.
     if {!$dummies} {
         set rows [llength $pattern]
         set row 0
         foreach letters $pattern {
             set group [string index $letters 0]
-            set cost($group) [expr {$cost($group) + $weight(edge_column)}]
+            set cost($group) [expr {$cost($group) + $weight(edge_column) * [dict get $frame l]}]
             if {$row == 0 || $row == $rows - 1} {
                 foreach group [split $letters ""] {
-                    set cost($group) [expr {$cost($group) + $weight(edge_row)}]
+                    set cost($group) [expr {$cost($group) + $weight(edge_row) * [dict get $frame w]}]
                 }
             }
             incr row
         }
     }
 
-    # spines
+    # spines, and the part of each beside the channels
+    set pitch_y [dict get $frame pitch_y]
+    set channel [dict get $frame channel]
     foreach group [list $left $right] key {spine_left spine_right} {
-        set length [expr {[tcl::mathfunc::max {*}$spans($group)]
-                          - [tcl::mathfunc::min {*}$spans($group)] + $cap_finger}]
-        set cost($group) [expr {$cost($group) + $weight($key) * $length}]
+        set y1 [expr {[tcl::mathfunc::min {*}$spans($group)] - $cap_finger / 2.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$spans($group)] + $cap_finger / 2.0}]
+        set cost($group) [expr {$cost($group) + $weight($key) * ($y2 - $y1)}]
+        set open 0.0
+        for {set k 0} {$k <= $grid_rows} {incr k} {
+            set top [expr {$k * $pitch_y}]
+            set open [expr {$open + [cap_array_overlap $y1 $y2 [expr {$top - $channel}] $top]}]
+        }
+        set cost($group) [expr {$cost($group) + $weight(spine_open) * $open}]
     }
     return [dict create $left $cost($left) $right $cost($right)]
 }

@@ -15,16 +15,22 @@ namespace eval balance {
     variable track_gap 1.0
     variable spine 1.0
     variable spine_gap 0.4
+    variable bridge 0.5                  ;# bottom plate across a channel
 
-    # Weights of the routing capacitance, in um of bare finger, with dummies
-    # and without, as fitted by make cap-weights
+    # Weights of the routing capacitance into BOT, in fF per um of wire or
+    # of a unit's side, with dummies and without, as fitted by make
+    # cap-weights
     variable weights {
-        1 {near_own -0.52 near_other 0.39 far_own -0.50 beside 0.18 beside_own -0.36
-           outer -0.10 spine_left 1.25 spine_right 1.36 edge_column 0 edge_row 0}
-        0 {near_own -0.49 near_other 0.33 far_own -0.74 beside 0.10 beside_own -0.43
-           outer -0.11 spine_left 0.81 spine_right 1.42 edge_column -12.74 edge_row -1.32}
+        1 {finger 0.0999 near_own -0.0373 near_other -0.0341 near_dummy 0.0316 shade -0.0153
+           far_own -0.0480 far_other -0.0340 far_dummy -0.0018 beside -0.0350 beside_own -0.0318
+           outer -0.0346 bridge 0.1968 spine_left 0.1004 spine_right 0.1132 spine_open -0.1114
+           edge_column 0 edge_row 0}
+        0 {finger 0.0130 near_own 0.0210 near_other 0.0234 near_dummy 0 shade -0.0024
+           far_own -0.0015 far_other -0.0037 far_dummy 0 beside -0.0034 beside_own -0.0048
+           outer -0.0015 bridge 0.3274 spine_left 0.0318 spine_right 0.1066 spine_open -0.0346
+           edge_column -0.0952 edge_row -0.0017}
     }
-    variable tolerance 0.1               ;# um of bare finger per unit
+    variable tolerance 0.01              ;# fF per unit
 }
 
 # Positions on the 5 nm grid, written to the nanometre
@@ -52,7 +58,7 @@ proc balance::geometry {rows columns w l dummies} {
     set width [expr {$total_columns * $across}]
     set stub_left [expr {$mim_inset + $w / 2.0 - $stub / 2.0}]
     set offset [expr {$margin + $finger / 2.0}]
-    return [dict create rows $rows dummies $dummies across $across height $height \
+    return [dict create rows $rows w $w l $l dummies $dummies across $across height $height \
                 up [expr {$height + $channel}] channel $channel \
                 total_rows [expr {$rows + 2 * $dummies}] total_columns $total_columns width $width \
                 stub_left $stub_left stub_right [expr {$stub_left + $stub}] \
@@ -181,12 +187,13 @@ proc balance::lengthen {geometry wires listed distance} {
 
 # COST
 
-# Routing capacitance of both groups, in um of bare finger. Each term is
+# Routing capacitance of both groups into BOT, in fF. Each term is
 # added to its group's sum as it is found, in the layout's order, so that
 # both come to the same bits.
 proc balance::weigh {geometry pattern left right wires} {
     variable weights
     variable finger
+    variable bridge
     set weight [dict get $weights [dict get $geometry dummies]]
     set cost [dict create $left 0.0 $right 0.0]
     set heights [dict create $left {} $right {}]
@@ -204,18 +211,19 @@ proc balance::weigh {geometry pattern left right wires} {
             lassign [list [expr {$row - 1}] $row] near far
         }
         dict lappend heights $group [track_height $geometry [dict get $wire channel] [dict get $wire track]]
-        dict set cost $group [expr {[dict get $cost $group] + $x2 - $x1}]
+        dict set cost $group [expr {[dict get $cost $group] + [dict get $weight finger] * ($x2 - $x1)}]
 
-        # alongside the near row
+        # alongside the near row; the opposite group's plates there are
+        # shaded from BOT
         foreach {owner from to} [plates $geometry $pattern $near] {
             set along [shared $x1 $x2 $from $to]
             if {$owner eq $group} {
                 dict set cost $group [expr {[dict get $cost $group] + [dict get $weight near_own] * $along}]
-                continue
-            }
-            dict set cost $group [expr {[dict get $cost $group] + [dict get $weight near_other] * $along}]
-            if {$owner eq $opposite} {
-                dict set cost $opposite [expr {[dict get $cost $opposite] + [dict get $weight near_other] * $along}]
+            } elseif {$owner eq $opposite} {
+                dict set cost $group [expr {[dict get $cost $group] + [dict get $weight near_other] * $along}]
+                dict set cost $opposite [expr {[dict get $cost $opposite] + [dict get $weight shade] * $along}]
+            } else {
+                dict set cost $group [expr {[dict get $cost $group] + [dict get $weight near_dummy] * $along}]
             }
         }
 
@@ -230,6 +238,14 @@ proc balance::weigh {geometry pattern left right wires} {
         }
         if {min($near, $far) < 0 || max($near, $far) >= [dict get $geometry total_rows]} {
             dict set cost $group [expr {[dict get $cost $group] + [dict get $weight outer] * ($x2 - $x1)}]
+        } else {
+            # over the bridges of the bottom plate
+            set along [shared $x1 $x2 0.0 $bridge]
+            for {set column 1} {$column <= [dict get $geometry total_columns]} {incr column} {
+                set edge [expr {$column * [dict get $geometry across]}]
+                set along [expr {$along + [shared $x1 $x2 [expr {$edge - $bridge}] $edge]}]
+            }
+            dict set cost $group [expr {[dict get $cost $group] + [dict get $weight bridge] * $along}]
         }
         foreach {from to} $gaps {
             if {$to <= $from} {
@@ -237,9 +253,14 @@ proc balance::weigh {geometry pattern left right wires} {
             }
             foreach {owner start end} [plates $geometry $pattern $far] {
                 if {$owner eq $group} {
-                    set along [shared $from $to $start $end]
-                    dict set cost $group [expr {[dict get $cost $group] + [dict get $weight far_own] * $along}]
+                    set key far_own
+                } elseif {$owner eq ""} {
+                    set key far_dummy
+                } else {
+                    set key far_other
                 }
+                set along [shared $from $to $start $end]
+                dict set cost $group [expr {[dict get $cost $group] + [dict get $weight $key] * $along}]
             }
         }
     }
@@ -251,19 +272,26 @@ proc balance::weigh {geometry pattern left right wires} {
         for {set row 0} {$row <= $last} {incr row} {
             set letters [lindex $pattern $row]
             set first [string index $letters 0]
-            dict set cost $first [expr {[dict get $cost $first] + [dict get $weight edge_column]}]
+            dict set cost $first [expr {[dict get $cost $first] + [dict get $weight edge_column] * [dict get $geometry l]}]
             if {$row == 0 || $row == $last} {
                 foreach letter [split $letters ""] {
-                    dict set cost $letter [expr {[dict get $cost $letter] + [dict get $weight edge_row]}]
+                    dict set cost $letter [expr {[dict get $cost $letter] + [dict get $weight edge_row] * [dict get $geometry w]}]
                 }
             }
         }
     }
 
+    # spines, then again where they pass a channel
     foreach group [list $left $right] key {spine_left spine_right} {
-        set span [expr {[tcl::mathfunc::max {*}[dict get $heights $group]]
-                        - [tcl::mathfunc::min {*}[dict get $heights $group]] + $finger}]
-        dict set cost $group [expr {[dict get $cost $group] + [dict get $weight $key] * $span}]
+        set low [expr {[tcl::mathfunc::min {*}[dict get $heights $group]] - $finger / 2.0}]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $heights $group]] + $finger / 2.0}]
+        dict set cost $group [expr {[dict get $cost $group] + [dict get $weight $key] * ($high - $low)}]
+        set beside 0.0
+        for {set k 0} {$k <= [dict get $geometry total_rows]} {incr k} {
+            set top [expr {$k * [dict get $geometry up]}]
+            set beside [expr {$beside + [shared $low $high [expr {$top - [dict get $geometry channel]}] $top]}]
+        }
+        dict set cost $group [expr {[dict get $cost $group] + [dict get $weight spine_open] * $beside}]
     }
     return $cost
 }
@@ -375,7 +403,7 @@ proc balance::route {geometry pattern left right} {
     }
     set inner [dict get [side $geometry $light_side] inner]
     foreach {channel track} $tracks {
-        if {[shortfall $state $wires] > -0.01} {
+        if {[shortfall $state $wires] > -0.001} {
             break
         }
         set trial [clip $geometry [concat $wires [list [wire $geometry $light $light_side $channel $track $inner]]]]
@@ -396,9 +424,9 @@ proc balance::route {geometry pattern left right} {
 }
 
 # Of the two ways round, the second only where it is better balanced by
-# more than 0.05 um per unit
+# more than 0.005 fF per unit
 proc balance::better {first second} {
-    if {[dict get $second residual] < [dict get $first residual] - 0.05} {
+    if {[dict get $second residual] < [dict get $first residual] - 0.005} {
         return $second
     }
     return $first
@@ -416,7 +444,7 @@ proc balance::judge {cell pattern w l dummies plan} {
     }
     set wiring {}
     foreach {group length} [dict get $plan per_unit] {
-        lappend wiring [format "%s %.1f um" $group $length]
+        lappend wiring [format "%s %.2f fF" $group $length]
     }
     error "$cell: pattern '[join $pattern]' cannot be balanced at w $w l $l with dummies $dummies,\
            routing per unit [join $wiring { against }]"

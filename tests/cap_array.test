@@ -285,8 +285,8 @@ test route-one-wire-a-track {no two wires share a track} {
     set shared
 } 0
 
-test route-sides {the group nearer the right edge takes the right spine, a tie goes to the first letter} {
-    list [dict get [plan {BBBB BBAB BBBB BBBB}] sides] [dict get [plan {BBBB BABB BBBB BBBB}] sides] \
+test route-sides {the first letter takes the left spine unless the other way round balances better} {
+    list [dict get [plan {BBBA BBBB BBBB BBBB}] sides] [dict get [plan {BBBB BABB BBBB BBBB}] sides] \
         [dict get [plan {AB BA}] sides] [dict get [plan {ABAB BABA} 27 0] sides]
 } {{B A} {A B} {A B} {A B}}
 
@@ -336,7 +336,7 @@ test balance-bare {without dummies an even pattern balances} {
 
 test outer-channels {balance wires leave the ring of dummies only when the inner tracks run out} {
     set result {}
-    foreach pattern {{AB BB} {BBBB BABB BBBB BBBB}} {
+    foreach pattern {{AB BB} {BBBB BBBA BBBB BBBB}} {
         set channels [lmap wire [dict get [plan $pattern] wires] {dict get $wire channel}]
         lappend result [tcl::mathfunc::min {*}$channels] [tcl::mathfunc::max {*}$channels]
     }
@@ -347,7 +347,7 @@ test outer-channels {balance wires leave the ring of dummies only when the inner
 
 test refuse-unbalanced {a plan whose balance runs out of track is refused, naming the pattern and its routing} {
     refused {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name refused_balance}
-} {1 {cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um} 0}
+} {1 {cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF} 0}
 
 test refuse-unbalanced-bare {the same holds without dummies} {
     lrange [refused {rows 4 columns 4 w 20 l 20 pattern {BBAB BBBB BBBB BABB} dummies 0 name refused_balance}] 0 0
@@ -359,13 +359,13 @@ test unbalanced-plan {the refused plan is still routed, so the weights fit can d
 
 proc balance_decision {residual} {
     set checked [dict create pattern {AB BA} w 20 l 20 dummies 1 \
-                     plan [dict create residual $residual lengths {A 10.0 B 10.1}]]
+                     plan [dict create residual $residual lengths {A 1.00 B 1.01}]]
     list [catch {pastrel::cap_array_balanced $checked} message] $message
 }
 
-test balance-tolerance {a residual just under 0.1 um per unit passes and one at it is refused} {
-    list [balance_decision 0.0999] [lindex [balance_decision 0.1] 0] [lindex [balance_decision 0.1001] 0]
-} {{0 {}} 1 1}
+test balance-tolerance {a residual just under 0.01 fF per unit passes and one at it is refused} {
+    list [balance_decision 0.0099] [balance_decision 0.01] [lindex [balance_decision 0.0101] 0]
+} {{0 {}} {1 {cap_array: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.01 fF}} 1}
 
 test balance-garbled {a checked array without a plan or residual fails} {
     list [catch {pastrel::cap_array_balanced {pattern {AB BA} w 20 l 20 dummies 1}}] \
@@ -440,8 +440,7 @@ test property-routing {the per-unit routing lengths are recorded and agree} {
 } {{A B} 1 {A B} 1 {A B} 1 {A B} 1}
 
 # Extracts the flattened cell with every coupling capacitance kept and
-# returns the routing capacitance per unit of each group in fF, a coupling
-# between the groups counted in both.
+# returns the routing capacitance per unit of each group into BOT in fF.
 proc routing_capacitance {name counts} {
     global work
     set here [pwd]
@@ -467,16 +466,24 @@ proc routing_capacitance {name counts} {
         if {![regexp {^C\S+ (\S+) (\S+) ([0-9.e+-]+)([fpa])} $line -> first second value unit]} {
             continue
         }
-        foreach node [list $first $second] {
-            if {![dict exists $totals $node]} {
-                dict set totals $node 0.0
-            }
-            dict set totals $node [expr {[dict get $totals $node] + $value * [dict get $scale $unit]}]
+        if {$first eq "BOT"} {
+            set node $second
+        } elseif {$second eq "BOT"} {
+            set node $first
+        } else {
+            continue
         }
+        if {![dict exists $totals $node]} {
+            dict set totals $node 0.0
+        }
+        dict set totals $node [expr {[dict get $totals $node] + $value * [dict get $scale $unit]}]
     }
     close $handle
     set result {}
     dict for {group count} $counts {
+        if {![dict exists $totals $group]} {
+            error "$name: no capacitance from $group into BOT"
+        }
         lappend result $group [expr {[dict get $totals $group] / $count}]
     }
     return $result
@@ -579,7 +586,7 @@ test refusal-names-default {without a name key a refusal names the default cell 
 
 test refusal-names-unbalanced {the balance refusal names its cell} {
     list [catch {pastrel::cap_array {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name cap_unbalanced}} message] $message
-} {1 {cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}}
+} {1 {cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}}
 
 test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \
@@ -626,11 +633,12 @@ namespace eval writer {
     source [file join $::root schematic balance.tcl]
 }
 
-test writer-weights {the writer's weights, tolerance and top-plate inset are the generator's} {
+test writer-weights {the writer's weights, tolerance, top-plate inset and bridge are the generator's} {
     list [expr {$writer::balance::weights eq $pastrel::cap_weights}] \
         [expr {$writer::balance::tolerance == $pastrel::cap_balance_tolerance}] \
-        [expr {[dict get $writer::balance::top inset] == $pastrel::cap_top_inset}]
-} {1 1 1}
+        [expr {[dict get $writer::balance::top inset] == $pastrel::cap_top_inset}] \
+        [expr {$writer::balance::bridge == $pastrel::cap_bridge}]
+} {1 1 1 1}
 
 test writer-geometry {the writer's frame of an array is the generator's} {
     set differences {}

@@ -248,9 +248,9 @@ foreach {list_name message} {
 
 foreach {list_name cell message} {
     cells_bad_cap_unbalanced case_cap_unbalanced
-        {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}
+        {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}
     cells_bad_cap_unbalanced_bare case_cap_unbalanced_bare
-        {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 118.1 um against B 26.9 um}
+        {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 3.54 fF against B 2.02 fF}
 } {
     test $list_name "the writer refuses a pattern that the layout cannot balance, naming the cell, and writes no netlist" \
         -body [list apply {{list_name cell} {
@@ -276,17 +276,17 @@ test balance-shared {the length two spans share, none where they are apart} {
     list [writer::balance::shared 0 5 3 9] [writer::balance::shared 3 9 0 5] [writer::balance::shared 0 1 2 3]
 } {2 2 0.0}
 
-test balance-better {the second way round is kept only where it is better by more than 0.05, in either order} {
-    list [dict get [writer::balance::better {residual 0.3} {residual 0.2}] residual] \
-        [dict get [writer::balance::better {residual 0.2} {residual 0.3}] residual] \
-        [dict get [writer::balance::better {residual 0.3} {residual 0.25}] residual]
-} {0.2 0.2 0.3}
+test balance-better {the second way round is kept only where it is better by more than 0.005 fF, in either order} {
+    list [dict get [writer::balance::better {residual 0.03} {residual 0.02}] residual] \
+        [dict get [writer::balance::better {residual 0.02} {residual 0.03}] residual] \
+        [dict get [writer::balance::better {residual 0.03} {residual 0.026}] residual]
+} {0.02 0.02 0.03}
 
-test balance-tolerance {a residual just under 0.1 um per unit passes and one at it is refused} {
-    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.0999 per_unit {A 1.0 B 1.0}}}] \
-        [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.1 per_unit {A 1.0 B 1.1}}} message] \
+test balance-tolerance {a residual just under 0.01 fF per unit passes and one at it is refused} {
+    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.0099 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.01 per_unit {A 1.0 B 1.01}}} message] \
         $message
-} {0 1 {cell: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.0 um against B 1.1 um}}
+} {0 1 {cell: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.01 fF}}
 
 test balance-garbled {a plan without a number for its residual fails} {
     list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual many per_unit {A 1.0 B 1.0}}} message] $message \
@@ -361,8 +361,8 @@ foreach {cell message} {
     past_missing_w {parameter w is required}
     past_missing_l {parameter l is required}
     past_missing_pattern {parameter pattern is required}
-    past_balance {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um}
-    past_balance_bare {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 118.1 um against B 26.9 um}
+    past_balance {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}
+    past_balance_bare {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 3.54 fF against B 2.02 fF}
 } {
     test cap-$cell "the writer refuses $cell, naming the cell and the value" \
         [list cap_limit $cell] [list 1 "primitives: $cell: $message"]

@@ -164,6 +164,14 @@ test cap-counts {each group is driven in its own copy and divided by its unit co
         [regexp {/ 3\) / \(abs\(imag\(i\(Vcell_g_A_A\)\)\) / \(2 \* pi \* 1e6\) / 1\)} $text]
 } {0 1 1 1}
 
+test cap-into-bot {the error is read from the current into BOT, and the driven source's current is printed beside it} {
+    lassign [write_deck cap_array "cell_g  generator cap_array  rows 2 columns 2  w 20 l 20  pattern {AB BB}"] failed text
+    list $failed \
+        [regexp {\nlet error_pct = 100 \* \(\(abs\(imag\(i\(Vcell_g_B_BOT\)\)\) / \(2 \* pi \* 1e6\) / 3\) / \(abs\(imag\(i\(Vcell_g_A_BOT\)\)\) / \(2 \* pi \* 1e6\) / 1\) - 1\)\nprint error_pct\n} $text] \
+        [regexp {\nlet whole_port_error_pct = 100 \* \(\(abs\(imag\(i\(Vcell_g_B_B\)\)\) / \(2 \* pi \* 1e6\) / 3\) / \(abs\(imag\(i\(Vcell_g_A_A\)\)\) / \(2 \* pi \* 1e6\) / 1\) - 1\)\nprint whole_port_error_pct\n} $text] \
+        [regexp {Vcell_g_A_BOT cell_g_A_BOT 0 0\n} $text] [regexp {Vcell_g_B_BOT cell_g_B_BOT 0 0\n} $text]
+} {0 1 1 1 1}
+
 test cap-counts-reversed {the larger group first gives the reversed counts} {
     lassign [write_deck cap_array "cell_h  generator cap_array  rows 2 columns 2  w 20 l 20  pattern {BA AA}"] failed text
     list $failed [regexp {/ 1\) / \(abs\(imag\(i\(Vcell_h_A_A\)\)\) / \(2 \* pi \* 1e6\) / 3\)} $text]

@@ -34,7 +34,7 @@ BUILD_LOG = """Loading "build.tcl" from command line.
 weights: sides B A
 weights: counts B 4 A 2
 weights: lengths B 30.700 A 30.701
-weights: in_use near_own -0.50 outer -0.11
+weights: in_use finger 0.12 near_own -0.06 outer -0.013
 weights: term finger B 120.5 A 99.25
 weights: term near_own B 40.0 A 35.5
 weights: term outer B 0.0 A 12.0
@@ -48,6 +48,7 @@ PER_UNIT = {10.0: 11.0, 20.0: 39.0}
 
 
 def synthetic(weights_by_key, finger=0.12, count=40):
+    """Samples whose capacitance into BOT is PER_UNIT a unit and the weighted terms, in fF"""
     generator = np.random.default_rng(7)
     samples = []
     for index in range(count):
@@ -56,30 +57,31 @@ def synthetic(weights_by_key, finger=0.12, count=40):
         terms = {"finger": float(generator.uniform(20, 200))}
         terms.update({key: float(generator.uniform(0, 80)) for key in weights_by_key})
         terms["edge_row"] = 0.0
-        routing = terms["finger"] + sum(weights_by_key[key] * terms[key] for key in weights_by_key)
+        routing = finger * terms["finger"] + sum(weights_by_key[key] * terms[key] for key in weights_by_key)
         samples.append(weights.Sample(f"s{index}", "AB"[index % 2], w, w, units, terms,
-                                      PER_UNIT[w] * units + finger * routing))
+                                      PER_UNIT[w] * units + routing))
     return samples
 
 
 def test_known_weights_fit_back():
-    known = {"near_own": -0.5, "near_other": 0.39, "spine_left": 1.25}
+    known = {"near_own": -0.06, "near_other": 0.047, "spine_left": 0.15}
     result = weights.fit(synthetic(known))
-    assert result.weights["near_own"] == pytest.approx(-0.5, abs=1e-9)
-    assert result.weights["near_other"] == pytest.approx(0.39, abs=1e-9)
-    assert result.weights["spine_left"] == pytest.approx(1.25, abs=1e-9)
+    assert result.weights["near_own"] == pytest.approx(-0.06, abs=1e-9)
+    assert result.weights["near_other"] == pytest.approx(0.047, abs=1e-9)
+    assert result.weights["spine_left"] == pytest.approx(0.15, abs=1e-9)
     assert result.finger == pytest.approx(0.12, rel=1e-9)
+    assert result.weights["finger"] == pytest.approx(0.12, rel=1e-9)
     assert result.per_unit == pytest.approx(PER_UNIT)
     assert result.absent == {"edge_row"}
     assert np.abs(result.residuals).max() < 1e-9
 
 
 def test_block_prints_like_the_generator():
-    result = weights.fit(synthetic({"near_own": -0.5, "beside": 0.004, "outer": -0.11, "far_own": -0.51,
-                                    "spine_right": 1.36}))
+    result = weights.fit(synthetic({"near_own": -0.06, "beside": -0.00004, "outer": -0.0132, "far_own": -0.0612,
+                                    "spine_right": 0.163}))
     block = weights.weights_block({1: result, 0: result})
-    assert block.splitlines()[1] == "        1 {near_own -0.50 beside 0.00 outer -0.11 far_own -0.51 spine_right 1.36"
-    assert block.splitlines()[2] == "           edge_row 0}"
+    assert block.splitlines()[1] == "        1 {finger 0.1200 near_own -0.0600 beside 0.0000 outer -0.0132 far_own -0.0612"
+    assert block.splitlines()[2] == "           spine_right 0.1630 edge_row 0}"
     assert block.splitlines()[0] == "    variable cap_weights {" and block.splitlines()[-1] == "    }"
 
 
@@ -95,9 +97,10 @@ def test_too_few_or_dependent_terms_fail():
 
 
 def test_difference_from_the_weights_in_use():
-    result = weights.fit(synthetic({"near_own": -0.52}))
-    assert weights.compare(result, {"near_own": -0.50, "edge_row": 0}) == ["near_own -0.52 against -0.50"]
-    assert weights.compare(result, {"near_own": -0.52, "edge_row": 0}) == []
+    result = weights.fit(synthetic({"near_own": -0.0624}))
+    assert weights.compare(result, {"finger": 0.12, "near_own": -0.06, "edge_row": 0}) == \
+        ["near_own -0.0624 against -0.0600"]
+    assert weights.compare(result, {"finger": 0.12, "near_own": -0.0624, "edge_row": 0}) == []
 
 
 @pytest.mark.parametrize("pairs", ([("a", 0.1), ("b", -0.3)], [("b", -0.3), ("a", 0.1)]))
@@ -133,8 +136,9 @@ def test_balance_error_of_the_worse_array(order):
 # PARSING
 
 def test_netlist_totals():
+    """Only the capacitors into BOT count, not those between the groups or to VSS"""
     totals = weights.read_netlist(NETLIST, ARRAY)
-    assert totals == pytest.approx({"A": 80.5 + 2.5 + 1.0, "B": 160.0 + 2.5})
+    assert totals == pytest.approx({"A": 80.5, "B": 160.0})
 
 
 @pytest.mark.parametrize("old, new", (("0.16p", "0.16q"), ("C3 A VSS 1.0f", "C3 A VSS"), (".ends", ""),
@@ -154,7 +158,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_build_log():
     build = weights.read_build_log(BUILD_LOG, ARRAY)
     assert build.sides == ["B", "A"]
-    assert build.in_use == {"near_own": -0.5, "outer": -0.11}
+    assert build.in_use == {"finger": 0.12, "near_own": -0.06, "outer": -0.013}
     assert build.terms["outer"] == {"B": 0.0, "A": 12.0}
     assert build.lengths["A"] == pytest.approx(30.701)
 
@@ -163,7 +167,9 @@ def test_build_log():
                                       ("A 35.5", "A nan"), ("weights: built r1_00\n", ""),
                                       ("counts B 4 A 2", "counts B 3 A 3"), ("lengths B 30.700 ", "lengths "),
                                       ("weights: built", "weights: term outer B 1 A 1\nweights: built"),
-                                      ("weights: built", "weights: routing A 1 B 1\nweights: built")))
+                                      ("weights: built", "weights: routing A 1 B 1\nweights: built"),
+                                      ("weights: term finger B 120.5 A 99.25\n", ""),
+                                      ("in_use finger 0.12 near_own", "in_use near_own")))
 def test_garbled_build_log_fails(old, new):
     assert old in BUILD_LOG
     with pytest.raises(weights.WeightsError):
@@ -207,7 +213,7 @@ def test_draw_is_fixed():
     assert first[0].pattern == ("ABAB", "BBBA")
 
 
-@pytest.mark.parametrize("gap, expected", ((0.099, True), (0.101, False)))
+@pytest.mark.parametrize("gap, expected", ((0.0099, True), (0.0101, False)))
 def test_balanced_just_either_side_of_the_bound(gap, expected):
     assert weights.balanced({"A": 40.0, "B": 40.0 + gap}, ["A", "B"]) is expected
     assert weights.balanced({"A": 40.0 + gap, "B": 40.0}, ["A", "B"]) is expected

@@ -35,8 +35,11 @@ if {[catch {
         }
 
         # One copy of the array for each group: the group's top plate is
-        # driven and every other port is held at ground.
+        # driven and every other port is held at ground. The group's
+        # capacitance is the current into BOT; the current of the driven
+        # source (the group to every port) is printed beside it.
         set capacitance {}
+        set whole {}
         foreach driven $groups {
             set copy ${cell}_$driven
             set nodes {}
@@ -49,12 +52,17 @@ if {[catch {
                 }
             }
             lappend instances "X$copy [join $nodes] $cell"
-            lappend capacitance "abs(imag(i(V${copy}_$driven))) / (2 * pi * $frequency) / [dict get $counts $driven]"
+            set units [dict get $counts $driven]
+            lappend capacitance "abs(imag(i(V${copy}_BOT))) / (2 * pi * $frequency) / $units"
+            lappend whole "abs(imag(i(V${copy}_$driven))) / (2 * pi * $frequency) / $units"
         }
         lassign $capacitance first second
+        lassign $whole whole_first whole_second
         lappend measures "echo $cell" \
             "let error_pct = 100 * (($second) / ($first) - 1)" \
-            "print error_pct"
+            "print error_pct" \
+            "let whole_port_error_pct = 100 * (($whole_second) / ($whole_first) - 1)" \
+            "print whole_port_error_pct"
     }
 
     write_deck $output "cap_array: capacitance ratio of each array at $frequency Hz" \

@@ -96,12 +96,12 @@ def decide(arrays):
 
 
 def report(results, count, size, dummies, shown):
-    """Lines of the report; results are (array, error in %, routing gap in um per unit)"""
+    """Lines of the report; results are (array, error in %, routing gap in fF per unit)"""
     name, value = fit.worst([(" ".join(array.pattern), error) for array, error, _ in results])
     lines = [f"w = l = {size:g} um, dummies {dummies}: {count} patterns, {len(results)} measured, "
              f"worst {value:+.3f} % ({name})"]
     ranked = sorted(results, key=lambda result: -abs(result[1]))
-    lines += [f"    {error:+.3f} %  {' '.join(array.pattern):22s} routing gap {gap:+.2f} um per unit"
+    lines += [f"    {error:+.3f} %  {' '.join(array.pattern):22s} routing gap {gap:+.3f} fF per unit"
               for array, error, gap in ranked[:shown]]
     return lines
 

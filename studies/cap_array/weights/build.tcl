@@ -22,8 +22,8 @@ if {[catch {
     set in_use [dict get $pastrel::cap_weights $dummies]
     puts "weights: in_use [join $in_use]"
 
-    # The cost is linear in the weights, so each term is the cost with that
-    # weight at 1 and the rest at 0, less the bare finger.
+    # The cost is linear in the weights and nothing without them, so each
+    # term is the cost with that weight at 1 and the rest at 0.
     set frame [pastrel::cap_array_frame [dict get $checked rows] [dict get $checked columns] \
                    [dict get $checked w] [dict get $checked l] $dummies]
     set context [dict create pattern [dict get $checked pattern] sides $sides frame $frame \
@@ -34,16 +34,12 @@ if {[catch {
         dict set zero $key 0.0
     }
     try {
-        set pastrel::cap_weights [dict create $dummies $zero]
-        set finger [pastrel::cap_array_cost $wires $context]
-        puts "weights: term finger [dict map {group value} $finger {format %.6f $value}]"
         foreach key [dict keys $in_use] {
             set pastrel::cap_weights [dict create $dummies [dict replace $zero $key 1.0]]
             set cost [pastrel::cap_array_cost $wires $context]
             set term {}
             foreach group $sides {
-                lappend term $group [format %.6f [expr {[dict get $cost $group]
-                                                       - [dict get $finger $group]}]]
+                lappend term $group [format %.6f [dict get $cost $group]]
             }
             puts "weights: term $key $term"
         }

@@ -22,16 +22,16 @@ import hand_check  # noqa: E402
 
 # seed, arrays, w = l, dummies
 TRAINING = ((1, 48, 20, 1), (3, 10, 10, 1), (4, 20, 20, 1), (7, 30, 20, 1), (9, 12, 10, 1),
-            (8, 10, 27, 0), (10, 10, 20, 0), (11, 30, 20, 0))
-VALIDATION = ((21, 30, 20, 1), (22, 20, 20, 0), (23, 15, 10, 1), (24, 10, 27, 0), (25, 10, 27, 1))
+            (2, 60, 4.5, 1), (8, 10, 27, 0), (10, 10, 20, 0), (11, 30, 20, 0), (5, 20, 11, 0))
+VALIDATION = ((21, 30, 20, 1), (22, 20, 20, 0), (23, 15, 10, 1), (24, 10, 27, 0), (25, 10, 27, 1),
+              (26, 20, 4.5, 1), (27, 15, 11, 0))
 LIBRARY = ROOT / "cells" / "cap_array.txt"
 WORK = ROOT / "build" / "cap_weights"
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 
-# A balanced plan comes within a few nm per unit, the snap of its
-# extensions; one the generator could not balance is off by half a micron or
-# more.
-BALANCED_UM = 0.1
+# A balanced plan comes within a few aF per unit, the snap of its
+# extensions; the generator's tolerance is 0.01 fF per unit.
+BALANCED_FF = 0.01
 
 SUFFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
@@ -273,8 +273,8 @@ def read_build_log(text, array):
             raise WeightsError(f"unexpected build log line for {array.name}: {line!r}")
 
     missing = {"sides", "counts", "lengths", "in_use", "built"} - found.keys()
-    if missing or "finger" not in terms:
-        raise WeightsError(f"build log of {array.name} lacks {sorted(missing) or ['term finger']}")
+    if missing:
+        raise WeightsError(f"build log of {array.name} lacks {sorted(missing)}")
     if found["built"][0] != [array.name]:
         raise WeightsError(f"build log of {array.name} reports {found['built'][1]!r}")
     sides = found["sides"][0]
@@ -284,7 +284,7 @@ def read_build_log(text, array):
     if counts != array.counts:
         raise WeightsError(f"build log of {array.name} counts {counts}, the pattern {array.counts}")
     in_use = read_numbers(*found["in_use"])
-    if set(terms) != {"finger", *in_use}:
+    if set(terms) != set(in_use) or "finger" not in terms:
         raise WeightsError(f"build log of {array.name} has terms {sorted(terms)} for weights {sorted(in_use)}")
     lengths = read_numbers(*found["lengths"])
     for name, values in [("lengths", lengths), *terms.items()]:
@@ -300,7 +300,7 @@ def load_netlist(path, array):
 
 
 def read_netlist(text, array):
-    """Capacitance on each group's top plate in fF, every extracted capacitor that touches it summed"""
+    """Capacitance from each group's top plate into BOT in fF, every extracted capacitor between the two summed"""
     ports = None
     ended = False
     units = {group: 0 for group in array.groups}
@@ -326,8 +326,10 @@ def read_netlist(text, array):
                 units[fields[1]] += 1
         elif head.startswith("c") and len(fields) == 4 and not ended:
             value = spice_value(fields[3])
-            for net in set(fields[1:3]) & totals.keys():
-                totals[net] += value
+            nets = set(fields[1:3])
+            if "BOT" in nets:
+                for net in nets & totals.keys():
+                    totals[net] += value
         else:
             raise WeightsError(f"{array.name}: unexpected netlist line {line!r}")
     if ports is None or not ended:
@@ -350,16 +352,19 @@ def samples_of(array, build, totals):
 
 
 def fit(samples):
-    """Least squares of each group's capacitance on its units at each w, its bare finger and its terms.
-    The weights come out in um of bare finger; a term that never occurs gets no weight."""
+    """Least squares of each group's capacitance into BOT on its units at each w and its routing terms.
+    The weights come out in fF per um of wire, or of a unit's side for the edge terms; a term that
+    never occurs gets no weight."""
     if not samples:
         raise WeightsError("nothing to fit")
-    keys = [key for key in samples[0].terms if key != "finger"]
-    if any(set(sample.terms) != {"finger", *keys} for sample in samples):
-        raise WeightsError("samples disagree on the routing terms")
+    keys = list(samples[0].terms)
+    if "finger" not in keys or any(set(sample.terms) != set(keys) for sample in samples):
+        raise WeightsError("samples disagree on the routing terms, or have no finger")
+    keys.remove("finger")
+    keys.insert(0, "finger")
     widths = sorted({sample.w for sample in samples})
     matrix = np.array([[sample.units * (sample.w == width) for width in widths]
-                       + [sample.terms["finger"]] + [sample.terms[key] for key in keys] for sample in samples])
+                       + [sample.terms[key] for key in keys] for sample in samples])
     measured = np.array([sample.capacitance for sample in samples])
     if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(measured)):
         raise WeightsError("a term or capacitance is not finite")
@@ -376,8 +381,8 @@ def fit(samples):
     finger = coefficients[len(widths)]
     if finger <= 0:
         raise WeightsError(f"bare finger fitted to {finger:.4f} fF/um")
-    weights = {key: coefficients[len(widths) + 1 + k] / finger for k, key in enumerate(keys)}
-    absent = {key for k, key in enumerate(keys) if not used[len(widths) + 1 + k]}
+    weights = {key: coefficients[len(widths) + k] for k, key in enumerate(keys)}
+    absent = {key for k, key in enumerate(keys) if not used[len(widths) + k]}
     per_unit = dict(zip(widths, coefficients[:len(widths)]))
     return Fit(weights, absent, finger, per_unit, measured - matrix @ coefficients)
 
@@ -429,8 +434,8 @@ def kit_unit(w, l):
 def format_weight(value, absent):
     if absent:
         return "0"
-    text = f"{value:.2f}"
-    return "0.00" if text == "-0.00" else text
+    text = f"{value:.4f}"
+    return "0.0000" if text == "-0.0000" else text
 
 
 def weights_block(fits):
@@ -439,8 +444,10 @@ def weights_block(fits):
     for dummies in (1, 0):
         result = fits[dummies]
         pairs = [f"{key} {format_weight(value, key in result.absent)}" for key, value in result.weights.items()]
-        lines.append(f"        {dummies} {{{' '.join(pairs[:5])}")
-        lines.append(f"           {' '.join(pairs[5:])}}}")
+        rows = [" ".join(pairs[start:start + 5]) for start in range(0, len(pairs), 5)]
+        lines.append(f"        {dummies} {{{rows[0]}")
+        lines.extend(f"           {row}" for row in rows[1:])
+        lines[-1] += "}"
     lines.append("    }")
     return "\n".join(lines)
 
@@ -495,15 +502,15 @@ def train(workers):
             f"    rms {rms:.3f} fF, worst {residual:+.3f} fF ({residual_name}), "
             f"worst balance error {balance:+.3f} % of a unit ({balance_name})\n"
             f"    against the weights the arrays were routed with: "
-            f"{'; '.join(differences) or 'the same to two decimals'}")
+            f"{'; '.join(differences) or 'the same to four decimals'}")
     print(weights_block(fits))
     print("\n".join(summaries))
 
 
 def balanced(lengths, groups):
-    """Whether the generator brought both groups to the same routing length per unit"""
+    """Whether the generator brought both groups to the same routing capacitance per unit"""
     first, second = (lengths[group] for group in groups)
-    return abs(second - first) < BALANCED_UM
+    return abs(second - first) < BALANCED_FF
 
 
 def validate(workers):
@@ -523,7 +530,7 @@ def validate(workers):
                 even.append((array.name, error))
             else:
                 unbalanced.append(f"    {error:+.3f} %  {array.name} {{{' '.join(array.pattern)}}}  "
-                                  f"routing per unit {array.groups[0]} {first:.1f} {array.groups[1]} {second:.1f}")
+                                  f"routing per unit {array.groups[0]} {first:.3f} {array.groups[1]} {second:.3f} fF")
         line = f"r{seed} w {w} dummies {dummies}: {len(even)} balanced"
         if even:
             name, value = worst(even)
