@@ -30,32 +30,99 @@ right, so every row has at most one finger of each group and nothing
 crosses.
 
 A finger first runs from its spine to the furthest unit that it serves.
-The routing then adds the same wiring capacitance per unit to both groups,
-because any difference shows up directly in the ratio. The first cut, with
-one finger per channel (``signoff run signoff/cap_array.toml`` at commit
-2d52f4b), missed the specification's ±0.5 % on four of seven cells (down to
-−1.56 % at ff), because one group carried one more finger than the other. The generator now estimates each group's wiring from the lengths
-of its fingers and spines, weighted by what lies beside each piece of wire
-(its own plates, the other group's plates, the other track, the guard ring).
-It then extends the fingers of the group with less wiring per unit as dead
-ends along their own tracks, and where they run out of track, adds dead-end
-balance wires on free tracks beside the dummy rows or in an extra channel
-outside them. The weights are a least-squares fit to Magic extractions of
-170 random arrays and the seven listed cells (``make cap-weights``,
-studies/cap_array/weights/fit.py, which also checks the balance on 85 fresh
-arrays). The committed block is one round of the fit, at commit c450f8b.
-Because the routing depends on the weights, a refit moves them. In the run of
-``make cap-weights`` at commit afaf680 the block with dummies came back the
-same to two decimals, and the block without dummies moved by up to 0.08 on its
-terms per µm of wire, by 0.21 on the first-column term and by 0.09 on the
-outer-row term. That run gives a bare finger 0.114 fF/µm with
-dummies and 0.126 fF/µm without. Arrays without dummies whose small group is
-sparse can run out of free track before they balance. In the same run 10 of
-30 such arrays stayed unbalanced, between −0.45 % and +0.17 %, while all 55
-arrays with dummies balanced to within ±0.05 %. The generator now refuses a
-plan that it cannot balance (see Smallest unit and unbalanced plans). The cell records each
-group's weighted wiring per unit, in µm of bare finger, in its ``routing``
-property.
+The routing then gives both groups the same wiring capacitance into BOT per
+unit. That is the capacitance that a circuit using BOT as the common node of
+the ratio sees (a switched-capacitor gain, a charge-redistribution divider):
+a step on one group's top plate puts onto BOT the charge of the group's units
+and of its wiring's capacitance into BOT, while the wiring's capacitance to
+VSS and to the other group never reaches BOT. The generator estimates each
+group's wiring capacitance into BOT, in fF, from the lengths of its fingers
+and spines, weighted by what lies beside each piece of wire: its own group's
+top plates, the other group's or a dummy's (whose top plate is BOT), the
+plates across a free track, the other track, the guard ring, and the metal3
+bridges of the bottom plate that a finger crosses. A finger beside the other
+group's plates also shades their fringe into BOT, which is charged to that
+group, and a spine beside a channel has no plate beside it. Without dummies
+the units of the first column have no neighbour's bottom-plate strip on
+their left and those of the outer rows no wire beyond them, and each carries
+a term per µm of its side. The generator then extends the fingers of the
+group with less wiring per unit as dead ends along their own tracks, and
+where they run out of track, adds dead-end balance wires on free tracks
+beside the dummy rows or in an extra channel outside them.
+
+The weights are a least-squares fit to Magic extractions of random arrays
+and of the listed cells with a ring, every extracted capacitor between a
+group's top plate and BOT summed (``make cap-weights``,
+studies/cap_array/weights/fit.py). The fit draws 250 arrays, at 4.5, 10 and
+20 µm with dummies and at 11, 20 and 27 µm without, and then checks the
+balance on 120 fresh arrays. Because the routing depends on the weights, a
+refit moves them, and the committed block is the output of one round. With
+it a bare finger comes to 0.100 fF/µm into BOT with dummies and
+0.013 fF/µm without, a µm of finger over a bridge adds 0.20 and 0.33 fF,
+and a µm of finger beside a dummy's top plate adds 0.032 fF, so much of the
+wiring's capacitance into BOT lies at the bridges and the dummies. The run
+of ``make cap-weights`` at commit 47232c9 routes with the committed block.
+Its next round moves no term by more than 0.0035 fF/µm apart from the spine
+beside a channel (0.014 fF/µm with dummies, 0.009 without), and it gives
+the validation below.
+
+.. list-table:: Validation of the weights on fresh arrays, error of B per unit against A at the card's typical value, from the same run of ``make cap-weights``
+   :header-rows: 1
+
+   * - w = l (µm)
+     - dummies
+     - arrays
+     - balanced
+     - worst balanced (%)
+     - median (%)
+   * - 4.5
+     - 1
+     - 20
+     - 20
+     - −0.244
+     - 0.070
+   * - 10
+     - 1
+     - 15
+     - 15
+     - +0.043
+     - 0.013
+   * - 20
+     - 1
+     - 30
+     - 30
+     - −0.026
+     - 0.011
+   * - 27
+     - 1
+     - 10
+     - 10
+     - −0.012
+     - 0.005
+   * - 11
+     - 0
+     - 15
+     - 10
+     - −0.093
+     - 0.014
+   * - 20
+     - 0
+     - 20
+     - 15
+     - −0.020
+     - 0.003
+   * - 27
+     - 0
+     - 10
+     - 6
+     - +0.006
+     - 0.002
+
+The arrays that stayed unbalanced, all without dummies and all refused by
+the generator, came to within ±0.08 %. The generator refuses a plan that it
+cannot balance (see Smallest unit and unbalanced plans). The cell records
+each group's weighted wiring capacitance into BOT per unit, in fF, in its
+``routing`` property.
 
 With ``dummies 1`` a ring of dummy units surrounds the core. Each dummy's
 top plate is tied to its own bottom-plate strip in metal4, so LVS drops it.
@@ -129,10 +196,11 @@ which tests/cap_array.test holds equal to the generator's.
 tests/cap_array.test runs both on each line of
 tests/cases/cells_cap_limits.txt, which holds every limit, the value just
 past it and two unbalanced patterns, and requires the same words after each
-one's own prefix. A scratch comparison of 3,553 random arrays of 2x2 to
-4x4, with and without dummies and from the smallest unit to 30 µm, on the
-working tree that became commit de5a27e, found the writer and the generator
-refusing the same 872 arrays in the same words. The script was not kept.
+one's own prefix. A scratch comparison of the balance alone on 3,612
+random arrays of 2x2 to 4x4, with and without dummies and from the smallest
+unit to 30 µm, on the working tree that became commit 47232c9, found
+the writer and the generator refusing the same 623 arrays in the same
+words. The script was not kept.
 
 Smallest unit and unbalanced plans
 ----------------------------------
@@ -140,87 +208,85 @@ Smallest unit and unbalanced plans
 The balance can only add wire to the group with less wiring per unit. Where
 the small group's units lie far apart, its spine and fingers carry more
 wiring per unit than the free tracks can add to the other group, and the
-plan stays unbalanced. The shortfall grows with the unit, so the error falls
-only as about one over the unit's side. Two examples at 30 µm, measured as
-below with ``--size 30 --unchecked`` and the pattern, on the working tree that became commit 51a52e5:
+plan stays unbalanced. Two examples at 30 µm, measured as below with
+``--size 30 --unchecked`` and the pattern:
 
 - two units in opposite corners of a 4x4 with dummies (``BBBA BBBB BBBB
-  ABBB``) stay 73 µm of bare finger per unit apart and come to −0.443 %,
-  at the row's edge once the fast corner is added,
+  ABBB``) stay 2.14 fF per unit apart and come to −0.134 %,
 - two units at opposite ends of a 4x4 without dummies (``BBAB BBBB BBBB
-  BABB``) stay 91 µm apart and come to −0.693 %, outside the row.
+  BABB``) stay 1.52 fF per unit apart and come to −0.079 %.
 
-The generator therefore refuses every plan whose groups still differ by
-0.1 µm of bare finger per unit or more, and names the wiring of both:
+Both hold the row at 30 µm, but the shortfall in fF per unit falls only in
+proportion to the unit's side while the unit's capacitance falls with its
+area, so the same plans at small units miss it. The generator therefore
+refuses every plan whose groups still differ by 0.01 fF per unit or more,
+and names the wiring of both:
 
 .. code-block:: text
 
-   cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 131.9 um against B 81.8 um
+   cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF
 
 Of the 1870 patterns of the search below, most of them sparse, it refuses
-308 with dummies at 4.5 µm and 1295 without dummies at 11 µm. Without
+47 with dummies at 4.5 µm and 829 without dummies at 11 µm. Without
 dummies the outer channels hold the only free tracks, so a sparse small
 group seldom balances there. The weights fit draws such arrays past the
 refusal, and its validation counts them as unbalanced.
 
 A balanced plan still carries the error of the fitted weights, which shrinks
-more slowly than the unit's capacitance, so small units miss the row too.
-The generator refuses a w or l under 4.5 µm with dummies and under 11 µm
-without. We set these bounds with studies/cap_array/weights/bound.py, which
-builds and extracts each pattern at w = l as the weights fit does and gives
-the error of B per unit against A at the card's typical value. Its search
-holds every pattern of the arrays of up to nine units (one of each pair that
-swaps the letters) and every pattern of the 3x4, 4x3 and 4x4 arrays with up
-to three units in the small group, 1870 in all, which is where the single
-and sparse groups lie. Larger small groups of the big arrays are left out. A
-sample of 240 of them, measured once at 2 µm with a scratch script before the
-bound was set, came out within ±1.07 % where balanced, against +1.85 % for
-the worst pattern of the search at that size.
+more slowly than the unit's capacitance, so small units come nearest the
+row. The generator refuses a w or l under 4.5 µm with dummies and under
+11 µm without. studies/cap_array/weights/bound.py builds and extracts each
+pattern at w = l as the weights fit does and gives the error of the
+capacitance into BOT of B per unit against A at the card's typical value.
+Its search holds every pattern of the arrays of up to nine units (one of
+each pair that swaps the letters) and every pattern of the 3x4, 4x3 and 4x4
+arrays with up to three units in the small group, 1870 in all, which is
+where the single and sparse groups lie. Larger small groups of the big
+arrays are left out. The search is not held out from the fit: the fit's 60
+random arrays at 4.5 µm hold some of its patterns, among them the hardest
+one below.
 
-.. list-table:: Hardest balanced pattern at each bound and just below it, at the card's typical value, from ``python3 studies/cap_array/weights/bound.py`` on the working tree that became commit 51a52e5
+.. list-table:: Hardest balanced pattern at each bound and below it, error into BOT at the card's typical value, from ``python3 studies/cap_array/weights/bound.py`` on the working tree that became commit 47232c9
    :header-rows: 1
 
    * - options
      - patterns measured
      - hardest pattern
      - error (%)
-   * - ``--size 4 --dummies 1 --unchecked --pattern 'ABB BAB'``
+   * - ``--size 4 --dummies 1 --unchecked --pattern 'BB BB AA BB'``
      - 1
-     - ABB BAB
-     - +0.515
+     - BB BB AA BB
+     - +0.407
    * - ``--size 4.5 --dummies 1``
-     - 1562
-     - ABB BAB
-     - +0.393
-   * - ``--size 10 --dummies 0 --unchecked --pattern 'ABBB BBBB BBBB ABBB'``
+     - 1823
+     - BB BB AA BB
+     - +0.337
+   * - ``--size 10 --dummies 0 --unchecked --pattern 'AB BB BB'``
      - 1
-     - ABBB BBBB BBBB ABBB
-     - −0.486
+     - AB BB BB
+     - −0.120
    * - ``--size 11 --dummies 0``
-     - 575
-     - ABBB BBBB BBBB ABBB
-     - −0.405
+     - 1041
+     - AB BB BB
+     - −0.097
 
-The hardest pattern with dummies is a 2x3 with the two units of the small
-group on a diagonal at the left edge. Without dummies it puts both units of
-the small group in the first column, where the first-column term of the
-weights, fitted at 20 and 27 µm, carries most. The fast corner's smaller
-unit raises these figures by 13 to 15 % (the limiting cells in the sign-off
-run below), so 4 µm and 10 µm miss the row and 4.5 µm and 11 µm hold it. We
-tried no finer step than 0.5 µm with dummies and 1 µm without. bound.py
-cannot measure an array without its ring, because it counts VSS among the
-ports. The limiting cells stand in the cell list and are signed off with the
-others: cap_1to2_2x3_min (``ABB BAB`` at 4.5 µm), and cap_1to7_4x4_min and
-cap_1to7_4x4_min_ringless (the hardest pattern without dummies with its
-letters swapped, at 11 µm, with and without the ring).
-
-Sign-off runs of a scratch copy of the tree, which were not kept, covered
-the eight worst patterns at each bound with their letters swapped, both
-rings without dummies, units of the smallest side by 30 µm each way, and
-larger units. All held the row, the worst at +0.461 % at ff, on the pattern
-of cap_1to7_4x4_min. Scratch extractions of the 285 patterns that balance
-only at sizes above a bound (5 to 30 µm) stayed within ±0.2 % at the card's
-typical value.
+The hardest pattern with dummies is a 4x2 whose small group is the two units
+of its third row, and the next ones put one or two units of the small group
+in the last column. The fit leaves its largest errors on such arrays at
+4.5 µm; we did not find the term that would take them out. Without dummies
+the weights hold every balanced pattern within ±0.1 %. The fast corner's
+smaller unit raises these figures by about 15 % (the limiting cells in the
+sign-off run below). The bounds were set when the weights were fitted on
+each group's whole-port capacitance, and they are kept: at 4 µm the hardest
+pattern comes to about +0.47 % at ff, too near the row to drop the bound
+with dummies, and a smaller bound without dummies would be a new size that
+no cell of the library needs. bound.py cannot measure an array without its
+ring, because it counts VSS among the ports. The limiting cells stand in the
+cell list and are signed off with the others: cap_1to3_4x2_min and
+cap_1to5_3x2_min (the hardest patterns at 4.5 µm with dummies and at 11 µm
+without), cap_1to2_2x3_min (``ABB BAB`` at 4.5 µm) and cap_1to7_4x4_min
+with cap_1to7_4x4_min_ringless (``BAAA AAAA AAAA BAAA`` at 11 µm, with and
+without the ring), which were the hardest patterns of the earlier fit.
 
 Array without its ring
 ----------------------
@@ -310,11 +376,18 @@ Results
 The ratio bench (build/bench/cap_array_ratio.sp, written by
 benches/cap_array/ratio.tcl from the cell list) holds two copies of each
 extracted array. In each copy one group's top plate is driven with 1 V at
-1 MHz and every other port is held at ground, so the current gives that
-group's capacitance to everything, wiring included. It prints
-100·((C_B/n_B)/(C_A/n_A) − 1). The specification's row is ±0.5 %.
+1 MHz and every other port, BOT among them, is held at ground by a source.
+The current of BOT's source gives the capacitance from the driven group's
+top plate into BOT, and the bench prints its error
+100·((C_B/n_B)/(C_A/n_A) − 1) as error_pct, against the specification's
+row of ±0.5 %. It prints beside it, as whole_port_error_pct, the same error
+of the driven source's current, which is the group's capacitance to every
+other port. The routing does not balance that figure, and it is not a row:
+it is the load that a driver of a top plate sees. The wiring to VSS and to
+the other group moves it from the capacitance into BOT, most on the arrays
+without dummies whose small group lies at the edge, by up to 2.2 %.
 
-.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` at commit 51a52e5
+.. list-table:: Ratio error after extraction, from ``signoff run signoff/cap_array.toml`` on the working tree that became commit 47232c9
    :header-rows: 1
 
    * - cell
@@ -322,70 +395,93 @@ group's capacitance to everything, wiring included. It prints
      - tt (%)
      - ss (%)
      - ff (%)
+     - whole port, ff (%)
    * - cap_1to3_2x2
      - 8727.2
-     - -0.0102
-     - -0.0091
-     - -0.0115
+     - +0.0076
+     - +0.0068
+     - +0.0085
+     - +0.0079
    * - cap_1to8_3x3
-     - 13744.7
-     - +0.0057
-     - +0.0051
-     - +0.0064
+     - 13433
+     - +0.0133
+     - +0.0119
+     - +0.0150
+     - −0.5107
    * - cap_1to3_4x4
-     - 19148.1
-     - +0.0004
-     - +0.0004
-     - +0.0005
-   * - cap_1to15_4x4
-     - 19890.1
-     - +0.0057
-     - +0.0051
+     - 19148
      - +0.0064
+     - +0.0058
+     - +0.0073
+     - −0.3097
+   * - cap_1to15_4x4
+     - 19148
+     - +0.0079
+     - +0.0071
+     - +0.0089
+     - −0.5504
    * - cap_1to2_3x4
-     - 16344.9
-     - +0.0018
-     - +0.0016
-     - +0.0020
+     - 15974
+     - −0.0004
+     - −0.0004
+     - −0.0005
+     - −0.3163
    * - cap_1to1_2x4
      - 4114.3
-     - -0.0010
-     - -0.0009
-     - -0.0011
+     - +0.0193
+     - +0.0171
+     - +0.0219
+     - +0.0104
    * - cap_hold
      - 8074.1
-     - +0.0005
-     - +0.0005
-     - +0.0006
+     - +0.0031
+     - +0.0028
+     - +0.0035
+     - −0.0569
    * - cap_hold_ringless
      - 7354.5
-     - +0.0041
-     - +0.0037
-     - +0.0046
+     - +0.0031
+     - +0.0028
+     - +0.0035
+     - −0.0502
    * - cap_1to2_2x3_min
      - 1185.3
-     - +0.3935
-     - +0.3440
-     - +0.4524
+     - +0.0974
+     - +0.0850
+     - +0.1124
+     - −0.6266
    * - cap_1to7_4x4_min
      - 3608.5
-     - +0.4069
-     - +0.3612
-     - +0.4614
+     - +0.0497
+     - +0.0441
+     - +0.0564
+     - +2.1814
    * - cap_1to7_4x4_min_ringless
      - 3167.6
-     - +0.3746
-     - +0.3325
-     - +0.4247
+     - +0.0497
+     - +0.0441
+     - +0.0564
+     - +2.0501
+   * - cap_1to3_4x2_min
+     - 1468.8
+     - +0.3367
+     - +0.2932
+     - +0.3891
+     - −0.1378
+   * - cap_1to5_3x2_min
+     - 1548.9
+     - −0.0971
+     - −0.0862
+     - −0.1102
+     - −2.1624
 
 Every cell is clean in the kit's DRC and matches its schematic in LVS in the
-same run. The last three rows are the limiting cells of the smallest unit,
-which come within 0.04 % of the row at ff. The hold capacitors of the front end are drawn without dummies to
-save area. The routing weights were not refitted for ``ring 0``. The outer
-term was fitted beside the ring, but in cap_hold's pattern the two groups
-run nearly the same length of wire in the outer channels, so the term
-almost cancels, and cap_hold_ringless stays within ±0.005 % at every
-corner.
+same run. The last five rows are the limiting cells of the smallest units;
+the nearest to the row, cap_1to3_4x2_min, comes to +0.3891 % at ff. The hold
+capacitors of the front end are drawn without dummies to save area. The
+routing weights were not fitted for ``ring 0``: the fit leaves arrays
+without their ring out, because it holds a term for wire beside the ring.
+cap_hold_ringless is routed as cap_hold is and comes to the same figures.
 
 The fault unit_moved wires the bottom-row, third-column unit of cap_hold to
 the other group. signoff's LVS fails it on the merged group sizes: ``XCA is
@@ -394,11 +490,12 @@ cap_mim_m3_1 area=2916 in the schematic and area=2187 in the layout``.
 Hand check
 ----------
 
-``make hand-check`` extracts cap_hold and simulates group A at tt, 27 °C,
-against the kit's card, 2 fF/µm²·(w + 0.15 µm)·(l + 0.15 µm) per unit. The
+``make hand-check`` extracts cap_hold and simulates group A at tt, 27 °C
+(the current of the source that drives A, with every other port at
+ground), against the kit's card, 2 fF/µm²·(w + 0.15 µm)·(l + 0.15 µm) per unit. The
 card's 0.15 µm growth of each side is its perimeter term.
 
-.. list-table:: Hand check, from ``make hand-check`` at commit 86d1ed5
+.. list-table:: Hand check, from ``make hand-check`` on the working tree that became commit 47232c9
    :header-rows: 1
 
    * - figure
@@ -413,15 +510,15 @@ card's 0.15 µm growth of each side is its perimeter term.
      - yes
    * - cap_hold, A, devices and extracted wiring
      - 5.897 pF
-     - 6.198 pF
-     - +5.10 %
+     - 6.202 pF
+     - +5.17 %
      - no
 
-The devices match the card. The extracted wiring adds 5.1 %, and nearly all
+The devices match the card. The extracted wiring adds 5.2 %, and nearly all
 of it is not ours. Magic extracts 64.3 fF of metal4-to-metal3 capacitance
 beside the device on a lone kit unit of 27 x 27 µm, with no wiring of ours at
 all (4.4 % of its 1.474 pF, from studies/cap_array/lone_unit.tcl). The
-array's own wiring, balance wires included, is the remaining 0.7 %.
+array's own wiring, balance wires included, is the remaining 0.8 %.
 Every unit carries the same term, so ratios do not see it, but an absolute
 capacitance read from signoff's netlists is about 5 % above the card. The
 design review records this.

@@ -363,9 +363,8 @@ limit of the specification was eased for any fix.
        with dummies, two units in opposite corners of a 4x4), and balanced
        arrays miss at small units through the weights' fitting error.
      - medium
-     - The generator refuses a plan whose groups stay 0.1 µm of bare finger
-       per unit or more apart, and a unit under 4.5 µm with dummies or 11 µm
-       without. The writer refuses the same sizes, but not the unbalanced
+     - The generator refuses a plan that it cannot balance, and a unit under
+       4.5 µm with dummies or 11 µm without. The writer refuses the same sizes, but not the unbalanced
        plans, which only the generator's planner sees, so such a pattern
        fails at make layout. The writer has since gained its own planner
        and refuses those patterns in the generator's words (Capacitor
@@ -506,6 +505,14 @@ limit of the specification was eased for any fix.
        10 µs after the sample), 0.84 mV at worst in ``signoff run
        signoff/tsense.toml`` at commit 3aea795 (doc/tsense.rst, Verilog-A
        model).
+     - Yes.
+   * - 30
+     - Capacitance into BOT missed ±0.5 % (+0.98 % on cap_1to2_2x3_min):
+       the balance evened whole-port wiring.
+     - high
+     - Weights refitted on the capacitance into BOT.
+     - ``signoff run signoff/cap_array.toml``, working tree of commit
+       47232c9: worst +0.389 %.
      - Yes.
    * - C1
      - The locked limits gained the row trim_skew, which holds the trim

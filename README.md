@@ -175,7 +175,7 @@ the margin to the 30 minutes is taken from the slower run.
 
 | run | commit | wall time |
 |---|---|---|
-| `make cap-weights` (builds and extracts 262 arrays, 8 workers) | 1ba5fa0 | 47 s |
+| `make cap-weights` (builds and extracts 381 arrays, 8 workers) | 47232c9 | 1 min 58 s |
 | `make mc400` on a fresh clone (the build, then 1,200 temp runs on 8 cores) | 1c5b6b0 | 33 min 13 s |
 | `.ci/run` on a clean clone with an empty HOME, on 8 cores, CACE installed by it | 07898eb | 21 min 58 s |
 | `make va-fit` after `make` (the fit's own decks, including the six recovery runs on the netlist and on the model) | c60ac43 | 2 min 25 s |
