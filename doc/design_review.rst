@@ -514,6 +514,13 @@ limit of the specification was eased for any fix.
      - ``signoff run signoff/cap_array.toml``, working tree of commit
        47232c9: worst +0.389 %.
      - Yes.
+   * - 31
+     - An EN edge of 50 µs or slower could leave the core at zero current
+       after EN was high; no document bounded it.
+     - medium
+     - Ports and Duty-cycled use ask for EN from a logic gate.
+     - None; documents only.
+     - No.
    * - C1
      - The locked limits gained the row trim_skew, which holds the trim
        figure at sf and fs without mismatch, while trim holds it at tt, ss

@@ -41,7 +41,7 @@ Ports
      - substrate, PNP bases and collectors
    * - EN
      - input
-     - high enables the core (1.8 V logic); low turns every branch off and discharges both outputs
+     - high enables the core; drive it from a 1.8 V logic gate, with an edge as fast as the benches' (1 µs); low turns every branch off and discharges both outputs
    * - VBE
      - output
      - emitter of Q1, on 5.9 pF
@@ -1169,7 +1169,9 @@ For a system designer, the block then works as follows:
   decoupling must hold VDD through it.
 - Raise EN at least 100 µs before the first sample. The reading is within
   0.1 °C of its final value by then at every corner, from 0 to 55 °C and
-  1.6 to 2.0 V, and it is 35 µs at tt, 37 °C and 1.8 V.
+  1.6 to 2.0 V, and it is 35 µs at tt, 37 °C and 1.8 V. EN must come from a
+  logic gate. A slowly rising EN (an RC or a weak driver) can leave the core
+  in its zero-current state after EN is high, and the ready time then fails.
 - Sample VBE and VBE8 within the ADC interface above (1 pF, 100 µs
   acquisition on each output), then lower EN. EN low draws under 0.1 nA,
   less than a ten-thousandth of the chip's 1 µA sleep current.
