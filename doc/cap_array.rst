@@ -274,9 +274,13 @@ The hardest pattern with dummies is a 4x2 whose small group is the two units
 of its third row, and the next ones put one or two units of the small group
 in the last column. The fit leaves its largest errors on such arrays at
 4.5 µm; we did not find the term that would take them out. Without dummies
-the weights hold every balanced pattern within ±0.1 %. The fast corner's
-smaller unit raises these figures by about 15 % (the limiting cells in the
-sign-off run below). The bounds were set when the weights were fitted on
+the weights hold every balanced pattern within ±0.1 %. bound.py adds the
+extracted capacitors into BOT to the card's unit, and the ratio bench
+simulates the extracted netlist in ngspice; for the two hardest patterns
+the two agree at tt, +0.337 % against +0.3367 % (cap_1to3_4x2_min) and
+−0.097 % against −0.0971 % (cap_1to5_3x2_min, results below). The fast
+corner's smaller unit raises these figures by about 15 % (the limiting
+cells in the sign-off run below). The bounds were set when the weights were fitted on
 each group's whole-port capacitance, and they are kept: at 4 µm the hardest
 pattern comes to about +0.47 % at ff, too near the row to drop the bound
 with dummies, and a smaller bound without dummies would be a new size that

@@ -96,6 +96,14 @@ def test_too_few_or_dependent_terms_fail():
         weights.fit(samples)
 
 
+def test_fit_without_a_finger_fails():
+    samples = synthetic({"near_own": -0.06})
+    for sample in samples:
+        del sample.terms["finger"]
+    with pytest.raises(weights.WeightsError):
+        weights.fit(samples)
+
+
 def test_difference_from_the_weights_in_use():
     result = weights.fit(synthetic({"near_own": -0.0624}))
     assert weights.compare(result, {"finger": 0.12, "near_own": -0.06, "edge_row": 0}) == \
