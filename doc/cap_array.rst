@@ -209,7 +209,8 @@ The balance can only add wire to the group with less wiring per unit. Where
 the small group's units lie far apart, its spine and fingers carry more
 wiring per unit than the free tracks can add to the other group, and the
 plan stays unbalanced. Two examples at 30 µm, measured as below with
-``--size 30 --unchecked`` and the pattern:
+``--size 30 --unchecked`` and the pattern, on the working tree that became
+commit 47232c9:
 
 - two units in opposite corners of a 4x4 with dummies (``BBBA BBBB BBBB
   ABBB``) stay 2.14 fF per unit apart and come to −0.134 %,
@@ -274,16 +275,16 @@ The hardest pattern with dummies is a 4x2 whose small group is the two units
 of its third row, and the next ones put one or two units of the small group
 in the last column. The fit leaves its largest errors on such arrays at
 4.5 µm; we did not find the term that would take them out. Without dummies
-the weights hold every balanced pattern within ±0.1 %. bound.py adds the
-extracted capacitors into BOT to the card's unit, and the ratio bench
-simulates the extracted netlist in ngspice; for the two hardest patterns
-the two agree at tt, +0.337 % against +0.3367 % (cap_1to3_4x2_min) and
+the weights hold every balanced pattern of the search within ±0.1 %.
+bound.py adds the extracted capacitors into BOT to the card's unit, and the
+ratio bench simulates the extracted netlist in ngspice; for the two hardest
+patterns the two agree at tt, +0.337 % against +0.3367 % (cap_1to3_4x2_min) and
 −0.097 % against −0.0971 % (cap_1to5_3x2_min, results below). The fast
 corner's smaller unit raises these figures by about 15 % (the limiting
-cells in the sign-off run below). The bounds were set when the weights were fitted on
-each group's whole-port capacitance, and they are kept: at 4 µm the hardest
-pattern comes to about +0.47 % at ff, too near the row to drop the bound
-with dummies, and a smaller bound without dummies would be a new size that
+cells in the sign-off run below). The bounds were set when the weights were
+fitted on each group's whole-port capacitance, and they are kept: at 4 µm
+the hardest pattern would come to about +0.47 % at ff by that rise, too
+near the row to drop the bound with dummies, and a smaller bound without dummies would be a new size that
 no cell of the library needs. bound.py cannot measure an array without its
 ring, because it counts VSS among the ports. The limiting cells stand in the
 cell list and are signed off with the others: cap_1to3_4x2_min and
