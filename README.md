@@ -167,11 +167,19 @@ each of its points too, and each configuration's faults rebuild only the
 cells of their own list (`make layout-pnp_array` and the like) on their
 copy, where `make layout` rebuilt every cell of every list and the front
 end.
-The 2-core run at 5b36086 took 19 min 29 s, and the one at 5f40b14 below
+The 2-core run at 5b36086 took 19 min 29 s, and the one at 5f40b14
 26 min 43 s. Neither the configurations nor the benches changed between the
 two, and every configuration took 22 to 90 % longer in the second, which ran
-after the machine had been restarted; the cause was not measured further, so
-the margin to the 30 minutes is taken from the slower run.
+after the machine had been restarted; the cause was not measured further.
+The capacitor arrays gained two cells at 47232c9. Two 2-core runs on this
+machine, at 2253c94 and at 6c112cb, whose trees differ only in one test and
+in documents, took 32 min 37 s and 29 min 39 s (the table gives the second).
+In the first, pnp_array took 68 s, res_array 90 s, cap_array 129 s, mirror
+237 s and tsense 973 s; pnp_array, res_array, mirror and tsense did not
+change from 5f40b14, and took 3 to 54 % longer in the two runs than there.
+No other job of ours ran on cores 0 and 1 during either run. The 2-core CI
+therefore stands at the 30 minutes with no margin, and was over them in the
+slower of the two runs.
 
 | run | commit | wall time |
 |---|---|---|
@@ -188,11 +196,11 @@ the margin to the 30 minutes is taken from the slower run.
 | the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
 | `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 5f40b14 | 26 min 43 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | 5f40b14 | 50 s |
-| `signoff run signoff/res_array.toml`, inside that run | 5f40b14 | 80 s |
-| `signoff run signoff/cap_array.toml`, inside that run | 5f40b14 | 99 s |
-| `signoff run signoff/mirror.toml`, inside that run | 5f40b14 | 154 s |
-| `signoff run signoff/tsense.toml`, inside that run | 5f40b14 | 787 s |
-| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 5f40b14 | about 53 s |
-| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 5f40b14 | about 53 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 6c112cb | 29 min 39 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 6c112cb | 59 s |
+| `signoff run signoff/res_array.toml`, inside that run | 6c112cb | 85 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 6c112cb | 128 s |
+| `signoff run signoff/mirror.toml`, inside that run | 6c112cb | 224 s |
+| `signoff run signoff/tsense.toml`, inside that run | 6c112cb | 813 s |
+| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 6c112cb | about 50 s |
+| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 6c112cb | about 45 s |
