@@ -648,9 +648,34 @@ test writer-geometry {the writer's frame of an array is the generator's} {
         foreach {key name} {pitch_x across plate_y height pitch_y up channel channel grid_rows total_rows
                             grid_columns total_columns array_x width stub_x1 stub_left stub_x2 stub_right
                             top_x2 top_right left_x1 outer_left left_x2 inner_left right_x1 inner_right
-                            right_x2 outer_right upper_track upper_offset lower_track lower_offset} {
+                            right_x2 outer_right upper_track upper_offset lower_track lower_offset
+                            w w l l} {
             if {[dict get $frame $key] != [dict get $geometry $name]} {
                 lappend differences "$rows x $columns: $key [dict get $frame $key], $name [dict get $geometry $name]"
+            }
+        }
+    }
+    set differences
+} {}
+
+# Every term of the cost, bridges and spines beside channels among them,
+# counts in both copies; unbalanced plans keep their whole difference.
+test writer-cost {the writer's wiring per unit is the generator's, balanced or not, with dummies and without} {
+    set differences {}
+    foreach {pattern w dummies} {{AB BB} 4.5 1  {BB BB AA BB} 4.5 1  {BBBA BBBB BBBB ABBB} 20 1
+                                 {BAAA AAAA AAAA BAAA} 11 0  {BBAB BBBB BBBB BABB} 30 0} {
+        set rows [llength $pattern]
+        set columns [string length [lindex $pattern 0]]
+        set plan [dict get [pastrel::cap_array_check [list rows $rows columns $columns w $w l $w \
+                                                           pattern $pattern dummies $dummies]] plan]
+        set geometry [writer::balance::geometry $rows $columns $w $w $dummies]
+        set written [writer::balance::better [writer::balance::route $geometry $pattern A B] \
+                         [writer::balance::route $geometry $pattern B A]]
+        foreach group {A B} {
+            set layout [format %.9f [dict get $plan lengths $group]]
+            set writer [format %.9f [dict get $written per_unit $group]]
+            if {$layout ne $writer} {
+                lappend differences "$pattern $group: $layout against $writer"
             }
         }
     }
