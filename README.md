@@ -171,15 +171,16 @@ The 2-core run at 5b36086 took 19 min 29 s, and the one at 5f40b14
 26 min 43 s. Neither the configurations nor the benches changed between the
 two, and every configuration took 22 to 90 % longer in the second, which ran
 after the machine had been restarted; the cause was not measured further.
-The capacitor arrays gained two cells at 47232c9. Two 2-core runs on this
-machine, at 2253c94 and at 6c112cb, whose trees differ only in one test and
-in documents, took 32 min 37 s and 29 min 39 s (the table gives the second).
-In the first, pnp_array took 68 s, res_array 90 s, cap_array 129 s, mirror
-237 s and tsense 973 s; pnp_array, res_array, mirror and tsense did not
-change from 5f40b14, and took 3 to 54 % longer in the two runs than there.
-No other job of ours ran on cores 0 and 1 during either run. The 2-core CI
+The capacitor arrays gained two cells at 47232c9. Three 2-core runs on
+this machine, at 2253c94, 6c112cb and 15e0247, whose trees differ only in
+tests and documents, took 32 min 37 s, 29 min 39 s and 29 min 56 s (the
+table gives the last). In the first, pnp_array took 68 s, res_array 90 s,
+cap_array 129 s, mirror 237 s and tsense 973 s, and in the second 59, 85,
+128, 224 and 813 s; pnp_array, res_array, mirror and tsense did not change
+from 5f40b14, and took 3 to 54 % longer in the three runs than there. No
+other job of ours ran on cores 0 and 1 during any of them. The 2-core CI
 therefore stands at the 30 minutes with no margin, and was over them in the
-slower of the two runs.
+slowest of the three runs.
 
 | run | commit | wall time |
 |---|---|---|
@@ -196,11 +197,11 @@ slower of the two runs.
 | the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
 | `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 6c112cb | 29 min 39 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | 6c112cb | 59 s |
-| `signoff run signoff/res_array.toml`, inside that run | 6c112cb | 85 s |
-| `signoff run signoff/cap_array.toml`, inside that run | 6c112cb | 128 s |
-| `signoff run signoff/mirror.toml`, inside that run | 6c112cb | 224 s |
-| `signoff run signoff/tsense.toml`, inside that run | 6c112cb | 813 s |
-| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 6c112cb | about 50 s |
-| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 6c112cb | about 45 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 15e0247 | 29 min 56 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 15e0247 | 61 s |
+| `signoff run signoff/res_array.toml`, inside that run | 15e0247 | 84 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 15e0247 | 102 s |
+| `signoff run signoff/mirror.toml`, inside that run | 15e0247 | 205 s |
+| `signoff run signoff/tsense.toml`, inside that run | 15e0247 | 874 s |
+| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 15e0247 | about 54 s |
+| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 15e0247 | about 43 s |
