@@ -357,6 +357,28 @@ test unbalanced-plan {the refused plan is still routed, so the weights fit can d
     expr {[dict get [plan {BBBA BBBB BBBB ABBB}] residual] > 1.0}
 } 1
 
+# Common-centroid patterns whose plans stay a fraction of a fF per unit
+# apart, which holds the ratio row, must be drawn.
+set common_centroid {
+    {ABAB BABA ABAB BABA} 11 0
+    {ABBA BAAB BAAB ABBA} 11 0
+    {ABAB BABA ABAB BABA} 30 0
+    {ABBA BAAB BAAB ABBA} 30 0
+    {AAA BAB AAA} 20 1
+}
+
+test accept-common-centroid {the generator accepts the common-centroid patterns that hold the ratio row} {
+    set refusals {}
+    foreach {pattern w dummies} $common_centroid {
+        set parameters [list rows [llength $pattern] columns [string length [lindex $pattern 0]] \
+                            w $w l $w pattern $pattern dummies $dummies]
+        if {[catch {pastrel::cap_array_balanced [pastrel::cap_array_check $parameters]} message]} {
+            lappend refusals $message
+        }
+    }
+    set refusals
+} {}
+
 proc balance_decision {residual} {
     set checked [dict create pattern {AB BA} w 20 l 20 dummies 1 \
                      plan [dict create residual $residual lengths {A 1.00 B 1.01}]]
@@ -625,7 +647,7 @@ test writer-agrees {the schematic writer refuses exactly the arrays of the case 
         dict incr counts [expr {$layout ? "refused" : "accepted"}]
     }
     list $counts $disagreements
-} {{accepted 8 refused 38} {}}
+} {{accepted 13 refused 38} {}}
 
 # The writer plans the routing from its own copy of the geometry and the
 # weights, which must stay the generator's.
@@ -639,6 +661,16 @@ test writer-weights {the writer's weights, tolerance, top-plate inset and bridge
         [expr {[dict get $writer::balance::top inset] == $pastrel::cap_top_inset}] \
         [expr {$writer::balance::bridge == $pastrel::cap_bridge}]
 } {1 1 1 1}
+
+test writer-accepts-common-centroid {the writer accepts the same common-centroid patterns} {
+    set refusals {}
+    foreach {pattern w dummies} $common_centroid {
+        if {[catch {writer::balance::check cap_centroid $pattern {A B} $w $w $dummies} message]} {
+            lappend refusals $message
+        }
+    }
+    set refusals
+} {}
 
 test writer-geometry {the writer's frame of an array is the generator's} {
     set differences {}
