@@ -24,9 +24,16 @@ namespace eval pastrel {
            edge_column -0.0952 edge_row -0.0017}
     }
 
-    # Largest routing difference per unit, in fF, of a plan that counts as
-    # balanced
-    variable cap_balance_tolerance 0.01
+    # The card's unit at the typical corner, in fF per um2 of its w and l,
+    # each grown by the card's perimeter term in um
+    variable cap_unit {area 2.0 grow 0.15}
+
+    # Largest routing difference per unit of a plan that counts as balanced,
+    # in % of the card's unit at w and l, with dummies and without. The
+    # ratio error of a plan is about its difference over the unit, so each
+    # limit leaves room beside the weights' own error at the smallest unit
+    # for the ratio row at ff.
+    variable cap_balance_limit {1 0.05 0 0.25}
 }
 
 # ROUTING PLAN
@@ -156,23 +163,34 @@ proc pastrel::cap_array_route {pattern sides frame dummies} {
                 residual [expr {abs([cap_array_gap $wires $context])}]]
 }
 
-# A plan the balance could not finish misses the ratio row at any unit
-# size, so the array is refused.
+# The card's unit at w and l, in fF
+proc pastrel::cap_array_unit {w l} {
+    variable cap_unit
+    dict with cap_unit {}
+    return [expr {$area * ($w + $grow) * ($l + $grow)}]
+}
+
+# A plan whose groups the balance leaves further apart than the limit would
+# take the ratio past its row, so the array is refused.
 proc pastrel::cap_array_balanced {checked} {
-    variable cap_balance_tolerance
+    variable cap_balance_limit
 
     set plan [dict get $checked plan]
     set residual [dict get $plan residual]
     if {![string is double -strict $residual]} {
         error "cap_array: routing plan residual must be a number, got '$residual'"
     }
-    if {$residual < $cap_balance_tolerance} {
+    set dummies [dict get $checked dummies]
+    set share [expr {100.0 * $residual / [cap_array_unit [dict get $checked w] [dict get $checked l]]}]
+    set limit [dict get $cap_balance_limit $dummies]
+    if {$share < $limit} {
         return
     }
     set lengths [lmap {group length} [dict get $plan lengths] {format "%s %.2f fF" $group $length}]
     error "cap_array: pattern '[dict get $checked pattern]' cannot be balanced at w [dict get $checked w]\
-           l [dict get $checked l] with dummies [dict get $checked dummies],\
-           routing per unit [join $lengths { against }]"
+           l [dict get $checked l] with dummies $dummies,\
+           routing per unit [join $lengths { against }],\
+           [format %.3f $share] % of the unit against the limit of $limit %"
 }
 
 # EXTENSIONS

@@ -2,8 +2,9 @@
 
 # The writer plans the top-plate routing of a capacitor array as the layout
 # does, from the same geometry and fitted weights, to refuse the same
-# unbalanced patterns with the same words. It keeps its own copy of both,
-# and tests/cap_array.test holds the copies equal.
+# unbalanced plans with the same words. It keeps its own copy of the
+# geometry, the weights, the card's unit and the limits, and
+# tests/cap_array.test holds the copies equal.
 namespace eval balance {
     # Geometry of a unit and its routing channel, in um
     variable plate {x 1.86 y 0.4}        ;# bottom plate beyond w and l
@@ -30,7 +31,11 @@ namespace eval balance {
            outer -0.0015 bridge 0.3274 spine_left 0.0318 spine_right 0.1066 spine_open -0.0346
            edge_column -0.0952 edge_row -0.0017}
     }
-    variable tolerance 0.01              ;# fF per unit
+    # The card's unit at the typical corner, in fF per um2 of w and l, each
+    # grown by the perimeter term in um, and the largest routing difference
+    # per unit of a balanced plan, in % of that unit, with dummies and without
+    variable unit {area 2.0 grow 0.15}
+    variable limit {1 0.05 0 0.25}
 }
 
 # Positions on the 5 nm grid, written to the nanometre
@@ -432,14 +437,19 @@ proc balance::better {first second} {
     return $first
 }
 
-# Refuses a plan that is still unbalanced, with each group's wiring per unit
+# Refuses a plan whose groups stay further apart than the limit, with each
+# group's wiring per unit
 proc balance::judge {cell pattern w l dummies plan} {
-    variable tolerance
+    variable unit
+    variable limit
     set residual [dict get $plan residual]
     if {![string is double -strict $residual]} {
         error "$cell: routing plan residual must be a number, got '$residual'"
     }
-    if {$residual < $tolerance} {
+    set capacitance [expr {[dict get $unit area] * ($w + [dict get $unit grow]) * ($l + [dict get $unit grow])}]
+    set share [expr {100.0 * $residual / $capacitance}]
+    set allowed [dict get $limit $dummies]
+    if {$share < $allowed} {
         return
     }
     set wiring {}
@@ -447,7 +457,7 @@ proc balance::judge {cell pattern w l dummies plan} {
         lappend wiring [format "%s %.2f fF" $group $length]
     }
     error "$cell: pattern '[join $pattern]' cannot be balanced at w $w l $l with dummies $dummies,\
-           routing per unit [join $wiring { against }]"
+           routing per unit [join $wiring { against }], [format %.3f $share] % of the unit against the limit of $allowed %"
 }
 
 proc balance::check {cell pattern groups w l dummies} {

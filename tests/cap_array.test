@@ -347,10 +347,10 @@ test outer-channels {balance wires leave the ring of dummies only when the inner
 
 test refuse-unbalanced {a plan whose balance runs out of track is refused, naming the pattern and its routing} {
     refused {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name refused_balance}
-} {1 {cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF} 0}
+} {1 {cap_array: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF, 0.178 % of the unit against the limit of 0.05 %} 0}
 
 test refuse-unbalanced-bare {the same holds without dummies} {
-    lrange [refused {rows 4 columns 4 w 20 l 20 pattern {BBAB BBBB BBBB BABB} dummies 0 name refused_balance}] 0 0
+    lrange [refused {rows 4 columns 4 w 11 l 11 pattern {BBBA BBBB BBBB BBBA} dummies 0 name refused_balance}] 0 0
 } 1
 
 test unbalanced-plan {the refused plan is still routed, so the weights fit can draw it} {
@@ -379,21 +379,33 @@ test accept-common-centroid {the generator accepts the common-centroid patterns 
     set refusals
 } {}
 
-proc balance_decision {residual} {
-    set checked [dict create pattern {AB BA} w 20 l 20 dummies 1 \
-                     plan [dict create residual $residual lengths {A 1.00 B 1.01}]]
+proc balance_decision {residual {w 20} {l 20} {dummies 1}} {
+    set checked [dict create pattern {AB BA} w $w l $l dummies $dummies \
+                     plan [dict create residual $residual lengths {A 1.00 B 1.41}]]
     list [catch {pastrel::cap_array_balanced $checked} message] $message
 }
 
-test balance-tolerance {a residual just under 0.01 fF per unit passes and one at it is refused} {
-    list [balance_decision 0.0099] [balance_decision 0.01] [lindex [balance_decision 0.0101] 0]
-} {{0 {}} {1 {cap_array: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.01 fF}} 1}
+# The card's unit at 20 x 20 um is 812.045 fF, so the limits come to
+# 0.406 fF with dummies and 2.030 fF without; at 4.5 x 30 um it is
+# 280.395 fF and the limit with dummies 0.140 fF.
+test balance-limit {a residual just under the limit's share of the unit passes and one just over it is refused, with dummies and without} {
+    list [balance_decision 0.4056] [balance_decision 0.4064] \
+        [lindex [balance_decision 2.0280 20 20 0] 0] [lindex [balance_decision 2.0322 20 20 0] 0] \
+        [lindex [balance_decision 0.1400 4.5 30] 0] [lindex [balance_decision 0.1404 4.5 30] 0]
+} {{0 {}} {1 {cap_array: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.41 fF, 0.050 % of the unit against the limit of 0.05 %}} 0 1 0 1}
 
-test balance-garbled {a checked array without a plan or residual fails} {
+test balance-unit {the card's unit is 2 fF per um2 of w and l each grown by 0.15 um} {
+    list [format %.3f [pastrel::cap_array_unit 20 20]] [format %.3f [pastrel::cap_array_unit 4.5 30]] \
+        [format %.3f [pastrel::cap_array_unit 30 4.5]]
+} {812.045 280.395 280.395}
+
+test balance-garbled {a checked array without a plan, a residual, a size or a known dummies value fails} {
     list [catch {pastrel::cap_array_balanced {pattern {AB BA} w 20 l 20 dummies 1}}] \
          [catch {pastrel::cap_array_balanced {plan {lengths {A 1 B 1}}}}] \
-         [catch {pastrel::cap_array_balanced {plan {residual wide lengths {A 1 B 1}}}}]
-} {1 1 1}
+         [catch {pastrel::cap_array_balanced {plan {residual wide lengths {A 1 B 1}}}}] \
+         [catch {pastrel::cap_array_balanced {pattern {AB BA} w wide l 20 dummies 1 plan {residual 0.1 lengths {A 1 B 1}}}}] \
+         [catch {pastrel::cap_array_balanced {pattern {AB BA} w 20 l 20 dummies 2 plan {residual 0.1 lengths {A 1 B 1}}}}]
+} {1 1 1 1 1}
 
 test route-ring {the routing plan does not depend on the ring} {
     lmap pattern {{ABAB BABA} {AB BB} {BBBB BABB BBBB BBBB}} {
@@ -608,7 +620,7 @@ test refusal-names-default {without a name key a refusal names the default cell 
 
 test refusal-names-unbalanced {the balance refusal names its cell} {
     list [catch {pastrel::cap_array {rows 4 columns 4 w 20 l 20 pattern {BBBA BBBB BBBB ABBB} name cap_unbalanced}} message] $message
-} {1 {cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}}
+} {1 {cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF, 0.178 % of the unit against the limit of 0.05 %}}
 
 test refuse-existing {a name already drawn in this session is refused} {
     list [catch {pastrel::cap_array {rows 2 columns 2 w 20 l 20 pattern {AB BA} name cap_test_2x2}} message] \
@@ -655,12 +667,13 @@ namespace eval writer {
     source [file join $::root schematic balance.tcl]
 }
 
-test writer-weights {the writer's weights, tolerance, top-plate inset and bridge are the generator's} {
+test writer-weights {the writer's weights, card unit, balance limits, top-plate inset and bridge are the generator's} {
     list [expr {$writer::balance::weights eq $pastrel::cap_weights}] \
-        [expr {$writer::balance::tolerance == $pastrel::cap_balance_tolerance}] \
+        [expr {$writer::balance::unit eq $pastrel::cap_unit}] \
+        [expr {$writer::balance::limit eq $pastrel::cap_balance_limit}] \
         [expr {[dict get $writer::balance::top inset] == $pastrel::cap_top_inset}] \
         [expr {$writer::balance::bridge == $pastrel::cap_bridge}]
-} {1 1 1 1}
+} {1 1 1 1 1}
 
 test writer-accepts-common-centroid {the writer accepts the same common-centroid patterns} {
     set refusals {}

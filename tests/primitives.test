@@ -248,9 +248,9 @@ foreach {list_name message} {
 
 foreach {list_name cell message} {
     cells_bad_cap_unbalanced case_cap_unbalanced
-        {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}
+        {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF, 0.178 % of the unit against the limit of 0.05 %}
     cells_bad_cap_unbalanced_bare case_cap_unbalanced_bare
-        {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 3.54 fF against B 2.02 fF}
+        {pattern 'BBBA BBBB BBBB BBBA' cannot be balanced at w 11 l 11 with dummies 0, routing per unit A 2.17 fF against B 0.97 fF, 0.484 % of the unit against the limit of 0.25 %}
 } {
     test $list_name "the writer refuses a pattern that the layout cannot balance, naming the cell, and writes no netlist" \
         -body [list apply {{list_name cell} {
@@ -282,16 +282,24 @@ test balance-better {the second way round is kept only where it is better by mor
         [dict get [writer::balance::better {residual 0.03} {residual 0.026}] residual]
 } {0.02 0.02 0.03}
 
-test balance-tolerance {a residual just under 0.01 fF per unit passes and one at it is refused} {
-    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.0099 per_unit {A 1.0 B 1.0}}}] \
-        [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.01 per_unit {A 1.0 B 1.01}}} message] \
-        $message
-} {0 1 {cell: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.01 fF}}
+# The card's unit at 20 x 20 um is 812.045 fF: the limits come to 0.406 fF
+# with dummies and 2.030 fF without.
+test balance-limit {a residual just under the limit's share of the unit passes and one just over it is refused, with dummies and without} {
+    list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.4056 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual 0.4064 per_unit {A 1.0 B 1.41}}} message] \
+        $message \
+        [catch {writer::balance::judge cell {AB BA} 20 20 0 {residual 2.0280 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 20 20 0 {residual 2.0322 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 4.5 30 1 {residual 0.1400 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 30 4.5 1 {residual 0.1404 per_unit {A 1.0 B 1.0}}}]
+} {0 1 {cell: pattern 'AB BA' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 1.00 fF against B 1.41 fF, 0.050 % of the unit against the limit of 0.05 %} 0 1 0 1}
 
 test balance-garbled {a plan without a number for its residual fails} {
     list [catch {writer::balance::judge cell {AB BA} 20 20 1 {residual many per_unit {A 1.0 B 1.0}}} message] $message \
-        [catch {writer::balance::judge cell {AB BA} 20 20 1 {per_unit {A 1.0 B 1.0}}}]
-} {1 {cell: routing plan residual must be a number, got 'many'} 1}
+        [catch {writer::balance::judge cell {AB BA} 20 20 1 {per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} wide 20 1 {residual 0.1 per_unit {A 1.0 B 1.0}}}] \
+        [catch {writer::balance::judge cell {AB BA} 20 20 2 {residual 0.1 per_unit {A 1.0 B 1.0}}}]
+} {1 {cell: routing plan residual must be a number, got 'many'} 1 1 1}
 
 test balance-empty {a pattern without rows cannot be planned} {
     catch {writer::balance::check cell {} {A B} 20 20 1}
@@ -361,8 +369,8 @@ foreach {cell message} {
     past_missing_w {parameter w is required}
     past_missing_l {parameter l is required}
     past_missing_pattern {parameter pattern is required}
-    past_balance {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF}
-    past_balance_bare {pattern 'BBAB BBBB BBBB BABB' cannot be balanced at w 30 l 30 with dummies 0, routing per unit A 3.54 fF against B 2.02 fF}
+    past_balance {pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF, 0.178 % of the unit against the limit of 0.05 %}
+    past_balance_bare {pattern 'BBBA BBBB BBBB BBBA' cannot be balanced at w 11 l 11 with dummies 0, routing per unit A 2.17 fF against B 0.97 fF, 0.484 % of the unit against the limit of 0.25 %}
 } {
     test cap-$cell "the writer refuses $cell, naming the cell and the value" \
         [list cap_limit $cell] [list 1 "primitives: $cell: $message"]

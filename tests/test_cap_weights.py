@@ -37,6 +37,7 @@ weights: lengths B 30.700 A 30.701
 weights: in_use finger 0.12 near_own -0.06 outer -0.013
 weights: term finger B 120.5 A 99.25
 weights: term near_own B 40.0 A 35.5
+weights: decision accepted
 weights: term outer B 0.0 A 12.0
 weights: built r1_00
 """
@@ -169,6 +170,11 @@ def test_build_log():
     assert build.in_use == {"finger": 0.12, "near_own": -0.06, "outer": -0.013}
     assert build.terms["outer"] == {"B": 0.0, "A": 12.0}
     assert build.lengths["A"] == pytest.approx(30.701)
+    assert build.accepted is True
+
+
+def test_build_log_refused():
+    assert weights.read_build_log(BUILD_LOG.replace("decision accepted", "decision refused"), ARRAY).accepted is False
 
 
 @pytest.mark.parametrize("old, new", (("weights: term outer B 0.0 A 12.0\n", ""), ("A 35.5", "A 35.5x"),
@@ -177,7 +183,10 @@ def test_build_log():
                                       ("weights: built", "weights: term outer B 1 A 1\nweights: built"),
                                       ("weights: built", "weights: routing A 1 B 1\nweights: built"),
                                       ("weights: term finger B 120.5 A 99.25\n", ""),
-                                      ("in_use finger 0.12 near_own", "in_use near_own")))
+                                      ("in_use finger 0.12 near_own", "in_use near_own"),
+                                      ("weights: decision accepted\n", ""), ("decision accepted", "decision maybe"),
+                                      ("decision accepted", "decision accepted refused"),
+                                      ("weights: built", "weights: decision refused\nweights: built")))
 def test_garbled_build_log_fails(old, new):
     assert old in BUILD_LOG
     with pytest.raises(weights.WeightsError):
@@ -219,17 +228,6 @@ def test_draw_is_fixed():
     first = weights.draw(1, 3, 20, 1)
     assert first == weights.draw(1, 3, 20, 1)
     assert first[0].pattern == ("ABAB", "BBBA")
-
-
-@pytest.mark.parametrize("gap, expected", ((0.0099, True), (0.0101, False)))
-def test_balanced_just_either_side_of_the_bound(gap, expected):
-    assert weights.balanced({"A": 40.0, "B": 40.0 + gap}, ["A", "B"]) is expected
-    assert weights.balanced({"A": 40.0 + gap, "B": 40.0}, ["A", "B"]) is expected
-
-
-def test_balanced_without_a_group_fails():
-    with pytest.raises(KeyError):
-        weights.balanced({"A": 40.0}, ["A", "B"])
 
 
 # BOUND SEARCH

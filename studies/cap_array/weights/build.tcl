@@ -19,6 +19,16 @@ if {[catch {
     puts "weights: sides $sides"
     puts "weights: counts [dict get $plan counts]"
     puts "weights: lengths [dict get $plan lengths]"
+
+    # The generator's own decision on the plan, which the validation counts
+    if {[catch {pastrel::cap_array_balanced $checked} refusal]} {
+        if {![string match "*cannot be balanced*" $refusal]} {
+            error $refusal
+        }
+        puts "weights: decision refused"
+    } else {
+        puts "weights: decision accepted"
+    }
     set in_use [dict get $pastrel::cap_weights $dummies]
     puts "weights: in_use [join $in_use]"
 

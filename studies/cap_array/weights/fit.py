@@ -29,10 +29,6 @@ LIBRARY = ROOT / "cells" / "cap_array.txt"
 WORK = ROOT / "build" / "cap_weights"
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 
-# A balanced plan comes within a few aF per unit, the snap of its
-# extensions; the generator's tolerance is 0.01 fF per unit.
-BALANCED_FF = 0.01
-
 SUFFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
 
@@ -70,6 +66,7 @@ class Build:
     lengths: dict
     in_use: dict
     terms: dict
+    accepted: bool
 
 
 @dataclass
@@ -269,10 +266,12 @@ def read_build_log(text, array):
             terms[rest[0]] = read_numbers(rest[1:], line)
         elif kind in ("sides", "counts", "lengths", "in_use", "built") and kind not in found:
             found[kind] = (rest, line)
+        elif kind == "decision" and rest in (["accepted"], ["refused"]) and kind not in found:
+            found[kind] = (rest, line)
         else:
             raise WeightsError(f"unexpected build log line for {array.name}: {line!r}")
 
-    missing = {"sides", "counts", "lengths", "in_use", "built"} - found.keys()
+    missing = {"sides", "counts", "lengths", "in_use", "decision", "built"} - found.keys()
     if missing:
         raise WeightsError(f"build log of {array.name} lacks {sorted(missing)}")
     if found["built"][0] != [array.name]:
@@ -290,7 +289,7 @@ def read_build_log(text, array):
     for name, values in [("lengths", lengths), *terms.items()]:
         if set(values) != set(sides):
             raise WeightsError(f"build log of {array.name}: {name} covers {sorted(values)}, not {sorted(sides)}")
-    return Build(sides, counts, lengths, in_use, terms)
+    return Build(sides, counts, lengths, in_use, terms, found["decision"][0] == ["accepted"])
 
 
 def load_netlist(path, array):
@@ -507,37 +506,31 @@ def train(workers):
     print("\n".join(summaries))
 
 
-def balanced(lengths, groups):
-    """Whether the generator brought both groups to the same routing capacitance per unit"""
-    first, second = (lengths[group] for group in groups)
-    return abs(second - first) < BALANCED_FF
-
-
 def validate(workers):
     drawn = {(seed, w, dummies): draw(seed, count, w, dummies) for seed, count, w, dummies in VALIDATION}
     arrays = [array for group in drawn.values() for array in group]
     results = dict(zip(arrays, measure_all(arrays, WORK / "validation", workers)))
-    print(f"validation on {len(arrays)} fresh arrays as the generator routes them, "
+    print(f"validation on {len(arrays)} fresh arrays as the generator routes them, drawn past its refusals, "
           f"error of B per unit against A:")
     for (seed, w, dummies), group in drawn.items():
-        even = []
-        unbalanced = []
+        accepted = []
+        refused = []
         for array in group:
             build, totals = results[array]
             error = ratio_error(array, totals)
             first, second = (build.lengths[side] for side in array.groups)
-            if balanced(build.lengths, array.groups):
-                even.append((array.name, error))
+            if build.accepted:
+                accepted.append((array.name, error))
             else:
-                unbalanced.append(f"    {error:+.3f} %  {array.name} {{{' '.join(array.pattern)}}}  "
-                                  f"routing per unit {array.groups[0]} {first:.3f} {array.groups[1]} {second:.3f} fF")
-        line = f"r{seed} w {w} dummies {dummies}: {len(even)} balanced"
-        if even:
-            name, value = worst(even)
-            median = statistics.median(abs(error) for _, error in even)
+                refused.append(f"    {error:+.3f} %  {array.name} {{{' '.join(array.pattern)}}}  "
+                               f"routing per unit {array.groups[0]} {first:.3f} {array.groups[1]} {second:.3f} fF")
+        line = f"r{seed} w {w} dummies {dummies}: {len(accepted)} accepted"
+        if accepted:
+            name, value = worst(accepted)
+            median = statistics.median(abs(error) for _, error in accepted)
             line += f", worst {value:+.3f} % ({name}), median {median:.3f} %"
-        print(f"{line}; {len(unbalanced)} unbalanced")
-        for entry in unbalanced:
+        print(f"{line}; {len(refused)} refused by the generator")
+        for entry in refused:
             print(entry)
 
 
