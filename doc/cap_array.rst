@@ -61,10 +61,12 @@ it a bare finger comes to 0.100 fF/µm into BOT with dummies and
 0.013 fF/µm without, a µm of finger over a bridge adds 0.20 and 0.33 fF,
 and a µm of finger beside a dummy's top plate adds 0.032 fF, so much of the
 wiring's capacitance into BOT lies at the bridges and the dummies. The run
-of ``make cap-weights`` at commit 47232c9 routes with the committed block.
-Its next round moves no term by more than 0.0035 fF/µm apart from the spine
-beside a channel (0.014 fF/µm with dummies, 0.009 without), and it gives
-the validation below.
+of ``make cap-weights`` on the working tree that became commit e3392c1 routes
+with the committed block. Its next round moves no term by more than
+0.0035 fF/µm apart from the spine beside a channel (0.014 fF/µm with
+dummies, 0.009 without), and it gives the validation below. The validation
+draws every array past the generator's refusal and counts the generator's
+own decision on it.
 
 .. list-table:: Validation of the weights on fresh arrays, error of B per unit against A at the card's typical value, from the same run of ``make cap-weights``
    :header-rows: 1
@@ -72,8 +74,8 @@ the validation below.
    * - w = l (µm)
      - dummies
      - arrays
-     - balanced
-     - worst balanced (%)
+     - accepted
+     - worst accepted (%)
      - median (%)
    * - 4.5
      - 1
@@ -102,27 +104,28 @@ the validation below.
    * - 11
      - 0
      - 15
-     - 10
+     - 15
      - −0.093
-     - 0.014
+     - 0.028
    * - 20
      - 0
      - 20
-     - 15
-     - −0.020
-     - 0.003
+     - 20
+     - −0.052
+     - 0.004
    * - 27
      - 0
      - 10
-     - 6
-     - +0.006
-     - 0.002
+     - 10
+     - −0.060
+     - 0.004
 
-The arrays that stayed unbalanced, all without dummies and all refused by
-the generator, came to within ±0.08 %. The generator refuses a plan that it
-cannot balance (see Smallest unit and unbalanced plans). The cell records
-each group's weighted wiring capacitance into BOT per unit, in fF, in its
-``routing`` property.
+The generator accepts all 120 arrays. Without dummies some of them keep a
+difference between the groups that the balance cannot take out, within the
+limit given under Smallest unit and unbalanced plans, and these give the
+worst figures at 20 and 27 µm without dummies. The generator refuses a plan
+whose groups stay further apart than that limit. The cell records each group's weighted
+wiring capacitance into BOT per unit, in fF, in its ``routing`` property.
 
 With ``dummies 1`` a ring of dummy units surrounds the core. Each dummy's
 top plate is tied to its own bottom-plate strip in metal4, so LVS drops it.
@@ -189,65 +192,153 @@ unit count, and the dummies as one device with both plates on BOT, from the
 same cells/cap_array.txt and with no code shared with the generator. It
 leaves VSS out of the subcircuit of an array with ``ring 0``. It refuses the
 same rows, columns, sizes (the smallest unit included), patterns, dummies,
-ring values and cell names as the generator, and the patterns that cannot
-be balanced. For the balance it plans the routing as the generator does,
-from its own copy of the geometry and the weights (schematic/balance.tcl),
-which tests/cap_array.test holds equal to the generator's.
-tests/cap_array.test runs both on each line of
+ring values and cell names as the generator, and the plans that the balance
+leaves too far apart. For the balance it plans the routing as the generator
+does, from its own copy of the geometry, the weights, the card's unit and
+the limits (schematic/balance.tcl), which tests/cap_array.test holds equal
+to the generator's. tests/cap_array.test runs both on each line of
 tests/cases/cells_cap_limits.txt, which holds every limit, the value just
-past it and two unbalanced patterns, and requires the same words after each
-one's own prefix. A scratch comparison of the balance alone on 3,612
-random arrays of 2x2 to 4x4, with and without dummies and from the smallest
-unit to 30 µm, on the working tree that became commit 47232c9, found
-the writer and the generator refusing the same 623 arrays in the same
-words. The script was not kept.
+past it, five common-centroid patterns that must be accepted and two
+unbalanced patterns, and requires the same words after each one's own
+prefix. A scratch comparison of the balance alone on the 1870 patterns of
+the search below, on the working tree that became commit e3392c1, found the
+writer and the generator refusing the same arrays in the same words at
+4.5 µm (41), 20 µm (18) and 30 µm (6) with dummies and at 11 µm (130),
+20 µm (1) and 30 µm (none) without. The script was not kept.
 
 Smallest unit and unbalanced plans
 ----------------------------------
 
-The balance can only add wire to the group with less wiring per unit. Where
-the small group's units lie far apart, its spine and fingers carry more
-wiring per unit than the free tracks can add to the other group, and the
-plan stays unbalanced. Two examples at 30 µm, measured as below with
-``--size 30 --unchecked`` and the pattern, on the working tree that became
-commit 47232c9:
+The balance can only add wire to the group with less wiring per unit, and
+where the free tracks run out it leaves the groups apart. Where the small
+group's units lie far apart, its spine and fingers carry more wiring per
+unit than the free tracks can add to the other group. Without dummies the
+outer channels hold the only free tracks, and a bare finger there adds only
+0.013 fF/µm into BOT, so even a common-centroid pattern can end a fraction
+of a fF per unit apart: ``ABAB BABA ABAB BABA`` at 11 µm stays 0.250 fF per
+unit apart.
 
-- two units in opposite corners of a 4x4 with dummies (``BBBA BBBB BBBB
-  ABBB``) stay 2.14 fF per unit apart and come to −0.134 %,
-- two units at opposite ends of a 4x4 without dummies (``BBAB BBBB BBBB
-  BABB``) stay 1.52 fF per unit apart and come to −0.079 %.
-
-Both hold the row at 30 µm, but the shortfall in fF per unit falls only in
-proportion to the unit's side while the unit's capacitance falls with its
-area, so the same plans at small units miss it. The generator therefore
-refuses every plan whose groups still differ by 0.01 fF per unit or more,
-and names the wiring of both:
+The ratio error that such a difference makes is about the difference over
+the unit's own capacitance, which the generator takes from the card at the
+typical corner, 2 fF/µm²·(w + 0.15 µm)·(l + 0.15 µm). The difference in fF
+falls only in proportion to the unit's side, while the unit falls with its
+area, so the same plan comes nearer the row at a smaller unit. The generator
+and the schematic writer therefore hold each plan's difference against its
+unit. They refuse a plan whose groups differ by 0.05 % of the unit or more
+with dummies, or by 0.25 % or more without, and name the wiring of both:
 
 .. code-block:: text
 
-   cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF
+   cap_array: cell cap_unbalanced: pattern 'BBBA BBBB BBBB ABBB' cannot be balanced at w 20 l 20 with dummies 1, routing per unit A 8.70 fF against B 7.25 fF, 0.178 % of the unit against the limit of 0.05 %
 
-Of the 1870 patterns of the search below, most of them sparse, it refuses
-47 with dummies at 4.5 µm and 829 without dummies at 11 µm. Without
-dummies the outer channels hold the only free tracks, so a sparse small
-group seldom balances there. The weights fit draws such arrays past the
-refusal, and its validation counts them as unbalanced.
+A plan's error into BOT is the difference's share of the unit plus the
+error of the fitted weights, which is largest at the smallest unit allowed
+(below). Each limit leaves room for that error:
 
-A balanced plan still carries the error of the fitted weights, which shrinks
-more slowly than the unit's capacitance, so small units come nearest the
-row. The generator refuses a w or l under 4.5 µm with dummies and under
-11 µm without. studies/cap_array/weights/bound.py builds and extracts each
-pattern at w = l as the weights fit does and gives the error of the
-capacitance into BOT of B per unit against A at the card's typical value.
-Its search holds every pattern of the arrays of up to nine units (one of
-each pair that swaps the letters) and every pattern of the 3x4, 4x3 and 4x4
-arrays with up to three units in the small group, 1870 in all, which is
-where the single and sparse groups lie. Larger small groups of the big
-arrays are left out. The search is not held out from the fit: the fit's 60
-random arrays at 4.5 µm hold some of its patterns, among them the hardest
-one below.
+- With dummies the hardest pattern at 4.5 µm comes to +0.337 % at tt and
+  +0.389 % at ff. A difference at the limit adds about 0.06 % at ff, so an
+  accepted plan stays within about 0.45 %.
+- Without dummies the weights' error at 11 µm is −0.097 % on the hardest
+  pattern that balances. With a difference at the limit an accepted plan
+  stays within about (0.097 + 0.25) × 1.15 = 0.40 % at ff.
 
-.. list-table:: Hardest balanced pattern at each bound and below it, error into BOT at the card's typical value, from ``python3 studies/cap_array/weights/bound.py`` on the working tree that became commit 47232c9
+The limit with dummies is set at the 4.5 µm unit and holds at every size.
+Larger arrays with dummies are therefore refused some plans that would hold
+the row (the last two rows below).
+
+.. list-table:: Examples of the rule, from ``python3 studies/cap_array/weights/bound.py --size S --dummies D`` with the patterns (``--unchecked`` in the runs that hold a refused pattern) on the working tree that became commit e3392c1; error into BOT of B per unit against A at the card's typical value
+   :header-rows: 1
+
+   * - pattern
+     - w = l (µm)
+     - dummies
+     - apart (fF per unit)
+     - of the unit (%)
+     - decision
+     - error (%)
+   * - ABAB BABA ABAB BABA
+     - 11
+     - 0
+     - 0.250
+     - 0.101
+     - accepted
+     - +0.087
+   * - ABBA BAAB BAAB ABBA
+     - 11
+     - 0
+     - 0.250
+     - 0.101
+     - accepted
+     - −0.087
+   * - AB BA AB BA
+     - 11
+     - 0
+     - 0.512
+     - 0.206
+     - accepted
+     - +0.178
+   * - BBBA BBBB BBBB BBBA
+     - 11
+     - 0
+     - 1.204
+     - 0.484
+     - refused
+     - −0.525
+   * - ABAB BABA ABAB BABA
+     - 30
+     - 0
+     - 0.553
+     - 0.030
+     - accepted
+     - +0.032
+   * - BBAB BBBB BBBB BABB
+     - 30
+     - 0
+     - 1.520
+     - 0.084
+     - accepted
+     - −0.079
+   * - AAA BAB AAA
+     - 20
+     - 1
+     - 0.328
+     - 0.040
+     - accepted
+     - −0.064
+   * - BBBA BBBB BBBB ABBB
+     - 20
+     - 1
+     - 1.446
+     - 0.178
+     - refused
+     - −0.200
+   * - BBBA BBBB BBBB ABBB
+     - 30
+     - 1
+     - 2.137
+     - 0.118
+     - refused
+     - −0.134
+
+Refusals come from sparse small groups, whose spines and fingers the free
+tracks cannot match, and not from even patterns: the refused pattern without
+dummies above puts its two units of A at the ends of the last column. Of the
+1870 patterns of the search below, bound.py's decision step finds the
+generator refusing 41 with dummies at 4.5 µm and 130 without dummies at
+11 µm. The weights fit draws such arrays past the refusal.
+
+The generator refuses a w or l under 4.5 µm with dummies and under 11 µm
+without. studies/cap_array/weights/bound.py builds and extracts each pattern
+at w = l as the weights fit does and gives the error of the capacitance
+into BOT of B per unit against A at the card's typical value. Its search
+holds every pattern of the arrays of up to nine units (one of each pair that
+swaps the letters) and every pattern of the 3x4, 4x3 and 4x4 arrays with up
+to three units in the small group, 1870 in all, which is where the single
+and sparse groups lie. Larger small groups of the big arrays are left out.
+The search is not held out from the fit: the fit's 60 random arrays at
+4.5 µm hold some of its patterns, among them the hardest one below.
+
+.. list-table:: Hardest accepted pattern at each bound and below it, error into BOT at the card's typical value, from ``python3 studies/cap_array/weights/bound.py`` on the working tree that became commit e3392c1
    :header-rows: 1
 
    * - options
@@ -259,38 +350,44 @@ one below.
      - BB BB AA BB
      - +0.407
    * - ``--size 4.5 --dummies 1``
-     - 1823
+     - 1829
      - BB BB AA BB
      - +0.337
-   * - ``--size 10 --dummies 0 --unchecked --pattern 'AB BB BB'``
-     - 1
-     - AB BB BB
-     - −0.120
+   * - ``--size 10 --dummies 0 --unchecked --pattern 'BBAB BBBB BBAB' --pattern 'AB BB BB'``
+     - 2
+     - BBAB BBBB BBAB
+     - −0.307
    * - ``--size 11 --dummies 0``
-     - 1041
-     - AB BB BB
-     - −0.097
+     - 1740
+     - BBAB BBBB BBAB
+     - −0.274
 
 The hardest pattern with dummies is a 4x2 whose small group is the two units
 of its third row, and the next ones put one or two units of the small group
-in the last column. The fit leaves its largest errors on such arrays at
-4.5 µm; we did not find the term that would take them out. Without dummies
-the weights hold every balanced pattern of the search within ±0.1 %.
-bound.py adds the extracted capacitors into BOT to the card's unit, and the
-ratio bench simulates the extracted netlist in ngspice; for the two hardest
-patterns the two agree at tt, +0.337 % against +0.3367 % (cap_1to3_4x2_min) and
-−0.097 % against −0.0971 % (cap_1to5_3x2_min, results below). The fast
-corner's smaller unit raises these figures by about 15 % (the limiting
-cells in the sign-off run below). The bounds were set when the weights were
-fitted on each group's whole-port capacitance, and they are kept: at 4 µm
-the hardest pattern would come to about +0.47 % at ff by that rise, too
-near the row to drop the bound with dummies, and a smaller bound without dummies would be a new size that
-no cell of the library needs. bound.py cannot measure an array without its
-ring, because it counts VSS among the ports. The limiting cells stand in the
-cell list and are signed off with the others: cap_1to3_4x2_min and
-cap_1to5_3x2_min (the hardest patterns at 4.5 µm with dummies and at 11 µm
-without), cap_1to2_2x3_min (``ABB BAB`` at 4.5 µm) and cap_1to7_4x4_min
-with cap_1to7_4x4_min_ringless (``BAAA AAAA AAAA BAAA`` at 11 µm, with and
+in the last column. Its plan balances, and the fit leaves its largest errors
+on such arrays at 4.5 µm; we did not find the term that would take them out.
+Without dummies the hardest accepted pattern, ``BBAB BBBB BBAB``, is a plan
+left 0.618 fF per unit apart, 0.249 % of the unit and just inside the limit.
+Of the patterns that balance without dummies, ``AB BB BB`` is the hardest,
+at −0.097 % at 11 µm and −0.120 % at 10 µm. bound.py adds the extracted
+capacitors into BOT to the card's unit, and the ratio bench simulates the
+extracted netlist in ngspice. For cap_1to3_4x2_min and cap_1to5_3x2_min (the
+patterns ``BB BB AA BB`` and ``AB BB BB``) the two agree at tt, +0.337 %
+against +0.3367 % and −0.097 % against −0.0971 % (results below). The fast
+corner's smaller unit raises these figures by about 15 % (the limiting cells
+in the sign-off run below), so ``BBAB BBBB BBAB`` at 11 µm would come to
+about −0.32 % at ff. It is not a cell of the list and has not been signed
+off. The bounds were set when the weights were fitted on each group's
+whole-port capacitance, and they are kept: at 4 µm the hardest pattern
+would come to about +0.47 % at ff by that rise, too near the row to drop
+the bound with dummies, and a smaller bound without dummies would be a new
+size that no cell of the library needs. bound.py cannot measure an array
+without its ring, because it counts VSS among the ports. The limiting cells
+stand in the cell list and are signed off with the others:
+cap_1to3_4x2_min (the hardest pattern at 4.5 µm with dummies),
+cap_1to5_3x2_min (the hardest pattern that balances at 11 µm without
+dummies), cap_1to2_2x3_min (``ABB BAB`` at 4.5 µm) and cap_1to7_4x4_min with
+cap_1to7_4x4_min_ringless (``BAAA AAAA AAAA BAAA`` at 11 µm, with and
 without the ring), which were the hardest patterns of the earlier fit.
 
 Array without its ring

@@ -521,6 +521,13 @@ limit of the specification was eased for any fix.
      - Ports and Duty-cycled use ask for EN from a logic gate.
      - None; documents only.
      - No.
+   * - 32
+     - Balance refused common-centroid plans holding the row (+0.087 % at
+       11 µm): fixed 0.01 fF limit.
+     - low
+     - Residual held to 0.05 % of the unit with dummies, 0.25 % without.
+     - accept-common-centroid; bound.py, commit e3392c1: worst −0.274 %.
+     - Yes.
    * - C1
      - The locked limits gained the row trim_skew, which holds the trim
        figure at sf and fs without mismatch, while trim holds it at tt, ss
