@@ -106,9 +106,9 @@ The margin is the worst figure's distance to its limit.
      - 0.251 %
    * - capacitor array ratio
      - ±0.5 %
-     - +0.461 %
-     - cap_1to7_4x4_min, ff
-     - 0.039 %
+     - +0.389 %
+     - cap_1to3_4x2_min, ff
+     - 0.111 %
    * - mirror ratio at 100 nA
      - ±1 %
      - +0.213 %
@@ -185,11 +185,16 @@ The margin is the worst figure's distance to its limit.
      - ss, 0 °C, 1.6 V
      - 47.7 µs
 
-The rows with the smallest margins are the capacitor ratio of the smallest
-units (cap_1to7_4x4_min, 8 % of its limit left), the slope of the small-unit
-PNP array at N = 2 (11 %), the layout area (12 %) and the project's
-sized-current row (19 %). The first two are library cells at the edge of
-their parameters, which the front end does not use. Its hold capacitors are
+The capacitor array row is from signoff run signoff/cap_array.toml on the
+working tree of 47232c9, which balances the capacitance into BOT that the
+row names.
+
+The rows with the smallest margins are the slope of the small-unit PNP
+array at N = 2 (11 % of its limit left), the layout area (12 %), the
+project's sized-current row (19 %) and the capacitor ratio of the smallest
+units (cap_1to3_4x2_min, 22 %). The slope and the capacitor ratio are
+library cells at the edge of their parameters, which the front end does not
+use. Its hold capacitors are
 within ±0.005 % and its 1:8 array at +1.20 % (doc/cap_array.rst,
 doc/pnp_array.rst).
 

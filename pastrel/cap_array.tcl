@@ -36,8 +36,8 @@ namespace eval pastrel {
     variable cap_ring_width 0.6
     variable cap_pin_offset 1.0      ;# VSS pin from the ring's corner
 
-    # Unit sides the kit draws, and the smallest side at which the hardest
-    # balanced pattern holds the ratio row, with dummies and without
+    # Unit sides the kit draws, and the smallest sides allowed, with dummies
+    # and without
     variable cap_limits {2 30}
     variable cap_smallest {1 4.5 0 11}
 
