@@ -179,8 +179,11 @@ cap_array 129 s, mirror 237 s and tsense 973 s, and in the second 59, 85,
 128, 224 and 813 s; pnp_array, res_array, mirror and tsense did not change
 from 5f40b14, and took 3 to 54 % longer in the three runs than there. No
 other job of ours ran on cores 0 and 1 during any of them. The 2-core CI
-therefore stands at the 30 minutes with no margin, and was over them in the
-slowest of the three runs.
+stood at the 30 minutes with no margin on that machine, and was over them in
+the slowest of the three runs. The next 2-core run, at 93c29be on a new
+machine of the same kind, took 19 min 20 s: pnp_array 35 s, res_array 45 s,
+cap_array 59 s, mirror 135 s and tsense 577 s. The configurations and
+benches did not change from 15e0247, so the difference is the machine's.
 
 | run | commit | wall time |
 |---|---|---|
@@ -197,7 +200,7 @@ slowest of the three runs.
 | the runner's own run inside it (from the time in its run folder's name to its record's) | bd3337b | 6 min 27 s |
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
 | `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
-| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 15e0247 | 29 min 56 s |
+| `.ci/run` on a clean clone with an empty HOME, on 2 cores | 93c29be | 19 min 20 s |
 | `signoff run signoff/pnp_array.toml`, inside that run | 15e0247 | 61 s |
 | `signoff run signoff/res_array.toml`, inside that run | 15e0247 | 84 s |
 | `signoff run signoff/cap_array.toml`, inside that run | 15e0247 | 102 s |
