@@ -181,9 +181,11 @@ from 5f40b14, and took 3 to 54 % longer in the three runs than there. No
 other job of ours ran on cores 0 and 1 during any of them. The 2-core CI
 stood at the 30 minutes with no margin on that machine, and was over them in
 the slowest of the three runs. The next 2-core run, at 93c29be on a new
-machine of the same kind, took 19 min 20 s: pnp_array 35 s, res_array 45 s,
-cap_array 59 s, mirror 135 s and tsense 577 s. The configurations and
-benches did not change from 15e0247, so the difference is the machine's.
+machine of the same kind, took 19 min 20 s (the table gives its parts). At
+15e0247 pnp_array took 61 s, res_array 84 s, cap_array 102 s, mirror 205 s
+and tsense 874 s, make cace-op about 54 s and make runner-op about 43 s. The
+configurations and benches did not change between the two, so the
+difference is the machine's.
 
 | run | commit | wall time |
 |---|---|---|
@@ -201,10 +203,10 @@ benches did not change from 15e0247, so the difference is the machine's.
 | `make -j4 datasheet RUNNER=cace` next, in the same clone with its extracted netlists removed (CACE's extraction and 231 runs with 4 jobs) | bd3337b | 5 min 3 s |
 | `make release` on a fresh clone (every configuration at the release bars, the CACE datasheet and the package, on 8 cores) | 71a1835 | 12 min 2 s |
 | `.ci/run` on a clean clone with an empty HOME, on 2 cores | 93c29be | 19 min 20 s |
-| `signoff run signoff/pnp_array.toml`, inside that run | 15e0247 | 61 s |
-| `signoff run signoff/res_array.toml`, inside that run | 15e0247 | 84 s |
-| `signoff run signoff/cap_array.toml`, inside that run | 15e0247 | 102 s |
-| `signoff run signoff/mirror.toml`, inside that run | 15e0247 | 205 s |
-| `signoff run signoff/tsense.toml`, inside that run | 15e0247 | 874 s |
-| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 15e0247 | about 54 s |
-| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 15e0247 | about 43 s |
+| `signoff run signoff/pnp_array.toml`, inside that run | 93c29be | 35 s |
+| `signoff run signoff/res_array.toml`, inside that run | 93c29be | 45 s |
+| `signoff run signoff/cap_array.toml`, inside that run | 93c29be | 59 s |
+| `signoff run signoff/mirror.toml`, inside that run | 93c29be | 135 s |
+| `signoff run signoff/tsense.toml`, inside that run | 93c29be | 577 s |
+| `make cace-op`, inside that run (CACE's extraction and five op runs, from sign-off's report to CACE's summary) | 93c29be | about 27 s |
+| `make runner-op`, inside that run (the runner's extraction and five op runs, from the time in its run folder's name to its log) | 93c29be | about 28 s |
