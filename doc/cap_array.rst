@@ -239,8 +239,10 @@ error of the fitted weights, which is largest at the smallest unit allowed
   +0.389 % at ff. A difference at the limit adds about 0.06 % at ff, so an
   accepted plan stays within about 0.45 %.
 - Without dummies the weights' error at 11 µm is −0.097 % on the hardest
-  pattern that balances. With a difference at the limit an accepted plan
-  stays within about (0.097 + 0.25) × 1.15 = 0.40 % at ff.
+  pattern that balances, and no accepted pattern of the search at 11 µm has
+  a larger error once its difference's share of the unit is taken out. With
+  a difference at the limit an accepted plan stays within about
+  (0.097 + 0.25) × 1.15 = 0.40 % at ff.
 
 The limit with dummies is set at the 4.5 µm unit and holds at every size.
 Larger arrays with dummies are therefore refused some plans that would hold
@@ -320,12 +322,16 @@ the row (the last two rows below).
      - refused
      - −0.134
 
-Refusals come from sparse small groups, whose spines and fingers the free
-tracks cannot match, and not from even patterns: the refused pattern without
-dummies above puts its two units of A at the ends of the last column. Of the
-1870 patterns of the search below, bound.py's decision step finds the
-generator refusing 41 with dummies at 4.5 µm and 130 without dummies at
-11 µm. The weights fit draws such arrays past the refusal.
+Refusals come from small groups spread far apart, whose spines and fingers
+the free tracks cannot match: the refused pattern without dummies above puts
+its two units of A at the ends of the last column. Of the 1870 patterns of
+the search below, bound.py's decision step finds the generator refusing 41
+with dummies at 4.5 µm and 130 without dummies at 11 µm. In none of them
+does the small group hold more than a third of the units (a scratch listing
+of the plans' residuals on the same tree, not kept), but the search holds
+no 4x4 pattern with more than three units in the small group, so it does not
+show that larger groups are never refused. The weights fit draws refused
+arrays past the refusal.
 
 The generator refuses a w or l under 4.5 µm with dummies and under 11 µm
 without. studies/cap_array/weights/bound.py builds and extracts each pattern
