@@ -185,7 +185,10 @@ machine of the same kind, took 19 min 20 s (the table gives its parts). At
 15e0247 pnp_array took 61 s, res_array 84 s, cap_array 102 s, mirror 205 s
 and tsense 874 s, make cace-op about 54 s and make runner-op about 43 s. The
 configurations and benches did not change between the two, so the
-difference is the machine's.
+difference is the machine's. A second 2-core run on the new machine, at
+10e8606, whose tree differs from 93c29be only in documents, took 19 min
+43 s (pnp_array 36 s, res_array 56 s, cap_array 76 s, mirror 144 s, tsense
+586 s).
 
 | run | commit | wall time |
 |---|---|---|
